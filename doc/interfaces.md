@@ -1,0 +1,67 @@
+# Luavel interfaces: ports, levels and conventions
+
+The plan's blocks and budgets are in the datasheet and the architecture of the specification
+(blocks, ports and budgets); this page fixes what the blocks must agree on so that each can be
+built and simulated alone and still fit the lane.
+
+## Files and names
+- One block a file: `analog/<cell>.spice` holds `.subckt <cell>`; a block's sub-blocks are in their
+  own files in analog/ and the block `.include`s them by bare file name (signoff flattens them).
+- Leaf cells listed in signoff: rx_pad rx_term rx_ctle rx_clkbuf rx_div2 rx_thdac rx_slicer_quad
+  rx_demux4. Levels above (`analog/rx_slicer_bank.spice`, `analog/rx_lane.spice`) instantiate cells
+  by name and include nothing: a deck or command includes $SIGNOFF_NETLIST first, then them.
+- Buses are written MSB first as separate ports: `c2 c1 c0`, `code8 .. code0`, `q3 q2 q1 q0`.
+- Devices: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` (and _lvt where a reason is
+  given), `sky130_fd_pr__res_high_po` (w, l in um), `sky130_fd_pr__cap_mim_m3_1` (w, l in um),
+  kit ESD diodes. Every FET carries `ad as pd ps` (diffusion 0.29 um beyond the gate: ad = W*0.29,
+  pd = 2*(W+0.29) for nf=1). Estimated wire loads are plain capacitors named `Cw*` with a comment
+  giving the assumed length (about 0.2 fF/um on metal 1-2).
+- No B, E, F, G, H source, switch or delay inside analog/; behavioural stand-ins only under
+  benches/behavioural/ and never in the landed lane.
+
+## Levels
+- Supply vdd from the corner ({vdd}: 1.8, 1.71 at ss, 1.89 at ff); vss is 0.
+- Digital pins (codes, cal, force, rstb, decisions, clocks after rx_clkbuf) are CMOS 0/vdd.
+- Pad and termination common mode vcm = 0.62*vdd, from a kit-resistor divider in rx_term.
+- CTLE output common mode 1.05 to 1.35 V; DAC outputs sit around a replica of that common mode.
+- Decision polarity: a slicer, select latch and demux bit is 1 when the differential input
+  (inp - inn) is above the slicer's threshold (thNp - thNn, as referred by the aux pair).
+- Bias: each block with an `ibias` pin sinks 100 uA into that pin (a diode-connected NMOS inside).
+  A bench or the lane feeds each such pin from its own bench reference: `I` of 100 uA from the
+  block's supply into the pin with 1 Meg in parallel (a Norton source, the bench's bias output).
+
+## Ports (order as written)
+| cell | ports |
+|---|---|
+| rx_pad | pad core vdd vss |
+| rx_term | inp inn vcm vdd vss |
+| rx_ctle | inp inn vop von cal c2 c1 c0 ibias vdd vss |
+| rx_clkbuf | ck0_in ck180_in ck0 ck0b ck180 ck180b vdd vss |
+| rx_div2 | ck ckb q qb rstb vdd vss |
+| rx_thdac | code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vthp vthn vdd vss |
+| rx_slicer_quad | inp inn th0p th0n th1p th1n th2p th2n th3p th3n ck0 ck0b ck180 ck180b f0en f0val f1en f1val d0 d180 vdd vss |
+| rx_demux4 | d ck ckb ld q3 q2 q1 q0 rstb vdd vss |
+| rx_slicer_bank (level) | inp inn <4 x 9 code pins: s0code8..s0code0 .. s3code8..s3code0> ib0 ib1 ib2 ib3 ck0 ck0b ck180 ck180b f0en f0val f1en f1val d0 d180 vdd_dac vdd vss |
+
+Slicers of the quad: 0 = A0+ (phase 0, threshold +h1, selected when the previous bit, d180, was 1),
+1 = A0- (phase 0, -h1, previous bit 0), 2 = A1+ (phase 180, +h1, previous d0 was 1), 3 = A1-.
+Forcing: fNen = 1 makes phase N's select latch pass slicer (fNval ? "+" : "-") of that phase.
+
+## Timing (ck0 rises at 0, ck180 at 500 ps, period 1 ns)
+- Slicers evaluate while their clock is high; the SR latch holds the decision until the next one.
+- The select latch of a phase is transparent while that phase's clock is high and holds while it
+  is low, so d0 is valid from D (<= 440 ps) to 1000 ps plus the latch's contamination delay.
+- rx_demux4 captures on rising ck. The d180 path is retimed into the ck0 domain by a latch that is
+  open while ck0 is HIGH (review case 1 of the second review): it passes d180 (valid from
+  500 + D) between 1000 and 1500 ps and holds it for the ck0 edge at 2000 ps. So in one ck0 cycle
+  the registers take d0 of the bit at 1000 ps and d180 of the bit at 500 ps; the bit order that
+  follows is fixed in rx_demux4's header comment and tested by the lane's word compare.
+- ld is a one-in-four enable sampled on ck0; all eight outputs change together on one ck0 edge;
+  ck250 rises mid-way through the words' stable 4 ns.
+
+## Channel
+`channel/channel.spice` (generated, with its generator under tools/) holds
+`.subckt luavel_channel txp txn padp padn`: the 100 nF AC caps at the transmitter, the coupled
+stripline, the connector 8 cm before the receiver and that 8 cm to the pads. Ground is node 0.
+The bench transmitter drives txp/txn through 50 ohm a side with 80 ps edges, 800 mVppd, and sits at
+0 mVd until its first bit.
