@@ -1,0 +1,70 @@
+* rx_sa_select: select latch of one phase of the unrolled first DFE tap, with its force mux.
+*
+*   sel = fen ? fval : dprev           (dprev: the other phase's selected decision, one UI earlier)
+*   d   = sel ? ap : am                transparent while ck is high, held while ck is low
+*
+* A mux-latch whose storage node is the output: two clocked (tristate) inverters drive d from the
+* SR latches' inverted outputs apb/amb, the one for apb enabled by ck & sel, the one for amb by
+* ck & !sel, so the late data passes a single gate. The enables come from the early select (dprev
+* settles D - 500 ps before this edge) through NAND + inverter, so a clock edge reaches d through
+* three stages: the contamination delay that the demux's hold needs (>= 50 ps). While ck is low a
+* clocked inverter from db = not d keeps d.
+*
+* Ports: apb amb inverted decisions (SR latch qb) of the "+" and "-" slicers of this phase
+*        dprev   the other phase's d;  fen fval  force enable and value
+*        ck ckb  this phase's clock and its complement;  d  the selected decision
+.subckt rx_sa_select apb amb dprev fen fval ck ckb d vdd vss
+* --- force mux: selb = AOI22(fen & fval, fenb & dprev), sel = not selb; off the critical path
+XPi1 fenb fen  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNi1 fenb fen  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* AOI22, dprev (the later input) next to the output; 1 um NMOS stacks, 2 um PMOS stacks
+XNf1 selb fval nf1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNf2 nf1  fen  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNf3 selb dprev nf2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNf4 nf2  fenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-up (fval | fen) in series with (dprev | fenb)
+XPf1 selb fval pf1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPf2 selb fen  pf1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPf3 pf1  dprev vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPf4 pf1  fenb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sel = not selb
+XPi2 sel  selb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNi2 sel  selb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* --- enables: gpb = NAND(ck, sel), gp = not gpb; gmb = NAND(ck, selb), gm = not gmb
+XPg1 gpb  ck   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPg2 gpb  sel  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNg1 gpb  ck   ng1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNg2 ng1  sel  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPg3 gp   gpb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNg3 gp   gpb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPg4 gmb  ck   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPg5 gmb  selb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNg4 gmb  ck   ng2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNg5 ng2  selb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPg6 gm   gmb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNg6 gm   gmb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- clocked inverters onto d: data devices next to d (late), enables next to the rails.
+* d carries the demux input (5 fF + 20 um), the other phase's force mux (~3 fF + 30 um), the
+* keeper and these drains: ~30 fF. 4 um NMOS and 6 um PMOS stacks give ~45 ps edges at tt.
+XPa1 pa   gpb  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPa2 d    apb  pa  vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNa2 d    apb  na  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNa1 na   gp   vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPb1 pb   gmb  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XPb2 d    amb  pb  vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNb2 d    amb  nb  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNb1 nb   gm   vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* --- keeper: db = not d (minimum), and a clocked inverter db -> d on while ck is low (weak, L 0.3)
+XPk0 db   d    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNk0 db   d    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPk1 pk   ck   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPk2 d    db   pk  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNk2 d    db   nk  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNk1 nk   ckb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* estimated wire loads
+Cwsel  sel  vss 1f   $ 5 um
+Cwselb selb vss 1f   $ 5 um
+Cwgp   gp   vss 1f   $ 5 um
+Cwgm   gm   vss 1f   $ 5 um
+Cwdb   db   vss 0.5f $ 2.5 um keeper loop
+.ends rx_sa_select

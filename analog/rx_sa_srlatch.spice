@@ -1,0 +1,36 @@
+* rx_sa_srlatch: set-reset latch behind a StrongARM, each output driven up and down directly.
+*
+* sb and rb are the StrongARM's xn and xp: both high in reset (the latch holds on a weak keeper),
+* one low after a decision. q = 1 when sb falls ((inp - inn) above the threshold).
+*   q : pulled up by a PMOS on sb (one stage from the comparator), pulled down by an NMOS on
+*       r = not rb (two stages)
+*   qb: pulled up by a PMOS on rb, pulled down by an NMOS on s = not sb
+* The comparator outputs see only the gates of one small PMOS (off while the output is near vdd,
+* so its capacitance does not depend on the stored state) and one inverter, both equal on the two
+* sides. A NAND latch on the comparator instead gave 20 mV of hysteresis (doc/notes).
+*
+* Ports: sb rb  active-low set and reset (xn, xp); q qb  outputs (q is the decision; the select
+*        latch reads qb, which falls in two fast stages, an inverter and an NMOS)
+.subckt rx_sa_srlatch sb rb q qb vdd vss
+* input inverters: s = not sb, r = not rb; they drive one 3 um NMOS each; threshold ~0.85 V
+XPs  s   sb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNs  s   sb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPr  r   rb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNr  r   rb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output drivers: qb (the one the select latch reads) carries a clocked inverter's gates
+* (~12 fF) and 20 um of wire; 3 um up and down give ~35 ps edges at tt and overpower the
+* keeper at once. q is sized the same so that xp and xn see equal loads.
+XPq  q   sb  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNq  q   r   vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPqb qb  rb  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNqb qb  s   vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* keeper: cross-coupled minimum inverters with L = 0.3 (weak), hold q/qb through the reset phase
+XPk1 q   qb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNk1 q   qb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPk2 qb  q   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNk2 qb  q   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* estimated wire loads
+Cws   s   vss 0.5f  $ 2.5 um
+Cwr   r   vss 0.5f  $ 2.5 um
+Cwq   q   vss 1f    $ 5 um keeper wire (qb's 20 um to the select latch is in rx_slicer_quad)
+.ends rx_sa_srlatch

@@ -1,0 +1,51 @@
+* rx_sa_strongarm: StrongARM comparator with an aux threshold pair in parallel with the main pair.
+*
+* ck high evaluates, ck low resets (xp, xn, p, q precharged to vdd). The aux pair is equal to the
+* main pair and shares its tail, so the drain currents differ by gm*((inp - inn) - (thp - thn)):
+* xn falls (and xp stays high) when (inp - inn) > (thp - thn), i.e. the decision 1 is xn low.
+* Inputs sit at 1.05..1.35 V (CTLE output and DAC replica), so NMOS input pairs.
+*
+* Ports: inp inn   data input (CTLE output)
+*        thp thn   threshold from rx_thdac; thp goes to the q side so that it subtracts
+*        ck        evaluate while high (CMOS, from rx_clkbuf)
+*        xp xn     outputs, both high in reset; xn low = 1, xp low = 0 (to the SR latch)
+.subckt rx_sa_strongarm inp inn thp thn ck xp xn vdd vss
+* tail: on while ck high; wide and short so that it does not limit the integration current
+XMt  tail ck   vss  vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* main pair: W*L = 2.4 um2 a device keeps its Vt sigma near 2.7 mV (Avt 3.36 mV*um and the
+* kit's small-device factors), so four input devices give about 5.3 mV input-referred; L = 0.3
+* rather than 0.15 for matching at the same area with less drain capacitance on p and q
+XM1  p    inp  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2  q    inn  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* aux pair, equal to the main pair (threshold gain near 1 at the same common mode)
+XM1a p    thn  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2a q    thp  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* kickback neutralisation: each input's gate also sees the opposite drain through a dummy of
+* half its width with drain and source tied (two overlaps = one overlap of the 8 um device), so
+* the p/q swing reaches inp and inn (and thp, thn) as common mode, not as a differential kick
+XK1  q    inp  q    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XK2  p    inn  p    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XK1a q    thn  q    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XK2a p    thp  p    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS latch pair: half the input pair's width keeps p/q small; L min for regeneration speed
+XM3  xn   xp   p    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4  xp   xn   q    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS latch pair: restores the losing side to vdd; 3 um against the 4 um NMOS (mobility ~2.5x
+* lower) keeps the regeneration gm balanced without loading xp/xn too much
+XM5  xn   xp   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM6  xp   xn   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* reset switches: precharge the outputs and p/q within the 500 ps low phase. Each evaluation
+* discharges xp/xn, p/q and the tail (about 100 fF a side), and at ss 125 C the tail switch's
+* leakage keeps drawing on p/q through the input pair; with 1.5 um switches xn was still 50 mV
+* low at the next edge after a 1 and p/q reached only 1.56 V, which gave 13 mV of hysteresis at
+* ss (doc/notes/slicer-reset-memory). 3 um on all four: 1.3 mV.
+XR1  xn   ck   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XR2  xp   ck   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XR3  p    ck   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XR4  q    ck   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* estimated wire loads (about 0.2 fF/um)
+Cwp   p  vss 1f   $ 5 um from the input pairs to the latch NMOS
+Cwq   q  vss 1f   $ 5 um, matched to p
+Cwxn  xn vss 2f   $ 10 um to the SR latch input
+Cwxp  xp vss 2f   $ 10 um, matched to xn
+.ends rx_sa_strongarm

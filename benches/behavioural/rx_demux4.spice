@@ -1,0 +1,16 @@
+* Stand-in for rx_demux4: d enters s3 and moves to s0 on rising ck; at an edge where ld is high the
+* outputs take s3..s0 as they were before it (q0 the oldest). rstb low clears every flop.
+.subckt rx_demux4 d ck ckb ld q3 q2 q1 q0 rstb vdd vss
+Xs3 d ck s3 rstb vdd vss bh_dff
+Xs2 s3 ck s2 rstb vdd vss bh_dff
+Xs1 s2 ck s1 rstb vdd vss bh_dff
+Xs0 s1 ck s0 rstb vdd vss bh_dff
+By3 y3 vss V = v(ld) > 0.5*v(vdd) ? v(s3) : v(q3)
+By2 y2 vss V = v(ld) > 0.5*v(vdd) ? v(s2) : v(q2)
+By1 y1 vss V = v(ld) > 0.5*v(vdd) ? v(s1) : v(q1)
+By0 y0 vss V = v(ld) > 0.5*v(vdd) ? v(s0) : v(q0)
+Xo3 y3 ck q3 rstb vdd vss bh_dff
+Xo2 y2 ck q2 rstb vdd vss bh_dff
+Xo1 y1 ck q1 rstb vdd vss bh_dff
+Xo0 y0 ck q0 rstb vdd vss bh_dff
+.ends rx_demux4

@@ -1,0 +1,108 @@
+clkbuf bench: clock buffer figures at 1 GHz and the dividers from reset at 1.4 GHz
+* rx_clkbuf from the bench's CK0/CK180 (50 ohm, 50 ps edges, CMOS levels) into its lane load,
+* with the divider chain and the ld generator behind it.
+* Loads: the quad on each output, estimated 40 fF a phase output; the two rx_demux4 and the
+* retiming latch on ck0 and ck0b, estimated as 70 fF a rail (eight flops' clock pins, 3 fF
+* each, and 8 fF of rail in each demux, the latch's 2 fF); the real dividers and ld generator;
+* the gearbox's clock buffer on ck250, 20 fF.
+* Run 1 (1 GHz, 12 ns): delay_ps (source crossing to ck0 crossing, rising), edge_ps (the worst
+* 10-90 % transition of the four outputs, rising and falling), duty_err_ps (worst |high time -
+* 500 ps|), skew_ps (ck180 rising against ck0 rising + 500 ps), comp_skew_ps (ck0b falling
+* against ck0 rising).
+* Run 2 (1.4 GHz, reset released at 3.3 ns, 14 ns): div1_ratio and div2_ratio, the periods of
+* ck500 and ck250 over the input period (2 and 4 when both dividers toggle from reset).
+.param fck=1g
+
+Vddck vddck 0 {vdd}       ; rx_clkbuf alone, for its power
+Vddd vddd 0 {vdd}         ; dividers and ld generator
+Vdd vdd 0 {vdd}           ; reference for the thresholds
+
+Vc0 c0s 0 pulse(0 {vdd} 0.1n 50p 50p {0.5/fck-50p} {1/fck})
+Vc1 c1s 0 pulse(0 {vdd} {0.1n+0.5/fck} 50p 50p {0.5/fck-50p} {1/fck})
+Rc0 c0s ck0_in 50
+Rc1 c1s ck180_in 50
+Xcb ck0_in ck180_in ck0 ck0b ck180 ck180b vddck 0 rx_clkbuf
+Cq0 ck0 0 40f             ; quad, phase 0 (estimate)
+Cq0b ck0b 0 40f
+Cq180 ck180 0 40f         ; quad, phase 180 (estimate)
+Cq180b ck180b 0 40f
+Cdm0 ck0 0 70f            ; two demuxes and the retiming latch (estimate, above)
+Cdm0b ck0b 0 70f
+
+Vrs rss 0 pwl(0 0 3.25n 0 3.35n {vdd})
+Rrs rss rstb 1k
+Xdv1 ck0 ck0b c500 c500b rstb vddd 0 rx_div2
+Xdv2 c500 c500b c250 c250b rstb vddd 0 rx_div2
+Cl250 c250 0 20f          ; gearbox clock buffer (estimate)
+Xld ck0 ck0b c500 c250 ld rstb vddd 0 rx_ldgen
+Cld ld 0 30f              ; both demuxes' load mux (estimate: ldb inverter and four NANDs each)
+
+.control
+set num_threads=1
+* 1) 1 GHz
+tran 10p 12n
+let vh = v(vdd)[0] / 2
+let v10 = v(vdd)[0] * 0.1
+let v90 = v(vdd)[0] * 0.9
+meas tran ts when v(c0s)=$&vh rise=8
+meas tran t0 when v(ck0)=$&vh rise=1 td=$&ts
+let tw = t0 - 250p
+* every figure from the first edges after tw: a rising ck0 edge at t0
+meas tran t0f when v(ck0)=$&vh fall=1 td=$&t0
+meas tran t0br when v(ck0b)=$&vh rise=1 td=$&tw
+meas tran t0bf when v(ck0b)=$&vh fall=1 td=$&tw
+meas tran t0bh when v(ck0b)=$&vh fall=1 td=$&t0br
+meas tran t1r when v(ck180)=$&vh rise=1 td=$&tw
+meas tran t1f when v(ck180)=$&vh fall=1 td=$&t1r
+meas tran t1br when v(ck180b)=$&vh rise=1 td=$&tw
+meas tran t1bf when v(ck180b)=$&vh fall=1 td=$&t1br
+meas tran r0 trig v(ck0) val=$&v10 rise=1 td=$&tw targ v(ck0) val=$&v90 rise=1 td=$&tw
+meas tran f0 trig v(ck0) val=$&v90 fall=1 td=$&tw targ v(ck0) val=$&v10 fall=1 td=$&tw
+meas tran r0b trig v(ck0b) val=$&v10 rise=1 td=$&tw targ v(ck0b) val=$&v90 rise=1 td=$&tw
+meas tran f0b trig v(ck0b) val=$&v90 fall=1 td=$&tw targ v(ck0b) val=$&v10 fall=1 td=$&tw
+meas tran r1 trig v(ck180) val=$&v10 rise=1 td=$&tw targ v(ck180) val=$&v90 rise=1 td=$&tw
+meas tran f1 trig v(ck180) val=$&v90 fall=1 td=$&tw targ v(ck180) val=$&v10 fall=1 td=$&tw
+meas tran r1b trig v(ck180b) val=$&v10 rise=1 td=$&tw targ v(ck180b) val=$&v90 rise=1 td=$&tw
+meas tran f1b trig v(ck180b) val=$&v90 fall=1 td=$&tw targ v(ck180b) val=$&v10 fall=1 td=$&tw
+meas tran ick avg i(vddck) from=6n to=12n
+let dly = t0 - ts
+let h0 = t0f - t0
+let h0b = t0bh - t0br
+let h1 = t1f - t1r
+let h1b = t1bf - t1br
+let sk = t1r - t0
+let csk = t0bf - t0
+let e1 = max(r0, f0)
+let e2 = max(r0b, f0b)
+let e3 = max(r1, f1)
+let e4 = max(r1b, f1b)
+let edge = max(max(e1, e2), max(e3, e4)) * 1e12
+let d1 = abs(h0 - 500p)
+let d2 = abs(h0b - 500p)
+let d3 = abs(h1 - 500p)
+let d4 = abs(h1b - 500p)
+let duty = max(max(d1, d2), max(d3, d4)) * 1e12
+let skew = abs(sk - 500p) * 1e12
+let comp = abs(csk) * 1e12
+let delay = dly * 1e12
+let pck = -ick * v(vdd)[0] * 1000
+echo "delay_ps = $&delay"
+echo "edge_ps = $&edge"
+echo "duty_err_ps = $&duty"
+echo "skew_ps = $&skew"
+echo "comp_skew_ps = $&comp"
+echo "clk_power_mw = $&pck"
+* 2) 1.4 GHz, the dividers from reset
+alterparam fck = 1.4g
+reset
+tran 10p 14n
+let vh2 = v(vdd)[0] / 2
+meas tran pin trig v(c0s) val=$&vh2 rise=10 targ v(c0s) val=$&vh2 rise=11
+meas tran p500 trig v(c500) val=$&vh2 rise=3 targ v(c500) val=$&vh2 rise=4
+meas tran p250 trig v(c250) val=$&vh2 rise=2 targ v(c250) val=$&vh2 rise=3
+let r500 = p500 / pin
+let r250 = p250 / pin
+echo "div1_ratio = $&r500"
+echo "div2_ratio = $&r250"
+.endc
+.end

@@ -1,0 +1,144 @@
+demux bench: clocks, dividers, ld, retiming latch and both 1:4 demuxes at the corner
+* The clock and demux path of the lane from the bench's 1 GHz CK0/CK180 to the 8 parallel bits:
+* rx_clkbuf from 50 ohm sources with 50 ps edges; two rx_div2 (ck0 -> ck500 -> ck250); rx_ldgen;
+* rx_retime on d180; two rx_demux4 clocked by ck0. d0 and d180 come from small CMOS drivers (a
+* stage like the select latch's output) whose transitions land D after the clkbuf's ck0 / ck180
+* edges: the deck first measures the clock buffer's and the drivers' delays at the corner (a
+* 4 ns run), then shifts the data sources so that D is 440 ps (the allowed maximum, the second
+* review's case 1) and then 200 ps (a short D), and writes each run for demux_post, which prints
+* the setup and hold of every capture at the flops' pins, the word compare and the clock figures.
+* Data: PRBS7 (x^7 + x^6 + 1, seed all ones), bit k launched at the ck0 edge n (k = 2n, d0)
+* or the ck180 edge n (k = 2n + 1, d180), from n = 1; each run is 40 ns (reset until 3.6 ns, then about 8 words).
+* Loads: the quad on each clock output, estimated 40 fF a phase output (two StrongARM tails
+* and a select latch's clock pins); the logic's flop on each demux output, 10 fF (pin and
+* 40 um); the gearbox's clock buffer on ck250, 20 fF; 100 um of route from the select latches to
+* the demux and the retiming latch (Cwd*).
+* toff: the data sources' shift; 300 ps for the delay run, where the drivers switch clear of
+* the clock edges (the flop's pass gate couples into d0 at an edge and slows it by 10 ps)
+.param toff0=300p toff180=300p
+
+Vddck vddck 0 {vdd}      ; rx_clkbuf alone, for its power
+Vddd vddd 0 {vdd}        ; dividers, ld generator, retiming latch, demuxes
+Vddx vddx 0 {vdd}        ; the bench's data drivers
+Vdd vdd 0 {vdd}          ; reference for the post's thresholds
+
+* bench clocks: 1 GHz, CMOS levels, 50 ps edges, 50 ohm; ck180 half a period later
+Vc0 c0s 0 pulse(0 {vdd} 0.1n 50p 50p 450p 1n)
+Vc1 c1s 0 pulse(0 {vdd} 0.6n 50p 50p 450p 1n)
+Rc0 c0s ck0_in 50
+Rc1 c1s ck180_in 50
+Xcb ck0_in ck180_in ck0 ck0b ck180 ck180b vddck 0 rx_clkbuf
+Cq0 ck0 0 40f              ; quad, phase 0 (estimate)
+Cq0b ck0b 0 40f
+Cq180 ck180 0 40f          ; quad, phase 180 (estimate)
+Cq180b ck180b 0 40f
+
+* reset: low until 3.6 ns (between ck0 edges), 100 ps edge through 1 kohm
+Vrs rss 0 pwl(0 0 3.55n 0 3.65n {vdd})
+Rrs rss rstb 1k
+
+* divider chain and load enable
+Xdv1 ck0 ck0b c500 c500b rstb vddd 0 rx_div2
+Xdv2 c500 c500b c250 c250b rstb vddd 0 rx_div2
+Cl250 c250 0 20f           ; gearbox clock buffer (estimate)
+Xld ck0 ck0b c500 c250 ld rstb vddd 0 rx_ldgen
+
+* data drivers: PWL (shifted by toff) -> 100 ohm -> two inverters, the last like a select
+* latch's output stage
+Vd0 d0s 0 pwl(
++ 0n 0 1.1n 0 1.15n {vdd} 4.1n {vdd} 4.15n 0 10.1n 0 10.15n {vdd} 11.1n {vdd} 11.15n 0 16.1n 0
++ 16.15n {vdd} 18.1n {vdd} 18.15n 0 22.1n 0 22.15n {vdd} 23.1n {vdd} 23.15n 0 24.1n 0 24.15n {vdd}
++ 25.1n {vdd} 25.15n 0 28.1n 0 28.15n {vdd} 32.1n {vdd} 32.15n 0 34.1n 0 34.15n {vdd} 35.1n {vdd}
++ 35.15n 0 38.1n 0 38.15n {vdd} 39.1n {vdd} 39.15n 0 40.1n 0 40.15n {vdd} 42.1n {vdd} 42.15n 0
++ 44.1n 0 44.15n {vdd} 47.1n {vdd} 47.15n 0 48.1n 0 48.15n {vdd} 49.1n {vdd} 49.15n 0 50.1n 0
++ 50.15n {vdd} 51.1n {vdd} 51.15n 0 53.1n 0 53.15n {vdd} 58.1n {vdd} 58.15n 0 59.1n 0 59.15n {vdd}
++ 60.1n {vdd} 60.15n 0 64.1n 0 64.15n {vdd} 67.1n {vdd} 67.15n 0 70.1n 0 70.15n {vdd} 71.1n {vdd}
++ 71.15n 0 73.1n 0 73.15n {vdd} 74.1n {vdd} 74.15n 0 76.1n 0 76.15n {vdd} 78.1n {vdd} 78.15n 0
++ 79.1n 0 79.15n {vdd}) td={toff0}
+Rd0 d0s d0i 100
+Xd0a d0i d0n vddx 0 rx_dig_inv wn=0.42 wp=0.84
+Xd0b d0n d0 vddx 0 rx_dig_inv wn=0.84 wp=1.68
+Cwd0 d0 0 20f              ; 100 um select latch to demux
+Vd180 d180s 0 pwl(
++ 0n 0 1.6n 0 1.65n {vdd} 3.6n {vdd} 3.65n 0 6.6n 0 6.65n {vdd} 7.6n {vdd} 7.65n 0 9.6n 0
++ 9.65n {vdd} 10.6n {vdd} 10.65n 0 12.6n 0 12.65n {vdd} 14.6n {vdd} 14.65n 0 15.6n 0 15.65n {vdd}
++ 17.6n {vdd} 17.65n 0 18.6n 0 18.65n {vdd} 19.6n {vdd} 19.65n 0 20.6n 0 20.65n {vdd} 22.6n {vdd}
++ 22.65n 0 23.6n 0 23.65n {vdd} 27.6n {vdd} 27.65n 0 28.6n 0 28.65n {vdd} 30.6n {vdd} 30.65n 0
++ 33.6n 0 33.65n {vdd} 35.6n {vdd} 35.65n 0 36.6n 0 36.65n {vdd} 37.6n {vdd} 37.65n 0 39.6n 0
++ 39.65n {vdd} 40.6n {vdd} 40.65n 0 41.6n 0 41.65n {vdd} 44.6n {vdd} 44.65n 0 45.6n 0 45.65n {vdd}
++ 48.6n {vdd} 48.65n 0 50.6n 0 50.65n {vdd} 52.6n {vdd} 52.65n 0 54.6n 0 54.65n {vdd} 55.6n {vdd}
++ 55.65n 0 56.6n 0 56.65n {vdd} 57.6n {vdd} 57.65n 0 58.6n 0 58.65n {vdd} 59.6n {vdd} 59.65n 0
++ 60.6n 0 60.65n {vdd} 67.6n {vdd} 67.65n 0 73.6n 0 73.65n {vdd} 74.6n {vdd} 74.65n 0 79.6n 0
++ 79.65n {vdd}) td={toff180}
+Rd180 d180s d180i 100
+Xd180a d180i d180n vddx 0 rx_dig_inv wn=0.42 wp=0.84
+Xd180b d180n d180 vddx 0 rx_dig_inv wn=0.84 wp=1.68
+Cwd180 d180 0 20f          ; 100 um select latch to the retiming latch
+
+* retiming latch and the two demuxes (both on ck0)
+Xrt d180 ck0 ck0b rt vddd 0 rx_retime
+Xdm0 d0 ck0 ck0b ld q0_3 q0_2 q0_1 q0_0 rstb vddd 0 rx_demux4
+Xdm1 rt ck0 ck0b ld q1_3 q1_2 q1_1 q1_0 rstb vddd 0 rx_demux4
+Co03 q0_3 0 10f
+Co02 q0_2 0 10f
+Co01 q0_1 0 10f
+Co00 q0_0 0 10f
+Co13 q1_3 0 10f
+Co12 q1_2 0 10f
+Co11 q1_1 0 10f
+Co10 q1_0 0 10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(c0s) v(c1s) v(d0s) v(d180s) v(vdd) v(rstb) v(ck0) v(ck0b) v(ck180) v(ck180b) v(d0) v(d180) v(rt)
++ v(c500) v(c250) v(ld) v(xdm0.s3) v(xdm0.s2) v(xdm0.s1) v(xdm0.y3) v(xdm0.y2) v(xdm0.y1) v(xdm0.y0)
++ v(xdm1.s3) v(xdm1.s2) v(xdm1.s1) v(xdm1.y3) v(xdm1.y2) v(xdm1.y1) v(xdm1.y0) v(xld.a1) v(xdv1.fb)
++ v(xdv2.fb) v(q0_3) v(q0_2) v(q0_1) v(q0_0) v(q1_3) v(q1_2) v(q1_1) v(q1_0) i(vddck) i(vddd)
+* 1) delays at this corner: the clock buffer's (source to ck0 / ck180) and the drivers' (the
+*    mean of their first rise and first fall)
+tran 1p 5n 0 5p
+let vh = v(vdd)[0] / 2
+meas tran tcb0 trig v(c0s) val=$&vh rise=2 targ v(ck0) val=$&vh rise=2
+meas tran tcb180 trig v(c1s) val=$&vh rise=2 targ v(ck180) val=$&vh rise=2
+meas tran tdr0r trig v(d0s) val=$&vh rise=1 targ v(d0) val=$&vh rise=1
+meas tran tdr0f trig v(d0s) val=$&vh fall=1 targ v(d0) val=$&vh fall=1
+meas tran tdr180r trig v(d180s) val=$&vh rise=1 targ v(d180) val=$&vh rise=1
+meas tran tdr180f trig v(d180s) val=$&vh fall=1 targ v(d180) val=$&vh fall=1
+let tdr0 = (tdr0r + tdr0f) / 2
+let tdr180 = (tdr180r + tdr180f) / 2
+let off0l = tcb0 + 440p - tdr0
+let off180l = tcb180 + 440p - tdr180
+let off0s = tcb0 + 200p - tdr0
+let off180s = tcb180 + 200p - tdr180
+set o0l = $&off0l
+set o180l = $&off180l
+set o0s = $&off0s
+set o180s = $&off180s
+* 2) D = 440 ps
+alterparam toff0 = $o0l
+alterparam toff180 = $o180l
+reset
+tran 20p 40n
+meas tran ick avg i(vddck) from=10n to=40n
+meas tran idm avg i(vddd) from=10n to=40n
+let pck = -ick * v(vdd)[0] * 1000
+let pdm = -idm * v(vdd)[0] * 1000
+echo "clk_power_mw = $&pck"
+echo "demux_power_mw = $&pdm"
+wrdata demux_d440.txt v(vdd) v(rstb) v(ck0) v(ck0b) v(ck180) v(ck180b) v(d0) v(d180) v(rt) v(c500) v(c250) v(ld)
++ v(xdm0.s3) v(xdm0.s2) v(xdm0.s1) v(xdm0.y3) v(xdm0.y2) v(xdm0.y1) v(xdm0.y0)
++ v(xdm1.s3) v(xdm1.s2) v(xdm1.s1) v(xdm1.y3) v(xdm1.y2) v(xdm1.y1) v(xdm1.y0) v(xld.a1) v(xdv1.fb)
++ v(xdv2.fb) v(q0_3) v(q0_2) v(q0_1) v(q0_0) v(q1_3) v(q1_2) v(q1_1) v(q1_0)
+* 3) D = 200 ps
+alterparam toff0 = $o0s
+alterparam toff180 = $o180s
+reset
+tran 20p 40n
+wrdata demux_d200.txt v(vdd) v(rstb) v(ck0) v(ck0b) v(ck180) v(ck180b) v(d0) v(d180) v(rt) v(c500) v(c250) v(ld)
++ v(xdm0.s3) v(xdm0.s2) v(xdm0.s1) v(xdm0.y3) v(xdm0.y2) v(xdm0.y1) v(xdm0.y0)
++ v(xdm1.s3) v(xdm1.s2) v(xdm1.s1) v(xdm1.y3) v(xdm1.y2) v(xdm1.y1) v(xdm1.y0) v(xld.a1) v(xdv1.fb)
++ v(xdv2.fb) v(q0_3) v(q0_2) v(q0_1) v(q0_0) v(q1_3) v(q1_2) v(q1_1) v(q1_0)
+.endc
+.end

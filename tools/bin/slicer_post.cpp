@@ -1,0 +1,179 @@
+// slicer_post: figures of the slicer bench (benches/slicer.sp) from its wrdata file.
+//
+//   slicer_post [FILE]      FILE defaults to $SIGNOFF_DIR/slicer.txt; the supply is $SIGNOFF_VDD
+//
+// For every rising edge of each phase's clock (ck0 for d0, ck180 for d180), until that phase's
+// next edge (edges whose window holds a change of the force pins are skipped):
+//   - the selected threshold is the "+" slicer's when the other phase's output is 1 at the edge,
+//     else the "-" one's (or the forced one's while fNen = 1); the overdrive is the source input
+//     minus that threshold, and with the loop closed the output at the next edge must have its
+//     sign (|overdrive| >= 10 mV), else the run fails;
+//   - an edge with 10..25 mV of overdrive whose output must change is a decision-time case:
+//     edge (50%) to the last 50% crossing of the output, rising cases for tdec_pos_ps, falling
+//     ones for tdec_neg_ps, and tdec_ps the worst of both;
+//   - the first 50% crossing of the output after any edge is a contamination delay (tcd_ps, the
+//     least of them);
+//   - while forced, (input, threshold, decision) points make a trip sweep for each threshold;
+//     threshold_gain is the trip points' distance over the thresholds' (mean of both phases).
+// kickback_mvd: the largest |(inp - inn) at the pins - the source's| once the source has held
+// still for 600 ps, from the second ck180 edge on (the first edges start from the operating
+// point). Any missing case or measurement exits non-zero.
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "luavel/tdec.hpp"
+#include "luavel/wrdata.hpp"
+
+using namespace luavel;
+
+namespace {
+
+struct Phase {
+    std::string name, ck, d, other, thp, thm, fen, fval;
+};
+
+struct Sweep {
+    std::vector<double> x;
+    std::vector<int> d;
+    double th = 0;
+};
+
+double env_double(const char* name) {
+    const char* s = std::getenv(name);
+    if (!s || !*s) throw MeasureError(std::string("$") + name + " is not set");
+    char* end = nullptr;
+    const double v = std::strtod(s, &end);
+    if (end == s || *end != '\0' || !std::isfinite(v) || v <= 0)
+        throw MeasureError(std::string("$") + name + " is not a positive number: " + s);
+    return v;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        std::string path;
+        if (argc > 1) {
+            path = argv[1];
+        } else {
+            const char* dir = std::getenv("SIGNOFF_DIR");
+            if (!dir || !*dir) throw MeasureError("no file given and $SIGNOFF_DIR is not set");
+            path = std::string(dir) + "/slicer.txt";
+        }
+        const double vdd = env_double("SIGNOFF_VDD");
+        const double half = vdd / 2;
+        const Table tab = read_wrdata(path);
+        const auto& t = tab.col("time");
+        const auto& vin = tab.col("vin_src");
+        const auto& vpin = tab.col("vin_pin");
+
+        const Phase phases[2] = {{"0", "ck0", "d0", "d180", "th0", "th1", "f0en", "f0val"},
+                                 {"180", "ck180", "d180", "d0", "th2", "th3", "f1en", "f1val"}};
+        std::vector<double> pos, neg;
+        double tcd = -1;
+        std::vector<double> gains;
+        for (const auto& ph : phases) {
+            const auto& d = tab.col(ph.d);
+            const auto e = edges(t, tab.col(ph.ck), half, true);
+            if (e.size() < 3) throw MeasureError("phase " + ph.name + ": fewer than 3 clock edges");
+            int n_pos = 0, n_neg = 0;
+            std::map<long, Sweep> sweeps;  // forced points, keyed by threshold in 0.1 mV
+            for (std::size_t i = 0; i + 1 < e.size(); ++i) {
+                const double te = e[i], tn = e[i + 1];
+                const bool forced = sample_at(t, tab.col(ph.fen), te) > half;
+                // the force pins moved inside this window: neither the loop's nor the forced
+                // selection holds all of it, so the edge is not judged
+                if (forced != (sample_at(t, tab.col(ph.fen), tn) > half)) continue;
+                bool sel_plus;
+                if (forced)
+                    sel_plus = sample_at(t, tab.col(ph.fval), te) > half;
+                else
+                    sel_plus = sample_at(t, tab.col(ph.other), te) > half;
+                const double th = sample_at(t, tab.col(sel_plus ? ph.thp : ph.thm), te);
+                const double x = sample_at(t, vin, te);
+                const double od = x - th;
+                const bool before = sample_at(t, d, te) > half;
+                const bool after = sample_at(t, d, tn) > half;
+                if (!forced && std::fabs(od) >= 10e-3 && after != (od > 0)) {
+                    char buf[200];
+                    std::snprintf(buf, sizeof buf,
+                                  "phase %s, edge at %.3f ns: input %+.1f mV, threshold %+.1f mV, "
+                                  "decided %d",
+                                  ph.name.c_str(), te * 1e9, x * 1e3, th * 1e3, after ? 1 : 0);
+                    throw MeasureError(std::string("wrong decision: ") + buf);
+                }
+                const double fc = first_change(t, d, te, tn, half);
+                if (fc >= 0 && (tcd < 0 || fc < tcd)) tcd = fc;
+                if (forced) {
+                    auto& s = sweeps[std::lround(th * 1e4)];
+                    s.x.push_back(x);
+                    s.d.push_back(after ? 1 : 0);
+                    s.th = th;
+                    continue;
+                }
+                if (std::fabs(od) < 10e-3 || std::fabs(od) > 25e-3) continue;
+                if (before == (od > 0)) continue;  // output need not change: nothing to time
+                const double ts = settle_time(t, d, te, tn, half, od > 0);
+                std::printf("# phase %s edge %.3f ns overdrive %+.1f mV: %.1f ps\n",
+                            ph.name.c_str(), te * 1e9, od * 1e3, ts * 1e12);
+                if (od > 0) {
+                    pos.push_back(ts);
+                    ++n_pos;
+                } else {
+                    neg.push_back(ts);
+                    ++n_neg;
+                }
+            }
+            if (n_pos == 0 || n_neg == 0)
+                throw MeasureError("phase " + ph.name + ": no decision-time case of each sign");
+            if (sweeps.size() != 2)
+                throw MeasureError("phase " + ph.name + ": forced sweeps at " +
+                                   std::to_string(sweeps.size()) + " thresholds, expected 2");
+            const Sweep& lo = sweeps.begin()->second;
+            const Sweep& hi = sweeps.rbegin()->second;
+            const double trip_lo = trip_point(lo.x, lo.d);
+            const double trip_hi = trip_point(hi.x, hi.d);
+            const double g = (trip_hi - trip_lo) / (hi.th - lo.th);
+            const double offset = 0.5 * (trip_hi + trip_lo) - g * 0.5 * (hi.th + lo.th);
+            std::printf("# phase %s: trips %+.2f mV at %+.1f mV, %+.2f mV at %+.1f mV\n",
+                        ph.name.c_str(), trip_lo * 1e3, lo.th * 1e3, trip_hi * 1e3, hi.th * 1e3);
+            std::cout << figure_line("threshold_gain_" + ph.name, g) << "\n";
+            std::cout << figure_line("trip_offset_mv_" + ph.name, offset * 1e3) << "\n";
+            gains.push_back(g);
+        }
+        if (tcd < 0) throw MeasureError("the outputs never changed: no contamination delay");
+
+        // kickback: deviation of the pin input from the source once the source has been still
+        // (from the second ck180 edge on: before it, no slicer has yet reset while another
+        // evaluates, and the first evaluations start from the operating point, not a reset)
+        const auto e180 = edges(t, tab.col("ck180"), half, true);
+        if (e180.size() < 2) throw MeasureError("fewer than 2 ck180 edges");
+        double kick = -1;
+        std::size_t still_from = 0;
+        for (std::size_t i = 1; i < t.size(); ++i) {
+            if (std::fabs(vin[i] - vin[i - 1]) > 1e-4) still_from = i;
+            if (t[i] >= e180[1] && t[i] - t[still_from] >= 600e-12)
+                kick = std::max(kick, std::fabs(vpin[i] - vin[i]));
+        }
+        if (kick < 0) throw MeasureError("the input never held still for 600 ps: no kickback");
+
+        double pmax = 0, nmax = 0;
+        for (double x : pos) pmax = std::max(pmax, x);
+        for (double x : neg) nmax = std::max(nmax, x);
+        std::cout << figure_line("tdec_pos_ps", pmax * 1e12) << "\n";
+        std::cout << figure_line("tdec_neg_ps", nmax * 1e12) << "\n";
+        std::cout << figure_line("tdec_ps", worst_delay(pmax, nmax) * 1e12) << "\n";
+        std::cout << figure_line("tcd_ps", tcd * 1e12) << "\n";
+        std::cout << figure_line("kickback_mvd", kick * 1e3) << "\n";
+        std::cout << figure_line("threshold_gain", 0.5 * (gains[0] + gains[1])) << "\n";
+        return 0;
+    } catch (const std::exception& ex) {
+        std::cerr << "slicer_post: " << ex.what() << "\n";
+        return 1;
+    }
+}

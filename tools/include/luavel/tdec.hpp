@@ -1,0 +1,55 @@
+// Timing measurements on sampled waveforms (ngspice transient output, non-uniform time steps):
+// threshold crossings, clock edges, the settling time of a decision after its clock edge, the
+// first change after an edge (contamination delay), and the trip point of a decision ramp.
+// Every function that cannot make its figure throws MeasureError; none returns a default.
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace luavel {
+
+struct MeasureError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Crossing {
+    double t;     // interpolated time at which the waveform passes the level
+    bool rising;  // true when the waveform goes from below to above the level
+};
+
+// All crossings of `level` in time order (linear interpolation between samples). A sample that
+// sits exactly on the level counts with the side it leaves to. t and v must have equal size >= 2
+// and t must increase.
+std::vector<Crossing> crossings(const std::vector<double>& t, const std::vector<double>& v,
+                                double level);
+
+// Times of the rising (or falling) crossings of `level`: the clock edges.
+std::vector<double> edges(const std::vector<double>& t, const std::vector<double>& v, double level,
+                          bool rising);
+
+// Linear interpolation of v at time x (x inside [t.front(), t.back()]).
+double sample_at(const std::vector<double>& t, const std::vector<double>& v, double x);
+
+// A decision's settling: the output must end the window [t_edge, t_end] on the expected side of
+// `level` (expect_high) having started it on the other side, and the result is the time from
+// t_edge to its last crossing inside the window ("crosses and stays"). A glitch that crosses and
+// comes back does not count; an output that never changes, or ends on the wrong side, throws.
+double settle_time(const std::vector<double>& t, const std::vector<double>& v, double t_edge,
+                   double t_end, double level, bool expect_high);
+
+// The contamination delay after one edge: time from t_edge to the first crossing of `level` in
+// [t_edge, t_end], or a negative value when the output does not cross in the window.
+double first_change(const std::vector<double>& t, const std::vector<double>& v, double t_edge,
+                    double t_end, double level);
+
+// The worst (largest) of two delays; throws if either is not a finite, non-negative delay.
+double worst_delay(double a, double b);
+
+// Trip point of a monotonic decision sweep: x values (any order) with their decisions. Sorted by
+// x, the decisions must be all 0 then all 1 with exactly one step; the trip is the midpoint of
+// the last 0 and the first 1. Throws when there is no step, more than one, or ties in x.
+double trip_point(std::vector<double> x, std::vector<int> decision);
+
+}  // namespace luavel

@@ -1,0 +1,109 @@
+#include "luavel/tdec.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <numeric>
+
+namespace luavel {
+
+namespace {
+void check_waveform(const std::vector<double>& t, const std::vector<double>& v) {
+    if (t.size() != v.size()) throw MeasureError("time and value vectors differ in length");
+    if (t.size() < 2) throw MeasureError("waveform has fewer than two samples");
+    for (std::size_t i = 1; i < t.size(); ++i)
+        if (!(t[i] > t[i - 1])) throw MeasureError("time does not increase at sample " +
+                                                   std::to_string(i));
+}
+}  // namespace
+
+std::vector<Crossing> crossings(const std::vector<double>& t, const std::vector<double>& v,
+                                double level) {
+    check_waveform(t, v);
+    std::vector<Crossing> out;
+    bool above = v[0] > level;
+    for (std::size_t i = 1; i < v.size(); ++i) {
+        const bool now = v[i] > level;
+        if (now == above) continue;
+        const double dv = v[i] - v[i - 1];
+        const double f = dv != 0 ? (level - v[i - 1]) / dv : 0.0;
+        out.push_back({t[i - 1] + f * (t[i] - t[i - 1]), now});
+        above = now;
+    }
+    return out;
+}
+
+std::vector<double> edges(const std::vector<double>& t, const std::vector<double>& v, double level,
+                          bool rising) {
+    std::vector<double> out;
+    for (const auto& c : crossings(t, v, level))
+        if (c.rising == rising) out.push_back(c.t);
+    return out;
+}
+
+double sample_at(const std::vector<double>& t, const std::vector<double>& v, double x) {
+    check_waveform(t, v);
+    if (x < t.front() || x > t.back()) throw MeasureError("time outside the waveform");
+    const auto it = std::upper_bound(t.begin(), t.end(), x);
+    if (it == t.end()) return v.back();
+    const std::size_t i = static_cast<std::size_t>(it - t.begin());
+    if (i == 0) return v.front();
+    const double f = (x - t[i - 1]) / (t[i] - t[i - 1]);
+    return v[i - 1] + f * (v[i] - v[i - 1]);
+}
+
+double settle_time(const std::vector<double>& t, const std::vector<double>& v, double t_edge,
+                   double t_end, double level, bool expect_high) {
+    if (!(t_end > t_edge)) throw MeasureError("settling window is empty");
+    const bool start_high = sample_at(t, v, t_edge) > level;
+    const bool end_high = sample_at(t, v, t_end) > level;
+    if (end_high != expect_high)
+        throw MeasureError(std::string("output ends the window ") + (end_high ? "high" : "low") +
+                           ", expected " + (expect_high ? "high" : "low"));
+    if (start_high == expect_high)
+        throw MeasureError("output already on the expected side at the edge: nothing to time");
+    double last = -1;
+    for (const auto& c : crossings(t, v, level))
+        if (c.t >= t_edge && c.t <= t_end) last = c.t;
+    if (last < 0) throw MeasureError("no crossing inside the window");
+    return last - t_edge;
+}
+
+double first_change(const std::vector<double>& t, const std::vector<double>& v, double t_edge,
+                    double t_end, double level) {
+    if (!(t_end > t_edge)) throw MeasureError("window is empty");
+    for (const auto& c : crossings(t, v, level))
+        if (c.t >= t_edge && c.t <= t_end) return c.t - t_edge;
+    return -1.0;
+}
+
+double worst_delay(double a, double b) {
+    if (!std::isfinite(a) || !std::isfinite(b) || a < 0 || b < 0)
+        throw MeasureError("a delay is missing or negative");
+    return std::max(a, b);
+}
+
+double trip_point(std::vector<double> x, std::vector<int> decision) {
+    if (x.size() != decision.size()) throw MeasureError("trip sweep: sizes differ");
+    if (x.size() < 2) throw MeasureError("trip sweep: fewer than two points");
+    std::vector<std::size_t> idx(x.size());
+    std::iota(idx.begin(), idx.end(), 0);
+    std::sort(idx.begin(), idx.end(), [&](std::size_t a, std::size_t b) { return x[a] < x[b]; });
+    int steps = 0;
+    double trip = 0;
+    for (std::size_t k = 1; k < idx.size(); ++k) {
+        const double x0 = x[idx[k - 1]], x1 = x[idx[k]];
+        if (!(x1 > x0)) throw MeasureError("trip sweep: two points at the same input");
+        const int d0 = decision[idx[k - 1]], d1 = decision[idx[k]];
+        if ((d0 != 0 && d0 != 1) || (d1 != 0 && d1 != 1))
+            throw MeasureError("trip sweep: a decision is neither 0 nor 1");
+        if (d0 == d1) continue;
+        if (d0 == 1) throw MeasureError("trip sweep: decision falls as the input rises");
+        ++steps;
+        trip = 0.5 * (x0 + x1);
+    }
+    if (steps == 0) throw MeasureError("trip sweep: the decision never changes");
+    if (steps > 1) throw MeasureError("trip sweep: the decision changes more than once");
+    return trip;
+}
+
+}  // namespace luavel

@@ -7,8 +7,8 @@ built and simulated alone and still fit the lane.
 ## Files and names
 - One block a file: `analog/<cell>.spice` holds `.subckt <cell>`; a block's sub-blocks are in their
   own files in analog/ and the block `.include`s them by bare file name (signoff flattens them).
-- Leaf cells listed in signoff: rx_pad rx_term rx_ctle rx_clkbuf rx_div2 rx_thdac rx_slicer_quad
-  rx_demux4. Levels above (`analog/rx_slicer_bank.spice`, `analog/rx_lane.spice`) instantiate cells
+- Leaf cells listed in signoff: rx_pad rx_term rx_ctle rx_clkbuf rx_div2 rx_ldgen rx_thdac rx_slicer_quad
+  rx_retime rx_demux4. Levels above (`analog/rx_slicer_bank.spice`, `analog/rx_lane.spice`) instantiate cells
   by name and include nothing: a deck or command includes $SIGNOFF_NETLIST first, then them.
 - Buses are written MSB first as separate ports: `c2 c1 c0`, `code8 .. code0`, `q3 q2 q1 q0`.
 - Devices: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8` (and _lvt where a reason is
@@ -56,8 +56,24 @@ Forcing: fNen = 1 makes phase N's select latch pass slicer (fNval ? "+" : "-") o
   500 + D) between 1000 and 1500 ps and holds it for the ck0 edge at 2000 ps. So in one ck0 cycle
   the registers take d0 of the bit at 1000 ps and d180 of the bit at 500 ps; the bit order that
   follows is fixed in rx_demux4's header comment and tested by the lane's word compare.
+- Bit order (rx_demux4's header). Shift register: d enters s3 and moves to s0, so at the load
+  edge E(L) (ck0 edges E(n) at n ns) q(i) of the phase-0 demux is d0 of the bit sampled at the
+  ck0 edge E(L-5+i), and q(i) of the phase-180 demux is d180 of the bit sampled at the ck180 edge
+  E(L-5+i) - 500 ps. Each ck0 cycle pairs a phase-180 bit with the phase-0 bit 500 ps after it.
+  The lane wires rxd[7:0] with rxd[0] the earliest bit received:
+  rxd[2i] = q(i) of the phase-180 demux, rxd[2i+1] = q(i) of the phase-0 demux, i.e.
+  rxd[7:0] = {q3_0, q3_180, q2_0, q2_180, q1_0, q1_180, q0_0, q0_180}; the word's bits were
+  launched from E(L) - 5.5 ns (rxd[0]) to E(L) - 2 ns (rxd[7]), and the next word follows rxd[7].
+- Lane wiring of the clock and demux group: rx_clkbuf (ck0_in ck180_in from the bench);
+  rx_div2 #1 (ck0 ck0b -> ck500 ck500b); rx_div2 #2 (ck500 ck500b -> ck250 ck250b);
+  rx_ldgen (ports ck ckb c500 c250 ld rstb vdd vss: ck0 ck0b ck500 ck250 -> ld);
+  rx_retime (ports d ck ckb q vdd vss: d180 ck0 ck0b -> d180r);
+  rx_demux4 phase 0 (d0 ck0 ck0b ld -> q3_0..q0_0); rx_demux4 phase 180 (d180r ck0 ck0b ld ->
+  q3_180..q0_180); one rstb for both dividers, rx_ldgen and both demuxes.
 - ld is a one-in-four enable sampled on ck0; all eight outputs change together on one ck0 edge;
-  ck250 rises mid-way through the words' stable 4 ns.
+  ck250 (q of the second rx_div2) rises mid-way through the words' stable 4 ns: ld is the
+  dividers' state (ck500, ck250) = (1, 1) registered on ck0, so the load edge comes two ck0
+  cycles before ck250 rises (plus the two dividers' clock-to-q).
 
 ## Channel
 `channel/channel.spice` (generated, with its generator under tools/) holds

@@ -1,0 +1,34 @@
+# Lane: run time above the plan's estimate
+
+What failed: the plan (the architecture, CPU) counts about one CPU second a bit, about 5 CPU
+minutes a corner. The transistor lane costs far more.
+
+Profile (10 ns of the lane deck at tt, all blocks but the four DACs as transistors, the DACs
+stand-ins, ngspice `rusage all`; scratch deck build/lane/prof/a.sp, 2026-12-19, run beside other
+engineers' simulations on the shared machine):
+
+| item | value |
+|---|---|
+| circuit equations | 5644 (the channel alone: 1016) |
+| timepoints | 2317 (4.3 ps on average: the 5 ps maximum step binds nearly everywhere) |
+| Newton iterations | 11759, 5.1 a timepoint (reltol 1e-4 from the sign-off configuration) |
+| analysis time | 128 s: device load 74 s, factor 30 s, solve 13 s |
+
+With the four real rx_thdac the circuit has 11335 equations (an operating point of the full
+lane, build/lane/cnt/op.sp): each DAC's 21 steering cells, decoder and bias double the lane.
+
+Cause: the per-timepoint cost of about 700 BSIM4 devices (1700 with the DACs) at 5 ps steps and
+reltol 1e-4, not the channel (0.8 s for the same 10 ns alone, build/lane/prof/d.sp).
+
+Tried:
+- KLU instead of the default sparse solver: 4 min 18 s against 3 min 51 s for the same 30 ns
+  pulse run (build/lane/klu). Not used.
+- Device bypass (`.option bypass=1`): half the time in the 10 ns profile (64 s), but the pulse at
+  the CTLE output moved (code 4: h1 +10.7 mV against -7.4 mV without it, cursor 234 against
+  244 mV; build/lane/mix3 against build/lane/mix2). Rejected: the lane's figures must not
+  depend on a simulator shortcut.
+- Only the measured vectors are saved (`.save`), which keeps the memory of the 180 ns run small.
+
+Open: the lane's length is fixed by the specification (40 settling bits, 254 compared, the
+channel's and demux's latency); the maximum step (5 ps) and reltol stay. The figure for the
+full run is in lane-log.md once it has run.
