@@ -19,29 +19,29 @@
 .include rx_dig_inv.spice
 .subckt rx_clkbuf ck0_in ck180_in ck0 ck0b ck180 ck180b vdd vss
 * chain from ck0_in
-Xa1 ck0_in a1 vdd vss rx_dig_inv wn=1 wp=2.5   ; first stage small: ~9 fF on the 50 ohm input (0.5 ps)
-Xa2 a1 a2 vdd vss rx_dig_inv wn=3 wp=7.5       ; taper x3
-Xa3 a2 a3 vdd vss rx_dig_inv wn=8 wp=20          ; taper x3, drives the two final drivers on its side (145 um of gate)
+Xa1 ck0_in a1 vdd vss rx_dig_inv wn=1.5 wp=4.5   ; first stage small: ~9 fF on the 50 ohm input (0.5 ps)
+Xa2 a1 a2 vdd vss rx_dig_inv wn=4.5 wp=13       ; taper x3
+Xa3 a2 a3 vdd vss rx_dig_inv wn=12 wp=36          ; taper x3, drives the two final drivers on its side (145 um of gate)
 * chain from ck180_in, the same sizes
-Xb1 ck180_in b1 vdd vss rx_dig_inv wn=1 wp=2.5
-Xb2 b1 b2 vdd vss rx_dig_inv wn=3 wp=7.5
-Xb3 b2 b3 vdd vss rx_dig_inv wn=8 wp=20
+Xb1 ck180_in b1 vdd vss rx_dig_inv wn=1.5 wp=4.5
+Xb2 b1 b2 vdd vss rx_dig_inv wn=4.5 wp=13
+Xb3 b2 b3 vdd vss rx_dig_inv wn=12 wp=36
 * cross-coupled pairs between the chains (a(k) against b(k)); none on the first stage, where
 * they would fight the 50 ohm inputs' own edges
-Xx2a a2 b2 vdd vss rx_dig_inv wn=0.6 wp=1.5
-Xx2b b2 a2 vdd vss rx_dig_inv wn=0.6 wp=1.5
-Xx3a a3 b3 vdd vss rx_dig_inv wn=1.6 wp=4
-Xx3b b3 a3 vdd vss rx_dig_inv wn=1.6 wp=4
+Xx2a a2 b2 vdd vss rx_dig_inv wn=0.6 wp=1.8
+Xx2b b2 a2 vdd vss rx_dig_inv wn=0.6 wp=1.8
+Xx3a a3 b3 vdd vss rx_dig_inv wn=1.6 wp=4.8
+Xx3b b3 a3 vdd vss rx_dig_inv wn=1.6 wp=4.8
 * final drivers
-Xo0 a3 ck0 vdd vss rx_dig_inv wn=16 wp=40         ; ck0: ~160 fF (quad phase 0, demuxes, divider, trunk)
-Xo0b b3 ck0b vdd vss rx_dig_inv wn=16 wp=40       ; ck0b: the same load as ck0
-Xo180 b3 ck180 vdd vss rx_dig_inv wn=9 wp=22     ; ck180: ~90 fF, scaled to its load so its delay matches ck0
-Xo180b a3 ck180b vdd vss rx_dig_inv wn=9 wp=22   ; ck180b: as ck180
+Xo0 a3 ck0 vdd vss rx_dig_inv wn=24 wp=70         ; ck0: ~160 fF (quad phase 0, demuxes, divider, trunk)
+Xo0b b3 ck0b vdd vss rx_dig_inv wn=24 wp=70       ; ck0b: the same load as ck0
+Xo180 b3 ck180 vdd vss rx_dig_inv wn=13 wp=38     ; ck180: ~90 fF, scaled to its load so its delay matches ck0
+Xo180b a3 ck180b vdd vss rx_dig_inv wn=13 wp=38   ; ck180b: as ck180
 * output cross-coupled pairs, weak (1/24 of the driver): keep true and complement together
-Xy0a ck0 ck0b vdd vss rx_dig_inv wn=2 wp=5
-Xy0b ck0b ck0 vdd vss rx_dig_inv wn=2 wp=5
-Xy1a ck180 ck180b vdd vss rx_dig_inv wn=1.2 wp=3
-Xy1b ck180b ck180 vdd vss rx_dig_inv wn=1.2 wp=3
+Xy0a ck0 ck0b vdd vss rx_dig_inv wn=1 wp=3
+Xy0b ck0b ck0 vdd vss rx_dig_inv wn=1 wp=3
+Xy1a ck180 ck180b vdd vss rx_dig_inv wn=0.6 wp=1.8
+Xy1b ck180b ck180 vdd vss rx_dig_inv wn=0.6 wp=1.8
 * estimated wires
 Cwa1 a1 vss 2f           ; 10 um between stages
 Cwb1 b1 vss 2f

@@ -35,4 +35,9 @@ Xfspc s ck fsp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * outputs
 Xq s q vdd vss rx_dig_inv wn=0.64 wp=1.28     ; q = not s: 1.5x unit, drives the next flop or mux and ~10 fF of wire
 Xqb x qb vdd vss rx_dig_inv wn=0.42 wp=0.84   ; qb = not x: unit, drives a divider's feedback or nothing
+* estimated wires inside the flop (its q, qb and pins carry theirs in the cell that places it)
+Cwm m vss 1f                                  ; 5 um
+Cwmb mb vss 1f                                ; 5 um, to the slave pass gate and the keeper
+Cws s vss 1f                                  ; 5 um
+Cwx x vss 1f                                  ; 5 um
 .ends rx_dig_dff

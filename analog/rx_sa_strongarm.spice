@@ -10,11 +10,13 @@
 *        ck        evaluate while high (CMOS, from rx_clkbuf)
 *        xp xn     outputs, both high in reset; xn low = 1, xp low = 0 (to the SR latch)
 .subckt rx_sa_strongarm inp inn thp thn ck xp xn vdd vss
-* tail: on while ck high; wide and short so that it does not limit the integration current
-XMt  tail ck   vss  vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail: on while ck high; wide and short so that it does not limit the integration current at
+* the lowest input common mode (1.05 V at ss: 441 ps with 8 um, 385 ps with 16 um, slicer bench)
+XMt  tail ck   vss  vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * main pair: W*L = 2.4 um2 a device keeps its Vt sigma near 2.7 mV (Avt 3.36 mV*um and the
-* kit's small-device factors), so four input devices give about 5.3 mV input-referred; L = 0.3
-* rather than 0.15 for matching at the same area with less drain capacitance on p and q
+* kit's small-device factors); a Vt step on one input device moves the trip by 0.94 of it, so
+* the four input devices give about 5 mV input-referred; L = 0.3 rather than 0.15 for matching
+* at the same area with less drain capacitance on p and q
 XM1  p    inp  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2  q    inn  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * aux pair, equal to the main pair (threshold gain near 1 at the same common mode)
@@ -27,11 +29,14 @@ XK1  q    inp  q    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XK2  p    inn  p    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XK1a q    thn  q    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XK2a p    thp  p    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* NMOS latch pair: half the input pair's width keeps p/q small; L min for regeneration speed
-XM3  xn   xp   p    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4  xp   xn   q    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS latch pair: restores the losing side to vdd; 3 um against the 4 um NMOS (mobility ~2.5x
-* lower) keeps the regeneration gm balanced without loading xp/xn too much
+* NMOS latch pair: a Vt step here moves the trip by 0.44 of it (offset bench with a 10 mV gate
+* step, tt), so at 4 um (6.9 mV a device) it added 4.3 mV of offset sigma; 8 um (4.5 mV a
+* device) brings that to 2.8 mV for 10 ps at ss. L min for regeneration speed
+XM3  xn   xp   p    vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4  xp   xn   q    vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* PMOS latch pair: restores the losing side to vdd; it turns on only late in the regeneration,
+* so its mismatch hardly reaches the input (a 10 mV gate step moved the trip by < 0.3 mV) and
+* minimum L with 3 um keeps xp/xn light
 XM5  xn   xp   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM6  xp   xn   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * reset switches: precharge the outputs and p/q within the 500 ps low phase. Each evaluation

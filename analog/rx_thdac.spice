@@ -3,14 +3,16 @@
 * +-20% at the slicer, range >= +-400 mV at the smallest LSB, monotonic, settled in 50 ns after
 * a code change, about 0.3 mW.
 *
-*   vthp - vthn = code * LSB,   LSB = 2 * Iu * Ro,   Iu = IREF / 1024,   Ro = 12.8 kohm
+*   vthp - vthn = code * LSB,   LSB = 2 * Iu * Ro,   Iu = IREF / 1024,   Ro = 12.7 kohm
 *
 * Current steering into a replica of the CTLE's load. 513 unit sinks of Iu (98 nA at IREF =
 * 100 uA) hang from one gate line; the code steers each cell's units into vthn (raising
 * vthp - vthn) or into vthp. A fixed unit always on the vthp side makes code 0 exactly 0:
 * with u = c + 256 units on vthn and 511 - u + 1 on vthp, vthp - vthn = 2 c Iu Ro.
-* Full scale -640.0 .. +637.5 mV at tt. The upper four bits of u drive fifteen 32-unit cells
-* as a thermometer, the lower five binary cells (rx_thdac_dec, rx_thdac_cell).
+* The upper four bits of u drive fifteen 32-unit cells as a thermometer, the lower five binary
+* cells (rx_thdac_dec, rx_thdac_cell). Ro is set for 2.46 mV at tt rather than 2.5 mV: the
+* resistor's corners (sheet +-14%, and 125 C or -40 C) then put ss and ff equally far from
+* 2.5 mV (+-17.5%), inside the +-20%.
 *
 * Load: the same structure as the CTLE's load (rx_ctle: RL = 250 ohm a side from a shared node,
 * Rcm = 90 ohm from vdd to it, 1.4 mA tails from 14 x IREF), scaled in impedance: Ro from the
@@ -20,7 +22,7 @@
 * temperature. The output CM copies the CTLE's: the total current 513 Iu = 0.501 IREF is
 * constant, so
 *   vdd - CM = 0.501 IREF (Rc + Ro/2)  =  IREF (14 x 250 + 28 x 90) = 0.602 V at tt
-* gives Rc = 5.62 kohm: the CM sits at vdd - 0.60 V (1.20 V at tt) whatever the code.
+* gives Rc = 5.68 kohm: the CM sits at vdd - 0.60 V (1.20 V at tt) whatever the code.
 *
 * Cells: each cell's sinks sit under one cascode (gate vbc), so the switch node, which follows
 * whichever output takes the current, neither moves the sinks' drains nor kicks vbn through
@@ -33,18 +35,17 @@
 * note dac-cm-kickback): they hold both the difference and the common mode.
 *
 * Power: IREF (from the bench or lane reference, drawn from this block's vdd) 100 uA, three
-* 6.25 uA mirror legs, the DAC 50 uA: about 169 uA, 0.30 mW at 1.8 V. The decoder is static.
+* 3.1 uA mirror legs, the DAC 50 uA: about 160 uA, 0.29 mW at 1.8 V. The decoder is static.
 *
 * Measured (benches/dac.sp, `signoff sim signoff/luavel.toml dac --corner tt|ss|ff`, schematic):
 *                  tt       ss       ff
-*   lsb_mv         2.459    2.938    2.062      (2.5 mV +-20%: 2.0 .. 3.0)
-*   range_pos_mv   627.1    749.2    525.7      range_neg_mv -629.6 / -752.2 / -527.8
-*   dnl_max_lsb    0.012    0.018    0.019      inl_max_lsb 0.015 / 0.028 / 0.015; monotonic
-*   out_cm_v       1.209    1.005    1.394      (the CTLE's replica: vdd - 0.60 V x R's corner)
-*   p_uw           303      288      319
-*   settle_ns      29.4     40.4     21.2       (worst code change = the full-scale step)
-* With mismatch (scratch runs of the tt deck with the kit's mismatch on, build/dac/mc/): see the
-* note dac-mismatch.
+*   lsb_mv         2.463    2.935    2.064      (2.5 mV +-20%: 2.0 .. 3.0)
+*   range_pos_mv   628.1    748.4    526.3      range_neg_mv -630.6 / -751.4 / -528.4
+*   dnl_max_lsb    0.015    0.022    0.024      inl_max_lsb 0.019 / 0.034 / 0.018; monotonic
+*   out_cm_v       1.203    0.999    1.389      (the CTLE's replica: vdd - 0.60 V x R's corner)
+*   p_uw           290      275      305        (idd_ua 161.0 / 160.5 / 161.5)
+*   settle_ns      29.4     40.3     20.1       (worst code change = the full-scale step)
+* With the kit's mismatch (six seeds at tt, scratch): see the note dac-lsb-mismatch.
 *
 * Ports: code8 .. code0 (CMOS, from the logic), ibias (100 uA sunk into the pin), vthp vthn (to
 * the slicer's aux pair thNp/thNn), vdd, vss.
@@ -56,20 +57,23 @@
 .include rx_thdac_dec.spice
 
 .subckt rx_thdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vthp vthn vdd vss
-* --- bias: IREF into a diode of 16 units, 1/16 of it folded by a PMOS mirror into the unit
-* diode of 64 units of the cells' unit sink. Iu = IREF / 16 / 64 = IREF / 1024. Folding
-* saves the 1024-unit diode (4000 um2) that a direct mirror at Iu's density would need.
-Xmr ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.363 as=0.363 pd=3.08 ps=3.08 mult=16 m=16   $ reference diode, 16 units, 6.25 uA each; L = 2 for ratio accuracy
-Xmd nb1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.363 as=0.363 pd=3.08 ps=3.08   $ one unit: IREF/16 = 6.25 uA
-Xp0 nb1 nb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ PMOS diode, 6.25 uA; W/L = 2 keeps VSG near 1.1 V so nb1 leaves Xmd saturated at ss
-Xp1 vbn nb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ PMOS mirror 1:1, 6.25 uA into the unit diode
-Xmu ncd vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=64 m=64   $ unit diode, 64 units of the cells' sink: Iu = 6.25 uA / 64
-Xmuc vbn vbc ncd vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ the cells' cascode, 0.125 um a unit as in the cells: the diode sees the sinks' VDS, so Iu holds over corners
-* cascode gate: a third PMOS leg's 6.25 uA into a diode of W/L = 1 sets vbc near Vt + 0.25 V
-* (0.75 V at tt): the cascodes (VGS near Vt) leave the sinks 0.25..0.35 V, and the switch node
-* needs only vbc - Vt + 0.1 V, below the lowest output (0.63 V at ss, code -256).
-Xp2 vbc nb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ PMOS mirror 1:1, 6.25 uA into the cascode bias diode
-Xmc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode bias diode, W/L = 0.33: vbc about 0.3 V over the cascodes' VGS
+* --- bias: IREF into a diode of 32 units, 1/32 of it folded by a PMOS mirror into the unit
+* diode of 32 units of the cells' unit sink. Iu = IREF / 32 / 32 = IREF / 1024. Folding
+* saves the 1024-unit diode (4000 um2) that a direct mirror at Iu's density would need; the
+* three folded legs cost 9.4 uA. The fold's mismatch sets the LSB's sigma, so its devices are
+* large and run at VGS - Vt near 0.3 V: about 1% sigma on Iu in all (0.7% Xmr/Xmd, 0.6% the
+* PMOS pair, 0.6% the unit diode against the cells).
+Xmr ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=32 m=32   $ reference diode, 32 units of 3.1 uA; 9 um2 and VGS - Vt near 0.3 V: 0.7% sigma on Xmd's share
+Xmd nb1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ one unit: IREF/32 = 3.1 uA
+Xp0 nb1 nb1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ PMOS diode, 3.1 uA; W/L = 1 keeps VSG near 1.2 V so nb1 leaves Xmd saturated at ss; 64 um2 for 0.6% sigma
+Xp1 vbn nb1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ PMOS mirror 1:1, 3.1 uA into the unit diode, matched to Xp0
+Xmu ncd vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=32 m=32   $ unit diode, 32 units of the cells' sink: Iu = 3.1 uA / 32
+Xmuc vbn vbc ncd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ the cells' cascode, 0.125 um a unit as in the cells: the diode sees the sinks' VDS, so Iu holds over corners
+* cascode gate: a third PMOS leg's 3.1 uA into a diode of W/L = 1/6 sets vbc about 0.3 V over
+* the cascodes' VGS (1.0 V at ss), so the sinks keep 0.3 V of VDS, and the switch node needs
+* only about 0.45 V, below the lowest output (0.63 V at ss, code -256).
+Xp2 vbc nb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ the same W/L, about 3.1 uA into the cascode bias diode (its accuracy does not matter)
+Xmc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ cascode bias diode: vbc near 1.0 V at ss
 
 * --- code path: input buffers and the thermometer decoder
 Xdec code8 code7 code6 code5 code4 code3 code2 code1 code0
@@ -101,9 +105,9 @@ Xb0  q0  q0b  vthp vthn vbn vbc vss rx_thdac_cell n=1
 Xbx  vss vdd  vthp vthn vbn vbc vss rx_thdac_cell n=1   $ the fixed unit on vthp: code 0 -> 0 V
 
 * --- load: replica of the CTLE's load (see the header), res_high_po 1.41 um wide
-Xrc vdd vtop vss sky130_fd_pr__res_high_po w=1.41 l=23.16   $ Rc = 5.62 kohm: CM at vdd - 0.60 V
-Xrp vtop vthp vss sky130_fd_pr__res_high_po w=1.41 l=54.37  $ Ro = 12.8 kohm: LSB = 2 Iu Ro = 2.5 mV
-Xrn vtop vthn vss sky130_fd_pr__res_high_po w=1.41 l=54.37  $ Ro, matched to Xrp
+Xrc vdd vtop vss sky130_fd_pr__res_high_po w=1.41 l=23.41   $ Rc = 5.68 kohm: CM at vdd - 0.60 V
+Xrp vtop vthp vss sky130_fd_pr__res_high_po w=1.41 l=53.87  $ Ro = 12.7 kohm: LSB = 2 Iu Ro = 2.46 mV at tt, 2.0..3.0 mV at ff..ss
+Xrn vtop vthn vss sky130_fd_pr__res_high_po w=1.41 l=53.87  $ Ro, matched to Xrp
 * --- hold capacitors, one from each output to vss: differential time constant near 4 ns at
 * tt, 5 ns at ss (settling), and they hold the common mode too, which the aux pair's tail kicks
 * every clock (see the header); 275 fF of MIM at 2 fF/um2 each

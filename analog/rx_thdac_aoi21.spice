@@ -7,4 +7,6 @@ Xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 Xpa1 n a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ in series with b: 2x
 Xpa2 n a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ in series with b: 2x
 Xpb y b n vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94   $ in series with a1|a2: 2x
+* no wire load inside: its nets are a few um; the lines between gates are loaded where they
+* run (rx_thdac_dec)
 .ends rx_thdac_aoi21

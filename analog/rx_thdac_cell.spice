@@ -18,4 +18,7 @@ Xcc ns vbc nc vss sky130_fd_pr__nfet_01v8 w={max(0.42, n*0.125)} l=0.5 ad={max(0
 * the outputs stays near 0.5 fF each. Off switches have Vgs = -1 V: no leakage worth counting.
 Xswn vthn on ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ to vthn when on
 Xswp vthp onb ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ to vthp when off
+* estimated wire loads (about 0.2 fF/um)
+Cwnc nc vss {0.2f*n + 1f}   $ drain strap along the n sinks (about 1 um a unit) and 5 um to the cascode
+Cwns ns vss 1f              $ 5 um from the cascode to the two switches
 .ends rx_thdac_cell

@@ -87,4 +87,45 @@ Cwh1 h1 vss 6f   $ 30 um to seven gates
 Cwh3 h3 vss 6f   $ 30 um to seven gates
 Cwl1 l1 vss 4f   $ 20 um to four gates
 Cwl3 l3 vss 4f   $ 20 um to four gates
+* the outputs run 20 um (4 fF) on to the cells' switch gates
+Cwt1 t1 vss 4f
+Cwt2 t2 vss 4f
+Cwt3 t3 vss 4f
+Cwt4 t4 vss 4f
+Cwt5 t5 vss 4f
+Cwt6 t6 vss 4f
+Cwt7 t7 vss 4f
+Cwt8 t8 vss 4f
+Cwt9 t9 vss 4f
+Cwt10 t10 vss 4f
+Cwt11 t11 vss 4f
+Cwt12 t12 vss 4f
+Cwt13 t13 vss 4f
+Cwt14 t14 vss 4f
+Cwt15 t15 vss 4f
+Cwt1b t1b vss 4f
+Cwt2b t2b vss 4f
+Cwt3b t3b vss 4f
+Cwt4b t4b vss 4f
+Cwt5b t5b vss 4f
+Cwt6b t6b vss 4f
+Cwt7b t7b vss 4f
+Cwt8b t8b vss 4f
+Cwt9b t9b vss 4f
+Cwt10b t10b vss 4f
+Cwt11b t11b vss 4f
+Cwt12b t12b vss 4f
+Cwt13b t13b vss 4f
+Cwt14b t14b vss 4f
+Cwt15b t15b vss 4f
+Cwq4 q4 vss 4f
+Cwq3 q3 vss 4f
+Cwq2 q2 vss 4f
+Cwq1 q1 vss 4f
+Cwq0 q0 vss 4f
+Cwq4b q4b vss 4f
+Cwq3b q3b vss 4f
+Cwq2b q2b vss 4f
+Cwq1b q1b vss 4f
+Cwq0b q0b vss 4f
 .ends rx_thdac_dec

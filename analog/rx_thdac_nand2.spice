@@ -5,4 +5,6 @@ Xna y a m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps
 Xnb m b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ stack of two: 2x minimum
 Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ as the inverter's PMOS
 Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ as the inverter's PMOS
+* no wire load inside: its nets are a few um; the lines between gates are loaded where they
+* run (rx_thdac_dec)
 .ends rx_thdac_nand2

@@ -40,7 +40,7 @@ Cld ld 0 30f              ; both demuxes' load mux (estimate: ldb inverter and f
 .control
 set num_threads=1
 * 1) 1 GHz
-tran 10p 12n
+tran 1p 12n 0 2p
 let vh = v(vdd)[0] / 2
 let v10 = v(vdd)[0] * 0.1
 let v90 = v(vdd)[0] * 0.9
@@ -95,7 +95,7 @@ echo "clk_power_mw = $&pck"
 * 2) 1.4 GHz, the dividers from reset
 alterparam fck = 1.4g
 reset
-tran 10p 14n
+tran 1p 14n 0 5p
 let vh2 = v(vdd)[0] / 2
 meas tran pin trig v(c0s) val=$&vh2 rise=10 targ v(c0s) val=$&vh2 rise=11
 meas tran p500 trig v(c500) val=$&vh2 rise=3 targ v(c500) val=$&vh2 rise=4

@@ -17,10 +17,11 @@ Luavel DAC bench: transfer, range, DNL, monotonicity, output CM, supply current 
 * with an offset-binary counter (bit k is 1 in the second half of each 2^(k+1) ts period from
 * tc); code8 (the sign, !u8) is PWL.
 *
-* dac_post (--ta --tfs --ts as below) reads dac.txt (time, v(thp), v(thn), i(vdd)) and prints
-* lsb_mv, range_pos_mv, range_neg_mv, zero_mv, dnl_max_lsb, inl_max_lsb, monotonic, out_cm_v,
-* idd_ua, p_uw, settle_ns (worst code change, to within 1/2 LSB of the held value) and
-* settle_fs_ns (worst of the two full-scale steps).
+* dac_post (--ta --tfs --ts as below) reads dac.txt (time, v(thp), v(thn), i(vdd), on a 1 ns
+* grid; the solver's steps are at most 10 ns) and prints lsb_mv (the DAC's own output step),
+* range_pos_mv, range_neg_mv, range_min_mv, zero_mv, dnl_max_lsb, inl_max_lsb, monotonic,
+* out_cm_v, cm_shift_mv, idd_ua, p_uw, settle_ns (worst code change, to within 1/2 LSB of the
+* held value) and settle_fs_ns (worst of the two full-scale steps). About 70 s of one core.
 
 .param ta = 100n
 .param tfs = 150n

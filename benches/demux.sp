@@ -4,11 +4,15 @@ demux bench: clocks, dividers, ld, retiming latch and both 1:4 demuxes at the co
 * rx_retime on d180; two rx_demux4 clocked by ck0. d0 and d180 come from small CMOS drivers (a
 * stage like the select latch's output) whose transitions land D after the clkbuf's ck0 / ck180
 * edges: the deck first measures the clock buffer's and the drivers' delays at the corner (a
-* 4 ns run), then shifts the data sources so that D is 440 ps (the allowed maximum, the second
-* review's case 1) and then 200 ps (a short D), and writes each run for demux_post, which prints
-* the setup and hold of every capture at the flops' pins, the word compare and the clock figures.
+* 6 ns run at a 2 ps step, written for the clock figures too: the flops are in reset then, and
+* their clock pins load ck0 and ck0b as in operation), then shifts the data sources so that D is
+* 440 ps (the allowed maximum, the second review's case 1) and then 200 ps (a short D), and
+* writes each run for demux_post, which prints the setup and hold of every capture at the flops'
+* pins, the word compare and the clock figures.
 * Data: PRBS7 (x^7 + x^6 + 1, seed all ones), bit k launched at the ck0 edge n (k = 2n, d0)
-* or the ck180 edge n (k = 2n + 1, d180), from n = 1; each run is 40 ns (reset until 3.6 ns, then about 8 words).
+* or the ck180 edge n (k = 2n + 1, d180), from n = 1. Reset until 3.6 ns; the D = 440 ps run
+* is 32 ns (6 words compared), the D = 200 ps run 24 ns (4 words): about 3 CPU minutes a corner
+* (the design review, R10).
 * Loads: the quad on each clock output, estimated 40 fF a phase output (two StrongARM tails
 * and a select latch's clock pins); the logic's flop on each demux output, 10 fF (pin and
 * 40 um); the gearbox's clock buffer on ck250, 20 fF; 100 um of route from the select latches to
@@ -94,11 +98,12 @@ set wr_singlescale
 set wr_vecnames
 save v(c0s) v(c1s) v(d0s) v(d180s) v(vdd) v(rstb) v(ck0) v(ck0b) v(ck180) v(ck180b) v(d0) v(d180) v(rt)
 + v(c500) v(c250) v(ld) v(xdm0.s3) v(xdm0.s2) v(xdm0.s1) v(xdm0.y3) v(xdm0.y2) v(xdm0.y1) v(xdm0.y0)
-+ v(xdm1.s3) v(xdm1.s2) v(xdm1.s1) v(xdm1.y3) v(xdm1.y2) v(xdm1.y1) v(xdm1.y0) v(xld.a1) v(xdv1.fb)
++ v(xdm1.s3) v(xdm1.s2) v(xdm1.s1) v(xdm1.y3) v(xdm1.y2) v(xdm1.y1) v(xdm1.y0) v(xld.n1) v(xld.l1) v(xdv1.fb)
 + v(xdv2.fb) v(q0_3) v(q0_2) v(q0_1) v(q0_0) v(q1_3) v(q1_2) v(q1_1) v(q1_0) i(vddck) i(vddd)
 * 1) delays at this corner: the clock buffer's (source to ck0 / ck180) and the drivers' (the
-*    mean of their first rise and first fall)
-tran 1p 5n 0 5p
+*    mean of their first rise and first fall); with a 2 ps step, this run also gives the
+*    clock figures (edges, duty, skew) with the real demux, latch and divider loads on ck0
+tran 1p 6n 0 2p
 let vh = v(vdd)[0] / 2
 meas tran tcb0 trig v(c0s) val=$&vh rise=2 targ v(ck0) val=$&vh rise=2
 meas tran tcb180 trig v(c1s) val=$&vh rise=2 targ v(ck180) val=$&vh rise=2
@@ -108,6 +113,7 @@ meas tran tdr180r trig v(d180s) val=$&vh rise=1 targ v(d180) val=$&vh rise=1
 meas tran tdr180f trig v(d180s) val=$&vh fall=1 targ v(d180) val=$&vh fall=1
 let tdr0 = (tdr0r + tdr0f) / 2
 let tdr180 = (tdr180r + tdr180f) / 2
+wrdata demux_clk.txt v(vdd) v(c0s) v(ck0) v(ck0b) v(ck180) v(ck180b)
 let off0l = tcb0 + 440p - tdr0
 let off180l = tcb180 + 440p - tdr180
 let off0s = tcb0 + 200p - tdr0
@@ -120,25 +126,25 @@ set o180s = $&off180s
 alterparam toff0 = $o0l
 alterparam toff180 = $o180l
 reset
-tran 20p 40n
-meas tran ick avg i(vddck) from=10n to=40n
-meas tran idm avg i(vddd) from=10n to=40n
+tran 20p 32n
+meas tran ick avg i(vddck) from=8n to=32n
+meas tran idm avg i(vddd) from=8n to=32n
 let pck = -ick * v(vdd)[0] * 1000
 let pdm = -idm * v(vdd)[0] * 1000
 echo "clk_power_mw = $&pck"
 echo "demux_power_mw = $&pdm"
 wrdata demux_d440.txt v(vdd) v(rstb) v(ck0) v(ck0b) v(ck180) v(ck180b) v(d0) v(d180) v(rt) v(c500) v(c250) v(ld)
 + v(xdm0.s3) v(xdm0.s2) v(xdm0.s1) v(xdm0.y3) v(xdm0.y2) v(xdm0.y1) v(xdm0.y0)
-+ v(xdm1.s3) v(xdm1.s2) v(xdm1.s1) v(xdm1.y3) v(xdm1.y2) v(xdm1.y1) v(xdm1.y0) v(xld.a1) v(xdv1.fb)
++ v(xdm1.s3) v(xdm1.s2) v(xdm1.s1) v(xdm1.y3) v(xdm1.y2) v(xdm1.y1) v(xdm1.y0) v(xld.n1) v(xld.l1) v(xdv1.fb)
 + v(xdv2.fb) v(q0_3) v(q0_2) v(q0_1) v(q0_0) v(q1_3) v(q1_2) v(q1_1) v(q1_0)
 * 3) D = 200 ps
 alterparam toff0 = $o0s
 alterparam toff180 = $o180s
 reset
-tran 20p 40n
+tran 20p 24n
 wrdata demux_d200.txt v(vdd) v(rstb) v(ck0) v(ck0b) v(ck180) v(ck180b) v(d0) v(d180) v(rt) v(c500) v(c250) v(ld)
 + v(xdm0.s3) v(xdm0.s2) v(xdm0.s1) v(xdm0.y3) v(xdm0.y2) v(xdm0.y1) v(xdm0.y0)
-+ v(xdm1.s3) v(xdm1.s2) v(xdm1.s1) v(xdm1.y3) v(xdm1.y2) v(xdm1.y1) v(xdm1.y0) v(xld.a1) v(xdv1.fb)
++ v(xdm1.s3) v(xdm1.s2) v(xdm1.s1) v(xdm1.y3) v(xdm1.y2) v(xdm1.y1) v(xdm1.y0) v(xld.n1) v(xld.l1) v(xdv1.fb)
 + v(xdv2.fb) v(q0_3) v(q0_2) v(q0_1) v(q0_0) v(q1_3) v(q1_2) v(q1_1) v(q1_0)
 .endc
 .end

@@ -3,8 +3,9 @@ Luavel slicer bench: decision time, contamination delay, kickback and threshold 
 * The quad as the lane uses it: the CTLE output drives inp/inn through its load (about 350 ohm a
 * side, 80 fF of its own drain and wire at the pin), the four rx_thdac outputs drive the threshold
 * pins through 350 ohm (the DAC's output sits on a replica of the CTLE load; 20 fF of wire each),
-* rx_clkbuf's last stage drives the clocks (two kit inverters per clock from a 50 ps ideal edge
-* behind 50 ohm: about 40 ps edges at the pins), and each of d0/d180 carries rx_demux4's input
+* rx_clkbuf's last stages drive the clocks (two kit inverters per clock, 5/2.5 and 20/10 um, from
+* a 50 ps ideal edge behind 50 ohm: 20-80% edges of about 54 ps at the pins at ss, the clock
+* buffer's 60 ps budget), and each of d0/d180 carries rx_demux4's input
 * latch (5 fF) and 20 um of wire (4 fF); the other select latch is inside the quad.
 *
 * Part 1 (1..22.5 ns), loop closed: slicer thresholds +-100 mV (0 = A0+ +100, 1 = A0- -100,
@@ -113,10 +114,10 @@ Xb1b c1b ck180b vdd 0 clkdrv
 
 .subckt clkdrv a y vdd vss
 Rs a a1 50
-XP1 y1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN1 y1 a1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP2 y  y1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN2 y  y1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP1 y1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XN1 y1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XP2 y  y1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XN2 y  y1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends clkdrv
 
 * --- decision loads: rx_demux4's input latch and 20 um of wire

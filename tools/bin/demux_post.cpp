@@ -6,16 +6,18 @@
 // names the run). For each run it prints, in ps:
 //   setup_TAG_ps, hold_TAG_ps   least setup and hold over every capture at the flops' pins:
 //       both demuxes' shift and load flops, the retiming latch (closing on ck0 falling), the
-//       ld generator's flop and both dividers' flops, each against its own clock pin;
+//       ld generator's two flops and both dividers' flops, each against its own clock pin;
 //   d0_TAG_ps, d180_TAG_ps     the data sources' measured D (median, from ck0 / ck180);
 //   errors_TAG, bits_TAG       the words loaded by ld and sampled on ck250's rising edge
 //       against the bits driven, in the bit order of rx_demux4 (rxd[j] launched at
 //       t_load - 5.5 ns + j * 0.5 ns);
 //   word_setup_TAG_ps, word_hold_TAG_ps   the words' stable time before and after ck250 rises;
-// then setup_ps, hold_ps, errors, bits over all runs, and from the first run the clock
-// buffer's edge_ps (worst 10-90 % transition of ck0 ck0b ck180 ck180b), duty_err_ps (worst
-// |high time - period/2|), skew_ps (ck180 rising against ck0 rising + half a period) and
-// comp_skew_ps (ck0b falling against ck0 rising). Exits non-zero if any figure can't be made.
+// then setup_ps, hold_ps, errors, bits over all runs. The file tagged "clk" (demux_clk.txt,
+// the deck's 6 ns delay run at a 2 ps step, the real loads on the clocks) gives the clock
+// buffer's figures instead, over its last 3 ns: delay_ps (source to ck0, rising, 50 %),
+// edge_ps (worst 10-90 % transition of ck0 ck0b ck180 ck180b), duty_err_ps (worst |high time -
+// period/2|), skew_ps (ck180 rising against ck0 rising + half a period) and comp_skew_ps (ck0b
+// falling against ck0 rising). Exits non-zero if any figure can't be made.
 #include "luavel/timing.hpp"
 #include "luavel/wrdata.hpp"
 
@@ -51,7 +53,8 @@ std::vector<Cap> capture_list() {
             c.push_back({dm, p + "y" + std::to_string(i) + ")", "v(ck0)", Edge::Rise});
     }
     c.push_back({"retime", "v(d180)", "v(ck0)", Edge::Fall});  // latch open while ck0 is high
-    c.push_back({"ldgen", "v(xld.a1)", "v(ck0)", Edge::Rise});
+    c.push_back({"ldgen", "v(xld.n1)", "v(ck0)", Edge::Rise});  // first flop <- state decode
+    c.push_back({"ldgen", "v(xld.l1)", "v(ck0)", Edge::Rise});  // second flop -> ld
     c.push_back({"div1", "v(xdv1.fb)", "v(ck0)", Edge::Rise});
     c.push_back({"div2", "v(xdv2.fb)", "v(c500)", Edge::Rise});
     return c;
@@ -76,7 +79,44 @@ void print_ps(const std::string& name, double seconds) {
     std::cout << figure_line(name, seconds * 1e12) << "\n";
 }
 
-RunResult one_run(const std::string& path, const std::string& tag, bool clock_figures) {
+void clock_run(const std::string& path) {
+    const Table tb = read_wrdata(path);
+    const auto& t = tb.col("time");
+    const double vdd = tb.col("v(vdd)").front();
+    if (!(vdd > 0.5)) throw InputError(path + ": v(vdd) is not a supply");
+    const double h = vdd / 2;
+    const double to = t.back(), from = to - 3e-9;
+    if (from < t.front() + 2e-9) throw InputError(path + ": record too short for the clock figures");
+    double edge = 0, duty = 0;
+    for (const char* n : {"v(ck0)", "v(ck0b)", "v(ck180)", "v(ck180b)"}) {
+        const auto& v = tb.col(n);
+        edge = std::max(edge, worst_transition(t, v, vdd, 0.1, 0.9, Edge::Rise, from, to));
+        edge = std::max(edge, worst_transition(t, v, vdd, 0.1, 0.9, Edge::Fall, from, to));
+        duty = std::max(duty, worst_duty_error(t, v, vdd, from, to));
+    }
+    const auto e0 = crossings(t, tb.col("v(ck0)"), h, Edge::Rise);
+    const auto e180 = crossings(t, tb.col("v(ck180)"), h, Edge::Rise);
+    const auto src = crossings(t, tb.col("v(c0s)"), h, Edge::Rise);
+    if (e0.size() < 3 || src.size() < 3) throw InputError(path + ": too few clock edges");
+    const double period = (e0.back() - e0.front()) / static_cast<double>(e0.size() - 1);
+    const double skew = worst_skew(e0, e180, period / 2, from, to);
+    const auto f0b = crossings(t, tb.col("v(ck0b)"), h, Edge::Fall);
+    const double comp = worst_skew(e0, f0b, 0.0, from, to);
+    // delay: the last source edge that has a ck0 edge after it, to that ck0 edge
+    double delay = -1;
+    for (double x : src) {
+        auto it = std::lower_bound(e0.begin(), e0.end(), x);
+        if (it != e0.end() && x >= from - 1e-9) delay = *it - x;
+    }
+    if (delay < 0) throw InputError(path + ": no source edge followed by ck0");
+    print_ps("delay_ps", delay);
+    print_ps("edge_ps", edge);
+    print_ps("duty_err_ps", duty);
+    print_ps("skew_ps", skew);
+    print_ps("comp_skew_ps", comp);
+}
+
+RunResult one_run(const std::string& path, const std::string& tag) {
     const Table tb = read_wrdata(path);
     const auto& t = tb.col("time");
     const double vdd = tb.col("v(vdd)").front();
@@ -86,7 +126,7 @@ RunResult one_run(const std::string& path, const std::string& tag, bool clock_fi
     const auto rst = crossings(t, tb.col("v(rstb)"), h, Edge::Rise);
     if (rst.empty()) throw InputError(path + ": rstb never rises");
     const double t_run = rst.front() + 1e-9;  // a cycle after reset for the registers
-    if (t_end < t_run + 20e-9) throw InputError(path + ": record too short after reset");
+    if (t_end < t_run + 15e-9) throw InputError(path + ": record too short after reset");
 
     RunResult rr;
     // Setup and hold of every capture.
@@ -169,24 +209,6 @@ RunResult one_run(const std::string& path, const std::string& tag, bool clock_fi
     print_ps("word_setup_" + tag + "_ps", ww.setup);
     print_ps("word_hold_" + tag + "_ps", ww.hold);
 
-    if (clock_figures) {
-        const double from = rst.front(), to = t_end - 1e-9;
-        double edge = 0, duty = 0;
-        for (const char* n : {"v(ck0)", "v(ck0b)", "v(ck180)", "v(ck180b)"}) {
-            const auto& v = tb.col(n);
-            edge = std::max(edge, worst_transition(t, v, vdd, 0.1, 0.9, Edge::Rise, from, to));
-            edge = std::max(edge, worst_transition(t, v, vdd, 0.1, 0.9, Edge::Fall, from, to));
-            duty = std::max(duty, worst_duty_error(t, v, vdd, from, to));
-        }
-        const double period = (e0.back() - e0.front()) / static_cast<double>(e0.size() - 1);
-        const double skew = worst_skew(e0, e180, period / 2, from, to);
-        const auto f0b = crossings(t, tb.col("v(ck0b)"), h, Edge::Fall);
-        const double comp = worst_skew(e0, f0b, 0.0, from, to);
-        print_ps("edge_ps", edge);
-        print_ps("duty_err_ps", duty);
-        print_ps("skew_ps", skew);
-        print_ps("comp_skew_ps", comp);
-    }
     return rr;
 }
 
@@ -200,16 +222,23 @@ int main(int argc, char** argv) {
     const char* dir = std::getenv("SIGNOFF_DIR");
     try {
         double setup = std::numeric_limits<double>::infinity(), hold = setup;
-        std::size_t errors = 0, bits = 0;
+        std::size_t errors = 0, bits = 0, runs = 0;
         for (int i = 1; i < argc; ++i) {
             std::string path = argv[i];
             if (dir && !path.empty() && path[0] != '/') path = std::string(dir) + "/" + path;
-            const RunResult r = one_run(path, tag_of(path), i == 1);
+            const std::string tag = tag_of(path);
+            if (tag == "clk") {
+                clock_run(path);
+                continue;
+            }
+            const RunResult r = one_run(path, tag);
+            ++runs;
             setup = std::min(setup, r.worst.setup);
             hold = std::min(hold, r.worst.hold);
             errors += r.words.errors;
             bits += r.words.bits;
         }
+        if (runs == 0) throw InputError("no data run given (only a clock file)");
         print_ps("setup_ps", setup);
         print_ps("hold_ps", hold);
         std::cout << figure_line("errors", static_cast<double>(errors)) << "\n";

@@ -61,12 +61,15 @@ namespace {
 using namespace luavel;
 
 // --- hand-set (see the header) ---------------------------------------------------------------
-constexpr int kCtleCode = 4;
-constexpr int kH1Code = 20;           // +-h1 in DAC LSBs
+constexpr int kCtleCode = 7;
+constexpr int kH1Code = -1;           // h1 in DAC LSBs, signed: "+" slicers get h1, "-" slicers -h1
 constexpr double kLsbMv = 2.5;        // DAC LSB referred to the slicer input, mV
-constexpr double kSampleOffsetPs = 300;  // pulse peak after the bit's start, less the clock delay
+constexpr double kSampleOffsetPs = 3026.75;  // pulse peak after the bit's start, less the clock delay
 const char* const kCodesFrom =
-    "placeholders before the first pulse run (behavioural stand-ins)";
+    "pulse runs at tt, 2026-12-19 (build/bin/lane --pulse --ctle N, codes 0..7): cursor less the "
+    "sum of |h-1|, |h2| .. |h14| is 58, 99, 140, 180, ~210, 226, 237, 244 mV for codes 0..7, so "
+    "code 7; there h1 = -3.7 mV = -1 LSB of 2.5 mV (the DAC's design LSB, its aux pair equal to the "
+    "main pair), peak 3237 ps after the bit's start, ck0_in to ck0 at the quad 210 ps";
 
 // --- the bench -------------------------------------------------------------------------------
 constexpr double kUi = 500e-12;
@@ -76,7 +79,7 @@ constexpr double kTxCm = 0.0;            // ground-referenced transmitter; the A
 constexpr unsigned kSeed = 0x7F;
 constexpr std::size_t kSettleBits = 40;
 constexpr std::size_t kComparedMin = 254;  // two PRBS7 periods
-constexpr std::size_t kLatencyBits = 60;   // channel, slicers, demux and word framing
+constexpr std::size_t kLatencyBits = 48;   // channel, slicers, demux and word framing
 constexpr double kCk0Rise = 200e-12;       // ck0_in ramp starts here (50 % at +25 ps), 1 ns period
 constexpr double kClkEdge = 50e-12;
 constexpr double kResetRelease = 3e-9;
@@ -437,7 +440,7 @@ int plot(const std::string& dir, const std::string& png) {
             i >= static_cast<long>(sent.size()))
             continue;
         const double th = sent[i - 1] ? th1 : th0;
-        for (double x = -kUi / 2; x <= kUi / 2 + 1e-15; x += 5e-12) {
+        for (double x = -kUi / 2; x <= kUi / 2 + 1e-15; x += 10e-12) {
             const double at = inst[k] + x;
             if (at < t.front() || at > t.back()) continue;
             dat << x * 1e12 << " " << value_at(t, v, at) * 1e3 - th << "\n";
@@ -449,7 +452,7 @@ int plot(const std::string& dir, const std::string& png) {
     const std::string datp = dir + "/eye_fold.dat";
     spit(datp, dat.str());
     std::ostringstream gp;
-    gp << "set terminal pngcairo size 640,420 font ',9'\nset output '" << png << "'\n"
+    gp << "set terminal png size 640,420 font ',9'\nset output '" << png << "'\n"
        << "set title \"rx_lane: eye at the selected slicer, " << info.at("corner") << ", " << n
        << " bits\\n" << info.at("run") << "\" noenhanced\n"
        << "set xlabel 'time from the slicer clock edge at the quad (ps)'\n"
@@ -497,9 +500,10 @@ int main(int argc, char** argv) {
         if (!exists(root + "/analog/rx_lane.spice")) die("run it from the project's root");
 
         std::cerr << "lane: corner " << corner << ", vdd " << vdd << " V\n"
-                  << "lane: hand-set codes: CTLE " << kCtleCode << ", thresholds +-" << kH1Code
-                  << " LSB of " << kLsbMv << " mV (+-" << kH1Code * kLsbMv
-                  << " mV at the slicer input), trims 0, sampling offset " << kSampleOffsetPs
+                  << "lane: hand-set codes: CTLE " << kCtleCode << "; h1 " << kH1Code << " LSB of "
+                  << kLsbMv << " mV (" << kH1Code * kLsbMv << " mV at the slicer input): codes "
+                  << kH1Code << " for the \"+\" slicers, " << -kH1Code
+                  << " for the \"-\" ones; trims 0; sampling offset " << kSampleOffsetPs
                   << " ps; from " << kCodesFrom << "\n";
         if (o.stand_in_all || !o.stand_in.empty())
             std::cerr << "lane: WARNING: behavioural stand-ins in the deck (debugging run)\n";
@@ -590,7 +594,7 @@ int main(int argc, char** argv) {
                      ? "signoff sim signoff/luavel.toml lane --corner " + corner
                      : "build/bin/lane in " + dir)
              << ((o.stand_in_all || !o.stand_in.empty()) ? " (with stand-ins)" : "")
-             << ": errors " << a.errors << " of " << a.compared << " bits, eye "
+             << "\\nerrors " << a.errors << " of " << a.compared << " bits, eye "
              << std::lround(eye.height * 1e3) << " mV\n";
         spit(dir + "/lane.info", info.str());
         return 0;

@@ -1,6 +1,7 @@
 #include <doctest/doctest.h>
 
 #include "luavel/tdec.hpp"
+#include "luavel/wrdata.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -109,4 +110,13 @@ TEST_CASE("tdec: garbled or empty waveforms fail") {
     CHECK_THROWS_AS(crossings({0, 1e-12}, {0}, 0.9), MeasureError);
     CHECK_THROWS_AS(crossings({0, 0}, {0, 1}, 0.9), MeasureError);  // time does not increase
     CHECK_THROWS_AS(sample_at({0, 1e-12}, {0, 1}, 5e-12), MeasureError);
+}
+
+TEST_CASE("tdec: garbled or empty wrdata for the slicer bench fails") {
+    CHECK_THROWS_AS(luavel::parse_wrdata(""), luavel::InputError);
+    CHECK_THROWS_AS(luavel::parse_wrdata("time ck0 d0\n0 0 0\n1e-12 0.9\n"), luavel::InputError);
+    CHECK_THROWS_AS(luavel::parse_wrdata("time ck0 d0\n0 0 zz\n"), luavel::InputError);
+    // a table without the output the bench needs is an error, not an empty waveform
+    auto t = luavel::parse_wrdata("time ck0\n0 0\n1e-12 1.8\n");
+    CHECK_THROWS_AS(t.col("d0"), luavel::InputError);
 }

@@ -3,8 +3,7 @@
 Every figure below comes from the transistor schematics (kit devices, junction areas, estimated
 wire loads) run by `signoff sim signoff/luavel.toml BENCH --corner C` from the project's root, at
 the locked corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high),
-ff (1.89 V, -40 C, low). None comes from a layout. Plots: doc/plots/ctle_response.png,
-doc/plots/return_loss.png.
+ff (1.89 V, -40 C, low). None comes from a layout.
 
 ## Blocks
 

@@ -72,8 +72,8 @@ Forcing: fNen = 1 makes phase N's select latch pass slicer (fNval ? "+" : "-") o
   q3_180..q0_180); one rstb for both dividers, rx_ldgen and both demuxes.
 - ld is a one-in-four enable sampled on ck0; all eight outputs change together on one ck0 edge;
   ck250 (q of the second rx_div2) rises mid-way through the words' stable 4 ns: ld is the
-  dividers' state (ck500, ck250) = (1, 1) registered on ck0, so the load edge comes two ck0
-  cycles before ck250 rises (plus the two dividers' clock-to-q).
+  dividers' state (ck500, ck250) = (0, 0) registered twice on ck0 (rx_ldgen's header), so the
+  load edge comes two ck0 cycles before ck250 rises (plus the two dividers' clock-to-q).
 
 ## Channel
 `channel/channel.spice` (generated, with its generator under tools/) holds

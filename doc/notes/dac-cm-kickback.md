@@ -1,9 +1,10 @@
 # rx_thdac: the slicers' tails kicked the threshold common mode by +-200 mV
 
 **What failed.** With the hold capacitor across the outputs (150 fF from vthp to vthn) and the
-outputs fed through Ro = 12.8 kohm, the four StrongARMs running at 1 GHz moved each threshold
-pair's common mode between 1.04 V (evaluating) and 1.44 V (reset) every cycle, against 1.21 V
-at DC, so the aux pair sampled at a common mode 0.2 V above the main pair's.
+outputs fed through Ro = 12.8 kohm (12.7 kohm since), the four StrongARMs running at 1 GHz
+moved each threshold pair's common mode between 1.04 V (evaluating) and 1.44 V (reset) every
+cycle, against 1.21 V at DC, so the aux pair sampled at a common mode 0.2 V above the main
+pair's.
 Run: scratch transient of rx_slicer_bank at tt (build/dac/kick.sp: codes +-40, clocks of 40 ps
 edges behind 50 ohm, the input from 250 ohm a side, 60 ns at 5 ps).
 
@@ -28,5 +29,5 @@ value at the edge and the bank's operating point in the same models (97.9 mV, sc
 build/dac/bank_op.sp) is a static offset that the trim and training take up.
 
 **Open.** The slicer bench drives its thresholds through 350 ohm (a stand-in for the DAC), so its
-kickback and threshold-gain figures do not include this DAC's 12.8 kohm outputs; the lane's
+kickback and threshold-gain figures do not include this DAC's 12.7 kohm outputs; the lane's
 bank does.

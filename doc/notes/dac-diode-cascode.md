@@ -15,4 +15,5 @@ density.
 **Fix.** The diode's cascode is 8 um (0.125 um a unit, as in the cells); the diode's drain and
 the sinks' drains then sit within 5 mV of each other (0.34 V at ss), and the full scale came back
 to +-750 mV at ss. The cascode gate's diode went from W/L = 1 to 1/3 so that the sinks keep about
-0.34 V of VDS at ss rather than 0.18 V.
+0.34 V of VDS at ss rather than 0.18 V (with the fold later halved to 3.1 uA: 4 um of diode
+cascode, a W/L of 1/4 for vbc, and 0.33 V on the sinks at ss).

@@ -16,6 +16,6 @@ Run: `signoff sim signoff/luavel.toml dac --corner ss` (settle_ns = 63.174, sett
 
 **Fix.** One cascode a cell (gate vbc, 0.125 um of width a unit, L = 0.5 um) between the sinks
 and the switches, the unit diode cascoded the same way so that it sees the sinks' VDS, and the
-hold capacitance cut to what 50 ns needs at ss. After the fix, with the hold capacitors as they
-now stand (275 fF from each output to vss, see dac-cm-kickback): see the datasheet figures in
-rx_thdac's header for settle_ns at tt, ss and ff.
+hold capacitance cut to what 50 ns needs at ss. With the hold capacitors as they now stand
+(275 fF from each output to vss, see dac-cm-kickback), `signoff sim signoff/luavel.toml dac
+--corner tt|ss|ff` gives settle_ns = 29.4 / 40.3 / 20.1 (the full-scale step is the worst).

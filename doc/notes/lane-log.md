@@ -21,11 +21,36 @@ stand-in too (100 nF, a 1 ns LC ladder, two RC sections a side):
 | pulse 1 | pad, term, ctle, clkbuf, div2, ldgen, retime, quad, demux4 | thdac, slicer_bank level, channel | build/lane/mix1, `--pulse` | ran; 30 ns in 230 s |
 | pulse 2 | the same and the channel (channel/channel.spice) | thdac, slicer_bank level | build/lane/mix2, `--pulse` | CTLE code 4: cursor 244 mV at 3.24 ns after the bit's start, h1 -7.4 mV, residual ISI (h-1, h2..h12) 34 mV; ck0_in to ck0 at the quad 284 ps |
 
-- rx_retime and rx_ldgen are cells of their own in analog/ but are not in signoff's netlist
-  (they are neither listed nor included by a listed cell): the signoff run of `lane` stopped with
-  "the netlist defines no subckt rx_retime". Open: they must reach the netlist (included by
-  rx_demux4.spice, or listed); the lane will not include analog/ files itself.
+- rx_retime and rx_ldgen are cells of their own in analog/ but were not in signoff's netlist
+  (neither listed nor included by a listed cell): the first `signoff sim signoff/luavel.toml lane
+  --corner tt` stopped with "the netlist defines no subckt rx_retime". Fixed by listing both as
+  leaf cells (signoff configuration and the interfaces page); the lane includes no analog/ file
+  but rx_slicer_bank and itself.
+- Device bypass halved the run time but moved the pulse (lane-runtime.md): not used.
 
-## 3. Run time
+## 3. CTLE code, thresholds and sampling phase
+
+Pulse runs at tt, `build/bin/lane --pulse --ctle N` (transistor front end, clocks, quad and demux;
+the DACs stand-ins since they do not load the CTLE; build/lane/pulse_cN). Cursor at the CTLE output
+less the sum of the residual taps |h-1|, |h2| .. |h14| (h1 is the unrolled tap's):
+
+| code | cursor mV | h1 mV | h2 mV | residual mV | cursor - residual mV |
+|---|---|---|---|---|---|
+| 0 | 136 | 45.0 | 23.4 | 78 | 58 |
+| 1 | 165 | 29.4 | 17.3 | 67 | 99 |
+| 2 | 193 | 14.5 | 10.4 | 53 | 140 |
+| 3 | 218 | 4.6 | 2.5 | 38 | 180 |
+| 4 | 244 | -7.4 | -8.0 | 34 (to h12, an earlier build of the blocks) | ~210 |
+| 5 | 259 | -3.5 | -13.4 | 33 | 226 |
+| 6 | 276 | -4.4 | -19.9 | 39 | 237 |
+| 7 | 291 | -3.7 | -25.5 | 47 | 244 |
+
+Code 7 is taken; its h1 of -3.7 mV is -1 LSB of 2.5 mV, so the "+" slicers get code -1 and the
+"-" slicers +1, trims 0. Peak 3237 ps after the bit's start, ck0_in to ck0 at the quad 210 ps:
+the transmitter's first bit is placed so that the quad's clock edges fall 3027 ps after a bit's
+start. From code 3 up h1 is within 2 LSB: at tt this channel leaves the unrolled tap little to do
+once the CTLE boosts; h2 and the long tail set the eye.
+
+## 4. Run time
 
 See lane-runtime.md.

@@ -15,3 +15,7 @@ inverters, enabled by ck & sel and ck & !sel, drive d itself, with a keeper whil
 the data passes one gate after the SR latch; the clock reaches d through the enable NAND and
 inverter, which keeps the contamination delay long (about 150 ps at tt). Result at the same
 runs: 250..280 ps at tt and 324..373 ps at ss before the kickback dummies, which add about 20 ps.
+With the later changes (3 um reset switches, 16 um tail, 8 um latch NMOS, the bench's clock
+edges at the clock buffer's budget) `signoff sim signoff/luavel.toml slicer` prints tdec_ps =
+280 at tt, 351 at ss and 211 at ff; a scratch copy of the bench at ss gives 340 ps with the
+input common mode at 1.35 V and 382 ps at 1.05 V.

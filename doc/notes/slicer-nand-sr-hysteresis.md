@@ -13,9 +13,10 @@ loaded more than xp whenever the previous decision was 0, so a slicer needed ext
 leave the state it held: hysteresis. Both ramps came from below (previous decision 0), so both
 trips moved the same way.
 
-**Fix.** rx_sa_srlatch now buffers each comparator output with an equal inverter and drives q and
-qb directly (a PMOS on the comparator output up, an NMOS on the other side's inverter down) with
-a weak keeper. The comparator outputs see only an inverter and a PMOS that is off while they sit
-near vdd, the same on both sides whatever the state. The forced ramps of the same bench now give
-trips within 1.5 mV of the ideal at tt (threshold gain 0.98..0.99); what remains is the
-kickback of the other slicer of the same phase (slicer-kickback).
+**Fix.** rx_sa_srlatch now buffers each comparator output with an equal inverter and drives q
+and qb directly (a PMOS on the comparator output up, an NMOS on the other side's inverter down)
+with a weak keeper. The comparator outputs see only an inverter and a PMOS that is off while
+they sit near vdd, the same on both sides whatever the state. The next run of the same bench at
+tt gave a trip offset of 5.5 mV instead of 20 (both ramps still from below); most of the rest
+was the incomplete reset found later at ss (slicer-reset-memory), and with that fixed the offset
+is 1.5..2.5 mV at tt, from the kickback of the other slicer of the same phase (slicer-kickback).

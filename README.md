@@ -1,0 +1,83 @@
+# Luavel
+
+Luavel is a 2 Gb/s NRZ receiver slice on SKY130 at 1.8 V: from the pad to a 16-bit word at 125 MHz.
+It is clocked at half rate (two 1 GHz phases from the bench), has a loop-unrolled first DFE tap with
+a per-slicer threshold DAC that carries each slicer's offset trim and its tap, and is configured by
+firmware through registers. Circuits are hand-written SPICE run in ngspice on the kit's devices. The
+logic is SystemVerilog, and the measurements, bench drivers and (later) the link model are C++.
+The channel is the project's own model of a board trace and connector, and no compliance with a
+standard is claimed.
+
+This tree is **release 1**: the whole receiver lane at transistor level (schematic, no layout yet),
+carrying PRBS7 from the bench transmitter through the channel and pads to 8-bit words at 250 MHz
+and through the RTL gearbox to 16-bit words, at the typical corner. The logic beyond the gearbox,
+the link model, the drawn slicer quad, the flow and the driver are later releases. Everything not
+met or not built yet is listed in `signoff/pending`, which CI prints.
+
+## Block diagram
+
+```
+ bench Tx (PRBS7, 800 mVppd, 50 ohm a side, 80 ps edges; 0 mVd before its first bit)
+   |
+ luavel_channel: 100 nF AC caps - 0.33 m coupled stripline (RLGC ladder, skin and dielectric loss)
+   |             - 0.4 pF connector - 0.08 m - pads          (14.0 dB at 1 GHz, channel/)
+ rx_pad x2 (ESD diodes, 200 fF)      bench CK0/CK180 1 GHz, 50 ohm      bench IREF 100 uA a block
+   |                                   |
+ rx_term (2 x 50 ohm res_high_po, vcm = 0.62 vdd, 4.3 pF)
+   |                                 rx_clkbuf -> ck0 ck0b ck180 ck180b
+ rx_ctle (degenerated pair, c[2:0] MIM boost, cal steering)  |
+   |                                 rx_div2 -> rx_div2 -> ck500, ck250; rx_ldgen -> ld
+ rx_slicer_bank = rx_slicer_quad (4 StrongARM: A0+ A0- on ck0, A1+ A1- on ck180, SR latches,
+   |              two select latches closing the unrolled loop, force inputs)
+   |              + 4 x rx_thdac (signed 9-bit, scale from a replica of the CTLE load)
+ d0 -> rx_demux4 ;  d180 -> rx_retime (open while ck0 is high) -> rx_demux4   (both on ck0, one ld)
+   |
+ rxd[7:0] @ 250 MHz + ck250 -> rtl/rx_gearbox.sv -> word[15:0] @ 125 MHz
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and the two commands
+
+On a fresh machine of this kind (with ngspice, Icarus Verilog, `signoff` and the SKY130 kit under
+`PDK_ROOT`), from the project's root:
+
+    make setup lane-tt      # installs what is missing, builds, runs the transistor lane at tt
+    make setup check        # installs what is missing, builds, runs the tests
+
+`make check` is the test command: the gearbox's self-checking Icarus bench, then the C++
+measurement tests, whose runner ends on a line `N passed, N failed`. `make setup` installs the
+Debian packages the build uses (g++, make, doctest, FFTW3, gnuplot) and stops with an error if a
+tool that comes with the machine is missing. Other targets: `make channel` regenerates and checks
+the channel ladder and redraws its loss plot.
+
+## Sign-off
+
+The project needs the installed command `signoff` (see `signoff help`): it is the project's
+sign-off, and the project writes no runner, parser or judge of its own for what it checks.
+`signoff run signoff/luavel.toml` runs every bench at the locked corners (tt 1.8 V 27 C; ss 1.71 V
+125 C; ff 1.89 V -40 C) and holds each figure to the specification's locked limits
+(`signoff/luavel.limits.toml`, copied unchanged) and to the project's own rows in
+`signoff/luavel.toml`. Its last line is the verdict: **only `SIGNOFF PASS` is signed off**.
+`SIGNOFF OPEN` means that everything that failed stands on the pending list `signoff/pending`;
+`SIGNOFF FAIL` means something failed that is not on it. While designing, one bench at one corner:
+`signoff sim signoff/luavel.toml BENCH --corner tt`.
+
+CI (`.ci/run`) installs what it uses, builds everything, runs `make check`, prints
+`signoff/pending`, then runs `signoff run signoff/luavel.toml` whole and fails on FAIL or ERROR; it
+prints each stage's time.
+
+## Layout of the tree
+
+| folder | what |
+|---|---|
+| analog/ | one block a file (hand-written SPICE subcircuits); rx_slicer_bank and rx_lane are levels above |
+| channel/ | the generated channel ladder (generator: tools/bin/chgen.cpp) |
+| benches/ | ngspice decks of the block benches; benches/behavioural/ holds stand-ins used only while closing the lane |
+| rtl/, tb/ | the 8:16 gearbox and its self-checking bench |
+| tools/ | C++: measurements (lib), bench drivers and post programs (bin), doctest tests (tests) |
+| signoff/ | the locked limits, the configuration, the pending list |
+| doc/ | datasheet, design review table, interfaces, notes of design failures, plots |
+| tests/ | cases written here, fixtures from elsewhere, planted faults (patches) |
