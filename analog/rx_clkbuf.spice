@@ -6,16 +6,17 @@
 *   a1..a3 = inverted ck0_in chain, b1..b3 = inverted ck180_in chain (a(k) is the complement of b(k))
 *   ck0 = not a3, ck180b = not a3 (both the ck0 waveform); ck180 = not b3, ck0b = not b3.
 * Loads per output (the sizes are set for these, at the slow corner):
-*   ck0, ck0b: the quad's phase-0 StrongARM tails and select latch (estimated 40 fF a phase
-*   output), both rx_demux4 (about 32 fF each a rail), rx_retime, rx_ldgen and the first
-*   rx_div2 (about 10 fF together), and the trunk below: about 145 fF before the drivers'
-*   own drains.
-*   ck180, ck180b: the quad's phase-180 half (40 fF) and the trunk: about 70 fF.
-* Final drivers: about 160 fF on ck0 (the loads above, the trunk and the drivers' own drains)
-* over 1.37 V (10 to 90 % at ss) in 55 ps needs about 4 mA from the PMOS: 70 um at ss (the
-* kit's PMOS gives about a third of the NMOS current a micron, hence the ratio of 3). ck180's
-* drivers are scaled to its smaller load so that both phases see the same delay. The chain
-* tapers by about 3; the cross-coupled pairs are about a seventh of the stage they sit on.
+*   ck0: the quad's phase-0 StrongARM tails and select latch (110 fF, measured on the final
+*   rx_slicer_quad), both rx_demux4 and rx_retime (about 70 fF a rail), rx_ldgen and the first
+*   rx_div2 (about 10 fF together), and its 30 fF trunk: about 220 fF.
+*   ck0b: the quad's complement pins (6 fF), the demuxes (70 fF) and the trunk: about 106 fF.
+*   ck180: the quad's phase-180 half (110 fF) and the trunk: about 140 fF.
+*   ck180b: the quad's complement pins (6 fF) and the trunk: about 36 fF.
+* Final drivers: about 220 fF on ck0 over 1.37 V (10 to 90 % at ss) in 55 ps needs about 5.5 mA
+* from the PMOS: 104 um at ss (with some margin) (the kit's PMOS gives about a third of the NMOS current a micron,
+* hence the ratio of 3). Each other driver is scaled to its own load so that the four outputs see
+* about the same delay and edge; a3 and b3 then each drive about 150 um of gate. The chain tapers
+* by about 3; the cross-coupled pairs are about a seventh of the stage they sit on.
 .include rx_dig_inv.spice
 .subckt rx_clkbuf ck0_in ck180_in ck0 ck0b ck180 ck180b vdd vss
 * chain from ck0_in
@@ -33,10 +34,10 @@ Xx2b b2 a2 vdd vss rx_dig_inv wn=0.6 wp=1.8
 Xx3a a3 b3 vdd vss rx_dig_inv wn=1.6 wp=4.8
 Xx3b b3 a3 vdd vss rx_dig_inv wn=1.6 wp=4.8
 * final drivers
-Xo0 a3 ck0 vdd vss rx_dig_inv wn=24 wp=70         ; ck0: ~160 fF (quad phase 0, demuxes, divider, trunk)
-Xo0b b3 ck0b vdd vss rx_dig_inv wn=24 wp=70       ; ck0b: the same load as ck0
-Xo180 b3 ck180 vdd vss rx_dig_inv wn=13 wp=38     ; ck180: ~90 fF, scaled to its load so its delay matches ck0
-Xo180b a3 ck180b vdd vss rx_dig_inv wn=13 wp=38   ; ck180b: as ck180
+Xo0 a3 ck0 vdd vss rx_dig_inv wn=35 wp=104        ; ck0: ~220 fF (quad phase 0, demuxes, divider, trunk)
+Xo0b b3 ck0b vdd vss rx_dig_inv wn=18 wp=54       ; ck0b: ~106 fF (scaled to its load, plus margin for 60 ps at ss)
+Xo180 b3 ck180 vdd vss rx_dig_inv wn=23 wp=68     ; ck180: ~140 fF, scaled to its load so its delay matches ck0
+Xo180b a3 ck180b vdd vss rx_dig_inv wn=6 wp=17    ; ck180b: ~36 fF, scaled to its load
 * output cross-coupled pairs, weak (1/24 of the driver): keep true and complement together
 Xy0a ck0 ck0b vdd vss rx_dig_inv wn=1 wp=3
 Xy0b ck0b ck0 vdd vss rx_dig_inv wn=1 wp=3

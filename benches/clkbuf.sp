@@ -1,7 +1,9 @@
 clkbuf bench: clock buffer figures at 1 GHz and the dividers from reset at 1.4 GHz
 * rx_clkbuf from the bench's CK0/CK180 (50 ohm, 50 ps edges, CMOS levels) into its lane load,
 * with the divider chain and the ld generator behind it.
-* Loads: the quad on each output, estimated 40 fF a phase output; the two rx_demux4 and the
+* Loads: the quad as measured by the slicer bench's engineer on the final rx_slicer_quad (about
+* 110 fF on ck0 and ck180, the StrongARM tails and select latches, and 6 fF on ck0b and ck180b);
+* the two rx_demux4 and the
 * retiming latch on ck0 and ck0b, estimated as 70 fF a rail (eight flops' clock pins, 3 fF
 * each, and 8 fF of rail in each demux, the latch's 2 fF); the real dividers and ld generator;
 * the gearbox's clock buffer on ck250, 20 fF.
@@ -22,10 +24,10 @@ Vc1 c1s 0 pulse(0 {vdd} {0.1n+0.5/fck} 50p 50p {0.5/fck-50p} {1/fck})
 Rc0 c0s ck0_in 50
 Rc1 c1s ck180_in 50
 Xcb ck0_in ck180_in ck0 ck0b ck180 ck180b vddck 0 rx_clkbuf
-Cq0 ck0 0 40f             ; quad, phase 0 (estimate)
-Cq0b ck0b 0 40f
-Cq180 ck180 0 40f         ; quad, phase 180 (estimate)
-Cq180b ck180b 0 40f
+Cq0 ck0 0 110f            ; quad, phase 0 (measured load of the final quad)
+Cq0b ck0b 0 6f
+Cq180 ck180 0 110f        ; quad, phase 180 (measured load of the final quad)
+Cq180b ck180b 0 6f
 Cdm0 ck0 0 70f            ; two demuxes and the retiming latch (estimate, above)
 Cdm0b ck0b 0 70f
 

@@ -1,0 +1,15 @@
+# Clocks: the buffer's edges missed 60 ps once the quad's real load was used
+
+What failed: the clkbuf bench loaded each buffer output with a 40 fF estimate of the slicer quad.
+The final rx_slicer_quad puts about 110 fF on ck0 and on ck180 (StrongARM tails and select latches)
+and about 6 fF on ck0b and ck180b (figures of the slicer bench's engineer). With those loads in the
+bench the slowest edge at ss was 73.9 ps against the 60 ps budget (row clk_edge):
+`signoff sim signoff/luavel.toml clkbuf --corner ss`, 2026-12-19.
+
+Cause: the four final drivers were sized for 160/160/90/90 fF (ck0, ck0b, ck180, ck180b), while the
+loads are about 220/106/140/36 fF.
+
+Fix: each final driver scaled to its own load (rx_clkbuf: ck0 35/104 um, ck0b 18/54, ck180 23/68,
+ck180b 6/17, NMOS/PMOS), which keeps the gate load on the two chains' last stages balanced. The
+same command then gave edges of 59.1 ps at ss (48.0 at tt and 37.7 at ff with the previous step of
+this fix), duty error 3.1 ps, 0/180 skew 0.1 ps, 4.67 mW at ss. The margin at ss is under 1 ps.
