@@ -21,7 +21,7 @@ Luavel DAC bench: transfer, range, DNL, monotonicity, output CM, supply current 
 * grid; the solver's steps are at most 10 ns) and prints lsb_mv (the DAC's own output step),
 * range_pos_mv, range_neg_mv, range_min_mv, zero_mv, dnl_max_lsb, inl_max_lsb, monotonic,
 * out_cm_v, cm_shift_mv, idd_ua, p_uw, settle_ns (worst code change, to within 1/2 LSB of the
-* held value) and settle_fs_ns (worst of the two full-scale steps). About 70 s of one core.
+* held value) and settle_fs_ns (worst of the two full-scale steps). About 21 s of one core.
 
 .param ta = 100n
 .param tfs = 150n
