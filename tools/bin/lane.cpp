@@ -10,10 +10,12 @@
 // simulation fails or a figure can't be made.
 //
 //   lane                      the lane (as signoff runs it)
-//   lane --pulse              the same deck with a single-bit pulse: prints the pulse at the
+//   lane --pulse [--ctle N]   the same deck with a single-bit pulse: prints the pulse at the
 //                             CTLE output (cursor, h1, h2, ...) and the clock buffer's delay,
 //                             from which the hand-set codes and the sampling phase below are set
 //   lane --plot DIR PNG       the eye at the selected slicer from the run in DIR (its wrdata)
+//   lane --analyse            debugging only: measure the lane.wrdata already in SIGNOFF_DIR
+//   lane --ctle N --h1 N --offset PS   debugging only: other codes or sampling offset
 //   lane --stand-in CELLS     debugging only, never used by signoff: the named cells (comma
 //                             separated, or "all") come from benches/behavioural/ instead of
 //                             the netlist; "all" needs no netlist
@@ -24,8 +26,9 @@
 // from the dac bench:
 //   * CTLE code: the code whose pulse at the CTLE output has the largest cursor over the sum of
 //     its residual taps (h2 onwards and the precursor), h1 being cancelled by the unrolled tap.
-//   * +-h1 thresholds: h1 of that pulse (its value one UI after the peak) over the DAC's LSB
-//     referred to the slicer input, rounded; the "+" slicers get +h1, the "-" slicers -h1.
+//   * +-h1 thresholds: h1 of that pulse (its value one UI after the peak, signed) over the DAC's
+//     LSB referred to the slicer input, rounded; the "+" slicers (selected after a 1) get h1, the
+//     "-" slicers -h1.
 //   * trims: 0 (release 1; offset calibration is the logic's, release 2).
 //   * sampling phase: the transmitter's first bit is placed so that the slicers' clock edges at
 //     the quad fall on the pulse's peak: kSampleOffsetPs = (peak time after the bit's start) -
@@ -64,12 +67,13 @@ using namespace luavel;
 constexpr int kCtleCode = 7;
 constexpr int kH1Code = -1;           // h1 in DAC LSBs, signed: "+" slicers get h1, "-" slicers -h1
 constexpr double kLsbMv = 2.5;        // DAC LSB referred to the slicer input, mV
-constexpr double kSampleOffsetPs = 3026.75;  // pulse peak after the bit's start, less the clock delay
+constexpr double kSampleOffsetPs = 3026;  // pulse peak after the bit's start, less the clock delay
 const char* const kCodesFrom =
-    "pulse runs at tt, 2026-12-19 (build/bin/lane --pulse --ctle N, codes 0..7): cursor less the "
-    "sum of |h-1|, |h2| .. |h14| is 58, 99, 140, 180, ~210, 226, 237, 244 mV for codes 0..7, so "
-    "code 7; there h1 = -3.7 mV = -1 LSB of 2.5 mV (the DAC's design LSB, its aux pair equal to the "
-    "main pair), peak 3237 ps after the bit's start, ck0_in to ck0 at the quad 210 ps";
+    "pulse runs at tt, 2026-12-19 (build/bin/lane --pulse --ctle N): cursor less the sum of "
+    "|h-1|, |h2| .. |h14| is 58, 99, 140, 180, ~210, 226, 237, 244 mV for codes 0..7, so code 7; "
+    "two code-7 pulse runs (before and after the clock buffer's update) give h1 = -3.7 and -0.4 mV, "
+    "mean -2.0 mV = -1 LSB of 2.5 mV (the DAC's design LSB; its aux pair equals the main pair), and "
+    "peak less clock delay 3237 - 210 = 3027 ps and 3223 - 197 = 3025 ps";
 
 // --- the bench -------------------------------------------------------------------------------
 constexpr double kUi = 500e-12;
@@ -84,14 +88,21 @@ constexpr double kCk0Rise = 200e-12;       // ck0_in ramp starts here (50 % at +
 constexpr double kClkEdge = 50e-12;
 constexpr double kResetRelease = 3e-9;
 constexpr double kFirstBitNotBefore = 6e-9;
-constexpr double kTmax = 5e-12;
+// Step ceiling and tolerance of the lane's own deck (note lane-step-and-tolerance): against 5 ps and
+// reltol 1e-4, 20 ps and reltol 1e-3 moved the CTLE output by at most 4.2 mV of 697 mVpp and the
+// clock edges by under 5 ps in a 20 ns copy of the deck, for about half the run time.
+constexpr double kTmax = 20e-12;
+constexpr const char* kLaneOptions = ".option reltol=1e-3";
 
 struct Options {
     bool pulse = false;
-    int ctle = kCtleCode;  // --ctle N: pulse runs only
+    int ctle = kCtleCode;          // --ctle N (pulse runs; lane runs: debugging only)
+    int h1 = kH1Code;              // --h1 N (debugging only)
+    double offset_ps = kSampleOffsetPs;  // --offset PS (debugging only)
     std::string plot_dir, plot_png;
     std::set<std::string> stand_in;
     bool stand_in_all = false;
+    bool analyse_only = false;  // --analyse: measure the lane.wrdata already in SIGNOFF_DIR
 };
 
 [[noreturn]] void die(const std::string& msg) {
@@ -197,20 +208,20 @@ struct Plan {
     int th[4] = {0, 0, 0, 0};  // codes of slicers 0..3 (A0+ A0- A1+ A1-), trims 0
 };
 
-Plan make_plan(bool pulse) {
+Plan make_plan(bool pulse, int h1, double offset_ps) {
     Plan p;
     // Slicer clock edges at the quad fall at 225 ps + delay + m * 500 ps; the bit whose start is
     // t_b peaks at t_b + peak. So t_b = 225 ps - kSampleOffsetPs + m * 500 ps.
-    const double base = kCk0Rise + kClkEdge / 2 - kSampleOffsetPs * 1e-12;
+    const double base = kCk0Rise + kClkEdge / 2 - offset_ps * 1e-12;
     const double m = std::ceil((kFirstBitNotBefore - base) / kUi);
     p.t_first = base + m * kUi;
     const std::size_t nbits = pulse ? 1 : kSettleBits + kComparedMin + kLatencyBits;
     p.sent = pulse ? std::vector<int>{1} : prbs7(nbits, kSeed);
     p.t_stop = pulse ? p.t_first + 11e-9 : p.t_first + static_cast<double>(nbits) * kUi;
-    p.th[0] = kH1Code;
-    p.th[1] = -kH1Code;
-    p.th[2] = kH1Code;
-    p.th[3] = -kH1Code;
+    p.th[0] = h1;
+    p.th[1] = -h1;
+    p.th[2] = h1;
+    p.th[3] = -h1;
     return p;
 }
 
@@ -222,6 +233,7 @@ std::string write_deck(const Options& o, const Plan& p, const std::string& root,
     d << "* Luavel lane" << (o.pulse ? " (pulse)" : "") << ", corner "
       << env("SIGNOFF_CORNER", false) << ", written by build/bin/lane\n";
     d << ".include " << env("SIGNOFF_HEADER") << "\n";
+    d << "* after the header, so that it overrides the block benches' reltol\n" << kLaneOptions << "\n";
 
     // The cells: signoff's netlist, less any stand-ins (debugging only).
     std::string netlist;
@@ -323,7 +335,9 @@ std::string write_deck(const Options& o, const Plan& p, const std::string& root,
     for (int k = 7; k >= 0; --k) vecs += " v(rxd" + std::to_string(k) + ")";
     for (const auto& b : kBlocks) vecs += " i(vdd_" + b + ")";
     d << ".save " << vecs << "\n";
-    d << ".tran " << kTmax * 1e12 << "p " << p.t_stop * 1e12 << "p 0 " << kTmax * 1e12 << "p\n";
+    char tran[128];
+    std::snprintf(tran, sizeof tran, ".tran %.3fp %.3fp 0 %.3fp\n", kTmax * 1e12, p.t_stop * 1e12, kTmax * 1e12);
+    d << tran;
     d << ".control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n";
     d << "wrdata " << dir << "/lane.wrdata " << vecs << "\nquit\n.endc\n.end\n";
     (void)vdd;
@@ -479,6 +493,12 @@ int main(int argc, char** argv) {
         } else if (a == "--plot" && i + 2 < argc) {
             o.plot_dir = argv[++i];
             o.plot_png = argv[++i];
+        } else if (a == "--h1" && i + 1 < argc) {
+            o.h1 = std::atoi(argv[++i]);
+        } else if (a == "--offset" && i + 1 < argc) {
+            o.offset_ps = std::atof(argv[++i]);
+        } else if (a == "--analyse") {
+            o.analyse_only = true;
         } else if (a == "--stand-in" && i + 1 < argc) {
             std::istringstream ss(argv[++i]);
             for (std::string c; std::getline(ss, c, ',');)
@@ -488,7 +508,6 @@ int main(int argc, char** argv) {
             die("unknown argument '" + a + "' (see the header of tools/bin/lane.cpp)");
         }
     }
-    if (o.ctle != kCtleCode && !o.pulse) die("--ctle is for pulse runs; the lane uses kCtleCode");
     try {
         if (!o.plot_dir.empty()) return plot(o.plot_dir, o.plot_png);
 
@@ -508,15 +527,26 @@ int main(int argc, char** argv) {
         if (o.stand_in_all || !o.stand_in.empty())
             std::cerr << "lane: WARNING: behavioural stand-ins in the deck (debugging run)\n";
 
-        const Plan p = make_plan(o.pulse);
-        const std::string deck = dir + "/lane.sp";
-        spit(deck, write_deck(o, p, root, dir, vdd_s));
-        const int rc = run("cd " + dir + " && ngspice -b " + deck + " > " + dir + "/lane.log 2>&1");
-        if (rc != 0) die("ngspice exited " + std::to_string(rc) + " (see " + dir + "/lane.log)");
+        const bool overridden = (!o.pulse && o.ctle != kCtleCode) || o.h1 != kH1Code ||
+                                o.offset_ps != kSampleOffsetPs;
+        if (overridden)
+            std::cerr << "lane: WARNING: debugging run with CTLE " << o.ctle << ", h1 " << o.h1
+                      << " LSB, sampling offset " << o.offset_ps << " ps instead of the hand-set values\n";
+        const Plan p = make_plan(o.pulse, o.h1, o.offset_ps);
+        if (o.analyse_only) {
+            std::cerr << "lane: WARNING: --analyse measures the earlier run in " << dir
+                      << " (debugging); its deck must match these constants\n";
+        } else {
+            const std::string deck = dir + "/lane.sp";
+            spit(deck, write_deck(o, p, root, dir, vdd_s));
+            const int rc = run("cd " + dir + " && ngspice -b " + deck + " > " + dir + "/lane.log 2>&1");
+            if (rc != 0) die("ngspice exited " + std::to_string(rc) + " (see " + dir + "/lane.log)");
+        }
         check_log(dir + "/lane.log");
         const Table tab = read_wrdata(dir + "/lane.wrdata");
         const auto& t = tab.col("time");
-        if (t.back() < p.t_stop * (1 - 1e-6)) die("the transient stopped early, at " + std::to_string(t.back()));
+        if (t.back() < p.t_stop - 1e-12)
+            die("the transient stopped early, at " + std::to_string(t.back() * 1e12) + " ps");
 
         if (o.pulse) return pulse_report(tab, p, vdd, o.ctle);
 
@@ -556,6 +586,9 @@ int main(int argc, char** argv) {
             eb.push_back(p.sent[k + sa.offset]);
         }
         const auto eye = eye_height(ev, eb, th1, th0);
+        const auto eye0 = eye_height(ev, eb, 0, 0);
+        std::cerr << "lane: eye with both thresholds at 0 (no unrolled tap): " << eye0.height * 1e3
+                  << " mV\n";
         std::cerr << "lane: eye: sample k is sent bit k" << (sa.offset >= 0 ? "+" : "") << sa.offset
                   << ", " << eye.ones + eye.zeros << " samples, worst 1 " << eye.min_one * 1e3
                   << " mV, worst 0 " << eye.max_zero * 1e3 << " mV over the selected threshold, "
@@ -582,7 +615,7 @@ int main(int argc, char** argv) {
         for (const auto& [b, w] : pw) print("p_" + b + "_mw", w * 1e3);
         print("power_mw", total * 1e3);
         print("energy_pj_per_bit", energy_per_bit(total, 1 / kUi) * 1e12);
-        print("ctle_code", kCtleCode);
+        print("ctle_code", o.ctle);
         for (int s = 0; s < 4; ++s) print("th" + std::to_string(s) + "_code", p.th[s]);
 
         std::ostringstream info;

@@ -51,6 +51,22 @@ the transmitter's first bit is placed so that the quad's clock edges fall 3027 p
 start. From code 3 up h1 is within 2 LSB: at tt this channel leaves the unrolled tap little to do
 once the CTLE boosts; h2 and the long tail set the eye.
 
-## 4. Run time
+## 4. First whole transistor lane at tt
+
+`signoff sim signoff/luavel.toml lane --corner tt` at 21:36, all blocks as transistors (the
+blocks as they were then), CTLE code 7, thresholds -1/+1, trims 0: 65 min wall. The command
+stopped on its own end-of-run check (lane-tstop-rounding.md); the waveform, measured with
+`build/bin/lane --analyse` in build/lane/run1: 0 errors in 277 bits compared, eye 486 mV
+(worst 1 +244.5 mV, worst 0 -241.1 mV over the selected threshold), mean pad differential
++2.1 mVd, 12.5 mW in all (CTLE 5.19, clock buffer 3.35, slicers 2.07, DACs 1.15, demux 0.33,
+dividers and ld 0.25, termination 0.18), 6.26 pJ/bit. The sampling instant (the pulse's peak)
+sits about 50 ps before the eye's centre in the folded eye.
+
+## 5. Run time
 
 See lane-runtime.md.
+
+## 5. Step and tolerance
+
+From here the lane's deck runs with a 20 ps step ceiling and reltol 1e-3 after the header
+(note lane-step-and-tolerance: the differences measured on a 20 ns copy, and the run time).
