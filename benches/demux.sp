@@ -32,10 +32,10 @@ Vc1 c1s 0 pulse(0 {vdd} 0.6n 50p 50p 450p 1n)
 Rc0 c0s ck0_in 50
 Rc1 c1s ck180_in 50
 Xcb ck0_in ck180_in ck0 ck0b ck180 ck180b vddck 0 rx_clkbuf
-Cq0 ck0 0 40f              ; quad, phase 0 (estimate)
-Cq0b ck0b 0 40f
-Cq180 ck180 0 40f          ; quad, phase 180 (estimate)
-Cq180b ck180b 0 40f
+Cq0 ck0 0 110f             ; quad, phase 0 (measured load of the final rx_slicer_quad)
+Cq0b ck0b 0 6f
+Cq180 ck180 0 110f         ; quad, phase 180 (measured load of the final rx_slicer_quad)
+Cq180b ck180b 0 6f
 
 * reset: low until 3.6 ns (between ck0 edges), 100 ps edge through 1 kohm
 Vrs rss 0 pwl(0 0 3.55n 0 3.65n {vdd})

@@ -13,3 +13,8 @@ Fix: each final driver scaled to its own load (rx_clkbuf: ck0 35/104 um, ck0b 18
 ck180b 6/17, NMOS/PMOS), which keeps the gate load on the two chains' last stages balanced. The
 same command then gave edges of 59.1 ps at ss (48.0 at tt and 37.7 at ff with the previous step of
 this fix), duty error 3.1 ps, 0/180 skew 0.1 ps, 4.67 mW at ss. The margin at ss is under 1 ps.
+
+The demux bench carried the same 40 fF estimates and, after the drivers were resized, showed
+79.8 ps edges at ss (the small ck180b driver into 70 fF). It now loads the buffer with the quad's
+measured figures too; `signoff sim signoff/luavel.toml demux --corner ss` then gave 59.4 ps edges,
+setup 336.5 ps, hold 149.8 ps, 0 errors in 64 bits.
