@@ -25,8 +25,8 @@ not built yet, and the case stands on the pending list (signoff/pending) until t
      - 9-bit signed DAC, LSB 2.5 mV +-20% from IREF times a replica of the CTLE load; range
        >= +-400 mV at the smallest LSB; the logic flags a clipped code; training stops with the
        cause 'level at range end'.
-     - Built: bench ``dac`` prints the LSB and both range ends at tt, ss, ff (rows dac_lsb,
-       dac_range_pos, dac_range_neg). With its part: the model's trained codes at the
+     - Built: bench ``dac`` prints the LSB and both range ends at tt, ss, ff (rows dac_lsb_low,
+       dac_lsb_high, dac_range_pos, dac_range_neg, dac_monotonic). With its part: the model's trained codes at the
        highest-gain CTLE code and the logic case ending in 'level at range end' (release 2).
    * - R2
      - serious
@@ -42,8 +42,8 @@ not built yet, and the case stands on the pending list (signoff/pending) until t
      - 100 nF AC caps into 2 x 50 ohm take 10 us to charge; a transmitter that starts on its first
        bit leaves a -400 mVd baseline at the pad and half the bits fail.
      - The bench transmitter sits at 0 mVd until its first bit, so the caps start uncharged.
-     - Built: the lane prints mean_pad_mvd over the compared bits (row pad_baseline, within
-       +-10 mVd); the PWL writer's test checks that its first value is the common mode at 0 mVd.
+     - Built: the lane prints mean_pad_mvd over the compared bits (rows pad_baseline_low and
+       pad_baseline_high, within +-10 mVd); the PWL writer's test checks that its first value is the common mode at 0 mVd.
    * - R4
      - serious
      - One ck250 edge loading both 1:4 demuxes leaves about 340 ps while the two dividers spread its
@@ -51,8 +51,8 @@ not built yet, and the case stands on the pending list (signoff/pending) until t
      - d180 is retimed into the ck0 domain, both shift registers move on ck0, one load enable
        sampled on ck0 loads all eight outputs on one edge; ck250 rises mid-way through the stable word.
      - Built: bench ``demux`` (demux with dividers, load enable and retiming latch) prints the setup
-       and hold of every capture at tt, ss, ff (rows demux_setup, demux_hold, demux_errors); the
-       lane compares whole 16-bit words in order with the bits sent.
+       and hold of every capture at tt, ss, ff (rows demux_setup, demux_hold, demux_errors, demux_bits);
+       the lane compares whole 16-bit words in order with the bits sent.
    * - R5
      - serious
      - The model's noisy 1e6-UI eye is 0.12-0.15 UI narrower than the lane's noiseless 254-bit eye, so
@@ -114,4 +114,4 @@ not built yet, and the case stands on the pending list (signoff/pending) until t
      - The driver waits for vcm to settle (at least five time constants) after power-up or a
        far-end common-mode step, before lock; the datasheet states the time.
      - Built: bench ``cmstart`` starts from discharged caps and prints vcm_tau_us and
-       vcm_settle_ms. With its part: the driver's wait (release 4).
+       vcm_settle_ms (row cm_settle: within the driver's 8 ms wait). With its part: the driver's wait (release 4).

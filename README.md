@@ -37,7 +37,32 @@ met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-RESULTS_TABLE
+Every figure here comes from the transistor **schematics** (no layout is drawn yet) in the whole
+sign-off run `signoff run signoff/luavel.toml` on a clean clone of commit COMMIT_F (CI's command),
+at the locked corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The lane
+compares 277 bits a corner: a short transistor run proves no low error rate, and ngspice's devices
+are silent in transient. The datasheet (doc/datasheet.md) has every block's figures.
+
+| row (bench) | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| PRBS7 errors through channel and pads (lane) | 0 | 0 / 277 bits | 0 / 277 bits | 0 / 277 bits | met, hand-set codes (release 1) |
+| vertical opening at the selected slicer (lane) | >= 80 mVppd at ss | 478 | 520 | 374 | met on the schematic |
+| mean pad differential over the compared bits (lane, design review R3) | within +-10 mVd | 2.06 | 2.33 | 1.81 | met |
+| energy per bit, block by block (lane, stretch) | <= 8 pJ/bit | 7.09 | 6.42 | 7.70 | met |
+| differential return loss 50 MHz..1 GHz (rl) | >= 12 dB | 26.5 | 19.2 | 21.2 | met |
+| residual offset after trim, 10 mismatch samples (offset) | <= 15 mV | 2.66 | 2.66 | 2.66 | met |
+| offset before trim, worst (offset, reported) | - | 18.6 | 18.9 | 18.0 | reported |
+| decision time, 20 mV past threshold (slicer) | <= 440 ps at ss | - | 351 | - | met on the schematic |
+| CTLE peaking span / codes (ctle) | >= 6 dB, >= 4 at ss | 8.77 / 8 | 7.03 / 8 | 9.11 / 8 | met |
+| CTLE in cal, output with 800 mVppd PRBS7 in (ctle, R2) | <= 1 mVppd | 0.52 | 0.23 | 0.41 | met |
+| DAC step / range (dac, R1) | 2.0..3.0 mV / beyond +-400 mV | 2.46 / +-628 | 2.93 / +-748 | 2.06 / +-526 | met |
+| demux least setup / hold, D = 440 ps (demux, R4, second review case 1) | >= 50 ps | DMX_TT | DMX_SS | DMX_FF | met |
+| pad common mode settled from discharged caps (cmstart, second review case 2) | <= 8 ms | 6.10 | 7.06 | 5.24 | met |
+| horizontal margin at 1e-12; model against lane (model) | 0.3 UI; 20 % | | | | pending: release 2 |
+| logic bench; flow slack and violations (logic, flow) | | | | | pending: releases 2 and 4 |
+
+Eye at the selected slicer at tt: doc/plots/eye_tt.png. Channel loss: doc/plots/channel_loss.png.
+What stays open, with reasons and best figures: `signoff/pending`.
 
 ## Set-up and the two commands
 
