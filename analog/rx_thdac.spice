@@ -29,15 +29,18 @@
 * resistor's corners (sheet +-14%, and 125 C or -40 C) then put ss and ff equally far from
 * 2.5 mV (+-17.5%), inside the +-20%.
 *
-* Load: the same structure as the CTLE's load (rx_ctle: RL = 250 ohm a side from a shared node,
-* Rcm = 90 ohm from vdd to it, 1.4 mA tails from 14 x IREF), scaled in impedance: Ro from the
+* Load: the same structure as the CTLE's load (rx_ctle: RL = 280 ohm a side from a shared node,
+* Rcm = 74 ohm from vdd to it, 1.39 mA tails from about 14 x IREF), scaled in impedance: Ro from the
 * shared node vtop to each output, Rc from vdd to vtop, all sky130_fd_pr__res_high_po, fed by a
 * current that is IREF through a mirror. Both the step (Iu Ro) and the CTLE's swing (gm RL,
 * gm from a tail set by IREF) then move with the kit's res_high_po sheet over corners and
 * temperature. The output CM copies the CTLE's: the total current 513 Iu = 0.501 IREF is
 * constant, so
-*   vdd - CM = 0.501 IREF (Rc + Ro/2)  =  IREF (14 x 250 + 28 x 90) = 0.602 V at tt
-* gives Rc = 5.68 kohm: the CM sits at vdd - 0.60 V (1.20 V at tt) whatever the code.
+*   vdd - CM = 0.501 IREF (Rc + Ro/2)  =  0.602 V at tt
+* gives Rc = 5.68 kohm: the CM sits at vdd - 0.60 V (1.20 V at tt) whatever the code. The CTLE's
+* drop, IREF (13.9 x 280 + 27.8 x 74) = 0.595 V, was 0.602 V in an earlier cut of its load (250 and
+* 90 ohm); the two measured common modes differ by about 1 mV at tt (dac bench 1.203 V, ctle bench
+* 1.204 V), which is why Rc was left as it is.
 *
 * Cells: each cell's sinks sit under one cascode (gate vbc), so the switch node, which follows
 * whichever output takes the current, neither moves the sinks' drains nor kicks vbn through

@@ -62,7 +62,30 @@ stopped on its own end-of-run check (lane-tstop-rounding.md); the waveform, meas
 dividers and ld 0.25, termination 0.18), 6.26 pJ/bit. The sampling instant (the pulse's peak)
 sits about 50 ps before the eye's centre in the folded eye.
 
-## 5. Run time
+## 5. The lane at tt through signoff
+
+`signoff sim signoff/luavel.toml lane --corner tt`, 22:48 to 23:34 (45 min 46 s wall, one ngspice
+thread), all blocks as transistors as they stood at 22:48, CTLE code 7, thresholds -1/+1 LSB,
+trims 0:
+
+| figure | value |
+|---|---|
+| errors / bits | 0 / 277 (PRBS7, 40 bits to settle first; 16-bit words from the gearbox) |
+| eye_height_mv | 485.1 (worst 1 +241.4 mV, worst 0 -243.7 mV over the selected threshold) |
+| mean_pad_mvd | +2.06 (two PRBS7 periods of compared bits) |
+| power by block, mW | pad 0.00, term 0.18, ctle 5.19, clk 4.69, div 0.28, dac 1.16, slicer 2.30, demux 0.36: 14.16 |
+| energy_pj_per_bit | 7.08 |
+
+The eye plot doc/plots/eye_tt.png is drawn from this run's wrdata (the second line of
+`make lane-tt`).
+
+The unrolled tap at work: a debugging run at CTLE code 2, where h1 is 14.5 mV (6 LSB),
+`build/bin/lane --ctle 2 --h1 6 --offset 3019` (build/lane/c2, same blocks, same hour): 0 errors
+in 277 bits, eye 300.6 mV with the +-6 LSB thresholds against 275.9 mV with both at 0 (the same
+samples measured without the tap). At code 7 the tap has about 2 mV to cancel and the two eyes
+are 485.1 and 487.1 mV.
+
+## 6. Run time
 
 See lane-runtime.md.
 

@@ -29,6 +29,13 @@ Tried:
   depend on a simulator shortcut.
 - Only the measured vectors are saved (`.save`), which keeps the memory of the 180 ns run small.
 
-Open: the lane's length is fixed by the specification (40 settling bits, 254 compared, the
-channel's and demux's latency); the maximum step (5 ps) and reltol stay. The figure for the
-full run is in lane-log.md once it has run.
+Whole runs at tt (177 ns simulated: the first bit at 6.2 ns, 342 bits sent):
+- 65 min wall at 21:36 with the first DAC (248 FETs each), beside other engineers' runs (load 6
+  to 15 on 8 cores);
+- 45 min 46 s wall at 22:48 with the redesigned DAC (78 FETs each), mostly alone on its core: about 15.5 CPU s a simulated ns, 8 CPU s
+  a bit, against the plan's 1.
+
+Fix (two parts, each with its own note): the DAC's code path was redesigned from 248 to 78 FETs
+a DAC (dac-lane-cost), which the 45-minute run above already had; and the lane's own deck now
+runs with a 20 ps step ceiling and reltol 1e-3 (lane-step-and-tolerance, where a 20 ns copy of
+the deck bounds what that moves). The whole run with both is in lane-log.md.
