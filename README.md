@@ -38,7 +38,7 @@ met or not built yet is listed in `signoff/pending`, which CI prints.
 ## Results
 
 Every figure here comes from the transistor **schematics** (no layout is drawn yet) in the whole
-sign-off run `signoff run signoff/luavel.toml` on a clean clone of commit COMMIT_F (CI's command),
+sign-off run `signoff run signoff/luavel.toml` on a clean clone of commit 4ac8995 (CI's command),
 at the locked corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The lane
 compares 277 bits a corner: a short transistor run proves no low error rate, and ngspice's devices
 are silent in transient. The datasheet (doc/datasheet.md) has every block's figures.
@@ -56,12 +56,15 @@ are silent in transient. The datasheet (doc/datasheet.md) has every block's figu
 | CTLE peaking span / codes (ctle) | >= 6 dB, >= 4 at ss | 8.77 / 8 | 7.03 / 8 | 9.11 / 8 | met |
 | CTLE in cal, output with 800 mVppd PRBS7 in (ctle, R2) | <= 1 mVppd | 0.52 | 0.23 | 0.41 | met |
 | DAC step / range (dac, R1) | 2.0..3.0 mV / beyond +-400 mV | 2.46 / +-628 | 2.93 / +-748 | 2.06 / +-526 | met |
-| demux least setup / hold, D = 440 ps (demux, R4, second review case 1) | >= 50 ps | DMX_TT | DMX_SS | DMX_FF | met |
+| demux least setup / hold of every capture, D = 440 and 200 ps (demux, R4, second review case 1) | >= 50 ps | 493 / 108 | 337 / 150 | 552 / 78 | met |
 | pad common mode settled from discharged caps (cmstart, second review case 2) | <= 8 ms | 6.10 | 7.06 | 5.24 | met |
 | horizontal margin at 1e-12; model against lane (model) | 0.3 UI; 20 % | | | | pending: release 2 |
 | logic bench; flow slack and violations (logic, flow) | | | | | pending: releases 2 and 4 |
 
-Eye at the selected slicer at tt: doc/plots/eye_tt.png. Channel loss: doc/plots/channel_loss.png.
+Eye at the selected slicer at tt: doc/plots/eye_tt.png, from `signoff sim signoff/luavel.toml lane
+--corner tt` on the sources of commit 4ac8995 (the same 0 errors and 478 mV as the sign-off run).
+Channel loss: doc/plots/channel_loss.png, from `make channel` (the channel is unchanged since
+commit 6cc16a7).
 What stays open, with reasons and best figures: `signoff/pending`.
 
 ## Set-up and the two commands

@@ -41,6 +41,7 @@ built and simulated alone and still fit the lane.
 | rx_thdac | code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vthp vthn vdd vss |
 | rx_slicer_quad | inp inn th0p th0n th1p th1n th2p th2n th3p th3n ck0 ck0b ck180 ck180b f0en f0val f1en f1val d0 d180 vdd vss |
 | rx_demux4 | d ck ckb ld q3 q2 q1 q0 rstb vdd vss |
+| rx_lane (level) | padp padn ck0_in ck180_in rstb cal c2 c1 c0 s0code8..s0code0 s1code8..s1code0 s2code8..s2code0 s3code8..s3code0 f0en f0val f1en f1val ib_ctle ib_dac0 ib_dac1 ib_dac2 ib_dac3 rxd7..rxd0 ck250 vdd_pad vdd_term vdd_ctle vdd_clk vdd_div vdd_dac vdd_slicer vdd_demux vss (each pin described in rx_lane.spice's header; rxd0 is the earliest bit) |
 | rx_slicer_bank (level) | inp inn <4 x 9 code pins: s0code8..s0code0 .. s3code8..s3code0> ib0 ib1 ib2 ib3 ck0 ck0b ck180 ck180b f0en f0val f1en f1val d0 d180 vdd_dac vdd vss |
 
 Slicers of the quad: 0 = A0+ (phase 0, threshold +h1, selected when the previous bit, d180, was 1),

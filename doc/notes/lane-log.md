@@ -85,7 +85,16 @@ in 277 bits, eye 300.6 mV with the +-6 LSB thresholds against 275.9 mV with both
 samples measured without the tap). At code 7 the tap has about 2 mV to cancel and the two eyes
 are 485.1 and 487.1 mV.
 
-## 6. Run time
+## 6. The lane as it lands (20 ps step ceiling, reltol 1e-3)
+
+`signoff sim signoff/luavel.toml lane --corner tt`, 23:42 to 23:59 (16 min 39 s wall), the same
+blocks and codes as section 5 with the deck's step and tolerance of lane-step-and-tolerance:
+0 errors in 277 bits, eye_height_mv 478.2 (worst 1 +237.8, worst 0 -240.4 mV), mean_pad_mvd
++2.06, 14.18 mW (ctle 5.19, clk 4.71, slicer 2.30, dac 1.16, demux 0.36, div 0.28, term 0.18),
+energy_pj_per_bit 7.09. Against section 5 (5 ps, reltol 1e-4): the eye 6.9 mV lower, the power
+within 0.2%. doc/plots/eye_tt.png is redrawn from this run.
+
+## 7. Run time
 
 See lane-runtime.md.
 

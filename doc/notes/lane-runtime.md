@@ -32,8 +32,8 @@ Tried:
 Whole runs at tt (177 ns simulated: the first bit at 6.2 ns, 342 bits sent):
 - 65 min wall at 21:36 with the first DAC (248 FETs each), beside other engineers' runs (load 6
   to 15 on 8 cores);
-- 45 min 46 s wall at 22:48 with the redesigned DAC (78 FETs each), mostly alone on its core: about 15.5 CPU s a simulated ns, 8 CPU s
-  a bit, against the plan's 1.
+- 45 min 46 s wall at 22:48 with the redesigned DAC (78 FETs each), mostly alone on its core:
+  about 15.5 CPU s a simulated ns, 8 CPU s a bit, against the plan's 1.
 
 Fix (two parts, each with its own note): the DAC's code path was redesigned from 248 to 78 FETs
 a DAC (dac-lane-cost), which the 45-minute run above already had; and the lane's own deck now

@@ -26,3 +26,8 @@ Fix: the DAC's code path is redesigned with fewer decoder devices (note dac-lane
 lane's own deck relaxes reltol to ngspice's default 1e-3 and the step ceiling to 20 ps. The largest
 difference that this makes (4.2 mV on a 697 mVpp CTLE output, under 5 ps on the clocks) is small
 beside the eye and the sampling margins that the lane measures. The block benches keep reltol 1e-4.
+
+Outcome on the whole lane at tt (`signoff sim signoff/luavel.toml lane --corner tt`, both with the
+78-FET DAC): with the 5 ps step and reltol 1e-4, 45 min 46 s on a loaded machine, 0 errors in 277
+bits, eye 485.1 mV, 7.08 pJ/bit; with the 20 ps ceiling and reltol 1e-3, 16 min 39 s, 0 errors in
+277 bits, eye 478.2 mV, 7.09 pJ/bit. The eye differs by 6.9 mV (1.4 %) between the two settings.
