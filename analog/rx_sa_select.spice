@@ -15,52 +15,52 @@
 *        ck ckb  this phase's clock and its complement;  d  the selected decision
 .subckt rx_sa_select apb amb dprev fen fval ck ckb d vdd vss
 * --- force mux: selb = AOI22(fen & fval, fenb & dprev), sel = not selb; off the critical path
-XPi1 fenb fen  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNi1 fenb fen  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPi1 fenb fen  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fenb inverter pull-up, 2x the NMOS: force mux, off the critical path
+XNi1 fenb fen  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fenb inverter pull-down, minimum: off the critical path
 * AOI22, dprev (the later input) next to the output; 1 um NMOS stacks, 2 um PMOS stacks
-XNf1 selb fval nf1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNf2 nf1  fen  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNf3 selb dprev nf2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNf4 nf2  fenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNf1 selb fval nf1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ AOI22 fen & fval stack, 1 um NMOS: off the critical path
+XNf2 nf1  fen  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ AOI22 fen & fval stack, 1 um NMOS, as Nf1
+XNf3 selb dprev nf2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ AOI22 fenb & dprev stack, 1 um NMOS: dprev (later input) next to selb
+XNf4 nf2  fenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ AOI22 fenb & dprev stack, 1 um NMOS, as Nf3
 * pull-up (fval | fen) in series with (dprev | fenb)
-XPf1 selb fval pf1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPf2 selb fen  pf1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPf3 pf1  dprev vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPf4 pf1  fenb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPf1 selb fval pf1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AOI22 pull-up (fval | fen), 2 um PMOS stack
+XPf2 selb fen  pf1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AOI22 pull-up (fval | fen), 2 um, as Pf1
+XPf3 pf1  dprev vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AOI22 pull-up (dprev | fenb), 2 um PMOS stack
+XPf4 pf1  fenb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AOI22 pull-up (dprev | fenb), 2 um, as Pf3
 * sel = not selb
-XPi2 sel  selb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNi2 sel  selb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPi2 sel  selb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sel = not selb pull-up, 2x the NMOS
+XNi2 sel  selb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sel = not selb pull-down, half the PMOS
 * --- enables: gpb = NAND(ck, sel), gp = not gpb; gmb = NAND(ck, selb), gm = not gmb
-XPg1 gpb  ck   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPg2 gpb  sel  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNg1 gpb  ck   ng1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XNg2 ng1  sel  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPg3 gp   gpb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNg3 gp   gpb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPg4 gmb  ck   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPg5 gmb  selb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNg4 gmb  ck   ng2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XNg5 ng2  selb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPg6 gm   gmb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNg6 gm   gmb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPg1 gpb  ck   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND(ck, sel) pull-up on ck, 1 um
+XPg2 gpb  sel  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND(ck, sel) pull-up on sel, 1 um, as Pg1
+XNg1 gpb  ck   ng1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND(ck, sel) stack on ck, 1.5 um NMOS
+XNg2 ng1  sel  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND(ck, sel) stack on sel (early), 1.5 um, as Ng1
+XPg3 gp   gpb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gp = not gpb pull-up, 2x the NMOS: drives the 4 um Na1
+XNg3 gp   gpb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gp = not gpb pull-down, 1 um
+XPg4 gmb  ck   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND(ck, selb) pull-up on ck, 1 um, matched to Pg1
+XPg5 gmb  selb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND(ck, selb) pull-up on selb, 1 um, matched to Pg2
+XNg4 gmb  ck   ng2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND(ck, selb) stack on ck, 1.5 um, matched to Ng1
+XNg5 ng2  selb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND(ck, selb) stack on selb (early), 1.5 um, matched to Ng2
+XPg6 gm   gmb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm = not gmb pull-up, 2x the NMOS: drives the 4 um Nb1, matched to Pg3
+XNg6 gm   gmb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm = not gmb pull-down, 1 um, matched to Ng3
 * --- clocked inverters onto d: data devices next to d (late), enables next to the rails.
 * d carries the demux input (5 fF + 20 um), the other phase's force mux (~3 fF + 30 um), the
 * keeper and these drains: ~30 fF. 4 um NMOS and 6 um PMOS stacks give ~45 ps edges at tt.
-XPa1 pa   gpb  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPa2 d    apb  pa  vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNa2 d    apb  na  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNa1 na   gp   vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPb1 pb   gmb  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPb2 d    amb  pb  vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNb2 d    amb  nb  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNb1 nb   gm   vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPa1 pa   gpb  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ enable gpb next to vdd, 6 um PMOS stack: ~45 ps edges on d (~30 fF)
+XPa2 d    apb  pa  vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ data apb next to d (late), 6 um PMOS stack: ~45 ps edges
+XNa2 d    apb  na  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data apb next to d (late), 4 um NMOS stack: ~45 ps edges
+XNa1 na   gp   vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable gp next to vss, 4 um NMOS stack
+XPb1 pb   gmb  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ enable gmb next to vdd, 6 um, matched to Pa1
+XPb2 d    amb  pb  vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ data amb next to d (late), 6 um, matched to Pa2
+XNb2 d    amb  nb  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data amb next to d (late), 4 um, matched to Na2
+XNb1 nb   gm   vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable gm next to vss, 4 um, matched to Na1
 * --- keeper: db = not d (minimum), and a clocked inverter db -> d on while ck is low (weak, L 0.3)
-XPk0 db   d    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNk0 db   d    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPk1 pk   ck   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPk2 d    db   pk  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNk2 d    db   nk  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNk1 nk   ckb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPk0 db   d    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ db = not d pull-up, minimum: keeper loop only
+XNk0 db   d    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ db = not d pull-down, minimum: keeper loop only
+XPk1 pk   ck   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper enable, on while ck low, minimum W, L 0.3: weak
+XPk2 d    db   pk  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper pull-up db -> d, minimum W, L 0.3: weak
+XNk2 d    db   nk  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper pull-down db -> d, minimum W, L 0.3: weak
+XNk1 nk   ckb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper enable, on while ckb high (ck low), minimum W, L 0.3: weak
 * estimated wire loads
 Cwsel  sel  vss 1f   $ 5 um
 Cwselb selb vss 1f   $ 5 um

@@ -13,22 +13,22 @@
 *        latch reads qb, which falls in two fast stages, an inverter and an NMOS)
 .subckt rx_sa_srlatch sb rb q qb vdd vss
 * input inverters: s = not sb, r = not rb; they drive one 3 um NMOS each; threshold ~0.85 V
-XPs  s   sb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNs  s   sb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPr  r   rb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNr  r   rb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPs  s   sb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ s = not sb pull-up, 2x the NMOS: threshold ~0.85 V
+XNs  s   sb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ s = not sb pull-down, 1 um: drives the 3 um Nqb only
+XPr  r   rb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ r = not rb pull-up, 2x the NMOS, matched to Ps
+XNr  r   rb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ r = not rb pull-down, 1 um: drives the 3 um Nq only, matched to Ns
 * output drivers: qb (the one the select latch reads) carries a clocked inverter's gates
 * (~12 fF) and 20 um of wire; 3 um up and down give ~35 ps edges at tt and overpower the
 * keeper at once. q is sized the same so that xp and xn see equal loads.
-XPq  q   sb  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNq  q   r   vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPqb qb  rb  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNqb qb  s   vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPq  q   sb  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ q pull-up on sb (one stage), 3 um as qb: xn and xp see equal loads
+XNq  q   r   vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ q pull-down on r (two stages), 3 um as qb: equal loads
+XPqb qb  rb  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ qb pull-up on rb, 3 um: ~35 ps edges into ~12 fF + 20 um, overpowers the keeper
+XNqb qb  s   vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ qb pull-down on s, 3 um: ~35 ps edges, overpowers the keeper
 * keeper: cross-coupled minimum inverters with L = 0.3 (weak), hold q/qb through the reset phase
-XPk1 q   qb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNk1 q   qb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPk2 qb  q   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNk2 qb  q   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPk1 q   qb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper q = not qb, minimum W, L 0.3: weak, holds through reset
+XNk1 q   qb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper q = not qb, minimum W, L 0.3: weak
+XPk2 qb  q   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper qb = not q, minimum W, L 0.3: weak, matched to Pk1
+XNk2 qb  q   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper qb = not q, minimum W, L 0.3: weak, matched to Nk1
 * estimated wire loads
 Cws   s   vss 0.5f  $ 2.5 um
 Cwr   r   vss 0.5f  $ 2.5 um

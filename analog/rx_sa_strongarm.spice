@@ -12,42 +12,42 @@
 .subckt rx_sa_strongarm inp inn thp thn ck xp xn vdd vss
 * tail: on while ck high; wide and short so that it does not limit the integration current at
 * the lowest input common mode (1.05 V at ss: 441 ps with 8 um, 385 ps with 16 um, slicer bench)
-XMt  tail ck   vss  vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMt  tail ck   vss  vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ tail, 16 um, L min: 385 ps vs 441 ps with 8 um (1.05 V common mode, ss)
 * main pair: W*L = 2.4 um2 a device keeps its Vt sigma near 2.7 mV (Avt 3.36 mV*um and the
 * kit's small-device factors); a Vt step on one input device moves the trip by 0.94 of it, so
 * the four input devices give about 5 mV input-referred; L = 0.3 rather than 0.15 for matching
 * at the same area with less drain capacitance on p and q
-XM1  p    inp  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2  q    inn  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1  p    inp  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ main pair, 8 x 0.3 = 2.4 um2: Vt sigma ~2.7 mV, L 0.3 for less cap on p
+XM2  q    inn  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ main pair, 8 x 0.3, matched to M1
 * aux pair, equal to the main pair (threshold gain near 1 at the same common mode)
-XM1a p    thn  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2a q    thp  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM1a p    thn  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ aux pair (thn), equal to M1: threshold gain near 1
+XM2a q    thp  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ aux pair (thp), equal to M2: threshold gain near 1
 * kickback neutralisation: each input's gate also sees the opposite drain through a dummy of
 * half its width with drain and source tied (two overlaps = one overlap of the 8 um device), so
 * the p/q swing reaches inp and inn (and thp, thn) as common mode, not as a differential kick
-XK1  q    inp  q    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XK2  p    inn  p    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XK1a q    thn  q    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XK2a p    thp  p    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XK1  q    inp  q    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kickback dummy inp to q, half of M1, D = S: one overlap of M1
+XK2  p    inn  p    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kickback dummy inn to p, half of M2, D = S, matched to K1
+XK1a q    thn  q    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kickback dummy thn to q, half of M1a, D = S
+XK2a p    thp  p    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kickback dummy thp to p, half of M2a, D = S, matched to K1a
 * NMOS latch pair: a Vt step here moves the trip by 0.44 of it (offset bench with a 10 mV gate
 * step, tt), so at 4 um (6.9 mV a device) it added 4.3 mV of offset sigma; 8 um (4.5 mV a
 * device) brings that to 2.8 mV for 10 ps at ss. L min for regeneration speed
-XM3  xn   xp   p    vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4  xp   xn   q    vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3  xn   xp   p    vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NMOS latch, 8 um (4.5 mV a device): 2.8 mV offset sigma, L min for speed
+XM4  xp   xn   q    vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NMOS latch, 8 um, L min, matched to M3
 * PMOS latch pair: restores the losing side to vdd; it turns on only late in the regeneration,
 * so its mismatch hardly reaches the input (a 10 mV gate step moved the trip by < 0.3 mV) and
 * minimum L with 3 um keeps xp/xn light
-XM5  xn   xp   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM6  xp   xn   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM5  xn   xp   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS latch, 3 um L min: on late, little offset, keeps xn light
+XM6  xp   xn   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ PMOS latch, 3 um L min, matched to M5
 * reset switches: precharge the outputs and p/q within the 500 ps low phase. Each evaluation
 * discharges xp/xn, p/q and the tail (about 100 fF a side), and at ss 125 C the tail switch's
 * leakage keeps drawing on p/q through the input pair; with 1.5 um switches xn was still 50 mV
 * low at the next edge after a 1 and p/q reached only 1.56 V, which gave 13 mV of hysteresis at
 * ss (doc/notes/slicer-reset-memory). 3 um on all four: 1.3 mV.
-XR1  xn   ck   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XR2  xp   ck   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XR3  p    ck   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XR4  q    ck   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XR1  xn   ck   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ reset xn, 3 um: 1.3 mV hysteresis at ss (13 mV with 1.5 um)
+XR2  xp   ck   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ reset xp, 3 um, as R1
+XR3  p    ck   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ reset p, 3 um, as R1
+XR4  q    ck   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ reset q, 3 um, as R1
 * estimated wire loads (about 0.2 fF/um)
 Cwp   p  vss 1f   $ 5 um from the input pairs to the latch NMOS
 Cwq   q  vss 1f   $ 5 um, matched to p

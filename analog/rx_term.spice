@@ -35,25 +35,25 @@ Xtn4 inn vcm vss sky130_fd_pr__res_high_po w=5.73 l=2.24   $ leg 4 of 4
 
 * --- vcm divider: 8 units from vdd to vcm, 13 from vcm to vss (13/21 = 0.619)
 Xdt1 vdd t1  vss sky130_fd_pr__res_high_po w=1 l=1.5   $ top unit 1 of 8, 868 ohm
-Xdt2 t1  t2  vss sky130_fd_pr__res_high_po w=1 l=1.5
-Xdt3 t2  t3  vss sky130_fd_pr__res_high_po w=1 l=1.5
-Xdt4 t3  t4  vss sky130_fd_pr__res_high_po w=1 l=1.5
-Xdt5 t4  t5  vss sky130_fd_pr__res_high_po w=1 l=1.5
-Xdt6 t5  t6  vss sky130_fd_pr__res_high_po w=1 l=1.5
-Xdt7 t6  t7  vss sky130_fd_pr__res_high_po w=1 l=1.5
+Xdt2 t1  t2  vss sky130_fd_pr__res_high_po w=1 l=1.5 $ top unit 2 of 8
+Xdt3 t2  t3  vss sky130_fd_pr__res_high_po w=1 l=1.5 $ top unit 3 of 8
+Xdt4 t3  t4  vss sky130_fd_pr__res_high_po w=1 l=1.5 $ top unit 4 of 8
+Xdt5 t4  t5  vss sky130_fd_pr__res_high_po w=1 l=1.5 $ top unit 5 of 8
+Xdt6 t5  t6  vss sky130_fd_pr__res_high_po w=1 l=1.5 $ top unit 6 of 8
+Xdt7 t6  t7  vss sky130_fd_pr__res_high_po w=1 l=1.5 $ top unit 7 of 8
 Xdt8 t7  vcm vss sky130_fd_pr__res_high_po w=1 l=1.5   $ top unit 8 of 8
 Xdb1 vcm b1  vss sky130_fd_pr__res_high_po w=1 l=1.5   $ bottom unit 1 of 13
-Xdb2 b1  b2  vss sky130_fd_pr__res_high_po w=1 l=1.5
-Xdb3 b2  b3  vss sky130_fd_pr__res_high_po w=1 l=1.5
-Xdb4 b3  b4  vss sky130_fd_pr__res_high_po w=1 l=1.5
-Xdb5 b4  b5  vss sky130_fd_pr__res_high_po w=1 l=1.5
-Xdb6 b5  b6  vss sky130_fd_pr__res_high_po w=1 l=1.5
-Xdb7 b6  b7  vss sky130_fd_pr__res_high_po w=1 l=1.5
-Xdb8 b7  b8  vss sky130_fd_pr__res_high_po w=1 l=1.5
-Xdb9 b8  b9  vss sky130_fd_pr__res_high_po w=1 l=1.5
-Xdb10 b9  b10 vss sky130_fd_pr__res_high_po w=1 l=1.5
-Xdb11 b10 b11 vss sky130_fd_pr__res_high_po w=1 l=1.5
-Xdb12 b11 b12 vss sky130_fd_pr__res_high_po w=1 l=1.5
+Xdb2 b1  b2  vss sky130_fd_pr__res_high_po w=1 l=1.5 $ bottom unit 2 of 13
+Xdb3 b2  b3  vss sky130_fd_pr__res_high_po w=1 l=1.5 $ bottom unit 3 of 13
+Xdb4 b3  b4  vss sky130_fd_pr__res_high_po w=1 l=1.5 $ bottom unit 4 of 13
+Xdb5 b4  b5  vss sky130_fd_pr__res_high_po w=1 l=1.5 $ bottom unit 5 of 13
+Xdb6 b5  b6  vss sky130_fd_pr__res_high_po w=1 l=1.5 $ bottom unit 6 of 13
+Xdb7 b6  b7  vss sky130_fd_pr__res_high_po w=1 l=1.5 $ bottom unit 7 of 13
+Xdb8 b7  b8  vss sky130_fd_pr__res_high_po w=1 l=1.5 $ bottom unit 8 of 13
+Xdb9 b8  b9  vss sky130_fd_pr__res_high_po w=1 l=1.5 $ bottom unit 9 of 13
+Xdb10 b9  b10 vss sky130_fd_pr__res_high_po w=1 l=1.5 $ bottom unit 10 of 13
+Xdb11 b10 b11 vss sky130_fd_pr__res_high_po w=1 l=1.5 $ bottom unit 11 of 13
+Xdb12 b11 b12 vss sky130_fd_pr__res_high_po w=1 l=1.5 $ bottom unit 12 of 13
 Xdb13 b12 vss vss sky130_fd_pr__res_high_po w=1 l=1.5  $ bottom unit 13 of 13
 
 * --- vcm decoupling: 4 x (23 x 23 um) MIM, 1.07 pF each, 4.3 pF in all
