@@ -58,6 +58,10 @@ through 50 ohm with 50 ps edges. Codes for release 1 were set by hand from pulse
 tt (`build/bin/lane --pulse --ctle N`, N = 0..7): CTLE code 7, where the cursor less the rest of the
 pulse's tail is largest; there h1 is within one DAC step of zero, so the "+" slicers' thresholds are
 code -1 and the "-" slicers' +1; trims 0. The same codes run at every corner.
+The eye height is the CTLE output (the slicer input) at each clock edge at the quad, less the
+selected slicer's threshold taken as its code times the DAC's design step of 2.5 mV; the DAC's
+measured step (2.06 to 2.93 mV over the corners) puts the real thresholds within 0.44 mV of that
+at codes of +-1.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
