@@ -93,19 +93,19 @@ int main(int argc, char** argv) {
         long idd_n = 0;
         for (int u = 0; u < 512; ++u) {
             const double at = hold_end(u) - 1e-9;
-            pts.push_back({u - 256, sample_at(t, vd, at)});
+            pts.push_back({u - 256, value_at(t, vd, at)});
             if (u == 256) {
                 v0 = pts.back().vdiff;
-                cm0 = sample_at(t, cm, at);
+                cm0 = value_at(t, cm, at);
             }
             // supply current: mean over the hold's second half (1 ns samples), all codes
             for (double x = hold_end(u) - ts / 2; x <= hold_end(u) - 0.99e-9; x += 1e-9)
-                idd_sum += -sample_at(t, ivdd, x), ++idd_n;
+                idd_sum += -value_at(t, ivdd, x), ++idd_n;
         }
         idd0 = idd_sum / idd_n;
         double cm_shift = 0;
         for (int u = 0; u < 512; ++u)
-            cm_shift = std::fmax(cm_shift, std::fabs(sample_at(t, cm, hold_end(u) - 1e-9) - cm0));
+            cm_shift = std::fmax(cm_shift, std::fabs(value_at(t, cm, hold_end(u) - 1e-9) - cm0));
         const DacTransfer r = analyse_transfer(pts);
         if (!(idd0 > 0)) throw DacError("no current drawn from vdd");
 

@@ -79,26 +79,26 @@ int main(int argc, char** argv) {
         std::vector<double> gains;
         for (const auto& ph : phases) {
             const auto& d = tab.col(ph.d);
-            const auto e = edges(t, tab.col(ph.ck), half, true);
+            const auto e = crossings(t, tab.col(ph.ck), half, Edge::Rise);
             if (e.size() < 3) throw MeasureError("phase " + ph.name + ": fewer than 3 clock edges");
             int n_pos = 0, n_neg = 0;
             std::map<long, Sweep> sweeps;  // forced points, keyed by threshold in 0.1 mV
             for (std::size_t i = 0; i + 1 < e.size(); ++i) {
                 const double te = e[i], tn = e[i + 1];
-                const bool forced = sample_at(t, tab.col(ph.fen), te) > half;
+                const bool forced = value_at(t, tab.col(ph.fen), te) > half;
                 // the force pins moved inside this window: neither the loop's nor the forced
                 // selection holds all of it, so the edge is not judged
-                if (forced != (sample_at(t, tab.col(ph.fen), tn) > half)) continue;
+                if (forced != (value_at(t, tab.col(ph.fen), tn) > half)) continue;
                 bool sel_plus;
                 if (forced)
-                    sel_plus = sample_at(t, tab.col(ph.fval), te) > half;
+                    sel_plus = value_at(t, tab.col(ph.fval), te) > half;
                 else
-                    sel_plus = sample_at(t, tab.col(ph.other), te) > half;
-                const double th = sample_at(t, tab.col(sel_plus ? ph.thp : ph.thm), te);
-                const double x = sample_at(t, vin, te);
+                    sel_plus = value_at(t, tab.col(ph.other), te) > half;
+                const double th = value_at(t, tab.col(sel_plus ? ph.thp : ph.thm), te);
+                const double x = value_at(t, vin, te);
                 const double od = x - th;
-                const bool before = sample_at(t, d, te) > half;
-                const bool after = sample_at(t, d, tn) > half;
+                const bool before = value_at(t, d, te) > half;
+                const bool after = value_at(t, d, tn) > half;
                 if (!forced && std::fabs(od) >= 10e-3 && after != (od > 0)) {
                     char buf[200];
                     std::snprintf(buf, sizeof buf,
@@ -151,7 +151,7 @@ int main(int argc, char** argv) {
         // kickback: deviation of the pin input from the source once the source has been still
         // (from the second ck180 edge on: before it, no slicer has yet reset while another
         // evaluates, and the first evaluations start from the operating point, not a reset)
-        const auto e180 = edges(t, tab.col("ck180"), half, true);
+        const auto e180 = crossings(t, tab.col("ck180"), half, Edge::Rise);
         if (e180.size() < 2) throw MeasureError("fewer than 2 ck180 edges");
         double kick = -1;
         std::size_t still_from = 0;

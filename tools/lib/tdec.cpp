@@ -6,56 +6,11 @@
 
 namespace luavel {
 
-namespace {
-void check_waveform(const std::vector<double>& t, const std::vector<double>& v) {
-    if (t.size() != v.size()) throw MeasureError("time and value vectors differ in length");
-    if (t.size() < 2) throw MeasureError("waveform has fewer than two samples");
-    for (std::size_t i = 1; i < t.size(); ++i)
-        if (!(t[i] > t[i - 1])) throw MeasureError("time does not increase at sample " +
-                                                   std::to_string(i));
-}
-}  // namespace
-
-std::vector<Crossing> crossings(const std::vector<double>& t, const std::vector<double>& v,
-                                double level) {
-    check_waveform(t, v);
-    std::vector<Crossing> out;
-    bool above = v[0] > level;
-    for (std::size_t i = 1; i < v.size(); ++i) {
-        const bool now = v[i] > level;
-        if (now == above) continue;
-        const double dv = v[i] - v[i - 1];
-        const double f = dv != 0 ? (level - v[i - 1]) / dv : 0.0;
-        out.push_back({t[i - 1] + f * (t[i] - t[i - 1]), now});
-        above = now;
-    }
-    return out;
-}
-
-std::vector<double> edges(const std::vector<double>& t, const std::vector<double>& v, double level,
-                          bool rising) {
-    std::vector<double> out;
-    for (const auto& c : crossings(t, v, level))
-        if (c.rising == rising) out.push_back(c.t);
-    return out;
-}
-
-double sample_at(const std::vector<double>& t, const std::vector<double>& v, double x) {
-    check_waveform(t, v);
-    if (x < t.front() || x > t.back()) throw MeasureError("time outside the waveform");
-    const auto it = std::upper_bound(t.begin(), t.end(), x);
-    if (it == t.end()) return v.back();
-    const std::size_t i = static_cast<std::size_t>(it - t.begin());
-    if (i == 0) return v.front();
-    const double f = (x - t[i - 1]) / (t[i] - t[i - 1]);
-    return v[i - 1] + f * (v[i] - v[i - 1]);
-}
-
 double settle_time(const std::vector<double>& t, const std::vector<double>& v, double t_edge,
                    double t_end, double level, bool expect_high) {
     if (!(t_end > t_edge)) throw MeasureError("settling window is empty");
-    const bool start_high = sample_at(t, v, t_edge) > level;
-    const bool end_high = sample_at(t, v, t_end) > level;
+    const bool start_high = value_at(t, v, t_edge) > level;
+    const bool end_high = value_at(t, v, t_end) > level;
     if (end_high != expect_high)
         throw MeasureError(std::string("output ends the window ") + (end_high ? "high" : "low") +
                            ", expected " + (expect_high ? "high" : "low"));

@@ -7,40 +7,12 @@ namespace luavel {
 
 namespace {
 
-void check_series(const std::vector<double>& t, const std::vector<double>& v, const char* what) {
-    if (t.size() < 2 || t.size() != v.size())
-        throw InputError(std::string(what) + ": need two or more samples and equal lengths");
-    for (std::size_t i = 1; i < t.size(); ++i)
-        if (!(t[i] > t[i - 1]))
-            throw InputError(std::string(what) + ": time does not increase at sample " +
-                             std::to_string(i));
-}
-
 void check_sorted(const std::vector<double>& x, const char* what) {
     for (std::size_t i = 1; i < x.size(); ++i)
         if (x[i] < x[i - 1]) throw InputError(std::string(what) + ": times are not sorted");
 }
 
 }  // namespace
-
-std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& v,
-                              double level, Edge dir) {
-    check_series(t, v, "crossings");
-    std::vector<double> out;
-    // below = the side of the level the signal is on; a sample on the level is "above".
-    bool below = v[0] < level;
-    for (std::size_t i = 1; i < t.size(); ++i) {
-        const bool now_below = v[i] < level;
-        if (now_below == below) continue;
-        const bool rising = below && !now_below;
-        if (dir == Edge::Any || (dir == Edge::Rise) == rising) {
-            const double a = v[i - 1] - level, b = v[i] - level;
-            out.push_back(t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a));
-        }
-        below = now_below;
-    }
-    return out;
-}
 
 std::vector<Capture> captures(const std::vector<double>& clock_edges,
                               const std::vector<double>& data_changes, double t_from,
@@ -148,18 +120,7 @@ double median_delay(const std::vector<double>& edges, const std::vector<double>&
 }
 
 int level_at(const std::vector<double>& t, const std::vector<double>& v, double level, double tq) {
-    check_series(t, v, "level_at");
-    if (tq < t.front() || tq > t.back()) throw InputError("level_at: time outside the record");
-    auto it = std::lower_bound(t.begin(), t.end(), tq);
-    std::size_t i = static_cast<std::size_t>(it - t.begin());
-    double x;
-    if (t[i] == tq || i == 0) {
-        x = v[i];
-    } else {
-        const double f = (tq - t[i - 1]) / (t[i] - t[i - 1]);
-        x = v[i - 1] + f * (v[i] - v[i - 1]);
-    }
-    return x > level ? 1 : 0;
+    return value_at(t, v, tq) > level ? 1 : 0;
 }
 
 WordCompare compare_words(const std::vector<LaunchedBit>& launched, const std::vector<Word>& words,

@@ -6,37 +6,12 @@
 
 namespace luavel {
 
-namespace {
-void check_wave(const std::vector<double>& t, const std::vector<double>& v) {
-    if (t.size() != v.size()) throw InputError("time and value columns differ in length");
-    if (t.size() < 2) throw InputError("a waveform needs at least two points");
-    for (std::size_t i = 1; i < t.size(); ++i)
-        if (!(t[i] > t[i - 1])) throw InputError("time does not increase at row " + std::to_string(i));
-}
-}  // namespace
-
 std::vector<double> rising_edges(const std::vector<double>& t, const std::vector<double>& v,
                                  double vth, double t_from) {
-    check_wave(t, v);
     std::vector<double> out;
-    for (std::size_t i = 1; i < t.size(); ++i) {
-        if (v[i - 1] < vth && v[i] >= vth) {
-            const double tc = t[i - 1] + (vth - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]);
-            if (tc >= t_from) out.push_back(tc);
-        }
-    }
+    for (double tc : crossings(t, v, vth, Edge::Rise))
+        if (tc >= t_from) out.push_back(tc);
     return out;
-}
-
-double value_at(const std::vector<double>& t, const std::vector<double>& v, double at) {
-    check_wave(t, v);
-    if (at < t.front() || at > t.back()) throw InputError("time outside the waveform");
-    std::size_t lo = 0, hi = t.size() - 1;
-    while (hi - lo > 1) {
-        const std::size_t mid = (lo + hi) / 2;
-        if (t[mid] <= at) lo = mid; else hi = mid;
-    }
-    return v[lo] + (v[hi] - v[lo]) * (at - t[lo]) / (t[hi] - t[lo]);
 }
 
 std::vector<Word> capture_words(const Table& tab, const std::string& clock,

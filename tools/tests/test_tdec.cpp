@@ -31,21 +31,21 @@ TEST_CASE("tdec: clock edge at 1.000 ns, output settles at 1.300 ns gives 300 ps
     auto t = grid(2e-9);
     auto ck = ramp_at(t, 1.000e-9, 40e-12, 0, 1.8);
     auto d = ramp_at(t, 1.300e-9, 30e-12, 0, 1.8);
-    auto e = edges(t, ck, 0.9, true);
+    auto e = crossings(t, ck, 0.9, Edge::Rise);
     REQUIRE(e.size() == 1);
     CHECK(e[0] == doctest::Approx(1.000e-9).epsilon(1e-6));
     CHECK(settle_time(t, d, e[0], 1.9e-9, 0.9, true) == doctest::Approx(300e-12).epsilon(1e-3));
     // the falling clock edge is not a rising one
-    CHECK(edges(t, ck, 0.9, false).empty());
+    CHECK(crossings(t, ck, 0.9, Edge::Fall).empty());
 }
 
 TEST_CASE("tdec: a falling output and a falling edge swap correctly") {
     auto t = grid(2e-9);
     auto ck = ramp_at(t, 0.500e-9, 40e-12, 1.8, 0);  // falling clock
     auto d = ramp_at(t, 0.750e-9, 30e-12, 1.8, 0);   // falling output
-    auto e = edges(t, ck, 0.9, false);
+    auto e = crossings(t, ck, 0.9, Edge::Fall);
     REQUIRE(e.size() == 1);
-    CHECK(edges(t, ck, 0.9, true).empty());
+    CHECK(crossings(t, ck, 0.9, Edge::Rise).empty());
     CHECK(settle_time(t, d, e[0], 1.5e-9, 0.9, false) == doctest::Approx(250e-12).epsilon(1e-3));
     // asked for a rising output, the same waveform fails rather than giving a number
     CHECK_THROWS_AS(settle_time(t, d, e[0], 1.5e-9, 0.9, true), MeasureError);
@@ -109,7 +109,7 @@ TEST_CASE("tdec: garbled or empty waveforms fail") {
     CHECK_THROWS_AS(crossings({}, {}, 0.9), MeasureError);
     CHECK_THROWS_AS(crossings({0, 1e-12}, {0}, 0.9), MeasureError);
     CHECK_THROWS_AS(crossings({0, 0}, {0, 1}, 0.9), MeasureError);  // time does not increase
-    CHECK_THROWS_AS(sample_at({0, 1e-12}, {0, 1}, 5e-12), MeasureError);
+    CHECK_THROWS_AS(value_at({0, 1e-12}, {0, 1}, 5e-12), MeasureError);
 }
 
 TEST_CASE("tdec: garbled or empty wrdata for the slicer bench fails") {

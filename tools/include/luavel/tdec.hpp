@@ -1,5 +1,5 @@
 // Timing measurements on sampled waveforms (ngspice transient output, non-uniform time steps):
-// threshold crossings, clock edges, the settling time of a decision after its clock edge, the
+// the settling time of a decision after its clock edge, the
 // first change after an edge (contamination delay), and the trip point of a decision ramp.
 // Every function that cannot make its figure throws MeasureError; none returns a default.
 #pragma once
@@ -8,29 +8,12 @@
 #include <string>
 #include <vector>
 
+#include "luavel/waveform.hpp"  // crossings, value_at, InputError
+
 namespace luavel {
 
-struct MeasureError : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
-
-struct Crossing {
-    double t;     // interpolated time at which the waveform passes the level
-    bool rising;  // true when the waveform goes from below to above the level
-};
-
-// All crossings of `level` in time order (linear interpolation between samples). A sample that
-// sits exactly on the level counts with the side it leaves to. t and v must have equal size >= 2
-// and t must increase.
-std::vector<Crossing> crossings(const std::vector<double>& t, const std::vector<double>& v,
-                                double level);
-
-// Times of the rising (or falling) crossings of `level`: the clock edges.
-std::vector<double> edges(const std::vector<double>& t, const std::vector<double>& v, double level,
-                          bool rising);
-
-// Linear interpolation of v at time x (x inside [t.front(), t.back()]).
-double sample_at(const std::vector<double>& t, const std::vector<double>& v, double x);
+// Measurement failures are the project's one input error type (luavel/wrdata.hpp).
+using MeasureError = InputError;
 
 // A decision's settling: the output must end the window [t_edge, t_end] on the expected side of
 // `level` (expect_high) having started it on the other side, and the result is the time from

@@ -17,14 +17,9 @@
 #include <string>
 #include <vector>
 
+#include "luavel/waveform.hpp"  // Edge, crossings
+
 namespace luavel {
-
-enum class Edge { Rise, Fall, Any };
-
-// Times where v crosses level in the direction asked, by linear interpolation between samples.
-// A sample exactly on the level counts as the far side (one crossing, not two).
-std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& v,
-                              double level, Edge dir);
 
 struct Capture {
     double t_edge = 0;

@@ -16,6 +16,7 @@
 #include <string>
 #include <vector>
 
+#include "luavel/waveform.hpp"  // crossings, value_at
 #include "luavel/wrdata.hpp"
 
 namespace luavel {
@@ -24,9 +25,6 @@ namespace luavel {
 // length, time does not increase, or there are fewer than two points.
 std::vector<double> rising_edges(const std::vector<double>& t, const std::vector<double>& v,
                                  double vth, double t_from);
-
-// v at time `at` by linear interpolation; throws InputError outside [t.front(), t.back()].
-double value_at(const std::vector<double>& t, const std::vector<double>& v, double at);
 
 struct Word {
     std::uint32_t value = 0;
