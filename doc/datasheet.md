@@ -96,9 +96,10 @@ the launch: cursor 0.383, h1 0.153, h2 0.076, h3 0.047; the connector's re-refle
 | return loss, worst 50 MHz..1 GHz, at 1 GHz (dB) | 26.51 | 19.22 | 21.23 |
 | pad common mode (V) | 1.114 | 1.059 | 1.170 |
 
-rx_pad: bond pad and the kit's ESD diodes to both rails; 201 fF at 0.9 V (a scratch ac run at tt
-only). rx_term: 50 ohm a side as four res_high_po legs, vcm = 13/21 vdd from a res_high_po divider,
-4.3 pF MIM on vcm.
+rx_pad: bond pad and the kit's ESD diodes to both rails, sized for the specification's 200 fF. No
+bench in the tree measures the pad's capacitance yet; a scratch ac run at tt during design (not
+kept) gave 201 fF at 0.9 V, and the measurement stands on the pending list. rx_term: 50 ohm a
+side as four res_high_po legs, vcm = 13/21 vdd from a res_high_po divider, 4.3 pF MIM on vcm.
 
 ### rx_ctle (bench ctle)
 
