@@ -89,3 +89,119 @@ channel: $(B)/bin/chgen
 	$(B)/bin/chgen write channel/channel.spice
 	$(B)/bin/chgen check channel/channel.spice $(B)/channel
 	gnuplot -e "datafile='$(B)/channel/loss.dat'; labels='$(B)/channel/loss_labels.gp'; outfile='doc/plots/channel_loss.png'" channel/loss.gp
+
+# Each block's shortest bench once at the crossed corners (ss cold, ff hot at 1.71 V, the resistors
+# and capacitors against the transistors), from a scratch copy of the limits in build/crossed/.
+# Not part of CI. A missed row makes the target fail after every bench has run; the figures are in
+# each run's spec/table.md. Two ngspice runs at a time; each bench's CPU time is printed.
+CROSSED_BENCHES := rl cmstart ctle dac clkbuf slicer demux
+CROSSED_POSTS   := $(addprefix $(B)/bin/,rl_post ctle_post dac_post slicer_post demux_post)
+.PHONY: crossed
+crossed: $(CROSSED_POSTS)
+	tools/crossed.sh $(B)/crossed
+	@status=0; for bench in $(CROSSED_BENCHES); do \
+	  /usr/bin/time -f "crossed: $$bench took %U s user, %S s system" \
+	    signoff sim $(B)/crossed/crossed.toml $$bench -j 2 --out $(B)/crossed/run/$$bench || status=1; \
+	done; \
+	echo "crossed: tables in $(B)/crossed/run/*/spec/table.md"; exit $$status
+
+# The link model: model/*.cpp into the library, model/tests/*.cpp into luavel_tests, and
+# model/bin/*.cpp one program a file.
+CPPFLAGS       += -Imodel/include
+MODEL_SRC      := $(wildcard model/*.cpp)
+MODEL_OBJ      := $(MODEL_SRC:model/%.cpp=$(B)/obj/model/%.o)
+MODEL_TEST_SRC := $(wildcard model/tests/*.cpp)
+MODEL_TEST_OBJ := $(MODEL_TEST_SRC:model/tests/%.cpp=$(B)/obj/model_tests/%.o)
+MODEL_BINS     := $(patsubst model/bin/%.cpp,$(B)/bin/%,$(wildcard model/bin/*.cpp))
+MODEL_HDRS     := $(wildcard model/include/luavel/model/*.hpp)
+TEST_OBJ       += $(MODEL_TEST_OBJ)
+
+$(B)/obj/model/%.o: model/%.cpp $(HDRS) $(MODEL_HDRS)
+	@mkdir -p $(@D)
+	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
+
+$(B)/obj/model_tests/%.o: model/tests/%.cpp $(HDRS) $(MODEL_HDRS) $(wildcard model/tests/*.hpp)
+	@mkdir -p $(@D)
+	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
+
+$(B)/lib/libluavel.a: $(MODEL_OBJ)
+$(B)/bin/luavel_tests: $(MODEL_TEST_OBJ)
+
+$(B)/bin/%: model/bin/%.cpp $(B)/lib/libluavel.a $(HDRS) $(MODEL_HDRS)
+	@mkdir -p $(@D)
+	$(CXX) $(CPPFLAGS) $(CXXFLAGS) $< -o $@ -L$(B)/lib -lluavel $(LDLIBS)
+
+tools: $(MODEL_BINS)
+
+# 1e6 UI of PRBS7 with noise and jitter on the typical block data, no logic: UI per CPU second.
+.PHONY: model-speed
+model-speed: $(B)/bin/model_run
+	$(B)/bin/model_run tests/cases/blocks_typ channel/channel.spice --ui 1000000 --rj 0.01 --dcd 0.02 --speed
+
+# Bathtub of the same run as a PNG in build/model.
+.PHONY: model-bathtub
+model-bathtub: $(B)/bin/model_run
+	@mkdir -p $(B)/model
+	$(B)/bin/model_run tests/cases/blocks_typ channel/channel.spice --ui 1000000 --rj 0.01 --dcd 0.02 --bathtub $(B)/model/bathtub_typ.dat
+	gnuplot -e "datafile='$(B)/model/bathtub_typ.dat'; outfile='$(B)/model/bathtub_typ.png'; label='model, typical block data, code 7: Rj 0.01 UI, DCD 0.02 UI, 1e6 UI'" model/bathtub.gp
+
+# The logic Verilated for the link model: the lane program and the logic bench link it.
+VL_DIR   := $(B)/verilated
+VL_ROOT   = $(shell verilator --getenv VERILATOR_ROOT)
+RTL_SRC  := $(wildcard rtl/*.sv)
+LOGIC_SRC := $(wildcard model/logic/*.cpp)
+LOGIC_OBJ := $(LOGIC_SRC:model/logic/%.cpp=$(B)/obj/logic/%.o)
+VL_LIBS  := $(VL_DIR)/libVrx_logic.a $(VL_DIR)/libverilated.a
+
+$(VL_DIR)/libVrx_logic.a $(VL_DIR)/libverilated.a &: $(RTL_SRC)
+	@mkdir -p $(VL_DIR)
+	verilator --cc --build -j 4 -O3 --Mdir $(VL_DIR) --top-module rx_logic $(RTL_SRC) > $(VL_DIR)/verilate.log 2>&1 \
+	  || { cat $(VL_DIR)/verilate.log; exit 1; }
+
+$(B)/obj/logic/%.o: model/logic/%.cpp model/logic/*.hpp $(VL_LIBS) $(HDRS) $(MODEL_HDRS)
+	@mkdir -p $(@D)
+	$(CXX) $(CPPFLAGS) -Imodel/logic -I$(VL_DIR) -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd $(CXXFLAGS) -c $< -o $@
+
+$(B)/bin/lane: tools/bin/lane.cpp $(LOGIC_OBJ) $(VL_LIBS) $(B)/lib/libluavel.a $(HDRS) $(MODEL_HDRS)
+	@mkdir -p $(@D)
+	$(CXX) $(CPPFLAGS) -Imodel/logic $(CXXFLAGS) $< $(LOGIC_OBJ) -o $@ -L$(B)/lib -lluavel $(VL_LIBS) $(LDLIBS) -pthread -latomic
+
+$(B)/bin/logic_bench: tb/logic_bench.cpp $(LOGIC_OBJ) $(VL_LIBS) $(B)/lib/libluavel.a $(HDRS) $(MODEL_HDRS)
+	@mkdir -p $(@D)
+	$(CXX) $(CPPFLAGS) -Imodel/logic $(CXXFLAGS) $< $(LOGIC_OBJ) -o $@ -L$(B)/lib -lluavel $(VL_LIBS) $(LDLIBS) -pthread -latomic
+
+tools: $(B)/bin/logic_bench
+
+# The logic: Verilator lint and a Yosys synthesis of rx_logic, which fails on a latch and prints the
+# cell and flip-flop counts, then its Icarus benches, each ending on "N passed, N failed".
+LOGIC_RTL := $(sort $(wildcard rtl/*.sv))
+
+# Icarus reports "sorry" for each constant part-select in an always_comb, because it makes the
+# block sensitive to the whole vector. That does no harm here, and those lines are dropped.
+define icarus
+	iverilog -g2012 -o $(1) $(2) 2> $(1).log; status=$$?; \
+	  grep -v 'constant selects in always_' $(1).log >&2; exit $$status
+endef
+
+.PHONY: rtl-lint logic-reset logic-units
+rtl-lint:
+	@mkdir -p $(B)/rtl
+	verilator --lint-only -Wall --top-module rx_logic $(LOGIC_RTL)
+	verilator --cc --Mdir $(B)/rtl/verilated --top-module rx_logic $(LOGIC_RTL) > $(B)/rtl/verilate.log
+	yosys -q -l $(B)/rtl/synth.log -p "read_slang $(LOGIC_RTL); synth -top rx_logic; \
+	  select -assert-none t:\$$dlatch* t:\$$_DLATCH* t:\$$_SR_*; tee -q -o $(B)/rtl/synth_stat.txt stat"
+	@awk '/ cells$$/ { print "cells = " $$1 } /_DFF/ { n += $$1 } END { print "flip-flops = " n }' \
+	  $(B)/rtl/synth_stat.txt
+
+logic-reset:
+	@mkdir -p $(B)/rtl
+	$(call icarus,$(B)/rtl/tb_rx_logic_reset.vvp,$(LOGIC_RTL) tb/tb_rx_logic_reset.sv)
+	vvp -n $(B)/rtl/tb_rx_logic_reset.vvp
+
+# The checker alone, then the whole sequence on a behavioural slicer quad (about 2 minutes).
+logic-units:
+	@mkdir -p $(B)/rtl
+	$(call icarus,$(B)/rtl/tb_rx_prbs7_chk.vvp,rtl/rx_prbs7_chk.sv tb/tb_rx_prbs7_chk.sv)
+	vvp -n $(B)/rtl/tb_rx_prbs7_chk.vvp
+	$(call icarus,$(B)/rtl/tb_rx_logic_seq.vvp,$(LOGIC_RTL) tb/tb_rx_logic_seq.sv)
+	vvp -n $(B)/rtl/tb_rx_logic_seq.vvp

@@ -1,272 +1,398 @@
-Luavel offset bench: slicer offset before and after trim, by bisection on the forced slicers
-
-* The quad with its inputs at the CTLE output common mode (1.2 V through 350 ohm a side, 80 fF
-* at each pin) and no signal; each threshold pair is driven through the DAC's output impedance
-* (350 ohm a side, 20 fF of wire) from a differential voltage thN around the same common mode,
-* which stands for the DAC code: thN = code * 2.5 mV (the DAC's LSB referred to the input).
-* Clocks as in the slicer bench (two kit inverters behind 50 ohm, 1 GHz), here with ck0 rising
-* at ~0.57 ns and ck180 at ~1.07 ns so that a step is short. d0/d180 carry the demux input (9 fF).
+Luavel offset bench: slicer trim by SAR through rx_thdac, the CTLE in cal, then the offset left
+**************************************************************************************************
+* offset.sp              slicer trim search, residual and raw offset
+**************************************************************************************************
+* The quad sees what it sees in calibration: rx_ctle in cal (fed from rx_term and the board's
+* 100 nF caps, the transmitter quiet) on its inputs and the bank's four rx_thdac on its
+* thresholds, every block with the sample's mismatch. The search is rx_offset_cal's: each
+* phase forced to one slicer (slicers 0 and 2, then 1 and 3), SAR on a signed 7-bit trim from
+* code 0 with steps 32 .. 1 and a final compare; a 1 (threshold below the input) moves the trim
+* up, and the result is the last code that decided 1. A step is alterparam, reset and a short
+* transient: the operating point holds the DAC settled at its code, as after the logic's wait.
+* Each step takes two decisions a phase and a third only when they disagree.
 *
-* Each phase is forced (f0en = f1en = 1) to one slicer: fval = 1 measures slicers 0 and 2,
-* fval = 0 slicers 1 and 3. A step is alterparam + reset + a 3 ns transient: two decisions a
-* phase, read 120 ps before the next edge; the step decides 1 only if both are 1 (with no noise
-* in the transient they agree). For each pair:
-*   1. trim: bisection on the DAC code with the input at 0 (both phases at once, codes -32..32,
-*      6 steps), ending on the least code that decides 0, as rx_offset_cal does (a result at a
-*      range end fails the run);
-*   2. residual: with the trim applied, bisection on the input (+-5 mV, 5 steps: 0.3 mV), one
-*      slicer at a time since they share it: the input-referred offset left after trim.
-* The offset before trim is the input trip with the threshold at 0: residual - code * LSB, the
-* threshold referred to the input with gain 1 (the slicer bench measures 0.98..0.99, so this
-* reads up to 2% of the trim high). Prints raw_mv_N, code_N, residual_mv_N for each slicer and
-* raw_mv, residual_mv (worst |.|). signoff runs the mismatch samples; a run keeps its mismatch
-* across alterparam and reset. About 32 steps of ~1.4 s.
+* The offset left is then read with the CTLE out of cal, all four trims set, on a slow ramp from
+* the transmitter through the AC caps: each slicer's trip is the differential at the quad's
+* pins (vop - von, at the clock edge) where its SR latch turns from 0 to 1. The ramp is placed
+* from an op (the CTLE's own offset) and a one-point ac (transmitter to pins); a window that
+* misses a trip is widened once. The offset before trim is that trip less the DAC's output step
+* from code 0 to the trim (both at the operating point), i.e. with a threshold gain of 1.
 
-.param vcm = 1.2
-.param rs = 350
-.param vin = 0
+* reltol 1e-3 rather than the sign-off's 1e-4: the same codes and trips within 0.1 mV on two
+* samples at tt, for 40% less time (note offset-bench-cost). abstol 10 pA as in the ctle bench:
+* at ss the CTLE's internal body-resistor nodes stall Newton on picoamp residues
+.option reltol=1e-3 abstol=1e-11
+
+* the bank is a level above the listed cells
+.include $ROOT/analog/rx_slicer_bank.spice
+
+* --- supplies: the CTLE and the DACs on their own, as in the lane
+Vdd  vdd  0 {vdd}
+Vddc vddc 0 {vdd}
+Vddd vddd 0 {vdd}
+
+* --- transmitter, quiet during the search; the ramp afterwards (txlo -> txhi open circuit)
+.param txlo = 0
+.param txhi = 0
+Vtxp txp 0 PWL(0 0 100p {txlo/2} {tlead} {txlo/2} {tlead + tramp} {txhi/2}) ac 0.5
+Vtxn txn 0 PWL(0 0 100p {-txlo/2} {tlead} {-txlo/2} {tlead + tramp} {-txhi/2}) ac 0.5 180
+Rtxp txp bp 50
+Rtxn txn bn 50
+Cacp bp inp 100n     $ board AC caps
+Cacn bn inn 100n
+
+* --- front end
+Xterm inp inn vcm vdd 0 rx_term
+Xctle inp inn vop von cal c2 c1 c0 ibc vddc 0 rx_ctle
+Ibc  vddc ibc 100u     $ bench reference, Norton
+Rbc  vddc ibc 1Meg
+
+* --- CTLE pins: cal by alterparam, code 0
+.param cal = 1
+Vcal cald 0 {cal*vdd}
+Rcal cald cal 1k
+Rc2  0 c2 1k
+Rc1  0 c1 1k
+Rc0  0 c0 1k
+
+* --- slicer bank
+.param t0 = 0
+.param t1 = 0
+.param t2 = 0
+.param t3 = 0
+Xbank vop von
++ s0c8 s0c7 s0c6 s0c5 s0c4 s0c3 s0c2 s0c1 s0c0
++ s1c8 s1c7 s1c6 s1c5 s1c4 s1c3 s1c2 s1c1 s1c0
++ s2c8 s2c7 s2c6 s2c5 s2c4 s2c3 s2c2 s2c1 s2c0
++ s3c8 s3c7 s3c6 s3c5 s3c4 s3c3 s3c2 s3c1 s3c0
++ ib0 ib1 ib2 ib3 ck0 ck0b ck180 ck180b f0en f0val f1en f1val d0 d180 vddd vdd 0 rx_slicer_bank
+Cd0   d0   0 9f     $ rx_demux4's input latch and 20 um of wire
+Cd180 d180 0 9f
+
+* --- DAC codes (trim, level 0) and bias
+Xcode0 s0c8 s0c7 s0c6 s0c5 s0c4 s0c3 s0c2 s0c1 s0c0 vdd 0 code9 c={t0}
+Xcode1 s1c8 s1c7 s1c6 s1c5 s1c4 s1c3 s1c2 s1c1 s1c0 vdd 0 code9 c={t1}
+Xcode2 s2c8 s2c7 s2c6 s2c5 s2c4 s2c3 s2c2 s2c1 s2c0 vdd 0 code9 c={t2}
+Xcode3 s3c8 s3c7 s3c6 s3c5 s3c4 s3c3 s3c2 s3c1 s3c0 vdd 0 code9 c={t3}
+Ib0 vddd ib0 100u
+Rb0 vddd ib0 1Meg
+Ib1 vddd ib1 100u
+Rb1 vddd ib1 1Meg
+Ib2 vddd ib2 100u
+Rb2 vddd ib2 1Meg
+Ib3 vddd ib3 100u
+Rb3 vddd ib3 1Meg
+
+* a signed 9-bit code as static CMOS levels behind 1 kohm (two's complement, b8 the sign)
+.subckt code9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd vss c=0
+.param u = {c + 512 - 512*floor((c + 512)/512)}
+V8 s8 vss {vdd*(floor(u/256) - 2*floor(u/512))}
+V7 s7 vss {vdd*(floor(u/128) - 2*floor(u/256))}
+V6 s6 vss {vdd*(floor(u/64) - 2*floor(u/128))}
+V5 s5 vss {vdd*(floor(u/32) - 2*floor(u/64))}
+V4 s4 vss {vdd*(floor(u/16) - 2*floor(u/32))}
+V3 s3 vss {vdd*(floor(u/8) - 2*floor(u/16))}
+V2 s2 vss {vdd*(floor(u/4) - 2*floor(u/8))}
+V1 s1 vss {vdd*(floor(u/2) - 2*floor(u/4))}
+V0 s0 vss {vdd*(u - 2*floor(u/2))}
+R8 s8 b8 1k
+R7 s7 b7 1k
+R6 s6 b6 1k
+R5 s5 b5 1k
+R4 s4 b4 1k
+R3 s3 b3 1k
+R2 s2 b2 1k
+R1 s1 b1 1k
+R0 s0 b0 1k
+.ends code9
+
+* --- force pins: both phases forced; fv = 1 picks slicers 0 and 2, fv = 0 slicers 1 and 3
 .param fv = 1
-.param th0 = 0
-.param th1 = 0
-.param th2 = 0
-.param th3 = 0
-
-Xdut inp inn t0p t0n t1p t1n t2p t2n t3p t3n ck0 ck0b ck180 ck180b f0en f0val f1en f1val d0 d180
-+ vdd 0 rx_slicer_quad
-
-Vdd vdd 0 {vdd}
-
-* --- input: the CTLE output at its common mode, through its load
-Vinp srcp 0 {vcm+vin/2}
-Vinn srcn 0 {vcm-vin/2}
-Rinp srcp inp {rs}
-Rinn srcn inn {rs}
-Cinp inp 0 80f
-Cinn inn 0 80f
-
-* --- thresholds (the trims) through the DAC's output impedance
-Vt0p s0p 0 {vcm+th0/2}
-Vt0n s0n 0 {vcm-th0/2}
-Vt1p s1p 0 {vcm+th1/2}
-Vt1n s1n 0 {vcm-th1/2}
-Vt2p s2p 0 {vcm+th2/2}
-Vt2n s2n 0 {vcm-th2/2}
-Vt3p s3p 0 {vcm+th3/2}
-Vt3n s3n 0 {vcm-th3/2}
-Rt0p s0p t0p {rs}
-Rt0n s0n t0n {rs}
-Rt1p s1p t1p {rs}
-Rt1n s1n t1n {rs}
-Rt2p s2p t2p {rs}
-Rt2n s2n t2n {rs}
-Rt3p s3p t3p {rs}
-Rt3n s3n t3n {rs}
-Ct0p t0p 0 20f
-Ct0n t0n 0 20f
-Ct1p t1p 0 20f
-Ct1n t1n 0 20f
-Ct2p t2p 0 20f
-Ct2n t2n 0 20f
-Ct3p t3p 0 20f
-Ct3n t3n 0 20f
-
-* --- force pins from the logic through 1 kohm: both phases forced, fval picks the slicer
-Vfen sfen 0 {vdd}
+Vfen  sfen  0 {vdd}
 Vfval sfval 0 {fv*vdd}
-Rf0en sfen f0en 1k
-Rf1en sfen f1en 1k
+Rf0en sfen  f0en  1k
+Rf1en sfen  f1en  1k
 Rf0v  sfval f0val 1k
 Rf1v  sfval f1val 1k
 
-* --- clocks: rx_clkbuf's last two stages; ideal 1 GHz edges of 50 ps behind 50 ohm
-Vc0  c0  0 PULSE(0 {vdd} 0.44n 50p 50p 450p 1n)
-Vc0b c0b 0 PULSE({vdd} 0 0.44n 50p 50p 450p 1n)
-Vc1  c1  0 PULSE(0 {vdd} 0.94n 50p 50p 450p 1n)
-Vc1b c1b 0 PULSE({vdd} 0 0.94n 50p 50p 450p 1n)
-Xb0  c0  ck0    vdd 0 clkdrv
-Xb0b c0b ck0b   vdd 0 clkdrv
-Xb1  c1  ck180  vdd 0 clkdrv
-Xb1b c1b ck180b vdd 0 clkdrv
+* --- clocks through rx_clkbuf's last two stages, ideal 50 ps edges behind 50 ohm
+* ck0 rises at 0.254, 1.254 .. ns and ck180 at 0.754, 1.754 .. (50%): the first edge comes
+* early because the operating point is already the slicers' reset state
+Vc0  c0a  0 PULSE(0 {vdd} 0.14n 50p 50p 450p 1n)
+Vc0b c0ba 0 PULSE({vdd} 0 0.14n 50p 50p 450p 1n)
+Vc1  c1a  0 PULSE(0 {vdd} 0.64n 50p 50p 450p 1n)
+Vc1b c1ba 0 PULSE({vdd} 0 0.64n 50p 50p 450p 1n)
+Xb0  c0a  ck0    vdd 0 clkdrv
+Xb0b c0ba ck0b   vdd 0 clkdrv
+Xb1  c1a  ck180  vdd 0 clkdrv
+Xb1b c1ba ck180b vdd 0 clkdrv
 
 .subckt clkdrv a y vdd vss
-Rs a a1 50
-XP1 y1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Rs  a  a1 50
+XP1 y1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ first stage, a quarter of the second
 XN1 y1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XP2 y  y1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XP2 y  y1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ 54 ps 20-80% into the quad's 110 fF at ss
 XN2 y  y1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends clkdrv
 
-Cd0   d0   0 9f
-Cd180 d180 0 9f
+* ramp: lead-in (DAC pumping and CTLE settle) and ramp length
+.param tlead = 2n
+.param tramp = 10n
 
 .control
 set num_threads=1
-* every loop variable lives in the const plot, where each transient's plot still finds it
+* loop variables live in the const plot, where every transient's plot still finds them
 setplot const
-let lsb = 2.5e-3
 let code = vector(4)
-let resid = vector(4)
-let fvv = 0
+let vth0 = vector(4)
+let vthf = vector(4)
+let trip = vector(4)
+let pass = 0
 let sa = 0
 let sb = 0
-let k = 0
-let clo_a = 0
-let chi_a = 0
-let clo_b = 0
-let chi_b = 0
-let cma = 0
-let cmb = 0
-let tva = 0
-let tvb = 0
-let ph = 0
-let vlo = 0
-let vhi = 0
-let vm = 0
+let fvv = 0
+let ca = 0
+let cb = 0
+let stp = 0
 let da = 0
 let db = 0
-let pass = 0
+let tie = 0
+let half = 0
+let vcal = 0
+let vn = 0
+let gain = 0
+let centre = 0
+let hw = 0
+let lo = 0
+let hi = 0
+let x = 0
+let k = 0
+let n = 0
+let te = 0
+let miss = 0
+let try = 0
+let vd0 = vector(10)
+let vd1 = vector(10)
+let dec = vector(40)
+let nz = 0
+
+* ---- trim: SAR on both forced slicers of a pass, 32 16 8 4 2 1 and a final compare
 while pass lt 2
-  * pass 0: fval = 1 (slicers 0 and 2); pass 1: fval = 0 (slicers 1 and 3)
   let fvv = 1 - pass
   let sa = pass
   let sb = pass + 2
   alterparam fv = $&fvv
-  alterparam vin = 0
-  * ---- 1. trim: bisection on the DAC code, both phases at once
-  let clo_a = -32
-  let chi_a = 32
-  let clo_b = -32
-  let chi_b = 32
-  let k = 0
-  while k lt 6
-    let cma = floor((clo_a + chi_a) / 2)
-    let cmb = floor((clo_b + chi_b) / 2)
-    let tva = cma * lsb
-    let tvb = cmb * lsb
+  let ca = 0
+  let cb = 0
+  let stp = 32
+  while stp ge 0
     if pass eq 0
-      alterparam th0 = $&tva
-      alterparam th2 = $&tvb
+      alterparam t0 = $&ca
+      alterparam t2 = $&cb
     else
-      alterparam th1 = $&tva
-      alterparam th3 = $&tvb
+      alterparam t1 = $&ca
+      alterparam t3 = $&cb
     end
     reset
-    tran 5p 3n 0 10p
-    meas tran vh find v(vdd) at=0.5n > /dev/null
-    meas tran a1 find v(d0) at=1.45n > /dev/null
-    meas tran a2 find v(d0) at=2.45n > /dev/null
-    meas tran b1 find v(d180) at=1.95n > /dev/null
-    meas tran b2 find v(d180) at=2.95n > /dev/null
-    let const.da = (a1 gt vh/2) * (a2 gt vh/2)
-    let const.db = (b1 gt vh/2) * (b2 gt vh/2)
-    destroy
-    * a 1 means the threshold is still below the slicer's trip: raise the low end
-    if da
-      let clo_a = cma
-    else
-      let chi_a = cma
+    save ck0 d0 d180 vdd vop von xbank.th0p xbank.th0n xbank.th1p xbank.th1n xbank.th2p xbank.th2n xbank.th3p xbank.th3n
+    tran 5p 2.45n 0 20p
+    meas tran vh find v(vdd) at=0.2n > /dev/null
+    meas tran a1 find v(d0) at=1.2n > /dev/null
+    meas tran a2 find v(d0) at=2.2n > /dev/null
+    meas tran b1 find v(d180) at=1.7n > /dev/null
+    meas tran b2 find v(d180) at=2.44n > /dev/null
+    let const.half = vh/2
+    if stp eq 32
+      * both searched slicers at code 0: the DAC outputs and the CTLE in cal at the op
+      let const.vcal = v(vop)[0] - v(von)[0]
+      if pass eq 0
+        let const.vth0[0] = v(xbank.th0p)[0] - v(xbank.th0n)[0]
+        let const.vth0[2] = v(xbank.th2p)[0] - v(xbank.th2n)[0]
+      else
+        let const.vth0[1] = v(xbank.th1p)[0] - v(xbank.th1n)[0]
+        let const.vth0[3] = v(xbank.th3p)[0] - v(xbank.th3n)[0]
+      end
     end
-    if db
-      let clo_b = cmb
+    let const.da = a1 gt half
+    let const.db = b1 gt half
+    let const.tie = ((a2 gt half) ne da) + ((b2 gt half) ne db)
+    destroy
+    setplot const
+    * the two disagree (the input at the trip): a third decision a phase breaks the tie
+    if tie gt 0
+      reset
+      save d0 d180
+      tran 5p 3.45n 0 20p
+      meas tran a1 find v(d0) at=1.2n > /dev/null
+      meas tran a2 find v(d0) at=2.2n > /dev/null
+      meas tran a3 find v(d0) at=3.2n > /dev/null
+      meas tran b1 find v(d180) at=1.7n > /dev/null
+      meas tran b2 find v(d180) at=2.7n > /dev/null
+      meas tran b3 find v(d180) at=3.44n > /dev/null
+      let const.da = ((a1 gt half) + (a2 gt half) + (a3 gt half)) gt 1.5
+      let const.db = ((b1 gt half) + (b2 gt half) + (b3 gt half)) gt 1.5
+      destroy
+    setplot const
+    end
+    * a 1 (threshold below the input) moves the trim up; the final compare keeps a code that
+    * decided 1 and steps down from one that decided 0
+    if stp ge 1
+      let ca = ca + stp*(2*da - 1)
+      let cb = cb + stp*(2*db - 1)
+      let stp = floor(stp/2)
     else
-      let chi_b = cmb
+      let ca = ca - 1 + da
+      let cb = cb - 1 + db
+      let stp = -1
+    end
+  end
+  let code[$&sa] = ca
+  let code[$&sb] = cb
+  if pass eq 0
+    alterparam t0 = $&ca
+    alterparam t2 = $&cb
+  else
+    alterparam t1 = $&ca
+    alterparam t3 = $&cb
+  end
+  let pass = pass + 1
+end
+let k = 0
+while k lt 4
+  let x = code[$&k]
+  echo "code_$&k = $&x"
+  if abs(x + 0.5) gt 63
+    echo "offset: slicer $&k trim at the range end ($&x)"
+    quit 1
+  end
+  let k = k + 1
+end
+
+* ---- out of cal: the CTLE's own offset at the pins and the transmitter-to-pin gain
+alterparam cal = 0
+reset
+op
+let const.vn = v(vop) - v(von)
+let const.vthf[0] = v(xbank.th0p) - v(xbank.th0n)
+let const.vthf[1] = v(xbank.th1p) - v(xbank.th1n)
+let const.vthf[2] = v(xbank.th2p) - v(xbank.th2n)
+let const.vthf[3] = v(xbank.th3p) - v(xbank.th3n)
+destroy
+setplot const
+ac lin 1 20meg 20meg
+let const.gain = real(v(vop) - v(von))
+destroy
+setplot const
+if gain lt 0.1
+  echo "offset: transmitter-to-pin gain $&gain out of cal"
+  quit 1
+end
+
+* ---- the offset left: a ramp over the trips, read on the four SR latches at once
+* A trim leaves the trip 0 .. 1 LSB below the CTLE's output in cal, so the window is centred
+* 1.25 mV below that; a window that misses a trip is widened four times, once. Ten edges a
+* phase (ck0 at 2.254 .. 11.254 ns, ck180 at 2.754 .. 11.754) after the lead-in; each
+* decision is read 0.95 ns after its edge, the input at the edge.
+let centre = vcal - 1.25e-3
+let hw = 4.5e-3
+let try = 0
+while try lt 2
+  let lo = centre - hw
+  let hi = centre + hw
+  let x = (lo - vn) / gain
+  alterparam txlo = $&x
+  let x = (hi - vn) / gain
+  alterparam txhi = $&x
+  reset
+  save vdd vop von xbank.xq.a0 xbank.xq.a1 xbank.xq.a2 xbank.xq.a3
+  tran 5p 12.75n 0 20p
+  let vd = v(vop) - v(von)
+  meas tran vh find v(vdd) at=0.2n > /dev/null
+  let const.half = vh/2
+  let n = 0
+  while n lt 10
+    let const.te = 2.254e-9 + n*1e-9
+    meas tran x find vd at=$&te > /dev/null
+    let const.vd0[$&n] = x
+    let const.te = te + 0.95e-9
+    meas tran x find v(xbank.xq.a0) at=$&te > /dev/null
+    let const.dec[$&n] = x gt half
+    meas tran x find v(xbank.xq.a1) at=$&te > /dev/null
+    let const.dec[10 + $&n] = x gt half
+    let const.te = 2.754e-9 + n*1e-9
+    meas tran x find vd at=$&te > /dev/null
+    let const.vd1[$&n] = x
+    let const.te = te + 0.95e-9
+    meas tran x find v(xbank.xq.a2) at=$&te > /dev/null
+    let const.dec[20 + $&n] = x gt half
+    meas tran x find v(xbank.xq.a3) at=$&te > /dev/null
+    let const.dec[30 + $&n] = x gt half
+    let n = n + 1
+  end
+  destroy
+  setplot const
+  * each slicer's trip: between the input of its last 0 and of its first 1 (by the count of
+  * 0s, which is the same on a clean ramp)
+  let miss = 0
+  let k = 0
+  while k lt 4
+    let nz = 0
+    let n = 0
+    while n lt 10
+      let nz = nz + 1 - dec[10*$&k + $&n]
+      let n = n + 1
+    end
+    if nz lt 0.5
+      let miss = 1
+    end
+    if nz gt 9.5
+      let miss = 1
+    end
+    if miss lt 0.5
+      let x = nz - 1
+      if k lt 1.5
+        let trip[$&k] = (vd0[$&x] + vd0[$&nz]) / 2
+      else
+        let trip[$&k] = (vd1[$&x] + vd1[$&nz]) / 2
+      end
     end
     let k = k + 1
   end
-  if chi_a ge 32
-    echo "offset: slicer $&sa trim at the range end"
-    quit 1
-  end
-  if clo_a le -32
-    echo "offset: slicer $&sa trim at the range end"
-    quit 1
-  end
-  if chi_b ge 32
-    echo "offset: slicer $&sb trim at the range end"
-    quit 1
-  end
-  if clo_b le -32
-    echo "offset: slicer $&sb trim at the range end"
-    quit 1
-  end
-  let code[$&sa] = chi_a
-  let code[$&sb] = chi_b
-  let tva = chi_a * lsb
-  let tvb = chi_b * lsb
-  if pass eq 0
-    alterparam th0 = $&tva
-    alterparam th2 = $&tvb
+  if miss gt 0.5
+    echo "offset: a trip outside +-$&hw V of $&centre V at the pins, window widened"
+    let hw = 4*hw
+    let try = try + 1
   else
-    alterparam th1 = $&tva
-    alterparam th3 = $&tvb
+    let try = 2
   end
-  * ---- 2. residual: bisection on the input, phase 0's slicer, then phase 180's
-  let ph = 0
-  while ph lt 2
-    let vlo = -0.005
-    let vhi = 0.005
-    let k = 0
-    while k lt 5
-      let vm = (vlo + vhi) / 2
-      alterparam vin = $&vm
-      reset
-      tran 5p 3n 0 10p
-      meas tran vh find v(vdd) at=0.5n > /dev/null
-      if ph eq 0
-        meas tran a1 find v(d0) at=1.45n > /dev/null
-        meas tran a2 find v(d0) at=2.45n > /dev/null
-      else
-        meas tran a1 find v(d180) at=1.95n > /dev/null
-        meas tran a2 find v(d180) at=2.95n > /dev/null
-      end
-      let const.da = (a1 gt vh/2) * (a2 gt vh/2)
-      destroy
-      * a 1 means the input is above the trip: lower the high end
-      if da
-        let vhi = vm
-      else
-        let vlo = vm
-      end
-      let k = k + 1
-    end
-    if vhi ge 0.005
-      echo "offset: residual search hit its range end"
-      quit 1
-    end
-    if vlo le -0.005
-      echo "offset: residual search hit its range end"
-      quit 1
-    end
-    if ph eq 0
-      let resid[$&sa] = (vlo + vhi) / 2
-    else
-      let resid[$&sb] = (vlo + vhi) / 2
-    end
-    let ph = ph + 1
-  end
-  alterparam vin = 0
-  let pass = pass + 1
 end
-let resmv = resid * 1e3
-let rawmv = (resid - code * lsb) * 1e3
-let n = 0
+if miss gt 0.5
+  echo "offset: a trip outside the widened window"
+  quit 1
+end
+
+* ---- figures
 let rawmax = 0
 let resmax = 0
-while n lt 4
-  let r = rawmv[$&n]
-  let c = code[$&n]
-  let e = resmv[$&n]
-  echo "raw_mv_$&n = $&r"
-  echo "code_$&n = $&c"
-  echo "residual_mv_$&n = $&e"
-  if abs(r) gt rawmax
-    let rawmax = abs(r)
+let k = 0
+while k lt 4
+  let r = 1e3 * trip[$&k]
+  let w = 1e3 * (trip[$&k] - vthf[$&k] + vth0[$&k])
+  echo "residual_mv_$&k = $&r"
+  echo "raw_mv_$&k = $&w"
+  if abs(r) gt resmax
+    let resmax = abs(r)
   end
-  if abs(e) gt resmax
-    let resmax = abs(e)
+  if abs(w) gt rawmax
+    let rawmax = abs(w)
   end
-  let n = n + 1
+  let k = k + 1
 end
+let x = 1e3 * vcal
+echo "ctle_cal_mv = $&x"
+let x = 1e3 * vn
+echo "ctle_offset_mv = $&x"
+echo "tx_gain = $&gain"
 echo "raw_mv = $&rawmax"
 echo "residual_mv = $&resmax"
 .endc

@@ -1,102 +1,143 @@
 Luavel slicer bench: decision time, contamination delay, kickback and threshold gain of rx_slicer_quad
-
-* The quad as the lane uses it: the CTLE output drives inp/inn through its load (about 350 ohm a
-* side, 80 fF of its own drain and wire at the pin), the four rx_thdac outputs drive the threshold
-* pins through 350 ohm (the DAC's output sits on a replica of the CTLE load; 20 fF of wire each),
-* rx_clkbuf's last stages drive the clocks (two kit inverters per clock, 5/2.5 and 20/10 um, from
-* a 50 ps ideal edge behind 50 ohm: 20-80% edges of about 54 ps at the pins at ss, the clock
-* buffer's 60 ps budget), and each of d0/d180 carries rx_demux4's input
-* latch (5 fF) and 20 um of wire (4 fF); the other select latch is inside the quad.
+**************************************************************************************************
+* slicer.sp              the quad in its bank, thresholds from rx_thdac
+**************************************************************************************************
+* The quad as the lane uses it, inside rx_slicer_bank: the CTLE output drives inp/inn through
+* its load (about 350 ohm a side, 80 fF of its own drain and wire at the pin) at the CTLE's
+* output common mode at the corner (from a reference rx_ctle's op), the bank's four
+* rx_thdac drive the threshold pins (12.7 kohm and about 330 fF a side, so the kickback into them
+* is the real one), rx_clkbuf's last stages drive the clocks (two kit inverters per clock, 5/2.5
+* and 20/10 um, from a 50 ps ideal edge behind 50 ohm: 20-80% edges of about 54 ps at the pins at
+* ss, the clock buffer's 60 ps budget), and each of d0/d180 carries rx_demux4's input latch (5 fF)
+* and 20 um of wire (4 fF); the other select latch is inside the quad.
 *
-* Part 1 (1..22.5 ns), loop closed: slicer thresholds +-100 mV (0 = A0+ +100, 1 = A0- -100,
-* 2 = A1+ +100, 3 = A1- -100). The input steps 250 ps before each sampling edge (ck0 rises at
-* 1, 2, 3 .. ns, ck180 at 1.5, 2.5 ..). Each of eight cases sets the phase's previous decision
-* to the opposite of the expected one and the other phase's bit to the wanted select with
-* +-300 mV bits, then puts the input 20 mV past the selected threshold:
-*   +120 mV over +100 (1), +80 under +100 (0), -80 over -100 (1), -120 under -100 (0),
-* once on each phase. Two more cases (15.5..19 ns) leave A+ and A- disagreeing (0 mV), then flip
-* the select, so the latch passes the other slicer's old decision at its clock edge: the
-* contamination delay. 19.5..22.5 ns holds 0 mVd still for the kickback.
-* Part 2 (22.5..83.3 ns): both phases forced to their "+" slicer (f0en = f1en = 1, fval = 1);
-* the input ramps +70 -> +130 mV with th0 = th2 = +100 mV, then -130 -> -70 mV with -100 mV
-* (2 mV a decision): the trip points' distance over the thresholds' is the threshold gain.
+* Thresholds: codes +ch on slicers 0 and 2 (A0+, A1+), -ch on 1 and 3 (A0-, A1-), with ch set
+* from an operating point for about +-100 mV at the corner's LSB; thp and thm, the mean DAC
+* outputs of the "+" and "-" slicers at the operating point, place the input's levels.
+*
+* Part 1 (1..22.5 ns), loop closed. The input steps 250 ps before each sampling edge (ck0 rises
+* at 1, 2, 3 .. ns, ck180 at 1.5, 2.5 ..). Each of eight cases sets the phase's previous
+* decision to the opposite of the expected one and the other phase's bit to the wanted select
+* with +-300 mV bits, then puts the input 20 mV past the selected threshold (thp + 20 mV over thp,
+* thp - 20 under it, thm + 20 over thm, thm - 20 under it), once on each phase. Two more cases
+* (15.5..19 ns) leave A+ and A- disagreeing (0 mV), then flip the select, so the latch passes the
+* other slicer's old decision at its clock edge: the contamination delay. 19.5..22.5 ns holds
+* 0 mVd still for the kickback.
+* Part 2 (22.5..83.3 ns): both phases forced (f0en = f1en = 1), first to their "+" slicer while
+* the input ramps thp - 30 -> thp + 30 mV, then (fval = 0 from 53.25 ns) to their "-" slicer while
+* it ramps thm - 30 -> thm + 30 mV (2 mV a decision): the trip points' distance over the
+* thresholds' is the threshold gain.
 *
 * slicer_post reads slicer.txt and prints tdec_ps (worst of both signs), tdec_pos_ps,
 * tdec_neg_ps, tcd_ps, kickback_mvd and threshold_gain.
 
+* the bank is a level above the listed cells
+.include $ROOT/analog/rx_slicer_bank.spice
+
 .param vcm = 1.2
-.param th = 0.1
+.param ch = 41
+.param thp = 0.1
+.param thm = -0.1
 .param rs = 350
 
-Xdut inp inn t0p t0n t1p t1n t2p t2n t3p t3n ck0 ck0b ck180 ck180b f0en f0val f1en f1val d0 d180
-+ vdd 0 rx_slicer_quad
+* --- device under test
+Xbank inp inn
++ s0c8 s0c7 s0c6 s0c5 s0c4 s0c3 s0c2 s0c1 s0c0
++ s1c8 s1c7 s1c6 s1c5 s1c4 s1c3 s1c2 s1c1 s1c0
++ s2c8 s2c7 s2c6 s2c5 s2c4 s2c3 s2c2 s2c1 s2c0
++ s3c8 s3c7 s3c6 s3c5 s3c4 s3c3 s3c2 s3c1 s3c0
++ ib0 ib1 ib2 ib3 ck0 ck0b ck180 ck180b f0en f0val f1en f1val d0 d180 vddd vdd 0 rx_slicer_bank
 
-Vdd vdd 0 {vdd}
+Vdd  vdd  0 {vdd}
+Vddd vddd 0 {vdd}
 
-* --- data input: CTLE output as a Thevenin source, 350 ohm a side
+* --- data input: CTLE output as a Thevenin source, 350 ohm a side, at the CTLE's own output
+* common mode (vcm, from the reference CTLE below): the DAC's output sits at its replica of it,
+* and the aux pair's gm against the main pair's follows the difference
 Vcm cm 0 {vcm}
 Vinp srcp cm PWL(
 + 0n -150m 1.22n -150m 1.28n -150m 1.72n -150m 1.78n -150m 2.22n -150m 2.28n -150m 2.72n -150m
-+ 2.78n -150m 3.22n -150m 3.28n 150m 3.72n 150m 3.78n 60m 4.22n 60m 4.28n -150m 4.72n -150m
-+ 4.78n 150m 5.22n 150m 5.28n 60m 5.72n 60m 5.78n 150m 6.22n 150m 6.28n 150m 6.72n 150m
-+ 6.78n 40m 7.22n 40m 7.28n 150m 7.72n 150m 7.78n 150m 8.22n 150m 8.28n 40m 8.72n 40m
-+ 8.78n -150m 9.22n -150m 9.28n -150m 9.72n -150m 9.78n -40m 10.22n -40m 10.28n -150m
-+ 10.72n -150m 10.78n -150m 11.22n -150m 11.28n -40m 11.72n -40m 11.78n 150m 12.22n 150m
-+ 12.28n -150m 12.72n -150m 12.78n -60m 13.22n -60m 13.28n 150m 13.72n 150m 13.78n -150m
-+ 14.22n -150m 14.28n -60m 14.72n -60m 14.78n 150m 15.22n 150m 15.28n 0m 15.72n 0m
++ 2.78n -150m 3.22n -150m 3.28n 150m 3.72n 150m 3.78n {(thp+0.02)/2} 4.22n {(thp+0.02)/2} 4.28n -150m 4.72n -150m
++ 4.78n 150m 5.22n 150m 5.28n {(thp+0.02)/2} 5.72n {(thp+0.02)/2} 5.78n 150m 6.22n 150m 6.28n 150m 6.72n 150m
++ 6.78n {(thp-0.02)/2} 7.22n {(thp-0.02)/2} 7.28n 150m 7.72n 150m 7.78n 150m 8.22n 150m 8.28n {(thp-0.02)/2} 8.72n {(thp-0.02)/2}
++ 8.78n -150m 9.22n -150m 9.28n -150m 9.72n -150m 9.78n {(thm+0.02)/2} 10.22n {(thm+0.02)/2} 10.28n -150m
++ 10.72n -150m 10.78n -150m 11.22n -150m 11.28n {(thm+0.02)/2} 11.72n {(thm+0.02)/2} 11.78n 150m 12.22n 150m
++ 12.28n -150m 12.72n -150m 12.78n {(thm-0.02)/2} 13.22n {(thm-0.02)/2} 13.28n 150m 13.72n 150m 13.78n -150m
++ 14.22n -150m 14.28n {(thm-0.02)/2} 14.72n {(thm-0.02)/2} 14.78n 150m 15.22n 150m 15.28n 0m 15.72n 0m
 + 15.78n -150m 16.22n -150m 16.28n 150m 16.72n 150m 16.78n 150m 17.22n 150m 17.28n 150m
 + 17.72n 150m 17.78n 0m 18.22n 0m 18.28n -150m 18.72n -150m 18.78n 150m 19.22n 150m 19.28n 0m
 + 19.72n 0m 19.78n 0m 20.22n 0m 20.28n 0m 20.72n 0m 20.78n 0m 21.22n 0m 21.28n 0m 21.72n 0m
-+ 21.78n 0m 22.22n 0m 22.28n 35m 52.28n 65m 53.25n 65m 53.31n -65m 83.31n -35m)
++ 21.78n 0m 22.22n 0m 22.28n {(thp-0.03)/2} 52.28n {(thp+0.03)/2} 53.25n {(thp+0.03)/2} 53.31n {(thm-0.03)/2} 83.31n {(thm+0.03)/2})
 Vinn srcn cm PWL(
 + 0n 150m 1.22n 150m 1.28n 150m 1.72n 150m 1.78n 150m 2.22n 150m 2.28n 150m 2.72n 150m
-+ 2.78n 150m 3.22n 150m 3.28n -150m 3.72n -150m 3.78n -60m 4.22n -60m 4.28n 150m 4.72n 150m
-+ 4.78n -150m 5.22n -150m 5.28n -60m 5.72n -60m 5.78n -150m 6.22n -150m 6.28n -150m
-+ 6.72n -150m 6.78n -40m 7.22n -40m 7.28n -150m 7.72n -150m 7.78n -150m 8.22n -150m 8.28n -40m
-+ 8.72n -40m 8.78n 150m 9.22n 150m 9.28n 150m 9.72n 150m 9.78n 40m 10.22n 40m 10.28n 150m
-+ 10.72n 150m 10.78n 150m 11.22n 150m 11.28n 40m 11.72n 40m 11.78n -150m 12.22n -150m
-+ 12.28n 150m 12.72n 150m 12.78n 60m 13.22n 60m 13.28n -150m 13.72n -150m 13.78n 150m
-+ 14.22n 150m 14.28n 60m 14.72n 60m 14.78n -150m 15.22n -150m 15.28n -0m 15.72n -0m
++ 2.78n 150m 3.22n 150m 3.28n -150m 3.72n -150m 3.78n {-(thp+0.02)/2} 4.22n {-(thp+0.02)/2} 4.28n 150m 4.72n 150m
++ 4.78n -150m 5.22n -150m 5.28n {-(thp+0.02)/2} 5.72n {-(thp+0.02)/2} 5.78n -150m 6.22n -150m 6.28n -150m
++ 6.72n -150m 6.78n {-(thp-0.02)/2} 7.22n {-(thp-0.02)/2} 7.28n -150m 7.72n -150m 7.78n -150m 8.22n -150m 8.28n {-(thp-0.02)/2}
++ 8.72n {-(thp-0.02)/2} 8.78n 150m 9.22n 150m 9.28n 150m 9.72n 150m 9.78n {-(thm+0.02)/2} 10.22n {-(thm+0.02)/2} 10.28n 150m
++ 10.72n 150m 10.78n 150m 11.22n 150m 11.28n {-(thm+0.02)/2} 11.72n {-(thm+0.02)/2} 11.78n -150m 12.22n -150m
++ 12.28n 150m 12.72n 150m 12.78n {-(thm-0.02)/2} 13.22n {-(thm-0.02)/2} 13.28n -150m 13.72n -150m 13.78n 150m
++ 14.22n 150m 14.28n {-(thm-0.02)/2} 14.72n {-(thm-0.02)/2} 14.78n -150m 15.22n -150m 15.28n -0m 15.72n -0m
 + 15.78n 150m 16.22n 150m 16.28n -150m 16.72n -150m 16.78n -150m 17.22n -150m 17.28n -150m
 + 17.72n -150m 17.78n -0m 18.22n -0m 18.28n 150m 18.72n 150m 18.78n -150m 19.22n -150m
 + 19.28n -0m 19.72n -0m 19.78n -0m 20.22n -0m 20.28n -0m 20.72n -0m 20.78n -0m 21.22n -0m
-+ 21.28n -0m 21.72n -0m 21.78n -0m 22.22n -0m 22.28n -35m 52.28n -65m 53.25n -65m 53.31n 65m
-+ 83.31n 35m)
++ 21.28n -0m 21.72n -0m 21.78n -0m 22.22n -0m 22.28n {-(thp-0.03)/2} 52.28n {-(thp+0.03)/2} 53.25n {-(thp+0.03)/2} 53.31n {-(thm-0.03)/2}
++ 83.31n {-(thm+0.03)/2})
 Rinp srcp inp {rs}
 Rinn srcn inn {rs}
 Cinp inp 0 80f   $ CTLE drain and output wire at the pin
 Cinn inn 0 80f
 
-* --- thresholds through the DAC's output impedance; th0 and th2 flip to -th for the second ramp
-Vt0p s0p 0 PWL(0 {vcm+th/2} 53.25n {vcm+th/2} 53.31n {vcm-th/2})
-Vt0n s0n 0 PWL(0 {vcm-th/2} 53.25n {vcm-th/2} 53.31n {vcm+th/2})
-Vt1p s1p 0 {vcm-th/2}
-Vt1n s1n 0 {vcm+th/2}
-Vt2p s2p 0 PWL(0 {vcm+th/2} 53.25n {vcm+th/2} 53.31n {vcm-th/2})
-Vt2n s2n 0 PWL(0 {vcm-th/2} 53.25n {vcm-th/2} 53.31n {vcm+th/2})
-Vt3p s3p 0 {vcm-th/2}
-Vt3n s3n 0 {vcm+th/2}
-Rt0p s0p t0p {rs}
-Rt0n s0n t0n {rs}
-Rt1p s1p t1p {rs}
-Rt1n s1n t1n {rs}
-Rt2p s2p t2p {rs}
-Rt2n s2n t2n {rs}
-Rt3p s3p t3p {rs}
-Rt3n s3n t3n {rs}
-Ct0p t0p 0 20f
-Ct0n t0n 0 20f
-Ct1p t1p 0 20f
-Ct1n t1n 0 20f
-Ct2p t2p 0 20f
-Ct2n t2n 0 20f
-Ct3p t3p 0 20f
-Ct3n t3n 0 20f
+* --- reference CTLE at code 0, quiet, out of the signal path: its output common mode at the op
+Xrterm rtp rtn rvcm vdd 0 rx_term
+Xrctle rtp rtn rop ron 0 0 0 0 ribias vddc 0 rx_ctle
+Vddc vddc 0 {vdd}
+Ibc  vddc ribias 100u     $ bench reference, Norton
+Rbc  vddc ribias 1Meg
+Crop rop 0 150f           $ the quad's input load, as in the ctle bench
+Cron ron 0 150f
 
-* --- force pins from the logic (CMOS through 1 kohm, 60 ps edges): forced from 22.2 ns
+* --- DAC codes (static CMOS behind 1 kohm) and the bench reference into each bias pin
+Xcode0 s0c8 s0c7 s0c6 s0c5 s0c4 s0c3 s0c2 s0c1 s0c0 vdd 0 code9 c={ch}
+Xcode1 s1c8 s1c7 s1c6 s1c5 s1c4 s1c3 s1c2 s1c1 s1c0 vdd 0 code9 c={-ch}
+Xcode2 s2c8 s2c7 s2c6 s2c5 s2c4 s2c3 s2c2 s2c1 s2c0 vdd 0 code9 c={ch}
+Xcode3 s3c8 s3c7 s3c6 s3c5 s3c4 s3c3 s3c2 s3c1 s3c0 vdd 0 code9 c={-ch}
+Ib0 vddd ib0 100u
+Rb0 vddd ib0 1Meg
+Ib1 vddd ib1 100u
+Rb1 vddd ib1 1Meg
+Ib2 vddd ib2 100u
+Rb2 vddd ib2 1Meg
+Ib3 vddd ib3 100u
+Rb3 vddd ib3 1Meg
+
+* a signed 9-bit code as static CMOS levels behind 1 kohm (two's complement, b8 the sign)
+.subckt code9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd vss c=0
+.param u = {c + 512 - 512*floor((c + 512)/512)}
+V8 s8 vss {vdd*(floor(u/256) - 2*floor(u/512))}
+V7 s7 vss {vdd*(floor(u/128) - 2*floor(u/256))}
+V6 s6 vss {vdd*(floor(u/64) - 2*floor(u/128))}
+V5 s5 vss {vdd*(floor(u/32) - 2*floor(u/64))}
+V4 s4 vss {vdd*(floor(u/16) - 2*floor(u/32))}
+V3 s3 vss {vdd*(floor(u/8) - 2*floor(u/16))}
+V2 s2 vss {vdd*(floor(u/4) - 2*floor(u/8))}
+V1 s1 vss {vdd*(floor(u/2) - 2*floor(u/4))}
+V0 s0 vss {vdd*(u - 2*floor(u/2))}
+R8 s8 b8 1k
+R7 s7 b7 1k
+R6 s6 b6 1k
+R5 s5 b5 1k
+R4 s4 b4 1k
+R3 s3 b3 1k
+R2 s2 b2 1k
+R1 s1 b1 1k
+R0 s0 b0 1k
+.ends code9
+
+* --- force pins from the logic (CMOS through 1 kohm, 60 ps edges): forced from 22.2 ns, to the
+* "-" slicers from 53.25 ns
 Vf0en sf0en 0 PWL(0 0 22.17n 0 22.23n {vdd})
 Vf1en sf1en 0 PWL(0 0 22.17n 0 22.23n {vdd})
-Vfval sfval 0 {vdd}
+Vfval sfval 0 PWL(0 {vdd} 53.22n {vdd} 53.28n 0)
 Rf0en sf0en f0en 1k
 Rf1en sf1en f1en 1k
 Rf0v  sfval f0val 1k
@@ -113,10 +154,10 @@ Xb1  c1  ck180  vdd 0 clkdrv
 Xb1b c1b ck180b vdd 0 clkdrv
 
 .subckt clkdrv a y vdd vss
-Rs a a1 50
-XP1 y1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Rs  a  a1 50
+XP1 y1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ first stage, a quarter of the second
 XN1 y1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XP2 y  y1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XP2 y  y1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ 54 ps 20-80% into the quad's 110 fF at ss
 XN2 y  y1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends clkdrv
 
@@ -128,6 +169,31 @@ Cd180 d180 0 9f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the input's common mode from the CTLE; the codes for about +-100 mV at this corner; the
+* input's levels from the DAC outputs
+op
+let x = (v(rop) + v(ron)) / 2
+alterparam vcm = $&x
+let y = 1e3 * x
+echo "vcm_mv = $&y"
+reset
+op
+let tp = (v(xbank.th0p) - v(xbank.th0n) + v(xbank.th2p) - v(xbank.th2n)) / 2
+let c = floor(41 * 0.1 / tp + 0.5)
+alterparam ch = $&c
+reset
+op
+let tp = (v(xbank.th0p) - v(xbank.th0n) + v(xbank.th2p) - v(xbank.th2n)) / 2
+let tm = (v(xbank.th1p) - v(xbank.th1n) + v(xbank.th3p) - v(xbank.th3n)) / 2
+let x = tp * 1e3
+echo "thp_mv = $&x"
+let x = tm * 1e3
+echo "thm_mv = $&x"
+echo "code_h = $&c"
+alterparam thp = $&tp
+alterparam thm = $&tm
+reset
+save ck0 ck180 d0 d180 srcp srcn inp inn f0en f0val f1en f1val xbank.th0p xbank.th0n xbank.th1p xbank.th1n xbank.th2p xbank.th2n xbank.th3p xbank.th3n
 tran 2p 83.4n 0 5p
 let ck0 = v(ck0)
 let ck180 = v(ck180)
@@ -135,10 +201,10 @@ let d0 = v(d0)
 let d180 = v(d180)
 let vin_src = v(srcp) - v(srcn)
 let vin_pin = v(inp) - v(inn)
-let th0 = v(s0p) - v(s0n)
-let th1 = v(s1p) - v(s1n)
-let th2 = v(s2p) - v(s2n)
-let th3 = v(s3p) - v(s3n)
+let th0 = v(xbank.th0p) - v(xbank.th0n)
+let th1 = v(xbank.th1p) - v(xbank.th1n)
+let th2 = v(xbank.th2p) - v(xbank.th2n)
+let th3 = v(xbank.th3p) - v(xbank.th3n)
 let f0en = v(f0en)
 let f0val = v(f0val)
 let f1en = v(f1en)

@@ -1,23 +1,18 @@
-// slicer_post: figures of the slicer bench (benches/slicer.sp) from its wrdata file.
+// ==========================================================================================
+// slicer_post.cpp         figures of the slicer bench from its wrdata
+// ==========================================================================================
+// slicer_post [FILE]; FILE defaults to $SIGNOFF_DIR/slicer.txt, the supply is $SIGNOFF_VDD.
 //
-//   slicer_post [FILE]      FILE defaults to $SIGNOFF_DIR/slicer.txt; the supply is $SIGNOFF_VDD
-//
-// For every rising edge of each phase's clock (ck0 for d0, ck180 for d180), until that phase's
-// next edge (edges whose window holds a change of the force pins are skipped):
-//   - the selected threshold is the "+" slicer's when the other phase's output is 1 at the edge,
-//     else the "-" one's (or the forced one's while fNen = 1); the overdrive is the source input
-//     minus that threshold, and with the loop closed the output at the next edge must have its
-//     sign (|overdrive| >= 10 mV), else the run fails;
-//   - an edge with 10..25 mV of overdrive whose output must change is a decision-time case:
-//     edge (50%) to the last 50% crossing of the output, rising cases for tdec_pos_ps, falling
-//     ones for tdec_neg_ps, and tdec_ps the worst of both;
-//   - the first 50% crossing of the output after any edge is a contamination delay (tcd_ps, the
-//     least of them);
-//   - while forced, (input, threshold, decision) points make a trip sweep for each threshold;
-//     threshold_gain is the trip points' distance over the thresholds' (mean of both phases).
-// kickback_mvd: the largest |(inp - inn) at the pins - the source's| once the source has held
-// still for 600 ps, from the second ck180 edge on (the first edges start from the operating
-// point). Any missing case or measurement exits non-zero.
+// Each rising edge of a phase's clock is judged up to that phase's next edge, unless the force
+// pins move in between. The selected threshold is the "+" slicer's when the other phase's
+// output was 1 at the edge, else the "-" one's (or the forced one's), read just before the
+// edge; the overdrive is the source input less that threshold. With the loop closed the output
+// must take the overdrive's sign once it is 10 mV or more, else the run fails. Cases of 10 to
+// 25 mV whose output must change give the decision time (edge to the output's last 50%
+// crossing). The first crossing after any edge but the first gives the contamination delay. Forced edges make
+// one trip sweep for each forced slicer; the trips' distance over the thresholds' is the
+// threshold gain. The kickback is the largest |(inp - inn) at the pins less the source's| once
+// the source has held still for 600 ps, from the second ck180 edge on.
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -27,6 +22,7 @@
 #include <vector>
 
 #include "luavel/tdec.hpp"
+#include "luavel/trip.hpp"
 #include "luavel/wrdata.hpp"
 
 using namespace luavel;
@@ -37,11 +33,9 @@ struct Phase {
     std::string name, ck, d, other, thp, thm, fen, fval;
 };
 
-struct Sweep {
-    std::vector<double> x;
-    std::vector<int> d;
-    double th = 0;
-};
+// The threshold comes from a DAC whose output the slicer kicks once the clock rises, so it is
+// read this long before the clock's 50% point, at the start of the edge.
+constexpr double kThresholdLead = 40e-12;
 
 double env_double(const char* name) {
     const char* s = std::getenv(name);
@@ -82,19 +76,22 @@ int main(int argc, char** argv) {
             const auto e = crossings(t, tab.col(ph.ck), half, Edge::Rise);
             if (e.size() < 3) throw MeasureError("phase " + ph.name + ": fewer than 3 clock edges");
             int n_pos = 0, n_neg = 0;
-            std::map<long, Sweep> sweeps;  // forced points, keyed by threshold in 0.1 mV
+            std::map<bool, TripSweep> sweeps;  // forced points, keyed by the slicer forced ("+" or "-")
             for (std::size_t i = 0; i + 1 < e.size(); ++i) {
                 const double te = e[i], tn = e[i + 1];
                 const bool forced = value_at(t, tab.col(ph.fen), te) > half;
-                // the force pins moved inside this window: neither the loop's nor the forced
-                // selection holds all of it, so the edge is not judged
+                const bool fval = value_at(t, tab.col(ph.fval), te) > half;
+                // the force pins moved inside this window: no one selection holds all of it, so
+                // the edge is not judged
                 if (forced != (value_at(t, tab.col(ph.fen), tn) > half)) continue;
+                if (forced && fval != (value_at(t, tab.col(ph.fval), tn) > half)) continue;
                 bool sel_plus;
                 if (forced)
-                    sel_plus = value_at(t, tab.col(ph.fval), te) > half;
+                    sel_plus = fval;
                 else
                     sel_plus = value_at(t, tab.col(ph.other), te) > half;
-                const double th = value_at(t, tab.col(sel_plus ? ph.thp : ph.thm), te);
+                const double th =
+                    value_at(t, tab.col(sel_plus ? ph.thp : ph.thm), te - kThresholdLead);
                 const double x = value_at(t, vin, te);
                 const double od = x - th;
                 const bool before = value_at(t, d, te) > half;
@@ -107,13 +104,15 @@ int main(int argc, char** argv) {
                                   ph.name.c_str(), te * 1e9, x * 1e3, th * 1e3, after ? 1 : 0);
                     throw MeasureError(std::string("wrong decision: ") + buf);
                 }
-                const double fc = first_change(t, d, te, tn, half);
+                // the first edge starts from the operating point's latch states, which no
+                // decision left there, so it gives no contamination delay
+                const double fc = i > 0 ? first_change(t, d, te, tn, half) : -1;
                 if (fc >= 0 && (tcd < 0 || fc < tcd)) tcd = fc;
                 if (forced) {
-                    auto& s = sweeps[std::lround(th * 1e4)];
+                    auto& s = sweeps[sel_plus];
                     s.x.push_back(x);
-                    s.d.push_back(after ? 1 : 0);
-                    s.th = th;
+                    s.decision.push_back(after ? 1 : 0);
+                    s.threshold.push_back(th);
                     continue;
                 }
                 if (std::fabs(od) < 10e-3 || std::fabs(od) > 25e-3) continue;
@@ -132,16 +131,14 @@ int main(int argc, char** argv) {
             if (n_pos == 0 || n_neg == 0)
                 throw MeasureError("phase " + ph.name + ": no decision-time case of each sign");
             if (sweeps.size() != 2)
-                throw MeasureError("phase " + ph.name + ": forced sweeps at " +
-                                   std::to_string(sweeps.size()) + " thresholds, expected 2");
-            const Sweep& lo = sweeps.begin()->second;
-            const Sweep& hi = sweeps.rbegin()->second;
-            const double trip_lo = trip_point(lo.x, lo.d);
-            const double trip_hi = trip_point(hi.x, hi.d);
-            const double g = (trip_hi - trip_lo) / (hi.th - lo.th);
-            const double offset = 0.5 * (trip_hi + trip_lo) - g * 0.5 * (hi.th + lo.th);
-            std::printf("# phase %s: trips %+.2f mV at %+.1f mV, %+.2f mV at %+.1f mV\n",
-                        ph.name.c_str(), trip_lo * 1e3, lo.th * 1e3, trip_hi * 1e3, hi.th * 1e3);
+                throw MeasureError("phase " + ph.name + ": forced sweeps on " +
+                                   std::to_string(sweeps.size()) + " slicers, expected 2");
+            const GainFit f = threshold_gain(sweeps.at(false), sweeps.at(true));
+            const double g = f.gain;
+            const double offset = f.offset;
+            std::printf("# phase %s: trips %+.2f mV at %+.2f mV, %+.2f mV at %+.2f mV\n",
+                        ph.name.c_str(), f.trip_minus * 1e3, f.th_minus * 1e3, f.trip_plus * 1e3,
+                        f.th_plus * 1e3);
             std::cout << figure_line("threshold_gain_" + ph.name, g) << "\n";
             std::cout << figure_line("trip_offset_mv_" + ph.name, offset * 1e3) << "\n";
             gains.push_back(g);

@@ -1,0 +1,328 @@
+// ==========================================================================================
+// logic_bench.cpp         the logic's self-checking bench around the link model
+// ==========================================================================================
+//
+// usage: logic_bench [CASE ...]     (default: every tests/cases/logic/*.case, then the reset test)
+
+#include <dirent.h>
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "logic_link.hpp"
+#include "luavel/model/link.hpp"
+#include "luavel/model/pulse.hpp"
+#include "luavel/wrdata.hpp"
+
+namespace {
+
+using namespace luavel;
+namespace lm = luavel::model;
+
+constexpr long kMaxUi = 400000;
+constexpr const char* kCaseDir = "tests/cases/logic";
+
+// ==========================================================================================
+// Case files
+// ==========================================================================================
+
+struct Case {
+    std::string name, about;
+    std::map<std::string, std::string> value;
+
+    const std::string& text(const std::string& key) const {
+        const auto it = value.find(key);
+        if (it == value.end()) throw InputError(name + ": no '" + key + "'");
+        return it->second;
+    }
+    double number(const std::string& key) const {
+        const std::string& s = text(key);
+        char* end = nullptr;
+        const double v = std::strtod(s.c_str(), &end);
+        if (end == s.c_str() || *end != '\0' || !std::isfinite(v)) throw InputError(name + ": '" + key + "' is not a number");
+        return v;
+    }
+    std::vector<double> numbers(const std::string& key, std::size_t n) const {
+        std::istringstream in(text(key));
+        std::vector<double> v;
+        for (double x; in >> x;) v.push_back(x);
+        if (v.size() != n || !in.eof()) throw InputError(name + ": '" + key + "' needs " + std::to_string(n) + " numbers");
+        return v;
+    }
+};
+
+const std::vector<std::string> kKeys = {"cursor_mv", "h1_mv", "h2_mv", "h3_mv", "offset_mv", "noise_mv",
+                                        "lsb_mv", "ctle_offset_mv", "cal_leak_db", "source", "rxd",
+                                        "expect", "cause", "trim_end_mask", "th_tol_mv", "mid_run"};
+
+Case read_case(const std::string& path) {
+    std::ifstream f(path);
+    if (!f) throw InputError("cannot read " + path);
+    Case c;
+    const auto slash = path.rfind('/');
+    c.name = path.substr(slash + 1, path.rfind('.') - slash - 1);
+    std::string line;
+    int n = 0;
+    while (std::getline(f, line)) {
+        ++n;
+        if (line.empty()) continue;
+        if (line[0] == '#') {
+            if (c.about.empty()) c.about = line.substr(line.find_first_not_of("# "));
+            continue;
+        }
+        const auto eq = line.find(" = ");
+        if (eq == std::string::npos) throw InputError(path + ":" + std::to_string(n) + ": not 'key = value'");
+        const std::string key = line.substr(0, eq);
+        if (std::find(kKeys.begin(), kKeys.end(), key) == kKeys.end())
+            throw InputError(path + ":" + std::to_string(n) + ": unknown key '" + key + "'");
+        if (c.value.count(key)) throw InputError(path + ":" + std::to_string(n) + ": '" + key + "' twice");
+        c.value[key] = line.substr(eq + 3);
+    }
+    for (const auto& k : kKeys)
+        if (!c.value.count(k)) throw InputError(path + ": no '" + k + "'");
+    return c;
+}
+
+// ==========================================================================================
+// The link of a case: a pulse given by its cursor and three post-cursors
+// ==========================================================================================
+
+// Linear between the UI-spaced samples 0, cursor, h1, h2, h3 (cursor one UI after the bit's start).
+lm::Pulse taps_pulse(double a, double h1, double h2, double h3) {
+    const double at_ui[] = {0, a, h1, h2, h3, 0};
+    std::vector<double> y;
+    for (int u = 0; u < 5; ++u)
+        for (int i = 0; i < lm::kOs; ++i)
+            y.push_back(at_ui[u] + (at_ui[u + 1] - at_ui[u]) * i / double(lm::kOs));
+    y.push_back(0);
+    return lm::make_pulse(y);
+}
+
+struct CaseLink {
+    lm::PulseSet pulses;
+    lm::Figures figures;
+};
+
+CaseLink case_link(const Case& c) {
+    CaseLink l;
+    const double mv = 1e-3;
+    const auto p = taps_pulse(c.number("cursor_mv") * mv, c.number("h1_mv") * mv, c.number("h2_mv") * mv,
+                              c.number("h3_mv") * mv);
+    for (int k = 0; k < lm::kCodes; ++k) l.pulses.slicer[k] = p;
+    l.pulses.pad = p;
+    auto& f = l.figures;
+    f.vdd_v = 1.8;
+    f.temp_c = 27;
+    f.lsb_mv = c.number("lsb_mv");
+    const auto off = c.numbers("offset_mv", 4);
+    for (int s = 0; s < lm::kSlicers; ++s) f.slicer_offset_mv[s] = off[s];
+    f.slicer_noise_mv = c.number("noise_mv");
+    f.ctle_noise_mv.fill(0);
+    f.ctle_offset_mv = c.number("ctle_offset_mv");
+    f.ctle_cal_leak_db = c.number("cal_leak_db");
+    return l;
+}
+
+// ==========================================================================================
+// Checks
+// ==========================================================================================
+
+struct Verdict {
+    std::vector<std::string> misses;
+    void check(bool ok, const std::string& what) {
+        if (!ok) misses.push_back(what);
+    }
+};
+
+std::string str(double v) {
+    char b[32];
+    std::snprintf(b, sizeof b, "%.3g", v);
+    return b;
+}
+
+// During training: a time-out written mid-run. In data mode: the margin offset moves every code,
+// the counters clear on a write, and the CTLE code follows its register.
+void mid_run_writes(lm::LogicLink& ll, const lm::BringUp& b, Verdict& v) {
+    auto& logic = ll.logic();
+    logic.write(lm::reg::margin, 4);
+    ll.run_ui(64);
+    const auto p = logic.pins();
+    for (int s = 0; s < lm::kSlicers; ++s)
+        v.check(p.code[s] == b.code[s] + 4, "margin 4: slicer " + std::to_string(s) + " code " + std::to_string(p.code[s]) +
+                                                " against " + std::to_string(b.code[s] + 4));
+    logic.write(lm::reg::margin, 0);
+    ll.run_ui(20000);
+    logic.write(lm::reg::errors, 0);
+    const std::uint32_t after = ll.bits_checked();
+    v.check(after < 2000, "counters not cleared by a write: " + std::to_string(after) + " bits");
+    const std::uint32_t was = logic.read(lm::reg::ctle);
+    logic.write(lm::reg::ctle, (was + 1) & 7u);
+    ll.run_ui(64);
+    v.check(logic.pins().ctle_code == static_cast<int>((was + 1) & 7u), "CTLE code pins do not follow the register");
+    logic.write(lm::reg::ctle, was);
+}
+
+Verdict run_case(const Case& c) {
+    Verdict v;
+    const CaseLink l = case_link(c);
+    lm::LinkOptions opt;
+    opt.noise = c.number("noise_mv") > 0;
+    opt.seed = 7;
+    lm::Link link(l.pulses, l.figures, opt);
+    const std::string source = c.text("source");
+    if (source == "idle") link.source_idle();
+    else if (source != "prbs7") throw InputError(c.name + ": source is prbs7 or idle");
+    const std::string rxd = c.text("rxd");
+    lm::LogicLink::RxdFilter filter;
+    if (rxd == "stuck0") {
+        filter = [](std::uint8_t) { return std::uint8_t{0}; };
+    } else if (rxd == "stuck0_after_cal") {
+        filter = [&link](std::uint8_t b) { return link.pins().cal ? b : std::uint8_t{0}; };
+    } else if (rxd != "lane") {
+        throw InputError(c.name + ": rxd is lane, stuck0 or stuck0_after_cal");
+    }
+    lm::LogicLink ll(link, filter);
+
+    lm::Writes writes;
+    if (c.number("mid_run") != 0) writes.push_back({lm::reg::train_timeout, 0x080000});
+    const auto b = ll.bring_up(4, kMaxUi, writes);
+    const std::string expect = c.text("expect"), cause = c.text("cause");
+    std::cerr << "logic_bench: " << c.name << ": state " << lm::state_name(b.status.state) << ", cause "
+              << lm::cause_name(b.status.cause) << ", " << b.train_ui() << " UI; trims " << b.trim[0] << " "
+              << b.trim[1] << " " << b.trim[2] << " " << b.trim[3] << "; thresholds " << b.th[0] << " " << b.th[1]
+              << " " << b.th[2] << " " << b.th[3] << "\n";
+
+    if (expect == "failed") {
+        v.check(b.status.failed, "did not fail (state " + std::string(lm::state_name(b.status.state)) + ")");
+        v.check(cause == lm::cause_name(b.status.cause),
+                "cause '" + std::string(lm::cause_name(b.status.cause)) + "' against '" + cause + "'");
+        const int mask = static_cast<int>(c.number("trim_end_mask"));
+        v.check(b.status.trim_end_mask == mask, "trim-end slicers " + std::to_string(b.status.trim_end_mask) +
+                                                    " against " + std::to_string(mask));
+        v.check(ll.logic().pins().f0en == 0 && ll.logic().pins().f1en == 0 && !ll.logic().pins().cal,
+                "outputs not idle after the failure");
+        return v;
+    }
+    if (expect != "data") throw InputError(c.name + ": expect is data or failed");
+
+    v.check(b.status.done && b.status.state == 4, "not in data mode: " + std::string(lm::cause_name(b.status.cause)));
+    if (!b.status.done) return v;
+
+    // trims and thresholds against the link's own figures
+    const double lsb = c.number("lsb_mv");
+    const auto off = c.numbers("offset_mv", 4);
+    for (int s = 0; s < lm::kSlicers; ++s) {
+        const double residual = b.trim[s] * lsb + off[s];
+        v.check(std::fabs(residual) <= lsb, "slicer " + std::to_string(s) + " residual offset " + str(residual) + " mV");
+    }
+    const double h1 = c.number("h1_mv"), ctle = c.number("ctle_offset_mv"), tol = c.number("th_tol_mv");
+    for (int s = 0; s < lm::kSlicers; ++s) {
+        const double want = (s % 2 == 0 ? h1 : -h1) + ctle;
+        const double got = b.th[s] * lsb;
+        v.check(std::fabs(got - want) <= tol, "slicer " + std::to_string(s) + " threshold " + str(got) + " mV against " +
+                                                  str(want) + " +- " + str(tol) + " mV");
+    }
+
+    // data mode
+    ll.logic().write(lm::reg::errors, 0);
+    ll.run_ui(100000);
+    const std::uint32_t errors = ll.errors(), checked = ll.bits_checked();
+    v.check(checked > 90000, "checker counted " + std::to_string(checked) + " bits in 100000 UI");
+    v.check(errors == 0, std::to_string(errors) + " checker errors in data mode");
+    if (c.number("mid_run") != 0) mid_run_writes(ll, b, v);
+    return v;
+}
+
+// ==========================================================================================
+// The reset test in Icarus
+// ==========================================================================================
+
+Verdict reset_test() {
+    Verdict v;
+    const std::string dir = "build/logic_bench";
+    std::system(("mkdir -p " + dir).c_str());
+    std::string rtl;
+    DIR* d = ::opendir("rtl");
+    if (!d) throw InputError("no rtl/ folder");
+    std::vector<std::string> files;
+    while (auto* e = ::readdir(d)) {
+        const std::string n = e->d_name;
+        if (n.size() > 3 && n.substr(n.size() - 3) == ".sv") files.push_back("rtl/" + n);
+    }
+    ::closedir(d);
+    std::sort(files.begin(), files.end());
+    for (const auto& f : files) rtl += " " + f;
+    const std::string log = dir + "/reset.log";
+    const int rc = std::system(("iverilog -g2012 -o " + dir + "/reset.vvp" + rtl + " tb/tb_rx_logic_reset.sv > " + log +
+                                " 2>&1 && vvp -n " + dir + "/reset.vvp >> " + log + " 2>&1")
+                                   .c_str());
+    std::ifstream f(log);
+    std::string line, last;
+    while (std::getline(f, line))
+        if (line.find(" passed, ") != std::string::npos) last = line;
+    int passed = -1, failed = -1;
+    if (std::sscanf(last.c_str(), "%d passed, %d failed", &passed, &failed) != 2)
+        v.check(false, "no 'N passed, N failed' line in " + log);
+    v.check(rc == 0, "iverilog or vvp exited non-zero (see " + log + ")");
+    v.check(failed == 0 && passed > 0, "reset test: " + last);
+    return v;
+}
+
+std::vector<std::string> case_files() {
+    std::vector<std::string> out;
+    DIR* d = ::opendir(kCaseDir);
+    if (!d) throw InputError(std::string("no ") + kCaseDir + " folder (run from the project's root)");
+    while (auto* e = ::readdir(d)) {
+        const std::string n = e->d_name;
+        if (n.size() > 5 && n.substr(n.size() - 5) == ".case") out.push_back(std::string(kCaseDir) + "/" + n);
+    }
+    ::closedir(d);
+    std::sort(out.begin(), out.end());
+    if (out.empty()) throw InputError(std::string("no case in ") + kCaseDir);
+    return out;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        std::vector<std::string> files;
+        for (int i = 1; i < argc; ++i) files.push_back(argv[i]);
+        const bool all = files.empty();
+        if (all) files = case_files();
+
+        int passed = 0, failed = 0;
+        auto report = [&](const std::string& name, const Verdict& v) {
+            if (v.misses.empty()) {
+                ++passed;
+                std::cout << "PASS " << name << "\n";
+            } else {
+                ++failed;
+                std::cout << "FAIL " << name << ":";
+                for (const auto& m : v.misses) std::cout << " " << m << ";";
+                std::cout << "\n";
+            }
+        };
+        for (const auto& f : files) {
+            const Case c = read_case(f);
+            report(c.name + " (" + c.about + ")", run_case(c));
+        }
+        if (all) report("reset (Icarus: no unknown output after reset)", reset_test());
+
+        std::cout << figure_line("failures", failed) << "\n" << figure_line("cases", passed + failed) << "\n";
+        std::cout << passed << " passed, " << failed << " failed\n";
+        return 0;
+    } catch (const std::exception& e) {
+        std::cerr << "logic_bench: error: " << e.what() << "\n";
+        return 1;
+    }
+}

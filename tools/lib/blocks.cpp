@@ -1,0 +1,907 @@
+// ==========================================================================================
+// blocks.cpp              block benches at a corner for the link model
+// ==========================================================================================
+#include "luavel/blocks.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <future>
+#include <set>
+#include <sstream>
+
+#include "luavel/channel_pulse.hpp"  // run_ngspice
+#include "luavel/prbs.hpp"
+#include "luavel/pwl.hpp"
+#include "luavel/tdec.hpp"
+#include "luavel/timing.hpp"
+#include "luavel/waveform.hpp"
+
+namespace luavel::blocks {
+
+namespace {
+
+std::string trim(const std::string& s) {
+    const auto a = s.find_first_not_of(" \t\r");
+    if (a == std::string::npos) return "";
+    const auto b = s.find_last_not_of(" \t\r");
+    return s.substr(a, b - a + 1);
+}
+
+std::string slurp(const std::string& path) {
+    std::ifstream f(path);
+    if (!f) throw InputError(path + ": cannot open");
+    std::stringstream ss;
+    ss << f.rdbuf();
+    return ss.str();
+}
+
+std::string lower(std::string s) {
+    for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return s;
+}
+
+std::string num(double v) {
+    char buf[40];
+    std::snprintf(buf, sizeof buf, "%.6g", v);
+    return buf;
+}
+
+double need(const Figures& f, const std::string& name, const std::string& origin) {
+    const auto it = f.value.find(name);
+    if (it == f.value.end()) throw InputError(origin + ": no figure '" + name + "'");
+    return it->second;
+}
+
+}  // namespace
+
+// ==========================================================================================
+// figures.txt
+// ==========================================================================================
+
+const std::vector<std::string>& figure_names() {
+    static const std::vector<std::string> names = {
+        "vdd_v",           "temp_c",          "lsb_mv",          "slicer_offset_mv_0",
+        "slicer_offset_mv_1", "slicer_offset_mv_2", "slicer_offset_mv_3", "slicer_noise_mv",
+        "slicer_tdec_ps",  "ctle_noise_mv_c0", "ctle_noise_mv_c1", "ctle_noise_mv_c2",
+        "ctle_noise_mv_c3", "ctle_noise_mv_c4", "ctle_noise_mv_c5", "ctle_noise_mv_c6",
+        "ctle_noise_mv_c7", "ctle_offset_mv",  "ctle_cal_leak_db", "clk_delay_ps",
+        "clk_duty_err_ps", "clk_skew_ps"};
+    return names;
+}
+
+Figures parse_named_values(const std::string& text, const std::string& origin) {
+    Figures f;
+    std::istringstream in(text);
+    std::string line, comment;
+    std::size_t lineno = 0;
+    while (std::getline(in, line)) {
+        ++lineno;
+        const std::string where = origin + ":" + std::to_string(lineno);
+        const std::string s = trim(line);
+        if (s.empty()) continue;
+        if (s[0] == '#') {
+            comment = trim(s.substr(1));
+            continue;
+        }
+        const auto eq = s.find('=');
+        if (eq == std::string::npos) throw InputError(where + ": not 'name = value': " + s);
+        const std::string name = trim(s.substr(0, eq));
+        const std::string val = trim(s.substr(eq + 1));
+        if (name.empty() || name.find_first_of(" \t") != std::string::npos)
+            throw InputError(where + ": bad name in: " + s);
+        std::size_t used = 0;
+        double v = 0;
+        try {
+            v = std::stod(val, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (val.empty() || used != val.size() || !std::isfinite(v))
+            throw InputError(where + ": '" + name + "' has no finite number: '" + val + "'");
+        if (f.value.count(name)) throw InputError(where + ": '" + name + "' appears twice");
+        f.value[name] = v;
+        if (!comment.empty()) f.source[name] = comment;
+        comment.clear();
+    }
+    return f;
+}
+
+Figures parse_figures(const std::string& text, const std::string& origin) {
+    Figures f = parse_named_values(text, origin);
+    const auto& names = figure_names();
+    for (const auto& n : names)
+        if (!f.value.count(n)) throw InputError(origin + ": figure '" + n + "' is missing");
+    for (const auto& kv : f.value)
+        if (std::find(names.begin(), names.end(), kv.first) == names.end())
+            throw InputError(origin + ": unknown figure '" + kv.first + "'");
+    return f;
+}
+
+Figures read_figures(const std::string& path) { return parse_figures(slurp(path), path); }
+
+void write_figures(const std::string& path, const Figures& f) {
+    std::ostringstream out;
+    out << "# Block figures of one corner (run_block_benches)\n";
+    for (const auto& n : figure_names()) {
+        const auto it = f.value.find(n);
+        if (it == f.value.end()) throw InputError("write_figures: figure '" + n + "' is missing");
+        if (!std::isfinite(it->second))
+            throw InputError("write_figures: figure '" + n + "' is not finite");
+        const auto src = f.source.find(n);
+        if (src != f.source.end()) out << "# " << src->second << "\n";
+        out << figure_line(n, it->second) << "\n";
+    }
+    for (const auto& kv : f.value)
+        if (std::find(figure_names().begin(), figure_names().end(), kv.first) == figure_names().end())
+            throw InputError("write_figures: unknown figure '" + kv.first + "'");
+    std::ofstream o(path);
+    if (!o) throw InputError(path + ": cannot write");
+    o << out.str();
+    if (!o) throw InputError(path + ": cannot write");
+}
+
+// ==========================================================================================
+// Measurements
+// ==========================================================================================
+
+double noise_rms(const std::vector<double>& f, const std::vector<double>& density, double f_lo,
+                 double f_hi) {
+    check_waveform(f, density);
+    if (!(f_hi > f_lo)) throw InputError("noise_rms: empty band");
+    const double tol = 1e-9 * f_hi;
+    if (f.front() > f_lo + tol || f.back() < f_hi - tol)
+        throw InputError("noise_rms: the data do not cover " + num(f_lo) + " .. " + num(f_hi) + " Hz");
+    double sum = 0;
+    for (std::size_t i = 0; i + 1 < f.size(); ++i) {
+        const double a = std::max(f[i], f_lo), b = std::min(f[i + 1], f_hi);
+        if (b <= a) continue;
+        if (!std::isfinite(density[i]) || !std::isfinite(density[i + 1]) || density[i] < 0 ||
+            density[i + 1] < 0)
+            throw InputError("noise_rms: density not finite and non-negative near " + num(f[i]) + " Hz");
+        const double pa = std::pow(value_at(f, density, a), 2);
+        const double pb = std::pow(value_at(f, density, b), 2);
+        sum += 0.5 * (pa + pb) * (b - a);
+    }
+    return std::sqrt(sum);
+}
+
+double staircase_trip(const std::vector<double>& t, const std::vector<double>& x,
+                      const std::vector<double>& d, const std::vector<double>& edges, double level,
+                      double t_from, double t_to) {
+    check_waveform(t, x);
+    check_waveform(t, d);
+    std::vector<double> xs;
+    std::vector<int> ds;
+    for (std::size_t i = 0; i + 1 < edges.size(); ++i) {
+        if (edges[i] < t_from || edges[i] >= t_to) continue;
+        if (edges[i + 1] <= edges[i]) throw InputError("staircase_trip: edges do not increase");
+        xs.push_back(value_at(t, x, edges[i]));
+        ds.push_back(value_at(t, d, edges[i + 1]) > level ? 1 : 0);
+    }
+    if (xs.size() < 2)
+        throw InputError("staircase_trip: fewer than two decisions in " + num(t_from * 1e9) + " .. " +
+                         num(t_to * 1e9) + " ns");
+    try {
+        return trip_point(xs, ds);
+    } catch (const InputError& e) {
+        throw InputError("staircase_trip in " + num(t_from * 1e9) + " .. " + num(t_to * 1e9) +
+                         " ns: " + e.what());
+    }
+}
+
+double mean_at_edges(const std::vector<double>& t, const std::vector<double>& v,
+                     const std::vector<double>& edges, double t_from, double t_to) {
+    double sum = 0;
+    int n = 0;
+    for (double e : edges) {
+        if (e < t_from || e >= t_to) continue;
+        sum += value_at(t, v, e);
+        ++n;
+    }
+    if (n == 0) throw InputError("mean_at_edges: no edge in the window");
+    return sum / n;
+}
+
+double peak_to_peak(const std::vector<double>& t, const std::vector<double>& v, double t_from,
+                    double t_to) {
+    check_waveform(t, v);
+    double lo = 0, hi = 0;
+    int n = 0;
+    for (std::size_t i = 0; i < t.size(); ++i) {
+        if (t[i] < t_from || t[i] > t_to) continue;
+        if (!std::isfinite(v[i])) throw InputError("peak_to_peak: a value is not finite");
+        lo = n ? std::min(lo, v[i]) : v[i];
+        hi = n ? std::max(hi, v[i]) : v[i];
+        ++n;
+    }
+    if (n < 2) throw InputError("peak_to_peak: fewer than two samples in the window");
+    return hi - lo;
+}
+
+void check_log(const std::string& log_text, const std::string& origin) {
+    std::istringstream in(lower(log_text));
+    std::string line;
+    std::size_t lineno = 0;
+    while (std::getline(in, line)) {
+        ++lineno;
+        // a convergence aid that fails hands over to the next one; only their end matters
+        if (line.rfind("warning:", 0) == 0 && line.find("stepping failed") != std::string::npos)
+            continue;
+        for (const char* bad : {"timestep too small", "error", "aborted", "failed", "fatal",
+                                "no such vector", "could not find", "unknown subckt", "nan"}) {
+            const auto at = line.find(bad);
+            if (at == std::string::npos) continue;
+            if (std::string(bad) == "nan") {
+                const auto end = at + 3;
+                const bool word = (at == 0 || !std::isalnum(static_cast<unsigned char>(line[at - 1]))) &&
+                                  (end >= line.size() || !std::isalnum(static_cast<unsigned char>(line[end])));
+                if (!word) continue;
+            }
+            throw InputError(origin + ":" + std::to_string(lineno) + ": the simulation failed ('" +
+                             bad + "' in its log)");
+        }
+    }
+}
+
+ClockFigures clock_figures(const Table& tab, double vdd, double t_from, double t_to) {
+    const auto& t = tab.col("time");
+    const double half = vdd / 2;
+    const auto in = crossings(t, tab.col("v(ck0_in)"), half, Edge::Rise);
+    const auto r0 = crossings(t, tab.col("v(ck0)"), half, Edge::Rise);
+    const auto r180 = crossings(t, tab.col("v(ck180)"), half, Edge::Rise);
+    std::vector<double> in_w, r0_w;
+    for (double x : in)
+        if (x >= t_from && x <= t_to) in_w.push_back(x);
+    for (double x : r0)
+        if (!in_w.empty() && x > in_w.front() && x <= t_to) r0_w.push_back(x);
+    ClockFigures r;
+    r.delay = median_delay(in_w, r0_w);
+    r.duty_err = 0;
+    for (const char* v : {"v(ck0)", "v(ck0b)", "v(ck180)", "v(ck180b)"})
+        r.duty_err = std::max(r.duty_err, worst_duty_error(t, tab.col(v), vdd, t_from, t_to));
+    r.skew = worst_skew(r0, r180, 0.5e-9, t_from, t_to - 0.5e-9);
+    return r;
+}
+
+double slowest_decision(const std::vector<double>& t, const std::vector<double>& d,
+                        const std::vector<double>& edges, double level,
+                        const std::vector<DecisionCase>& cases) {
+    if (cases.empty()) throw InputError("slowest_decision: no case");
+    double worst = -1;
+    for (const auto& c : cases) {
+        int n = 0;
+        for (std::size_t i = 0; i + 1 < edges.size(); ++i) {
+            if (edges[i] < c.t_from || edges[i] >= c.t_to) continue;
+            worst = std::max(worst, settle_time(t, d, edges[i], edges[i + 1], level, c.expect_high));
+            ++n;
+        }
+        if (n != 1)
+            throw InputError("slowest_decision: " + std::to_string(n) + " clock edges with a next one in " +
+                             num(c.t_from * 1e9) + " .. " + num(c.t_to * 1e9) + " ns, expected 1");
+    }
+    return worst;
+}
+
+// ==========================================================================================
+// Decks
+// ==========================================================================================
+
+namespace {
+
+constexpr double kUi            = 500e-12;
+constexpr double kNoiseFlo      = 1e6;
+constexpr double kNoiseFhi      = 1e10;
+constexpr int    kDacCode       = 16;       // the gain run's threshold
+constexpr double kStairStep     = 0.5e-3;
+constexpr int    kStairHalf     = 12;       // +-6 mV
+constexpr double kGainStep      = 1e-3;
+constexpr int    kGainHalf      = 12;       // +-12 mV
+constexpr double kSlicerTmax    = 10e-12;
+constexpr double kStairT0       = 2.75e-9;  // 250 ps before ck0's third edge
+constexpr double kTdecOverdrive = 20e-3;
+constexpr double kSlicerNoiseMv = 0.55;     // estimate (see the figure's comment)
+
+struct Corner {
+    std::string header, netlist;
+    double vdd = 0;
+};
+
+std::string preamble(const std::string& title, const Corner& c) {
+    return title + "\n.include " + c.header + "\n.include " + c.netlist + "\n";
+}
+
+// Run a deck, check its log, and read its outputs.
+std::vector<Table> run(const std::string& deck, const std::string& dir, const std::string& stem,
+                       const std::vector<std::string>& outputs) {
+    std::vector<Table> tabs;
+    const auto start = std::chrono::steady_clock::now();
+    try {
+        tabs = channel::run_ngspice(deck, dir, stem, outputs);
+    } catch (const InputError& e) {
+        // the log says more than the exit code
+        try {
+            check_log(slurp(dir + "/" + stem + ".log"), dir + "/" + stem + ".log");
+        } catch (const InputError& e2) {
+            throw InputError(std::string(e2.what()) + "; " + e.what());
+        }
+        throw;
+    }
+    check_log(slurp(dir + "/" + stem + ".log"), dir + "/" + stem + ".log");
+    const std::chrono::duration<double> took = std::chrono::steady_clock::now() - start;
+    std::fprintf(stderr, "blocks: %s.sp ran %.1f s\n", stem.c_str(), took.count());
+    return tabs;
+}
+
+Figures run_values(const std::string& deck, const std::string& dir, const std::string& stem,
+                   const std::string& values_file, const std::vector<std::string>& wrdata,
+                   std::vector<Table>* tables) {
+    std::remove((dir + "/" + values_file).c_str());
+    auto t = run(deck, dir, stem, wrdata);
+    if (tables) *tables = std::move(t);
+    return parse_named_values(slurp(dir + "/" + values_file), dir + "/" + values_file);
+}
+
+// --- CTLE: op, ac and .noise of each code, output impedance, cal transient
+// The circuit is that of the ctle bench: rx_term, the transmitter's 50 ohm and the AC caps, the
+// bias reference, the code pins behind 1 kohm and the quad's 150 fF a side.
+struct CalPlan {
+    double t_stop = 0, t_from = 3e-9;
+};
+
+std::string ctle_deck(const Corner& c, CalPlan& cal) {
+    std::ostringstream d;
+    d << preamble("Luavel block benches: rx_ctle ac, noise, offset and cal leak", c);
+    d << "* abstol as in the ctle bench: the ss transient stalls on picoamp residues\n"
+         ".option abstol=1e-11\n\n";
+    d << "Xterm inp inn vcm vdd 0 rx_term\n"
+         "Xctle inp inn vop von cal c2 c1 c0 ibias vddc 0 rx_ctle\n"
+         "Vdd vdd 0 {vdd}\n"
+         "Vddc vddc 0 {vdd}\n\n"
+         "* --- bias reference (Norton)\n"
+         "Ib vdd ibias 100u\n"
+         "Rib vdd ibias 1Meg\n\n"
+         "* --- code and cal pins behind 1 kohm\n"
+         ".param code = 0\n"
+         ".param cal = 0\n"
+         "Vcal cald 0 {cal*vdd}\n"
+         "Rcal cald cal 1k\n"
+         "Vc2 c2d 0 {floor(code/4)*vdd}\n"
+         "Rc2 c2d c2 1k\n"
+         "Vc1 c1d 0 {(floor(code/2) - 2*floor(code/4))*vdd}\n"
+         "Rc1 c1d c1 1k\n"
+         "Vc0 c0d 0 {(code - 2*floor(code/2))*vdd}\n"
+         "Rc0 c0d c0 1k\n\n"
+         "* --- load: the quad's input pairs and bus\n"
+         "Clp vop 0 150f\n"
+         "Cln von 0 150f\n\n";
+
+    // 44 bits of PRBS7, 800 mVppd into 100 ohm, 80 ps edges, quiet until 1 ns
+    const std::size_t nbits = 44;
+    const double t_first = 1e-9;
+    const NrzPwl w = nrz_pwl(prbs7(nbits), kUi, t_first, 80e-12, 0.0, 1.6);
+    cal.t_stop = t_first + nbits * kUi + 0.5e-9;
+    std::string sp = pwl_source("Vsp", "spa", "0", w.p);
+    std::string sn = pwl_source("Vsn", "sna", "0", w.n);
+    sp.replace(sp.find(" PWL("), 5, " dc 0 ac {0.5*acin} PWL(");
+    sn.replace(sn.find(" PWL("), 5, " dc 0 ac {-0.5*acin} PWL(");
+    d << "* --- transmitter: 50 ohm a side and the board's AC caps; PRBS7 for the cal run\n"
+         ".param acin = 1\n"
+         ".param acout = 0\n"
+         "Izo von vop dc 0 ac {acout}\n"
+      << sp << sn
+      << "Rsp spa bp 50\n"
+         "Rsn sna bn 50\n"
+         "Cacp bp inp 100n\n"
+         "Cacn bn inn 100n\n\n";
+
+    d << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
+    d << "op\n"
+         "let vcm = (v(vop) + v(von)) / 2\n"
+         "let voff = (v(vop) - v(von)) * 1000\n"
+         "echo \"ctle_vcm_v = $&vcm\" > ctle_op.txt\n"
+         "echo \"ctle_offset_mv = $&voff\" >> ctle_op.txt\n";
+    for (int k = 0; k < 8; ++k) {
+        d << "* code " << k << "\n"
+          << "alterparam code = " << k << "\nreset\n"
+          << "ac dec 50 1e6 1e10\n"
+          << "let h = (v(vop) - v(von)) / (v(inp) - v(inn))\n"
+          << "wrdata ctle_c" << k << ".txt h\n"
+          << "noise v(vop,von) vsp dec 50 1e6 1e10\n"
+          << "setplot noise" << 2 * k + 1 << "\n"
+          << "wrdata ctle_noise_c" << k << ".txt onoise_spectrum\n";
+    }
+    d << "* output impedance at 1 MHz, code 0\n"
+         "alterparam code = 0\nalterparam acin = 0\nalterparam acout = 1\nreset\n"
+         "ac lin 1 1e6 1e6\n"
+         "let zo = mag(v(vop) - v(von))\n"
+         "echo \"ctle_zout_ohm = $&zo\" >> ctle_op.txt\n";
+    d << "* cal\n"
+         "alterparam acin = 1\nalterparam acout = 0\nalterparam cal = 1\nreset\n"
+         "tran 5p " << num(cal.t_stop * 1e9) << "n\n"
+         "let vid = v(inp) - v(inn)\n"
+         "let vod = v(vop) - v(von)\n"
+         "wrdata ctle_cal.txt vid vod\n";
+    d << ".endc\n.end\n";
+    return d.str();
+}
+
+// --- the DAC's static output at codes -16, 0 and +16, and its output impedance a side
+// No load: the slicer deck brings the aux gates and the quad's wire itself.
+std::string dac_deck(const Corner& c) {
+    std::ostringstream d;
+    d << preamble("Luavel block benches: rx_thdac output around code 0", c);
+    d << "Vdd vdd 0 {vdd}\n"
+         "Iref vdd ib 100u\n"
+         "Rref vdd ib 1Meg\n"
+         "Xdut c8 c7 c6 c5 c4 c3 c2 c1 c0 ib thp thn vdd 0 rx_thdac\n"
+         ".param izp = 0\n"
+         ".param izn = 0\n"
+         "Izp 0 thp dc 0 ac {izp}\n"
+         "Izn 0 thn dc 0 ac {izn}\n\n"
+         "* --- code pins behind 1 kohm\n";
+    for (int b = 8; b >= 0; --b)
+        d << ".param b" << b << " = 0\nVs" << b << " s" << b << " 0 {b" << b << "*vdd}\nRs" << b
+          << " s" << b << " c" << b << " 1k\n";
+    d << "\n.control\nset num_threads=1\n";
+    bool first = true;
+    for (int code : {-kDacCode, kDacCode, 0}) {
+        const unsigned u = static_cast<unsigned>(code) & 0x1FF;
+        for (int b = 8; b >= 0; --b) d << "alterparam b" << b << " = " << ((u >> b) & 1) << "\n";
+        const std::string tag = code < 0 ? "m" + std::to_string(-code) : code > 0 ? "p" + std::to_string(code) : "0";
+        d << "reset\nop\nlet vp = v(thp)\nlet vn = v(thn)\n"
+          << "echo \"dac_thp_v_" << tag << " = $&vp\" " << (first ? ">" : ">>") << " dac_op.txt\n"
+          << "echo \"dac_thn_v_" << tag << " = $&vn\" >> dac_op.txt\n";
+        first = false;
+    }
+    d << "* impedances at code 0: differential and common mode at 1 MHz, thp's capacitance at 300 MHz\n"
+         "alterparam izp = 1\nalterparam izn = -1\nreset\n"
+         "ac lin 1 1e6 1e6\n"
+         "let zd = real(v(thp) - v(thn))\n"
+         "echo \"dac_zdiff_ohm = $&zd\" >> dac_op.txt\n"
+         "alterparam izn = 1\nreset\n"
+         "ac lin 1 1e6 1e6\n"
+         "let zc = real(v(thp))\n"
+         "echo \"dac_zcm_ohm = $&zc\" >> dac_op.txt\n"
+         "alterparam izn = 0\nreset\n"
+         "ac lin 1 3e8 3e8\n"
+         "let yc = imag(1 / v(thp)) / (2 * pi * 3e8)\n"
+         "echo \"dac_cout_f = $&yc\" >> dac_op.txt\n";
+    d << ".endc\n.end\n";
+    return d.str();
+}
+
+// --- the clock buffer as the clkbuf bench loads it, 1 GHz
+constexpr double kClkStop = 10e-9;
+constexpr double kClkFrom = 4e-9;
+
+std::string clock_deck(const Corner& c) {
+    std::ostringstream d;
+    d << preamble("Luavel block benches: rx_clkbuf delay, duty and skew", c);
+    d << "Vddck vddck 0 {vdd}\n"
+         "Vddd vddd 0 {vdd}\n\n"
+         "* --- bench clocks: 50 ohm, 50 ps edges\n"
+         "Vc0 c0s 0 pulse(0 {vdd} 0.1n 50p 50p 450p 1n)\n"
+         "Vc1 c1s 0 pulse(0 {vdd} 0.6n 50p 50p 450p 1n)\n"
+         "Rc0 c0s ck0_in 50\n"
+         "Rc1 c1s ck180_in 50\n"
+         "Xcb ck0_in ck180_in ck0 ck0b ck180 ck180b vddck 0 rx_clkbuf\n\n"
+         "* --- loads of the clkbuf bench\n"
+         "Cq0 ck0 0 110f       $ quad, phase 0 (measured)\n"
+         "Cq0b ck0b 0 6f\n"
+         "Cq180 ck180 0 110f   $ quad, phase 180 (measured)\n"
+         "Cq180b ck180b 0 6f\n"
+         "Cdm0 ck0 0 70f       $ two demuxes and the retiming latch (estimate)\n"
+         "Cdm0b ck0b 0 70f\n"
+         "Vrs rss 0 pwl(0 0 3.25n 0 3.35n {vdd})\n"
+         "Rrs rss rstb 1k\n"
+         "Xdv1 ck0 ck0b c500 c500b rstb vddd 0 rx_div2\n"
+         "Xdv2 c500 c500b c250 c250b rstb vddd 0 rx_div2\n"
+         "Cl250 c250 0 20f     $ gearbox clock buffer (estimate)\n"
+         "Xld ck0 ck0b c500 c250 ld rstb vddd 0 rx_ldgen\n"
+         "Cld ld 0 30f         $ both demuxes' load mux (estimate)\n\n";
+    d << ".save v(ck0_in) v(ck0) v(ck0b) v(ck180) v(ck180b)\n";
+    d << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+         "tran 1p " << num(kClkStop * 1e9) << "n 0 2p\n"
+         "wrdata clk.txt v(ck0_in) v(ck0) v(ck0b) v(ck180) v(ck180b)\n"
+         ".endc\n.end\n";
+    return d.str();
+}
+
+// --- the quad on a staircase
+// The input is a Thevenin source of the CTLE's output (its op common mode and half its
+// differential output impedance a side, 80 fF at each pin); each threshold pin is a Thevenin
+// source of rx_thdac at a fixed code (its op voltage, and the resistance and capacitance of its
+// output). Each level holds 1 ns from 250 ps before a ck0 edge, so ck0 and then ck180 each
+// sample it once. Every slicer's own decision is read on its SR latch (xq.aK, 1 above the
+// threshold); d0 and d180, forced to slicers 0 and 2, time the decision.
+struct Segment {
+    double t0 = 0, t1 = 0;  // the levels' span
+    bool up = true;
+};
+
+struct SlicerPlan {
+    std::vector<PwlPoint> src;  // differential source, V
+    std::vector<Segment> stairs;
+    double tdec_t0 = 0;         // four levels from here: -150, +20, +150, -20 mV (0 when none)
+    double t_stop = 0;
+};
+
+struct StairBuilder {
+    SlicerPlan p;
+    double t = kStairT0;
+    double level = 0;
+    explicit StairBuilder(double first) : level(first) { p.src.push_back({0, first}); }
+    void hold(double v) {
+        const double e = 25e-12;
+        if (v != level) {
+            p.src.push_back({t - e, level});
+            p.src.push_back({t + e, v});
+        }
+        level = v;
+        t += 1e-9;
+    }
+    void sweep(double centre, bool up, int half, double step) {
+        Segment s;
+        s.t0 = t;
+        s.up = up;
+        for (int j = -half; j <= half; ++j) hold(centre + (up ? j : -j) * step);
+        s.t1 = t;
+        p.stairs.push_back(s);
+    }
+};
+
+SlicerPlan offset_plan() {
+    StairBuilder s(-kStairHalf * kStairStep);
+    s.sweep(0, true, kStairHalf, kStairStep);
+    s.sweep(0, false, kStairHalf, kStairStep);
+    s.p.tdec_t0 = s.t;
+    for (double v : {-150e-3, kTdecOverdrive, 150e-3, -kTdecOverdrive}) s.hold(v);
+    s.p.t_stop = s.t + 1e-9;
+    return s.p;
+}
+
+// Up and down over +-12 mV in 1 mV steps: the trip's place is known only roughly here (the
+// gain was 0.86 .. 1.11 over the corners, the hysteresis up to 9 mV at ff), and 0.5 mV in
+// 40 mV is 1.3 % of the gain.
+SlicerPlan gain_plan(double centre) {
+    StairBuilder s(centre - kGainHalf * kGainStep);
+    s.sweep(centre, true, kGainHalf, kGainStep);
+    s.sweep(centre, false, kGainHalf, kGainStep);
+    s.p.t_stop = s.t + 1e-9;
+    return s.p;
+}
+
+struct Threshold {
+    double vp = 0, vn = 0;  // open-circuit pin voltages
+};
+
+// Each output is ro from a shared node, which is rc from the common mode; c a side.
+struct DacSource {
+    double ro = 0, rc = 0, c = 0;
+};
+
+std::string slicer_deck(const Corner& c, const SlicerPlan& p, const Threshold th[4],
+                        const DacSource& dac, double vcm, double rs, const std::string& out) {
+    std::ostringstream d;
+    d << preamble("Luavel block benches: rx_slicer_quad trips on a staircase", c);
+    d << "Xq inp inn t0p t0n t1p t1n t2p t2n t3p t3n ck0 ck0b ck180 ck180b f0en f0val f1en f1val"
+         " d0 d180 vdd 0 rx_slicer_quad\n"
+         "Vdd vdd 0 {vdd}\n\n";
+    d << "* --- input: the CTLE's output common mode behind its output impedance\n"
+         "Vcm cm 0 " << num(vcm) << "\n";
+    std::vector<PwlPoint> hp, hn;
+    for (const auto& q : p.src) {
+        hp.push_back({q.t, q.v / 2});
+        hn.push_back({q.t, -q.v / 2});
+    }
+    d << pwl_source("Vinp", "srcp", "cm", hp) << pwl_source("Vinn", "srcn", "cm", hn);
+    d << "Rinp srcp inp " << num(rs) << "   $ half the CTLE's differential output impedance\n"
+      << "Rinn srcn inn " << num(rs) << "\n"
+      << "Cinp inp 0 80f   $ CTLE drain and output wire at the pin\n"
+         "Cinn inn 0 80f\n\n";
+    d << "* --- thresholds: rx_thdac's output at its code, behind its output network\n";
+    for (int k = 0; k < 4; ++k) {
+        const std::string n = std::to_string(k);
+        const double cm = 0.5 * (th[k].vp + th[k].vn), half = 0.5 * (th[k].vp - th[k].vn);
+        d << "Vt" << n << "c st" << n << "c 0 " << num(cm) << "\n"
+          << "Rt" << n << "c st" << n << "c mt" << n << " " << num(dac.rc) << "\n"
+          << "Vt" << n << "p mt" << n << " xt" << n << "p " << num(-half) << "\n"
+          << "Vt" << n << "n mt" << n << " xt" << n << "n " << num(half) << "\n"
+          << "Rt" << n << "p xt" << n << "p t" << n << "p " << num(dac.ro) << "\n"
+          << "Rt" << n << "n xt" << n << "n t" << n << "n " << num(dac.ro) << "\n"
+          << "Ct" << n << "p t" << n << "p 0 " << num(dac.c) << "\n"
+          << "Ct" << n << "n t" << n << "n 0 " << num(dac.c) << "\n";
+    }
+    d << "\n* --- force pins behind 1 kohm: slicers 0 and 2 on d0 and d180\n"
+         "Vfen sfen 0 {vdd}\n"
+         "Rf0en sfen f0en 1k\n"
+         "Rf1en sfen f1en 1k\n"
+         "Rf0v sfen f0val 1k\n"
+         "Rf1v sfen f1val 1k\n\n";
+    d << "* --- clocks: rx_clkbuf's last two stages from 50 ps edges behind 50 ohm\n"
+         "Vc0  c0  0 PULSE(0 {vdd} 0.94n 50p 50p 450p 1n)\n"
+         "Vc0b c0b 0 PULSE({vdd} 0 0.94n 50p 50p 450p 1n)\n"
+         "Vc1  c1  0 PULSE(0 {vdd} 1.44n 50p 50p 450p 1n)\n"
+         "Vc1b c1b 0 PULSE({vdd} 0 1.44n 50p 50p 450p 1n)\n"
+         "Xb0  c0  ck0    vdd 0 clkdrv\n"
+         "Xb0b c0b ck0b   vdd 0 clkdrv\n"
+         "Xb1  c1  ck180  vdd 0 clkdrv\n"
+         "Xb1b c1b ck180b vdd 0 clkdrv\n"
+         ".subckt clkdrv a y vdd vss\n"
+         "Rs a a1 50\n"
+         "XP1 y1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58\n"
+         "XN1 y1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58\n"
+         "XP2 y  y1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58\n"
+         "XN2 y  y1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58\n"
+         ".ends clkdrv\n\n"
+         "* --- decision loads: rx_demux4's input latch and 20 um of wire\n"
+         "Cd0   d0   0 9f\n"
+         "Cd180 d180 0 9f\n\n";
+    d << ".save v(ck0) v(ck180) v(d0) v(d180) v(srcp) v(srcn) v(xq.a0) v(xq.a1) v(xq.a2) v(xq.a3)";
+    for (int k = 0; k < 4; ++k) d << " v(t" << k << "p) v(t" << k << "n)";
+    d << "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+      << "tran 2p " << num(p.t_stop * 1e9) << "n 0 " << num(kSlicerTmax * 1e12) << "p\n"
+      << "let vin = v(srcp) - v(srcn)\n";
+    for (int k = 0; k < 4; ++k)
+        d << "let th" << k << " = v(t" << k << "p) - v(t" << k << "n)\nlet a" << k << " = v(xq.a" << k << ")\n";
+    d << "wrdata " << out << " v(ck0) v(ck180) v(d0) v(d180) vin th0 th1 th2 th3 a0 a1 a2 a3\n";
+    d << ".endc\n.end\n";
+    return d.str();
+}
+
+struct Trips {
+    double up[4] = {0, 0, 0, 0}, down[4] = {0, 0, 0, 0};
+    bool has_down = false;
+    double th[4] = {0, 0, 0, 0};  // threshold at the pins, mean over the slicer's own edges
+    double tdec = -1;
+};
+
+Trips read_trips(const Table& tab, const SlicerPlan& p, double vdd, const std::string& origin) {
+    Trips r;
+    const auto& t = tab.col("time");
+    const auto& vin = tab.col("vin");
+    const double half = vdd / 2;
+    if (t.back() < p.t_stop - 1e-12) throw InputError(origin + ": the run stopped early");
+    const auto e0 = crossings(t, tab.col("v(ck0)"), half, Edge::Rise);
+    const auto e1 = crossings(t, tab.col("v(ck180)"), half, Edge::Rise);
+    for (const auto& s : p.stairs) {
+        for (int k = 0; k < 4; ++k) {
+            const auto& edges = k < 2 ? e0 : e1;
+            const auto& a = tab.col("a" + std::to_string(k));
+            try {
+                (s.up ? r.up[k] : r.down[k]) = staircase_trip(t, vin, a, edges, half, s.t0, s.t1);
+            } catch (const InputError& e) {
+                throw InputError(origin + ", slicer " + std::to_string(k) + ": " + e.what());
+            }
+            r.th[k] += mean_at_edges(t, tab.col("th" + std::to_string(k)), edges, s.t0, s.t1) /
+                       static_cast<double>(p.stairs.size());
+        }
+        if (!s.up) r.has_down = true;
+    }
+    if (p.tdec_t0 > 0) {
+        const double t1 = p.tdec_t0 + 1e-9, t3 = p.tdec_t0 + 3e-9;
+        const std::vector<DecisionCase> cases = {{t1, t1 + 1e-9, true}, {t3, t3 + 1e-9, false}};
+        try {
+            r.tdec = std::max(slowest_decision(t, tab.col("v(d0)"), e0, half, cases),
+                              slowest_decision(t, tab.col("v(d180)"), e1, half, cases));
+        } catch (const InputError& e) {
+            throw InputError(origin + ": " + e.what());
+        }
+    }
+    return r;
+}
+
+std::string str(const char* fmt, double a, double b = 0, double c = 0, double d = 0) {
+    char buf[300];
+    std::snprintf(buf, sizeof buf, fmt, a, b, c, d);
+    return buf;
+}
+
+// ".temp 27" or ".param vdd=1.8" (spaces around '=' allowed) of the corner's header.
+double header_number(const std::string& text, const std::string& key, const std::string& origin) {
+    std::istringstream in(text);
+    std::string line;
+    while (std::getline(in, line)) {
+        std::string s;
+        for (char ch : lower(trim(line)))
+            if (ch != ' ' && ch != '\t') s += ch;
+        const std::string k = key == "temp" ? ".temp" : ".param" + key + "=";
+        if (s.rfind(k, 0) != 0) continue;
+        const std::string r = s.substr(k.size());
+        std::size_t used = 0;
+        double v = 0;
+        try {
+            v = std::stod(r, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used == 0 || used != r.size() || !std::isfinite(v))
+            throw InputError(origin + ": bad '" + trim(line) + "'");
+        return v;
+    }
+    throw InputError(origin + ": no " + (key == "temp" ? std::string(".temp") : ".param " + key) + " line");
+}
+
+}  // namespace
+
+// ==========================================================================================
+// The benches
+// ==========================================================================================
+
+void run_block_benches(const std::string& header, const std::string& netlist,
+                       const std::string& dir) {
+    Corner c{header, netlist, 0};
+    const std::string head = slurp(header);
+    c.vdd = header_number(head, "vdd", header);
+    const double temp = header_number(head, "temp", header);
+    const std::string cells = slurp(netlist);
+    for (const char* cell : {"rx_term", "rx_ctle", "rx_thdac", "rx_slicer_quad", "rx_clkbuf",
+                             "rx_div2", "rx_ldgen"})
+        if (lower(cells).find(".subckt " + std::string(cell) + " ") == std::string::npos)
+            throw InputError(netlist + ": no subckt " + cell);
+
+    Figures fig;
+    fig.value["vdd_v"] = c.vdd;
+    fig.value["temp_c"] = temp;
+
+    // 1. CTLE, alongside the DAC's op and the clock buffer
+    CalPlan cal;
+    const std::string ctle = ctle_deck(c, cal);
+    std::vector<std::string> ctle_out;
+    for (int k = 0; k < 8; ++k) {
+        ctle_out.push_back("ctle_c" + std::to_string(k) + ".txt");
+        ctle_out.push_back("ctle_noise_c" + std::to_string(k) + ".txt");
+    }
+    ctle_out.push_back("ctle_cal.txt");
+    std::vector<Table> ctle_tabs, clk_tabs;
+    auto ctle_job = std::async(std::launch::async, [&] {
+        return run_values(ctle, dir, "ctle", "ctle_op.txt", ctle_out, &ctle_tabs);
+    });
+    Figures dac, ctle_op;
+    std::string first_error;
+    try {
+        dac = run_values(dac_deck(c), dir, "dac", "dac_op.txt", {}, nullptr);
+        clk_tabs = run(clock_deck(c), dir, "clk", {"clk.txt"});
+    } catch (const std::exception& e) {
+        first_error = e.what();
+    }
+    try {
+        ctle_op = ctle_job.get();
+    } catch (const std::exception& e) {
+        if (first_error.empty()) first_error = e.what();
+    }
+    if (!first_error.empty()) throw InputError(first_error);
+
+    // CTLE figures
+    const std::string co = dir + "/ctle_op.txt";
+    const double vcm = need(ctle_op, "ctle_vcm_v", co);
+    const double zout = need(ctle_op, "ctle_zout_ohm", co);
+    if (!(vcm > 0.5 && vcm < c.vdd) || !(zout > 10 && zout < 1e5))
+        throw InputError(co + ": output common mode " + num(vcm) + " V or impedance " + num(zout) +
+                         " ohm out of reason");
+    fig.value["ctle_offset_mv"] = need(ctle_op, "ctle_offset_mv", co);
+    fig.source["ctle_offset_mv"] = "ctle.sp op, code 0, inputs quiet: vop - von (schematic)";
+    for (int k = 0; k < 8; ++k) {
+        const Table& ac = ctle_tabs[2 * k];
+        const auto& f = ac.col("frequency");
+        ac.complex_col("h");
+        const double decades = std::log10(f.back() / f.front());
+        if (f.front() > 1.0001e6 || f.back() < 0.9999e10 || f.size() < 50 * decades)
+            throw InputError(dir + "/ctle_c" + std::to_string(k) + ".txt: not 1 MHz .. 10 GHz at 50 a decade");
+        const Table& nz = ctle_tabs[2 * k + 1];
+        const std::string n = "ctle_noise_mv_c" + std::to_string(k);
+        fig.value[n] = 1e3 * noise_rms(nz.col("frequency"), nz.col("onoise_spectrum"), kNoiseFlo, kNoiseFhi);
+        fig.source[n] = ".noise v(vop,von) with rx_term and the 50 ohm source, 1 MHz .. 10 GHz, code " +
+                        std::to_string(k);
+    }
+    {
+        const Table& tr = ctle_tabs[16];
+        const auto& t = tr.col("time");
+        const double in = peak_to_peak(t, tr.col("vid"), cal.t_from, cal.t_stop);
+        const double out = peak_to_peak(t, tr.col("vod"), cal.t_from, cal.t_stop);
+        if (!(out > 0) || !(in > 0.4)) throw InputError(dir + "/ctle_cal.txt: no signal to compare");
+        fig.value["ctle_cal_leak_db"] = 20 * std::log10(out / in);
+        fig.source["ctle_cal_leak_db"] =
+            str("cal = 1, 44 bits of PRBS7 at 800 mVppd: %.4g mVpp out for %.4g mVpp in at the pins",
+                out * 1e3, in * 1e3);
+    }
+
+    // DAC
+    const std::string dop = dir + "/dac_op.txt";
+    auto diff = [&](const std::string& tag) {
+        return need(dac, "dac_thp_v_" + tag, dop) - need(dac, "dac_thn_v_" + tag, dop);
+    };
+    const double dac_step = (diff("p16") - diff("m16")) / (2 * kDacCode);
+    if (!(dac_step > 0.5e-3 && dac_step < 10e-3))
+        throw InputError(dop + ": DAC step " + num(dac_step * 1e3) + " mV out of reason");
+    DacSource dsrc;
+    dsrc.ro = 0.5 * need(dac, "dac_zdiff_ohm", dop);
+    dsrc.rc = 0.5 * (need(dac, "dac_zcm_ohm", dop) - dsrc.ro);
+    dsrc.c = need(dac, "dac_cout_f", dop);
+    if (!(dsrc.ro > 100 && dsrc.ro < 1e6) || !(dsrc.rc > 0 && dsrc.rc < 1e6) ||
+        !(dsrc.c > 10e-15 && dsrc.c < 10e-12))
+        throw InputError(dop + ": DAC output network " + num(dsrc.ro) + " ohm, " + num(dsrc.rc) +
+                         " ohm, " + num(dsrc.c) + " F out of reason");
+
+    // clock
+    {
+        const ClockFigures ck = clock_figures(clk_tabs[0], c.vdd, kClkFrom, kClkStop);
+        fig.value["clk_delay_ps"] = ck.delay * 1e12;
+        fig.source["clk_delay_ps"] = "clkbuf.sp loads, 1 GHz: median over 4 .. 10 ns";
+        fig.value["clk_duty_err_ps"] = ck.duty_err * 1e12;
+        fig.source["clk_duty_err_ps"] = "worst |high time - half period| of the four outputs, 4 .. 10 ns";
+        fig.value["clk_skew_ps"] = ck.skew * 1e12;
+        fig.source["clk_skew_ps"] = "worst |ck180 rise - ck0 rise - 500 ps|, 4 .. 10 ns";
+    }
+
+    // 2. the quad: offsets with every threshold at code 0, then the gain at code +16
+    const double rs = zout / 2;
+    Threshold th0[4], th16[4];
+    for (int k = 0; k < 4; ++k) {
+        th0[k] = {need(dac, "dac_thp_v_0", dop), need(dac, "dac_thn_v_0", dop)};
+        th16[k] = {need(dac, "dac_thp_v_p16", dop), need(dac, "dac_thn_v_p16", dop)};
+    }
+    // the gain run is centred on the DAC's output times 1.05, between the corners' gains
+    const SlicerPlan pa = offset_plan();
+    const SlicerPlan pb = gain_plan(1.05 * diff("p16"));
+    auto job_b = std::async(std::launch::async, [&] {
+        return run(slicer_deck(c, pb, th16, dsrc, vcm, rs, "slicer_gain.txt"), dir, "slicer_gain",
+                   {"slicer_gain.txt"});
+    });
+    std::vector<Table> ta, tb;
+    first_error.clear();
+    try {
+        ta = run(slicer_deck(c, pa, th0, dsrc, vcm, rs, "slicer_offset.txt"), dir, "slicer_offset",
+                 {"slicer_offset.txt"});
+    } catch (const std::exception& e) {
+        first_error = e.what();
+    }
+    try {
+        tb = job_b.get();
+    } catch (const std::exception& e) {
+        if (first_error.empty()) first_error = e.what();
+    }
+    if (!first_error.empty()) throw InputError(first_error);
+    const Trips a = read_trips(ta[0], pa, c.vdd, dir + "/slicer_offset.txt");
+    const Trips b = read_trips(tb[0], pb, c.vdd, dir + "/slicer_gain.txt");
+    if (!a.has_down || !b.has_down) throw InputError("a slicer run has no downward staircase");
+
+    // the trip is the midpoint of the upward and the downward staircase: the quad's input has
+    // a few mV of hysteresis (doc/notes/blocks-slicer-hysteresis.md)
+    double gain_sum = 0;
+    double gain[4];
+    for (int k = 0; k < 4; ++k) {
+        const double mid_a = 0.5 * (a.up[k] + a.down[k]), mid_b = 0.5 * (b.up[k] + b.down[k]);
+        gain[k] = (mid_b - mid_a) / (b.th[k] - a.th[k]);
+        if (!(gain[k] > 0.5 && gain[k] < 1.5))
+            throw InputError(str("slicer %.0f: threshold gain %.4g out of reason", k, gain[k]));
+        gain_sum += gain[k];
+    }
+    const double g = gain_sum / 4;
+    fig.value["lsb_mv"] = dac_step * 1e3 * g;
+    fig.source["lsb_mv"] = str("rx_thdac op step over codes -16 .. +16 (%.4g mV) x threshold gain "
+                               "%.4g (staircases at codes 0 and +16, mean of 4 slicers)",
+                               dac_step * 1e3, g);
+    for (int k = 0; k < 4; ++k) {
+        const std::string n = "slicer_offset_mv_" + std::to_string(k);
+        const double trip = 0.5 * (a.up[k] + a.down[k]);
+        fig.value[n] = 1e3 * (trip - gain[k] * a.th[k]);
+        fig.source[n] = str("staircase trip at code 0, 0.5 mV steps: %.3g mV up, %.3g mV down, "
+                            "threshold at the pins %.3g mV",
+                            a.up[k] * 1e3, a.down[k] * 1e3, a.th[k] * 1e3);
+    }
+    fig.value["slicer_tdec_ps"] = a.tdec * 1e12;
+    fig.source["slicer_tdec_ps"] =
+        "forced slicers 0 and 2 at code 0, input 20 mV past 0 from the other side, both phases, worst";
+    fig.value["slicer_noise_mv"] = kSlicerNoiseMv;
+    fig.source["slicer_noise_mv"] =
+        "estimate: from the input pair's gm at tt, the same at every corner; ngspice has no "
+        "transient noise and the clocked comparator no .noise set-up";
+
+    write_figures(dir + "/figures.txt", fig);
+}
+
+}  // namespace luavel::blocks

@@ -1,0 +1,39 @@
+// ==========================================================================================
+// test_ngspice_run.cpp    ngspice log readers
+// ==========================================================================================
+#include <doctest/doctest.h>
+
+#include "luavel/ngspice_run.hpp"
+#include "luavel/wrdata.hpp"
+
+using namespace luavel;
+
+namespace {
+const char* kLog =
+    " Reference value :  3.34975e-08\r Reference value :  6.90545e-08\r"
+    "Circuit Equations = 7612\n"
+    "Transient timepoints = 9021\n"
+    "Total analysis time (seconds) = 15.2881\n"
+    "Transient analysis time = 15.2878\n";
+}
+
+TEST_CASE("rusage: the three figures of a known log") {
+    const auto r = parse_rusage(kLog);
+    CHECK(r.analysis_s == doctest::Approx(15.2881));
+    CHECK(r.timepoints == 9021);
+    CHECK(r.equations == 7612);
+}
+
+TEST_CASE("rusage: a missing or garbled line fails") {
+    CHECK_THROWS_AS(parse_rusage("Circuit Equations = 10\nTransient timepoints = 5\n"), InputError);
+    CHECK_THROWS_AS(parse_rusage("Circuit Equations = 10\nTransient timepoints = many\n"
+                                 "Total analysis time (seconds) = 1\n"),
+                    InputError);
+    CHECK_THROWS_AS(parse_rusage(""), InputError);
+}
+
+TEST_CASE("progress: the last reference value, not the first") {
+    CHECK(last_reference_time(kLog) == doctest::Approx(6.90545e-08));
+    CHECK(last_reference_time("no progress yet") == -1);
+    CHECK(last_reference_time(" Reference value :  junk") == -1);
+}

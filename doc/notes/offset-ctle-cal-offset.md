@@ -1,0 +1,23 @@
+# Offset: the residual is the CTLE's own offset in cal, not the trim step
+
+**What failed.** The plan designs the residual after trim at 5 mV or less (half an LSB, the
+DAC's differential error and noise). With the CTLE in cal and the real DACs in the offset bench,
+`signoff sim signoff/luavel.toml offset --corner ss` (10 mismatch samples) gave a worst residual
+of 12.5 mV (sample 8), inside the 15 mV row but well above the design figure.
+
+**Cause.** In cal the CTLE's output is not at 0 mVd: the dummy pair (10/0.15 um, about 1.3 mA
+a side) and the load legs carry the sample's mismatch to the output. The bench reads it at the
+operating point as ctle_cal_mv: -11.9 .. +6.3 mV over the ten samples at ss (sigma 6.0 mV).
+The trim nulls each slicer against that level, so once the CTLE leaves cal every slicer of the
+sample trips near it. Every slicer's residual lies between 2.3 mV below and 0.4 mV above the
+sample's ctle_cal_mv (the trim's last step of one LSB, 2.9 mV at ss, and the ramp's 0.9 mV
+resolution); in sample 8 the CTLE sits at -11.94 mV in cal and the four residuals at -11.98 ..
+-12.51 mV. The trim's own part is small beside the CTLE's. The CTLE's offset in normal mode (ctle_offset_mv, sigma
+2.2 mV at ss) is a separate figure, read at the quad's pins and left out of the residual.
+
+**Open.** This is the design review's R9 seen from the other side: the CTLE's offset in cal,
+like its offset in data mode, is outside what the trim can see. Training absorbs it, because
+each threshold is set from its own slicer's decisions. The residual row is met at ss with about
+2.5 mV to spare; a smaller spread needs a CTLE whose cal output matches its data-mode zero
+(for example a larger dummy pair, since its current mismatch scales as 1/sqrt(W L)), which is a
+change to rx_ctle and not made here.
