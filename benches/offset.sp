@@ -289,12 +289,13 @@ if gain lt 0.1
 end
 
 * ---- the offset left: a ramp over the trips, read on the four SR latches at once
-* A trim leaves the trip 0 .. 1 LSB below the CTLE's output in cal, so the window is centred
-* 1.25 mV below that; a window that misses a trip is widened four times, once. Ten edges a
+* The window is centred on the CTLE's output in cal, which the trim took for zero: at tt and ss
+* the trips fell 0 .. 1 LSB below it, at ff up to 4.6 mV above (note offset-ctle-cal-offset).
+* A window that misses a trip is widened four times, once. Ten edges a
 * phase (ck0 at 2.254 .. 11.254 ns, ck180 at 2.754 .. 11.754) after the lead-in; each
 * decision is read 0.95 ns after its edge, the input at the edge.
-let centre = vcal - 1.25e-3
-let hw = 4.5e-3
+let centre = vcal
+let hw = 6e-3
 let try = 0
 while try lt 2
   let lo = centre - hw

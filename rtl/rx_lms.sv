@@ -11,6 +11,7 @@ module rx_lms (
     input  logic [3:0]  fine_step,
     input  logic [7:0]  coarse_updates,
     input  logic [7:0]  fine_updates,
+    input  logic [3:0]  holdoff,
     input  logic [8:0]  trim_plus,
     input  logic [8:0]  trim_minus,
     input  logic [7:0]  current,
@@ -35,15 +36,17 @@ module rx_lms (
     logic       fine;
     logic [7:0] updates;
     logic       stage_done;
+    logic [3:0] settle;
 
     assign force_plus = !target[1];
     assign match      = ~(previous ^ {8{!target[1]}}) & ~(current ^ {8{!target[0]}});
     assign stage_done = updates == (fine ? fine_updates : coarse_updates);
-    assign counting   = busy && enable && !stage_done;
+    assign counting   = busy && enable && !stage_done && settle == 4'd0;
 
-    // A new pattern or step starts a new vote, which also drops the words of the old one that
-    // are still in the vote's pipeline.
-    assign vote_restart = busy && enable && stage_done;
+    // Every update, new pattern or step restarts the vote, which drops the words still in its
+    // pipeline, and then counts nothing for `holdoff` words. Decisions taken before the new code
+    // reached the slicer would otherwise make the loop circle its target by several steps.
+    assign vote_restart = busy && enable && (stage_done || vote_done);
 
     always_comb
         case (target)
@@ -96,6 +99,7 @@ module rx_lms (
             target    <= 2'd0;
             fine      <= 1'b0;
             updates   <= 8'd0;
+            settle    <= 4'd0;
             level_11  <= 9'd0;
             level_10  <= 9'd0;
             level_01  <= 9'd0;
@@ -106,6 +110,7 @@ module rx_lms (
             target    <= 2'd0;
             fine      <= 1'b0;
             updates   <= 8'd0;
+            settle    <= holdoff;
             level_11  <= 9'd0;
             level_10  <= 9'd0;
             level_01  <= 9'd0;
@@ -113,7 +118,11 @@ module rx_lms (
         end else if (!enable) begin
             busy <= 1'b0;
         end else if (busy) begin
+            if (settle != 4'd0)
+                settle <= settle - 4'd1;
+
             if (stage_done) begin
+                settle  <= holdoff;
                 updates <= 8'd0;
                 fine    <= !fine;
                 if (fine) begin
@@ -121,6 +130,7 @@ module rx_lms (
                     busy   <= target != 2'd3;
                 end
             end else if (vote_done) begin
+                settle  <= holdoff;
                 updates <= updates + 8'd1;
                 if (move)
                     case (target)

@@ -30,6 +30,7 @@ module rx_regs (
     output logic [3:0]       coarse_step,
     output logic [3:0]       fine_step,
     output logic [3:0]       matches_log2,
+    output logic [3:0]       holdoff,
     output logic [7:0]       coarse_updates,
     output logic [7:0]       fine_updates,
     output logic [3:0]       votes_log2,
@@ -99,7 +100,7 @@ module rx_regs (
             CAL_TIMEOUT:   value = {8'd0, cal_timeout};
             LOCK_TIMEOUT:  value = {8'd0, lock_timeout};
             TRAIN_TIMEOUT: value = {8'd0, train_timeout};
-            LMS:           value = {fine_updates, coarse_updates, 4'd0, matches_log2, fine_step,
+            LMS:           value = {fine_updates, coarse_updates, holdoff, matches_log2, fine_step,
                                     coarse_step};
             CAL:           value = {28'd0, votes_log2};
             FORCE:         value = {27'd0, force_bits};
@@ -134,11 +135,15 @@ module rx_regs (
             cal_timeout    <= 24'h00_4000;
             lock_timeout   <= 24'h00_4000;
             train_timeout  <= 24'h04_0000;
-            coarse_step    <= 4'd4;
+            // The coarse stage reaches 330 codes, so that a level beyond full scale meets the
+            // range end from any trim. The hold-off covers the code flop, 50 ns of DAC settling,
+            // the demux, the gearbox and the word register.
+            coarse_step    <= 4'd15;
             fine_step      <= 4'd1;
             matches_log2   <= 4'd3;
-            coarse_updates <= 8'd64;
-            fine_updates   <= 8'd64;
+            holdoff        <= 4'd10;
+            coarse_updates <= 8'd22;
+            fine_updates   <= 8'd20;
             votes_log2     <= 4'd8;
             force_bits     <= 5'd0;
         end else begin
@@ -155,7 +160,7 @@ module rx_regs (
                     TRAIN_TIMEOUT: train_timeout <= pwdata[23:0];
                     LMS: begin
                         {fine_updates, coarse_updates}         <= pwdata[31:16];
-                        {matches_log2, fine_step, coarse_step} <= pwdata[11:0];
+                        {holdoff, matches_log2, fine_step, coarse_step} <= pwdata[15:0];
                     end
                     CAL:           votes_log2    <= pwdata[3:0];
                     FORCE:         force_bits    <= pwdata[4:0];

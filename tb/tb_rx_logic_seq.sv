@@ -285,7 +285,7 @@ module tb_rx_logic_seq;
                $sformatf("codes %0d %0d", signed9(th0_code), signed9(th2_code)));
         apb_write(8'h0C, 32'h0);
 
-        // --- a longer decimation (32 matches an update) outruns the loop delay
+        // --- no hold-off: a longer decimation (32 matches an update) outruns the loop delay
         offset = '{12.0, -7.0, 3.0, -20.0};
         restart_lane(LANE);
         apb_write(8'h54, 32'h4040_0514);

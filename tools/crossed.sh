@@ -2,10 +2,7 @@
 # ==========================================================================================
 # crossed.sh              scratch configuration at the crossed corners
 # ==========================================================================================
-# Writes OUT/crossed.limits.toml and OUT/crossed.toml from the committed signoff files. Only the
-# [[corner]] entries and each row's corner list differ from the locked limits, and the copy of
-# luavel.toml differs only in its include line. The folder must lie outside signoff/, because CI
-# runs every configuration there.
+# The output folder must lie outside signoff/, because CI runs every configuration there.
 set -eu
 
 out=${1:-build/crossed}

@@ -506,7 +506,14 @@ std::string write_deck(const Options& o, const Plan& p, const std::string& root,
     char tran[128];
     std::snprintf(tran, sizeof tran, ".tran %.3fp %.3fp 0 %.3fp\n", kTmax * 1e12, p.t_stop * 1e12, kTmax * 1e12);
     d << tran;
-    d << ".control\nset num_threads=1\nrun\nrusage all\nset wr_singlescale\nset wr_vecnames\n";
+    // breakpoints every 10 ns so that the program can tell the run's progress (ngspice's own
+    // reference-value line does not appear for this deck)
+    d << ".control\nset num_threads=1\n";
+    int stops = 0;
+    for (double ts = 10e-9; ts < p.t_stop - 1e-9; ts += 10e-9, ++stops) d << "stop when time = " << ts * 1e9 << "n\n";
+    d << "run\n";
+    for (int k = 0; k < stops; ++k) d << "let progress_s = time[length(time)-1]\nprint progress_s\nresume\n";
+    d << "rusage all\nset wr_singlescale\nset wr_vecnames\n";
     d << "wrdata " << dir << "/lane.wrdata " << vecs << "\nquit\n.endc\n.end\n";
     return d.str();
 }
@@ -740,7 +747,8 @@ int lane(const Options& o, const std::string& root, const std::string& dir, cons
     const auto sa = align_samples(vs, p.sent, kSettleBits, (th_v[0] + th_v[2]) / 2, (th_v[1] + th_v[3]) / 2,
                                   kComparedMin);
     const long k0 = std::max(1L, static_cast<long>(kSettleBits) - sa.offset);
-    const long k1 = std::min(static_cast<long>(vs.size()), static_cast<long>(p.sent.size()) - sa.offset);
+    long k1 = std::min(static_cast<long>(vs.size()), static_cast<long>(p.sent.size()) - sa.offset);
+    while (k1 > k0 && inst[static_cast<std::size_t>(k1 - 1)] + kUi > t.back()) --k1;  // width traces span +-1 UI
     std::vector<double> ev, thr, times;
     std::vector<int> eb;
     double min_one = 1e9, max_zero = -1e9;

@@ -53,12 +53,15 @@ Rusage parse_rusage(const std::string& log) {
 }
 
 double last_reference_time(const std::string& log) {
-    const std::string key = "Reference value :";
-    const auto at = log.rfind(key);
-    if (at == std::string::npos) return -1;
-    std::istringstream in(log.substr(at + key.size(), 40));
     double t = -1;
-    if (!(in >> t) || !std::isfinite(t)) return -1;
+    std::size_t best = 0;
+    for (const std::string key : {"Reference value :", "progress_s = "}) {
+        const auto at = log.rfind(key);
+        if (at == std::string::npos || (t >= 0 && at < best)) continue;
+        std::istringstream in(log.substr(at + key.size(), 40));
+        double v = -1;
+        if (in >> v && std::isfinite(v)) t = v, best = at;
+    }
     return t;
 }
 

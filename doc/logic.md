@@ -72,7 +72,7 @@ ignore writes. An unmapped or unaligned address answers with pslverr and reads 0
 | 0x48 | CAL_TIMEOUT | rw | 0x004000 | [23:0] clk125 cycles |
 | 0x4C | LOCK_TIMEOUT | rw | 0x004000 | [23:0] clk125 cycles |
 | 0x50 | TRAIN_TIMEOUT | rw | 0x040000 | [23:0] clk125 cycles |
-| 0x54 | LMS | rw | 0x40400314 | [3:0] coarse step, [7:4] fine step, [11:8] log2 matches an update, [23:16] coarse updates, [31:24] fine updates |
+| 0x54 | LMS | rw | 0x1416A31F | [3:0] coarse step, [7:4] fine step, [11:8] log2 matches an update, [15:12] hold-off in clk125 cycles, [23:16] coarse updates, [31:24] fine updates |
 | 0x58 | CAL | rw | 8 | [3:0] log2 decisions a vote |
 | 0x5C | FORCE | rw | 0 | [0] f0en, [1] f0val, [2] f1en, [3] f1val, [4] cal |
 | 0x60 | ID | ro | 0x4C560002 | |
@@ -118,8 +118,10 @@ Training runs each phase on its own. In turn, the "+" slicer trains (1,1) and th
 "-" slicer (0,1) and then (0,0), with the pattern (previous, current) taken from the checker's
 reference. A matching decision votes +1 when it is 1 and -1 otherwise. After 2^LMS[11:8] matches
 the level moves by one step in the sign of the vote, and not at all on a tie. Matches past that
-count in the same word are dropped. The coarse updates use the coarse step and the fine updates the
-fine step, and every level starts at 0. A threshold is the midpoint of its slicer's two levels,
+count in the same word are dropped. Every update, and every change of pattern or step, restarts the
+vote, and no match is counted for the next LMS[15:12] cycles, so that each vote sees only decisions
+made at the new code. The coarse updates use the coarse step and the fine updates the fine step,
+and every level starts at 0. A threshold is the midpoint of its slicer's two levels,
 rounded down. A step that would take trim + level outside -256..255 stops training with cause 6
 and sets clip.
 
@@ -139,27 +141,37 @@ data mode are formed one slicer a clk125 cycle in two stages, so a register writ
 within five cycles.
 
 The vote behind both engines is a three-stage pipeline, and its result comes three words after its
-last word. Calibration waits for it before the next step. Training keeps counting meanwhile, so its
-updates act on decisions that are older still (see 8.4).
+last word. Both engines wait for it and restart the vote before counting again.
 
 ### 8.4 Timing of the sequence
 
 With the reset registers on the behavioural quad of `tb_rx_logic_seq` (150 mV cursor, 40 mV h1,
 2 mV rms noise, 40 ns code delay, seed 1), offset calibration takes 604 clk125 cycles (9,664 UI),
-lock 7 cycles and training 2,264 cycles (36,224 UI). Calibration is bound by the vote: 14 compares
+lock 7 cycles and training 2,780 cycles (44,480 UI). Calibration is bound by the vote: 14 compares
 of 32 words, 8 settling words and 3 words of vote pipeline each. CAL = 6 would take about 4,300 UI.
 
-Training updates a level about every four words, while a code change reaches the counted decisions
-about ten words later, so sign-sign LMS circles its target by three to four steps. The trained
-levels of that run lie up to 4 LSB from their targets (up to 3 LSB with seed 2). At 32 matches an
-update (LMS = 0x40400514) they lie within 2 LSB, after 8,314 cycles (133,024 UI) of training.
+The reset LMS register is chosen as follows. The hold-off of 10 cycles (80 ns) covers the code
+flop, 50 ns of DAC settling, the demux, the gearbox and the word register. An update then costs
+about 17 cycles, of which the 8 matches take about 4 words. The coarse stage (22 updates of 15
+codes) reaches 330 codes, so that a level beyond full scale ends at the range end from any trim.
+The fine stage (20 updates of 1 code) covers the coarse stage's last step and leaves about five
+updates of dither. The levels of the run above lie within 2 LSB of their targets, (77 -42)
+(44 -75) (77 -43) (44 -75) against (76 -44) (44 -76) (76 -44) (44 -76). Without the hold-off, at
+the first reset register (0x40400314), a level change reached the counted decisions two to three
+updates late and the levels circled their targets by up to 4 LSB.
+
+Note that a sign-sign level is a median. Where h2 and h3 split a pattern's values into two pairs,
+every level between the pairs is a median, and the fine stage wanders in that zone. On the logic
+bench's typical link (h2 = -15 mV, h3 = 5 mV) the zone is 20 mV wide and the trained thresholds
+lie up to 10 mV from +-h1 (see 8.6).
 
 ### 8.5 Size
 
-`make rtl-lint` synthesises rx_logic with Yosys (generic cells, no latch) to 5,137 cells, 742 of
+`make rtl-lint` synthesises rx_logic with Yosys (generic cells, no latch) to 5,192 cells, 754 of
 them flip-flops. The register file is about 1,100 cells, the checker about 700 and each phase's
-vote about 560. Mapped to the kit's sky130_fd_sc_hd cells at tt it is 4,170 cells and 41,100 um2.
-Timing is judged by the flow, which is not run here.
+vote about 560. Before the LMS hold-off was added (55 cells, 12 flip-flops), the logic mapped to
+the kit's sky130_fd_sc_hd cells at tt in 4,170 cells and 41,100 um2; that mapping has not been
+run again. Timing is judged by the flow, which is not run here.
 
 ### 8.6 Verification
 
@@ -167,11 +179,20 @@ Table 8.6 gives the benches of the logic and their results.
 
 | command | bench | result |
 |---|---|---|
-| `make rtl-lint` | Verilator -Wall lint, Verilator C++ generation, Yosys synthesis | clean, no waiver; 5,137 cells, no latch |
+| `make rtl-lint` | Verilator -Wall lint, Verilator C++ generation, Yosys synthesis | clean, no waiver; 5,192 cells, no latch |
 | `make logic-reset` | tb_rx_logic_reset: every register's reset value, no unknown output over about 1,000 cycles of PRBS7 on rxd, a reset in the middle of calibration | 11 passed, 0 failed |
 | `make logic-units` | tb_rx_prbs7_chk: lock, reference, one error counted once, idle and stuck inputs, saturation | 11 passed, 0 failed |
-| `make logic-units` | tb_rx_logic_seq: the sequence on a behavioural quad, every failure cause, overrides, margin, counters, votes shorter than a word | 20 passed, 1 failed |
+| `make logic-units` | tb_rx_logic_seq: the sequence on a behavioural quad, every failure cause, overrides, margin, counters, votes shorter than a word | 21 passed, 0 failed |
+| `build/bin/logic_bench` | the Verilated logic around the link model, each case of tests/cases/logic, then the reset bench | 7 passed, 4 failed |
 
-The one miss is the case "levels at +-cursor +-h1 within 3 LSB": at the reset decimation one level
-of the run lies 4 LSB from its target (slicer 1, level (0,0) at -72 against -76). The same case
-passes with `+seed=2`. The loops closed around the link model are not run here.
+The logic bench runs from the project's root after `make tools`. Its four misses are the threshold
+checks of train_ok, mid_run, cal_far_end_sending and ctle_offset, and Table 8.7 gives their trained
+thresholds. Each of these cases reaches data mode 54,512 UI after start, about 44,400 UI of it in
+training. The misses come from the median zone of 8.4, not from the loop delay.
+
+| case | thresholds (mV) | target (mV) | tolerance (mV) |
+|---|---|---|---|
+| train_ok | 45, -30, 37.5, -30 | +-40 | 3.75 |
+| mid_run | 47.5, -30, 47.5, -30 | +-40 | 3.75 |
+| cal_far_end_sending | 47.5, -30, 37.5, -30 | +-40 | 3.75 |
+| ctle_offset | 55, -20, 47.5, -20 | 50, -30 | 2 |

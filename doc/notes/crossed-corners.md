@@ -25,9 +25,10 @@ with `signoff sim build/crossed/crossed.toml BENCH -j 2`. The first six crossing
 `make crossed`. The last two were added to the generator afterwards and run with the same
 configuration as `signoff sim build/crossed/crossed.toml BENCH -j 2 --corner
 ss_cold_passive_low,ff_hot_passive_high`. Blocks, benches and post programs are those of commit
-ee642a4. The slicer figures come from the committed slicer bench and slicer_post, run from a copy
-at all eight crossings, because the slicer bench in the working tree was being rewritten during
-these runs.
+ee642a4. The slicer bench in the working tree was being rewritten during these runs, so the
+slicer figures come from copies of the committed deck and slicer_post (`git show
+ee642a4:benches/slicer.sp`), run at all eight crossings with `signoff sim` on a copy of the
+configuration whose slicer bench points at them. They equal those of the first `make crossed`.
 
 The CPU time of each bench (user seconds, two ngspice runs at a time on a machine shared with
 other runs, load 6 to 17) is given in the next table.
@@ -73,7 +74,7 @@ capacitors), so their figures depend on the transistors, supply and temperature 
 
 Several met rows are worse at a crossing than at any locked corner (the datasheet's tt, ss and ff
 figures). The CTLE span falls to 6.77 dB at ss_passive_low (7.03 at ss), because the low resistor
-corner lowers gm Rs and RL together. Demux setup falls to 288.5 ps at ss cold (337 at ss), and the
+corner lowers Rs and with it the boost 1 + gm Rs/2. Demux setup falls to 288.5 ps at ss cold (337 at ss), and the
 clock duty error rises to 4.67 ps there (3.08). The decision time is 352.3 ps at ss cold (351.1 at
 ss), return loss 19.31 dB and cm_settle 7.20 ms at ff_hot_passive_high (19.22 dB and 7.06 ms at ss).
 The DAC's top step, 2.996 mV at ff_hot_passive_high, meets the 3.0 mV limit by 0.004 mV.
@@ -105,8 +106,8 @@ Second, the kit ties the poly resistors' width to the transistor corner (sw_poly
 widens the 1.41 um resistor and ff narrows it, so Ro at ss_cold_passive_low is 1.5% under the
 locked ff's, and at ff_hot_passive_high 1.6% over the locked ss's. What is left, the res_high_po
 sheet corner (-14.8% / +13.8%) and its temperature coefficient (0.970 at -40 C, 1.060 at 125 C),
-is what the step follows by design (design review R1, R8). That alone spans 1.47 of the 1.5 that
-2.5 mV +-20% allows.
+is what the step follows by design (design review R1, R8). That alone spans a ratio of about
+1.46, of the 1.5 that 2.5 mV +-20% allows.
 
 **Proposed fix (rx_thdac, not applied here).** Make Xp0, Xp1 and Xp2 sky130_fd_pr__pfet_01v8_lvt
 at the same sizes. nb1 then stays at 0.73 V or more and Iu lies within 98.1 .. 99.6 nA at all
@@ -150,8 +151,8 @@ The ac runs of the ctle bench (peaking, pole) were not repeated with this width.
 
 ## The slicer bench being rewritten stops at ss_cold_passive_low
 
-The slicer bench in the working tree at 03:38 UTC (not committed at ee642a4) takes its input
-from rx_ctle and its thresholds from rx_thdac. It meets decision_time at tt (266.1 ps) and ss
+A rewrite of the slicer bench, not committed at ee642a4, takes its input from rx_ctle and its
+thresholds from rx_thdac. It meets decision_time at tt (266.1 ps) and ss
 cold (367.1 ps), and at ff_hot_passive_high (301.3 ps). At ss_cold_passive_low its post program
 stops with "wrong decision: phase 0, edge at 13.071 ns: input -120.9 mV, threshold -103.2 mV,
 decided 1". The run was `signoff sim` on a copy of that deck and its slicer_post, with the crossed
@@ -160,11 +161,10 @@ limits plus tt. In that run d0 stays high through the edge and the next one, whi
 -300 mV, 290 ps after its step. With the CTLE's output at 1.22 V common mode (resistors low) and
 the DAC's step at 1.98 mV (code 51 for 100 mV), the real sources differ most from the committed
 bench's ideal ones. The committed bench meets the row at the same corner (352.3 ps). The cause
-is not found yet. It belongs to that bench's owner, together with the failing case, before the
-new bench lands.
+is not found yet, and the case must be resolved before the rewritten bench lands.
 
 ## Not run
 
 The offset bench, the lane, the model, and the dfe and pad benches were not run at any crossing.
 Mismatch samples were not run. Supply at 1.89 V with ss, and 1.71 V with ff at -40 C, were not
-run. The crossings' two missed rows are listed in signoff/pending.
+run. The two missed rows, the DAC's settling and the slicer case are listed in signoff/pending.
