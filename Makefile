@@ -52,18 +52,19 @@ test: $(B)/bin/luavel_tests
 # closing 'N passed, N failed' line last).
 check:
 	$(MAKE) rtl-test
+	$(MAKE) logic-reset
 	$(MAKE) test
 
 # Everything the build, benches and tests need from Debian on a fresh machine of this kind (ngspice,
 # Icarus, signoff and the SKY130 kit come with the machine; their absence is an error).
-APT_PKGS := g++ make doctest-dev libfftw3-dev gnuplot-nox
+APT_PKGS := g++ make doctest-dev libfftw3-dev gnuplot-nox time
 .PHONY: setup
 setup:
 	@missing=""; for p in $(APT_PKGS); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
 	if [ -n "$$missing" ]; then \
 	  export DEBIAN_FRONTEND=noninteractive; apt-get update -qq && apt-get install -y -qq $$missing >/dev/null; \
 	fi
-	@for t in ngspice iverilog vvp signoff gnuplot; do command -v $$t >/dev/null || { echo "error: '$$t' is not installed; this project needs it" >&2; exit 1; }; done
+	@for t in ngspice iverilog vvp verilator yosys signoff gnuplot; do command -v $$t >/dev/null || { echo "error: '$$t' is not installed; this project needs it" >&2; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "error: the SKY130 kit is not under PDK_ROOT ($$PDK_ROOT)" >&2; exit 1; }
 	@echo "setup: all tools present"
 
@@ -76,11 +77,26 @@ rtl-test:
 	iverilog -g2012 -o $(B)/rtl/tb_rx_gearbox.vvp rtl/rx_gearbox.sv tb/tb_rx_gearbox.sv
 	vvp -n $(B)/rtl/tb_rx_gearbox.vvp
 
-# The transistor lane at tt through signoff, then doc/plots/eye_tt.png from that run's wrdata.
+# The transistor lane at tt through signoff, then doc/plots/eye_tt.png from that run's wrdata. The
+# eye is drawn whenever the lane ran, and the target fails only if signoff found a row missed.
+LANE_TT := $(B)/signoff/luavel.sim.lane/spec/lane/tt
 .PHONY: lane-tt
-lane-tt: tools
-	signoff sim signoff/luavel.toml lane --corner tt
-	$(B)/bin/lane --plot $(B)/signoff/luavel.sim.lane/spec/lane/tt doc/plots/eye_tt.png
+lane-tt:
+	$(MAKE) -j$$(nproc) tools
+	rm -f $(LANE_TT)/lane.info
+	signoff sim signoff/luavel.toml lane --corner tt; status=$$?; \
+	if [ -f $(LANE_TT)/lane.info ]; then $(B)/bin/lane --plot $(LANE_TT) doc/plots/eye_tt.png || status=1; fi; \
+	exit $$status
+
+# The model at ss through signoff, then its eye, bathtub, training trace and margin scan in doc/plots.
+MODEL_SS := $(B)/signoff/luavel.sim.model/spec/model/ss
+.PHONY: plots-ss
+plots-ss:
+	$(MAKE) -j$$(nproc) tools
+	rm -f $(MODEL_SS)/model.info
+	signoff sim signoff/luavel.toml model --corner ss; status=$$?; \
+	if [ -f $(MODEL_SS)/model.info ]; then $(B)/bin/lane --plot-model $(MODEL_SS) doc/plots || status=1; fi; \
+	exit $$status
 
 # Board channel: regenerate channel/channel.spice, check its pulse against the RLGC(f) S21, draw the loss plot.
 .PHONY: channel
@@ -97,8 +113,8 @@ channel: $(B)/bin/chgen
 CROSSED_BENCHES := rl cmstart ctle dac clkbuf slicer demux
 CROSSED_POSTS   := $(addprefix $(B)/bin/,rl_post ctle_post dac_post slicer_post demux_post)
 .PHONY: crossed
-crossed: $(CROSSED_POSTS)
-	tools/crossed.sh $(B)/crossed
+crossed: $(CROSSED_POSTS) $(B)/bin/crossed
+	$(B)/bin/crossed $(B)/crossed
 	@status=0; for bench in $(CROSSED_BENCHES); do \
 	  /usr/bin/time -f "crossed: $$bench took %U s user, %S s system" \
 	    signoff sim $(B)/crossed/crossed.toml $$bench -j 2 --out $(B)/crossed/run/$$bench || status=1; \

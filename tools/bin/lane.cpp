@@ -2,7 +2,7 @@
 // lane.cpp                benches model and lane: blocks, model, logic, transistors
 // ==========================================================================================
 //
-// usage: lane [--model] | lane --plot DIR PNG | lane --pulse [--ctle N]
+// usage: lane [--model] | lane --plot DIR PNG | lane --plot-model DIR FOLDER | lane --pulse [--ctle N]
 //        debugging only: --stand-in CELLS, --analyse
 //
 // Both benches simulate the blocks at the corner, train the Verilated logic on the link model at
@@ -86,6 +86,7 @@ struct Options {
     bool pulse = false;
     int ctle = -1;                 // --ctle N: pulse runs only
     std::string plot_dir, plot_png;
+    std::string plot_model_dir, plot_model_out;
     std::set<std::string> stand_in;
     bool stand_in_all = false;
     bool analyse_only = false;
@@ -280,6 +281,43 @@ void print_closures(const lm::EyeStats& e, const lm::Figures& fig) {
     print("closure_noise_ui", std::max(0.0, e.width_isi.width - e.width.width));
 }
 
+// The model's plot data: training trace, margin scan, bathtub and histogram eye of the chosen code.
+void write_model_data(const ModelOutcome& m, const std::string& dir) {
+    std::ostringstream trace, scan, tub, eye;
+    trace << "# ui state code0 code1 code2 code3 (bring-up at CTLE code " << m.best << ")\n";
+    for (const auto& t : m.bring.trace)
+        trace << t.ui << " " << t.state << " " << t.code[0] << " " << t.code[1] << " " << t.code[2] << " " << t.code[3]
+              << "\n";
+    scan << "# code hmargin_tap hmargin_notap height_tap_mv height_notap_mv trained\n";
+    for (const auto& c : m.scan)
+        scan << c.code << " " << c.hmargin_tap << " " << c.hmargin_notap << " " << c.height_tap * 1e3 << " "
+             << c.height_notap * 1e3 << " " << (c.trained ? 1 : 0) << "\n";
+    const auto& e = m.eye;
+    tub << "# phase_ui ber fit_left fit_right\n";
+    auto tail = [](double z) { return 0.5 * std::erfc(z / std::sqrt(2.0)); };
+    for (std::size_t j = 0; j < e.phase_ui.size(); ++j) {
+        const double phi = e.phase_ui[j];
+        tub << phi << " " << e.ber[j] << " " << (e.left.fitted ? tail((phi - e.left.mu) / e.left.sigma) : NAN) << " "
+            << (e.right.fitted ? tail((e.right.mu - phi) / e.right.sigma) : NAN) << "\n";
+    }
+    const lm::EyeOptions opt;
+    eye << "# phase_ui mv count\n";
+    for (std::size_t b = 0; b < e.counts.size(); ++b) {
+        for (std::size_t l = 0; l < e.counts[b].size(); ++l)
+            eye << (static_cast<double>(b) - 16) / 32 << " " << (-opt.hist_span_v + (l + 0.5) * opt.hist_step_v) * 1e3
+                << " " << e.counts[b][l] << "\n";
+        eye << "\n";
+    }
+    spit(dir + "/model_trace.dat", trace.str());
+    spit(dir + "/model_scan.dat", scan.str());
+    spit(dir + "/model_bathtub.dat", tub.str());
+    spit(dir + "/model_eye.dat", eye.str());
+    std::ostringstream info;
+    info << "corner = " << env("SIGNOFF_CORNER", false) << "\ncode = " << m.best << "\nbits = " << e.bits
+         << "\nhmargin = " << e.hmargin << "\ntrain_ui = " << m.bring.train_ui() << "\n";
+    spit(dir + "/model.info", info.str());
+}
+
 ModelOutcome run_model(const std::string& root, const std::string& dir, bool print_all) {
     ModelOutcome m;
     const double cpu0 = cpu_seconds();
@@ -361,6 +399,7 @@ ModelOutcome run_model(const std::string& root, const std::string& dir, bool pri
             for (int j = 0; j < 2; ++j) worst = std::max(worst, std::abs(top.bring.trim[s] + top.bring.level[s][j]));
         print("level_max_code_c7", worst);
         print("model_cpu_s", cpu_seconds() - cpu0);
+        write_model_data(m, dir);
     }
     std::cerr << "lane: model: code " << m.best << ", trained in " << m.bring.train_ui() << " UI, hmargin "
               << m.eye.hmargin << " UI (an estimate at 1e-12 with Rj " << kRj << " UI rms, DCD " << kDcd
@@ -668,6 +707,64 @@ int plot(const std::string& dir, const std::string& png) {
     return 0;
 }
 
+// The model's four plots from a model run's folder, into folder `out`.
+int plot_model(const std::string& dir, const std::string& out) {
+    const auto info = [&] {
+        std::map<std::string, std::string> m;
+        std::istringstream in(slurp(dir + "/model.info"));
+        for (std::string line; std::getline(in, line);) {
+            const auto eq = line.find(" = ");
+            if (eq != std::string::npos) m[line.substr(0, eq)] = line.substr(eq + 3);
+        }
+        for (const char* k : {"corner", "code", "bits", "hmargin", "train_ui"})
+            if (!m.count(k)) die(dir + "/model.info has no '" + k + "'");
+        return m;
+    }();
+    const std::string c = info.at("corner");
+    const std::string run_name = "signoff sim signoff/luavel.toml model --corner " + c;
+    std::ostringstream gp;
+    gp << "set terminal png size 640,420 font ',9'\nset grid\n";
+
+    gp << "set output '" << out << "/model_eye_" << c << ".png'\n"
+       << "set title \"model: histogram eye at the selected slicer, " << c << ", CTLE code " << info.at("code") << ", "
+       << info.at("bits") << " bits, Rj 0.01 UI, DCD 0.02 UI\\n" << run_name << "\" noenhanced\n"
+       << "set xlabel 'sampling phase from the nominal instant (UI)'\nset ylabel 'input less the selected threshold (mV)'\n"
+       << "set logscale cb\nset cblabel 'count'\nunset key\nset yrange [-400:400]\n"
+       << "plot '" << dir << "/model_eye.dat' using 1:2:($3 > 0 ? $3 : 1/0) with points pt 5 ps 0.35 lc palette\n"
+       << "unset logscale cb\nunset cblabel\nset autoscale y\n";
+
+    gp << "set output '" << out << "/model_bathtub_" << c << ".png'\n"
+       << "set title \"model: bathtub, " << c << ", hmargin " << info.at("hmargin")
+       << " UI at 1e-12 (an estimate: Rj 0.01 UI, DCD 0.02 UI, block noise)\\n" << run_name << "\" noenhanced\n"
+       << "set logscale y\nset format y '1e%T'\nset yrange [1e-16:1]\nset xrange [-1:1]\n"
+       << "set xlabel 'sampling phase from the nominal instant (UI)'\nset ylabel 'BER'\nset key bottom right\n"
+       << "set arrow 1 from graph 0, first 1e-12 to graph 1, first 1e-12 nohead dt 2\n"
+       << "plot '" << dir << "/model_bathtub.dat' using 1:($2 > 0 ? $2 : 1/0) with points pt 7 ps 0.5 title 'counted', "
+       << "'' using 1:($3 > 1e-16 && $3 < 0.5 ? $3 : 1/0) with lines lw 2 title 'left tail, Q-scale fit', "
+       << "'' using 1:($4 > 1e-16 && $4 < 0.5 ? $4 : 1/0) with lines lw 2 title 'right tail, Q-scale fit'\n"
+       << "unset arrow 1\nunset logscale y\nset format y '%g'\nset autoscale\n";
+
+    gp << "set output '" << out << "/model_training_" << c << ".png'\n"
+       << "set title \"model with the logic: codes during bring-up, " << c << ", CTLE code " << info.at("code")
+       << ", done at " << info.at("train_ui") << " UI\\n" << run_name << "\" noenhanced\n"
+       << "set xlabel 'UI from start'\nset ylabel 'DAC code (trim + level)'\nset key outside right\n"
+       << "plot '" << dir << "/model_trace.dat' using 1:3 with steps title 'A0+', '' using 1:4 with steps title 'A0-', "
+       << "'' using 1:5 with steps title 'A1+', '' using 1:6 with steps title 'A1-'\n";
+
+    gp << "set output '" << out << "/model_margin_scan_" << c << ".png'\n"
+       << "set title \"model: margin over the CTLE codes, trained tap and tap off, " << c << "\\n" << run_name
+       << "\" noenhanced\n"
+       << "set xlabel 'CTLE code'\nset ylabel 'hmargin at 1e-12 (UI, estimate)'\nset y2label 'eye height (mV)'\n"
+       << "set ytics nomirror\nset y2tics\nset xrange [-0.5:7.5]\nset key top left\n"
+       << "plot '" << dir << "/model_scan.dat' using 1:2 with linespoints pt 7 title 'hmargin, tap trained', "
+       << "'' using 1:3 with linespoints pt 6 title 'hmargin, tap off', "
+       << "'' using 1:4 axes x1y2 with linespoints pt 5 dt 2 title 'height, tap trained', "
+       << "'' using 1:5 axes x1y2 with linespoints pt 4 dt 2 title 'height, tap off'\n";
+    spit(dir + "/model_plots.gp", gp.str());
+    if (run("gnuplot " + dir + "/model_plots.gp") != 0) die("gnuplot failed");
+    return 0;
+}
+
 // ==========================================================================================
 // The lane run
 // ==========================================================================================
@@ -838,6 +935,9 @@ int main(int argc, char** argv) {
         } else if (a == "--plot" && i + 2 < argc) {
             o.plot_dir = argv[++i];
             o.plot_png = argv[++i];
+        } else if (a == "--plot-model" && i + 2 < argc) {
+            o.plot_model_dir = argv[++i];
+            o.plot_model_out = argv[++i];
         } else if (a == "--analyse") {
             o.analyse_only = true;
         } else if (a == "--stand-in" && i + 1 < argc) {
@@ -852,6 +952,7 @@ int main(int argc, char** argv) {
     if (o.ctle >= 0 && !o.pulse) die("--ctle is for pulse runs; the lane takes its code from the logic");
     try {
         if (!o.plot_dir.empty()) return plot(o.plot_dir, o.plot_png);
+        if (!o.plot_model_dir.empty()) return plot_model(o.plot_model_dir, o.plot_model_out);
         const std::string root = cwd();
         if (!exists(root + "/analog/rx_lane.spice")) die("run it from the project's root");
         const std::string dir = env("SIGNOFF_DIR");

@@ -20,7 +20,7 @@ rewritten) and the lane, model, dfe and pad benches were not run.
 ## How it was run
 
 `make crossed` writes build/crossed/crossed.toml and a copy of the locked limits whose corners
-are the crossings and whose rows carry no corner list (tools/crossed.sh), then runs each bench
+are the crossings and whose rows carry no corner list (build/bin/crossed, from tools/bin/crossed.cpp), then runs each bench
 with `signoff sim build/crossed/crossed.toml BENCH -j 2`. The first six crossings came from
 `make crossed`. The last two were added to the generator afterwards and run with the same
 configuration as `signoff sim build/crossed/crossed.toml BENCH -j 2 --corner

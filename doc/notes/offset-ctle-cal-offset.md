@@ -12,7 +12,13 @@ The trim nulls each slicer against that level, so once the CTLE leaves cal every
 sample trips near it. Every slicer's residual lies between 2.3 mV below and 0.4 mV above the
 sample's ctle_cal_mv (the trim's last step of one LSB, 2.9 mV at ss, and the ramp's 0.9 mV
 resolution); in sample 8 the CTLE sits at -11.94 mV in cal and the four residuals at -11.98 ..
--12.51 mV. The trim's own part is small beside the CTLE's. The CTLE's offset in normal mode (ctle_offset_mv, sigma
+-12.51 mV. The trim's own part is small beside the CTLE's. The same holds at tt (worst 12.65 mV,
+sample 8, where the CTLE sits at -12.25 mV in cal; `signoff sim signoff/luavel.toml offset
+--corner tt,ff`). At ff the trips sit 1 to 4.6 mV above ctle_cal_mv in most samples, which the
+search does not explain by itself; the slicer bench's threshold gain above 1 at tt and ff (notes
+slicerbench-input-cm, slicerbench-ff-threshold-gain) is the likely link, since the trim is
+searched with the sister slicer of each phase at a different level than on the ramp. Not
+checked by a run. The CTLE's offset in normal mode (ctle_offset_mv, sigma
 2.2 mV at ss) is a separate figure, read at the quad's pins and left out of the residual.
 
 **Open.** This is the design review's R9 seen from the other side: the CTLE's offset in cal,
