@@ -26,8 +26,9 @@ not built yet, and the case stands on the pending list (signoff/pending) until t
        >= +-400 mV at the smallest LSB; the logic flags a clipped code; training stops with the
        cause 'level at range end'.
      - Built: bench ``dac`` prints the LSB and both range ends at tt, ss, ff (rows dac_lsb_low,
-       dac_lsb_high, dac_range_pos, dac_range_neg, dac_monotonic). With its part: the model's trained codes at the
-       highest-gain CTLE code and the logic case ending in 'level at range end' (release 2).
+       dac_lsb_high, dac_range_pos, dac_range_neg, dac_monotonic); bench ``model`` prints the largest
+       trained |trim + level| at CTLE code 7 at each corner (row model_levels_in_range); the logic
+       bench's case level_beyond ends in 'level at range end'.
    * - R2
      - serious
      - A calibration short across the CTLE outputs needs a 26-39 ohm switch whose capacitance drops
@@ -35,8 +36,9 @@ not built yet, and the case stands on the pending list (signoff/pending) until t
      - In cal the CTLE steers both tail currents into a dummy pair whose drains split equally
        between the loads: >= 50 dB rejection with no big switch on the outputs.
      - Built: bench ``ctle`` in cal with 800 mVppd PRBS7 at the input prints cal_out_mvpp (row
-       ctle_cal, <= 1 mVppd), and its ac runs have the cal devices in place. With its part: the
-       model runs offset calibration with the far end sending (release 2).
+       ctle_cal, <= 1 mVppd), and its ac runs have the cal devices in place. The model calibrates
+       with the far end sending at every corner (benches model and lane), with the cal leak that the
+       block benches measure; the logic bench's case cal_far_end_sending does so at -50 dB.
    * - R3
      - serious
      - 100 nF AC caps into 2 x 50 ohm take 10 us to charge; a transmitter that starts on its first
@@ -59,38 +61,43 @@ not built yet, and the case stands on the pending list (signoff/pending) until t
        width agreement fails with both sides right.
      - The model runs twice: with noise and jitter for hmargin, and noise- and jitter-free on the
        lane's own PRBS7 sequence and sampling phase for the compared eye.
-     - With its part: the model's known-answer test (Rj = 0 gives the ISI-only width) and the rows
-       agree_height and agree_width (release 2).
+     - Built: the model's known-answer tests (Rj = 0 gives the ISI-only width of the pulse, Rj and
+       DCD narrow it by the expected amounts) and the rows agree_height and agree_width, from the
+       lane's waveform and the model's noise-free run on the same bits and sampling phase.
    * - R6
      - serious
      - At a 120 mVppd target each 40 mVd half-eye cannot hold offset, overdrive and noise; the
        horizontal closures at 1e-12 leave hmargin about 0.26 UI at ss.
      - Targets at ss, noise- and jitter-free: >= 160 mVppd and an ISI-only width >= 0.6 UI; clock
        duty plus 0/180 skew <= 10 ps; the closures are listed in the budget.
-     - Built: the lane prints eye_height_mv at the selected slicer. With its part: the model prints
-       the ISI-only width and each closure term beside hmargin at every corner (release 2).
+     - Built: the lane prints eye_height_mv at the selected slicer; bench ``model`` prints the
+       ISI-only width and each closure term beside hmargin at every corner (row hmargin).
    * - R7
      - serious
      - The PRBS7 checker's feedback predicts 0 from 0, so an idle input or a stuck slicer 'locks';
        training never moves and times out with the wrong cause.
      - Lock needs a seed that is not all zeros and at least 8 transitions in the window; an idle or
        stuck input times out with the cause 'no transitions'.
-     - With its part: logic-bench cases with the input idle and with rxd stuck at 0 (release 2).
+     - Built: logic-bench cases idle_quiet and stuck0 (rxd stuck at 0 after calibration) end with
+       'no transitions'; idle (with noise, so the decisions toggle) ends in a lock time-out without
+       locking; stuck0_from_reset fails calibration first. Planted fault
+       checker_lock_without_transitions fails row logic_failures.
    * - R8
      - serious
      - Thresholds trained at -40 C and run at 125 C move by about 20 mV: the CTLE's gm falls 25% and
        a plain IREF x R LSB rises 9%.
      - The DAC's full scale follows the CTLE's load; the rest is budgeted in the model and the
        datasheet states the temperature step after which the driver retrains.
-     - Built in part: the DAC replicates the CTLE's load (bench ``dac`` at tt, ss, ff). With its part:
-       the model trained at one temperature end and run at the other (release 2).
+     - Built in part: the DAC replicates the CTLE's load (bench ``dac`` at tt, ss, ff). Not built:
+       the model trained on one temperature end's block data and run on the other's (the model can
+       swap its block data; the benches make block data at the bench's own corner only). Pending.
    * - R9
      - minor
      - The CTLE's own offset (about 3 mV sigma) lies outside the offset trim.
      - Each speculative slicer tracks the two levels of its own patterns and sets its threshold at
        their midpoint.
-     - With its part: the model with 10 mV of CTLE offset, trained thresholds centred within 2 mV
-       (release 2).
+     - Built: logic-bench case ctle_offset, 10 mV of CTLE offset outside the trim, thresholds
+       checked within 2 mV of their targets.
    * - R10
      - minor
      - CI time: about 27 of 30 minutes are spent; a CTLE sweep or a fault on the lane would overrun.
@@ -115,3 +122,83 @@ not built yet, and the case stands on the pending list (signoff/pending) until t
        far-end common-mode step, before lock; the datasheet states the time.
      - Built: bench ``cmstart`` starts from discharged caps and prints vcm_tau_us and
        vcm_settle_ms (row cm_settle: within the driver's 8 ms wait). With its part: the driver's wait (release 4).
+
+Review of release 1
+-------------------
+
+The lane as landed in release 1 was read from its netlists, benches and waveforms. Each finding has
+the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - L1
+     - serious
+     - The unrolled tap was idle: codes came from one typical pulse and every corner ran with
+       +-1 LSB thresholds, so no run showed the select latches cancelling ISI.
+     - The codes (trims, +-h1 levels, CTLE code) come from the logic trained on the model at each
+       corner; a bench drives the slicer bank with a pattern that slicing at 0 cannot resolve; the
+       model scans the CTLE codes with the tap trained and off.
+     - Built: bench ``dfe`` (60 mV cursor, 100 mV h1, PRBS7 at 2 Gb/s; rows dfe_errors, dfe_bits,
+       dfe_notap_errors at tt, ss, ff); bench ``model`` prints the margin scan (scan_* figures and
+       doc/plots/model_margin_scan_ss.png); the lane runs on the logic's codes.
+   * - L2
+     - serious
+     - The offset and slicer benches drove the slicers from ideal sources, so the trim step and
+       kickback were not those of rx_thdac.
+     - The offset bench drives the quad from rx_ctle in cal and its thresholds from rx_thdac, with
+       mismatch, and searches the trim as rx_offset_cal does; the slicer bench takes its thresholds
+       from rx_thdac.
+     - See signoff/pending (find:slicer:threshold_source) for the state of the rewritten benches.
+   * - L3
+     - minor
+     - The lane costs 15 to 21 minutes a corner, and CI would pass 30 minutes once the model runs
+       in front of it.
+     - Count the lane's cost and keep the model and block benches short.
+     - Built: the lane prints ngspice_analysis_s, ngspice_timepoints and ngspice_equations;
+       .ci/run prints each stage's time and the run's total CPU minutes. The lane itself is not
+       cut further in this release (pending budget:lane:cost).
+   * - L4
+     - minor
+     - No bench measured the pad's 200 fF.
+     - A bench measures it.
+     - Built: bench ``pad`` at tt, ss, ff (rows pad_cap_low, pad_cap_high).
+   * - L5
+     - serious (usability)
+     - ``make setup lane-tt`` ran the lane and then exited with an error before drawing the eye,
+       because signoff returned non-zero for the unmeasurable agreement rows.
+     - The target draws the eye whenever the lane ran and fails only on a missed row; with the
+       model in the lane bench every lane row is measured.
+     - Built: Makefile target lane-tt; both README commands are run on a clean clone with an empty
+       HOME before the release is resolved.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at eight crossings of the supply, temperature
+and passive corners (``make crossed``; doc/notes/crossed-corners.md has every figure).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 30 30
+
+   * - crossing
+     - failing case
+     - fix
+     - test or run that covers it
+   * - ss, 1.71 V, -40 C, res and cap low
+     - The DAC step is 1.978 mV against row dac_lsb_low's 2.0 mV: the fold mirror's PMOS diode
+       leaves the unit sink 54 mV above saturation and the poly follows the transistor corner.
+     - Proposed (not applied): lvt PMOS in the fold mirror and wider, longer output legs; listed.
+     - ``make crossed`` (bench dac at the crossing); pending crossing:dac:lsb_low.
+   * - ff, 1.71 V, 125 C, res and cap high
+     - The CTLE's cal residue is 1.11 mVppd against row ctle_cal's 1 mVppd: the neutralisers'
+       best width moves with the corner.
+     - Proposed (not applied): neutralisers at 30.0 um; listed.
+     - ``make crossed`` (bench ctle at the crossing); pending crossing:ctle:cal.

@@ -10,7 +10,7 @@ module rx_lms (
     input  logic [3:0]  coarse_step,
     input  logic [3:0]  fine_step,
     input  logic [7:0]  coarse_updates,
-    input  logic [7:0]  fine_updates,
+    input  logic [2:0]  fine_log2,
     input  logic [3:0]  holdoff,
     input  logic [8:0]  trim_plus,
     input  logic [8:0]  trim_minus,
@@ -37,6 +37,9 @@ module rx_lms (
     logic [7:0] updates;
     logic       stage_done;
     logic [3:0] settle;
+    logic [7:0] fine_updates;
+
+    assign fine_updates = 8'd1 << fine_log2;
 
     assign force_plus = !target[1];
     assign match      = ~(previous ^ {8{!target[1]}}) & ~(current ^ {8{!target[0]}});
@@ -91,6 +94,19 @@ module rx_lms (
     assign move  = more_ones || more_zeros;
     assign moved = more_ones ? saturate(up) : saturate(down);
 
+    // fine-stage mean
+    // A sign-sign level is only a median of the values behind its pattern, and where h2 and h3
+    // split them in two pairs the fine stage walks between the pairs. The level kept is the mean
+    // of the level after each fine update, which lies near the centre of that zone.
+    logic [15:0] sum;
+    logic [15:0] sum_next;
+    logic [15:0] rounded;
+    logic [8:0]  mean;
+
+    assign sum_next = sum + {{7{level[8]}}, (move ? moved : level)};
+    assign rounded  = fine_log2 == 3'd0 ? sum : sum + (16'd1 << (fine_log2 - 3'd1));
+    assign mean     = 9'($signed(rounded) >>> fine_log2);
+
     // training
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -100,6 +116,7 @@ module rx_lms (
             fine      <= 1'b0;
             updates   <= 8'd0;
             settle    <= 4'd0;
+            sum       <= 16'd0;
             level_11  <= 9'd0;
             level_10  <= 9'd0;
             level_01  <= 9'd0;
@@ -111,6 +128,7 @@ module rx_lms (
             fine      <= 1'b0;
             updates   <= 8'd0;
             settle    <= holdoff;
+            sum       <= 16'd0;
             level_11  <= 9'd0;
             level_10  <= 9'd0;
             level_01  <= 9'd0;
@@ -125,13 +143,22 @@ module rx_lms (
                 settle  <= holdoff;
                 updates <= 8'd0;
                 fine    <= !fine;
+                sum     <= 16'd0;
                 if (fine) begin
                     target <= target + 2'd1;
                     busy   <= target != 2'd3;
+                    case (target)
+                        2'd0:    level_11 <= mean;
+                        2'd1:    level_10 <= mean;
+                        2'd2:    level_01 <= mean;
+                        default: level_00 <= mean;
+                    endcase
                 end
             end else if (vote_done) begin
                 settle  <= holdoff;
                 updates <= updates + 8'd1;
+                if (fine)
+                    sum <= sum_next;
                 if (move)
                     case (target)
                         2'd0:    level_11 <= moved;

@@ -85,7 +85,7 @@ module rx_logic (
     logic [3:0]       matches_log2;
     logic [3:0]       holdoff;
     logic [7:0]       coarse_updates;
-    logic [7:0]       fine_updates;
+    logic [2:0]       fine_log2;
     logic [3:0]       votes_log2;
     logic [4:0]       force_bits;
 
@@ -105,7 +105,7 @@ module rx_logic (
         .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
         .start, .trim_ovr, .th_ovr, .force_ovr, .cal_ovr, .ctle, .margin, .trim_set, .th_set,
         .counters_clear, .cal_timeout, .lock_timeout, .train_timeout, .coarse_step, .fine_step,
-        .matches_log2, .holdoff, .coarse_updates, .fine_updates, .votes_log2,
+        .matches_log2, .holdoff, .coarse_updates, .fine_log2, .votes_log2,
         .force_bits,
         .state, .cause, .locked, .clip, .trim_range_end, .trim_used, .level_first,
         .level_second, .errors, .bits
@@ -175,7 +175,7 @@ module rx_logic (
 
         rx_lms lms_engine (
             .clk, .rst_n, .clear(start), .begin_train(lms_begin), .enable(state == TRAIN),
-            .coarse_step, .fine_step, .coarse_updates, .fine_updates, .holdoff,
+            .coarse_step, .fine_step, .coarse_updates, .fine_log2, .holdoff,
             .trim_plus(trim_used[2 * p]), .trim_minus(trim_used[2 * p + 1]),
             .current(current[p]), .previous(previous[p]), .vote_done(vote_done[p]),
             .more_ones(more_ones[p]), .more_zeros(more_zeros[p]), .match(lms_match[p]),

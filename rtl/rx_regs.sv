@@ -32,7 +32,7 @@ module rx_regs (
     output logic [3:0]       matches_log2,
     output logic [3:0]       holdoff,
     output logic [7:0]       coarse_updates,
-    output logic [7:0]       fine_updates,
+    output logic [2:0]       fine_log2,
     output logic [3:0]       votes_log2,
     output logic [4:0]       force_bits,
 
@@ -100,8 +100,8 @@ module rx_regs (
             CAL_TIMEOUT:   value = {8'd0, cal_timeout};
             LOCK_TIMEOUT:  value = {8'd0, lock_timeout};
             TRAIN_TIMEOUT: value = {8'd0, train_timeout};
-            LMS:           value = {fine_updates, coarse_updates, holdoff, matches_log2, fine_step,
-                                    coarse_step};
+            LMS:           value = {5'd0, fine_log2, coarse_updates, holdoff, matches_log2,
+                                    fine_step, coarse_step};
             CAL:           value = {28'd0, votes_log2};
             FORCE:         value = {27'd0, force_bits};
             ID:            value = ID_VALUE;
@@ -143,7 +143,7 @@ module rx_regs (
             matches_log2   <= 4'd3;
             holdoff        <= 4'd10;
             coarse_updates <= 8'd22;
-            fine_updates   <= 8'd20;
+            fine_log2      <= 3'd4;
             votes_log2     <= 4'd8;
             force_bits     <= 5'd0;
         end else begin
@@ -159,7 +159,7 @@ module rx_regs (
                     LOCK_TIMEOUT:  lock_timeout  <= pwdata[23:0];
                     TRAIN_TIMEOUT: train_timeout <= pwdata[23:0];
                     LMS: begin
-                        {fine_updates, coarse_updates}         <= pwdata[31:16];
+                        {fine_log2, coarse_updates} <= pwdata[26:16];
                         {holdoff, matches_log2, fine_step, coarse_step} <= pwdata[15:0];
                     end
                     CAL:           votes_log2    <= pwdata[3:0];
