@@ -51,9 +51,9 @@ test: $(B)/bin/luavel_tests
 # The README's test command: the gearbox's RTL bench, then the C++ tests (whose runner prints the
 # closing 'N passed, N failed' line last).
 check:
-	$(MAKE) rtl-test
-	$(MAKE) logic-reset
-	$(MAKE) test
+	@$(MAKE) --no-print-directory rtl-test
+	@$(MAKE) --no-print-directory logic-reset
+	@$(MAKE) --no-print-directory test
 
 # Everything the build, benches and tests need from Debian on a fresh machine of this kind (ngspice,
 # Icarus, signoff and the SKY130 kit come with the machine; their absence is an error).

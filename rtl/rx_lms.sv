@@ -36,7 +36,7 @@ module rx_lms (
     logic       fine;
     logic [7:0] updates;
     logic       stage_done;
-    logic [3:0] settle;
+    logic [4:0] settle;
     logic [7:0] fine_updates;
 
     assign fine_updates = 8'd1 << fine_log2;
@@ -44,19 +44,21 @@ module rx_lms (
     assign force_plus = !target[1];
     assign match      = ~(previous ^ {8{!target[1]}}) & ~(current ^ {8{!target[0]}});
     assign stage_done = updates == (fine ? fine_updates : coarse_updates);
-    assign counting   = busy && enable && !stage_done && settle == 4'd0;
+    assign counting   = busy && enable && !stage_done && settle == 5'd0;
 
     // Every update, new pattern or step restarts the vote, which drops the words still in its
     // pipeline, and then counts nothing for `holdoff` words. Decisions taken before the new code
     // reached the slicer would otherwise make the loop circle its target by several steps.
     assign vote_restart = busy && enable && (stage_done || vote_done);
 
+    logic [8:0] held;
+
     always_comb
         case (target)
-            2'd0:    level = level_11;
-            2'd1:    level = level_10;
-            2'd2:    level = level_01;
-            default: level = level_00;
+            2'd0:    held = level_11;
+            2'd1:    held = level_10;
+            2'd2:    held = level_01;
+            default: held = level_00;
         endcase
 
     // next level, both ways, ahead of the vote
@@ -72,10 +74,10 @@ module rx_lms (
     always_comb begin
         trim      = target[1] ? trim_minus : trim_plus;
         step      = {6'd0, fine ? fine_step : coarse_step};
-        up        = {level[8], level} + step;
-        down      = {level[8], level} - step;
-        code_up   = {{2{trim[8]}}, trim} + {{2{level[8]}}, level} + {1'b0, step};
-        code_down = {{2{trim[8]}}, trim} + {{2{level[8]}}, level} - {1'b0, step};
+        up        = {held[8], held} + step;
+        down      = {held[8], held} - step;
+        code_up   = {{2{trim[8]}}, trim} + {{2{held[8]}}, held} + {1'b0, step};
+        code_down = {{2{trim[8]}}, trim} + {{2{held[8]}}, held} - {1'b0, step};
         up_out    = $signed(code_up) > 11'sd255 || $signed(code_up) < -11'sd256;
         down_out  = $signed(code_down) > 11'sd255 || $signed(code_down) < -11'sd256;
     end
@@ -95,15 +97,26 @@ module rx_lms (
     assign moved = more_ones ? saturate(up) : saturate(down);
 
     // fine-stage mean
-    // A sign-sign level is only a median of the values behind its pattern, and where h2 and h3
-    // split them in two pairs the fine stage walks between the pairs. The level kept is the mean
-    // of the level after each fine update, which lies near the centre of that zone.
+    // A sign-sign level is a median of the values behind its pattern, and h2 and h3 can split
+    // those values in two pairs with a wide zone of medians between them. The fine stage therefore
+    // forces the slicer at level + dither, with dither -8..7 codes in bit-reversed update order,
+    // so that a vote weighs each value within 8 codes by its distance and the walk centres on
+    // their mean. The level kept is the mean of the forced codes over the 2^fine_log2 updates.
+    // Those updates begin once the fine walk has arrived: at its first tie or reversal, or after
+    // 7 updates. The way from the coarse end point would otherwise weigh on a short mean.
     logic [15:0] sum;
     logic [15:0] sum_next;
     logic [15:0] rounded;
     logic [8:0]  mean;
+    logic [3:0]  dither;
+    logic [7:0]  scatter;
+    logic        arrived;
+    logic        rising;
+    logic [2:0]  approach;
 
-    assign sum_next = sum + {{7{level[8]}}, (move ? moved : level)};
+    assign dither   = {updates[0], updates[1], updates[2], updates[3]} ^ 4'b1000;
+    assign level    = fine && arrived ? saturate({held[8], held} + {{6{dither[3]}}, dither}) : held;
+    assign sum_next = sum + {{7{level[8]}}, level};
     assign rounded  = fine_log2 == 3'd0 ? sum : sum + (16'd1 << (fine_log2 - 3'd1));
     assign mean     = 9'($signed(rounded) >>> fine_log2);
 
@@ -115,8 +128,12 @@ module rx_lms (
             target    <= 2'd0;
             fine      <= 1'b0;
             updates   <= 8'd0;
-            settle    <= 4'd0;
+            settle    <= 5'd0;
+            scatter   <= 8'hFF;
             sum       <= 16'd0;
+            arrived   <= 1'b0;
+            rising    <= 1'b0;
+            approach  <= 3'd0;
             level_11  <= 9'd0;
             level_10  <= 9'd0;
             level_01  <= 9'd0;
@@ -127,8 +144,11 @@ module rx_lms (
             target    <= 2'd0;
             fine      <= 1'b0;
             updates   <= 8'd0;
-            settle    <= holdoff;
+            settle    <= {1'b0, holdoff};
             sum       <= 16'd0;
+            arrived   <= 1'b0;
+            rising    <= 1'b0;
+            approach  <= 3'd0;
             level_11  <= 9'd0;
             level_10  <= 9'd0;
             level_01  <= 9'd0;
@@ -136,14 +156,17 @@ module rx_lms (
         end else if (!enable) begin
             busy <= 1'b0;
         end else if (busy) begin
-            if (settle != 4'd0)
-                settle <= settle - 4'd1;
+            scatter <= {scatter[6:0], scatter[7] ^ scatter[5] ^ scatter[4] ^ scatter[3]};
+            if (settle != 5'd0)
+                settle <= settle - 5'd1;
 
             if (stage_done) begin
-                settle  <= holdoff;
-                updates <= 8'd0;
-                fine    <= !fine;
-                sum     <= 16'd0;
+                settle   <= {1'b0, holdoff};
+                updates  <= 8'd0;
+                fine     <= !fine;
+                sum      <= 16'd0;
+                arrived  <= 1'b0;
+                approach <= 3'd0;
                 if (fine) begin
                     target <= target + 2'd1;
                     busy   <= target != 2'd3;
@@ -155,10 +178,20 @@ module rx_lms (
                     endcase
                 end
             end else if (vote_done) begin
-                settle  <= holdoff;
-                updates <= updates + 8'd1;
-                if (fine)
+                // A fine update waits 0..3 cycles more, from an LFSR. With a fixed wait the vote
+                // windows fall on a short cycle of PRBS7 positions, and the walk then sticks at
+                // one edge of the zone.
+                settle  <= {1'b0, holdoff} + (fine ? {3'd0, scatter[1:0]} : 5'd0);
+                rising  <= more_ones;
+                if (!fine || arrived)
+                    updates <= updates + 8'd1;
+                if (fine && arrived)
                     sum <= sum_next;
+                if (fine && !arrived) begin
+                    approach <= approach + 3'd1;
+                    arrived  <= !move || (approach != 3'd0 && more_ones != rising)
+                                || approach == 3'd6;
+                end
                 if (move)
                     case (target)
                         2'd0:    level_11 <= moved;

@@ -75,6 +75,10 @@ module rx_regs (
     logic [8:0]  first;
     logic [8:0]  second;
     logic [8:0]  midpoint;
+    logic [7:0]  fine_field;
+
+    // Fine updates are 2^LMS[31:24], at most 128.
+    assign fine_log2 = fine_field > 8'd7 ? 3'd7 : fine_field[2:0];
 
     // A threshold in use is the midpoint of its slicer's two levels unless overridden.
     assign first    = level_first[slicer];
@@ -100,7 +104,7 @@ module rx_regs (
             CAL_TIMEOUT:   value = {8'd0, cal_timeout};
             LOCK_TIMEOUT:  value = {8'd0, lock_timeout};
             TRAIN_TIMEOUT: value = {8'd0, train_timeout};
-            LMS:           value = {5'd0, fine_log2, coarse_updates, holdoff, matches_log2,
+            LMS:           value = {fine_field, coarse_updates, holdoff, matches_log2,
                                     fine_step, coarse_step};
             CAL:           value = {28'd0, votes_log2};
             FORCE:         value = {27'd0, force_bits};
@@ -137,13 +141,14 @@ module rx_regs (
             train_timeout  <= 24'h04_0000;
             // The coarse stage reaches 330 codes, so that a level beyond full scale meets the
             // range end from any trim. The hold-off covers the code flop, 50 ns of DAC settling,
-            // the demux, the gearbox and the word register.
+            // the demux, the gearbox and the word register. Fine steps of 1 code do not leave
+            // the coarse end point within the 16 fine updates.
             coarse_step    <= 4'd15;
-            fine_step      <= 4'd1;
+            fine_step      <= 4'd3;
             matches_log2   <= 4'd3;
             holdoff        <= 4'd10;
             coarse_updates <= 8'd22;
-            fine_log2      <= 3'd4;
+            fine_field     <= 8'd4;
             votes_log2     <= 4'd8;
             force_bits     <= 5'd0;
         end else begin
@@ -159,7 +164,7 @@ module rx_regs (
                     LOCK_TIMEOUT:  lock_timeout  <= pwdata[23:0];
                     TRAIN_TIMEOUT: train_timeout <= pwdata[23:0];
                     LMS: begin
-                        {fine_log2, coarse_updates} <= pwdata[26:16];
+                        {fine_field, coarse_updates} <= pwdata[31:16];
                         {holdoff, matches_log2, fine_step, coarse_step} <= pwdata[15:0];
                     end
                     CAL:           votes_log2    <= pwdata[3:0];

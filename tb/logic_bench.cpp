@@ -3,6 +3,9 @@
 // ==========================================================================================
 //
 // usage: logic_bench [CASE ...]     (default: every tests/cases/logic/*.case, then the reset test)
+//
+// A check listed in tests/cases/logic/listed_misses is printed as MISS and not counted in
+// failures; a case whose only failed checks are listed is a listed miss, neither passed nor failed.
 
 #include <dirent.h>
 #include <sys/wait.h>
@@ -136,12 +139,39 @@ CaseLink case_link(const Case& c) {
 // Checks
 // ==========================================================================================
 
+// A failed check, with its kind so that a listed miss can name it.
+struct Miss {
+    std::string kind, what;
+};
+
 struct Verdict {
-    std::vector<std::string> misses;
-    void check(bool ok, const std::string& what) {
-        if (!ok) misses.push_back(what);
+    std::vector<Miss> misses;
+    void check(bool ok, const std::string& what, const std::string& kind = "other") {
+        if (!ok) misses.push_back({kind, what});
     }
 };
+
+// tests/cases/logic/listed_misses: "CASE KIND reason" lines of checks known to fail, reported and
+// not counted. A listed miss that no longer fails is itself a failure, so the list stays exact.
+std::map<std::string, std::string> read_listed_misses(const std::string& path) {
+    std::map<std::string, std::string> out;
+    std::ifstream f(path);
+    if (!f) return out;
+    std::string line;
+    int n = 0;
+    while (std::getline(f, line)) {
+        ++n;
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream in(line);
+        std::string name, kind, reason;
+        in >> name >> kind;
+        std::getline(in, reason);
+        if (kind.empty() || reason.find_first_not_of(' ') == std::string::npos)
+            throw InputError(path + ":" + std::to_string(n) + ": not 'CASE KIND reason'");
+        out[name + " " + kind] = reason.substr(reason.find_first_not_of(' '));
+    }
+    return out;
+}
 
 std::string str(double v) {
     char b[32];
@@ -228,8 +258,10 @@ Verdict run_case(const Case& c) {
     for (int s = 0; s < lm::kSlicers; ++s) {
         const double want = (s % 2 == 0 ? h1 : -h1) + ctle;
         const double got = b.th[s] * lsb;
-        v.check(std::fabs(got - want) <= tol, "slicer " + std::to_string(s) + " threshold " + str(got) + " mV against " +
-                                                  str(want) + " +- " + str(tol) + " mV");
+        v.check(std::fabs(got - want) <= tol,
+                "slicer " + std::to_string(s) + " threshold " + str(got) + " mV against " + str(want) + " +- " + str(tol) +
+                    " mV",
+                "threshold");
     }
 
     // data mode
@@ -300,25 +332,50 @@ int main(int argc, char** argv) {
         const bool all = files.empty();
         if (all) files = case_files();
 
-        int passed = 0, failed = 0;
-        auto report = [&](const std::string& name, const Verdict& v) {
-            if (v.misses.empty()) {
+        const auto listed = read_listed_misses(std::string(kCaseDir) + "/listed_misses");
+        std::map<std::string, bool> listed_seen;
+        int passed = 0, failed = 0, missed = 0;
+        auto report = [&](const std::string& name, const std::string& label, const Verdict& v) {
+            std::vector<std::string> counted, excused;
+            for (const auto& m : v.misses) {
+                const auto it = listed.find(name + " " + m.kind);
+                if (it == listed.end()) {
+                    counted.push_back(m.what);
+                } else {
+                    excused.push_back(m.what + " (listed: " + it->second + ")");
+                    listed_seen[it->first] = true;
+                }
+            }
+            if (counted.empty() && !excused.empty()) {
+                ++missed;
+                std::cout << "MISS " << label << ":";
+                for (const auto& m : excused) std::cout << " " << m << ";";
+                std::cout << "\n";
+            } else if (counted.empty()) {
                 ++passed;
-                std::cout << "PASS " << name << "\n";
+                std::cout << "PASS " << label << "\n";
             } else {
                 ++failed;
-                std::cout << "FAIL " << name << ":";
-                for (const auto& m : v.misses) std::cout << " " << m << ";";
+                std::cout << "FAIL " << label << ":";
+                for (const auto& m : counted) std::cout << " " << m << ";";
                 std::cout << "\n";
             }
         };
         for (const auto& f : files) {
             const Case c = read_case(f);
-            report(c.name + " (" + c.about + ")", run_case(c));
+            report(c.name, c.name + " (" + c.about + ")", run_case(c));
         }
-        if (all) report("reset (Icarus: no unknown output after reset)", reset_test());
+        if (all) {
+            report("reset", "reset (Icarus: no unknown output after reset)", reset_test());
+            for (const auto& [key, reason] : listed)
+                if (!listed_seen.count(key)) {
+                    ++failed;
+                    std::cout << "FAIL listed miss '" << key << "' no longer fails: remove it from the list\n";
+                }
+        }
 
-        std::cout << figure_line("failures", failed) << "\n" << figure_line("cases", passed + failed) << "\n";
+        std::cout << figure_line("failures", failed) << "\n" << figure_line("cases", passed + failed + missed) << "\n"
+                  << figure_line("listed_misses", missed) << "\n";
         std::cout << passed << " passed, " << failed << " failed\n";
         return 0;
     } catch (const std::exception& e) {

@@ -148,7 +148,7 @@ module tb_rx_logic_reset;
         entry(18, 8'h48, "CAL_TIMEOUT",    32'h0000_4000);
         entry(19, 8'h4C, "LOCK_TIMEOUT",   32'h0000_4000);
         entry(20, 8'h50, "TRAIN_TIMEOUT",  32'h0004_0000);
-        entry(21, 8'h54, "LMS",            32'h1416_A31F);
+        entry(21, 8'h54, "LMS",            32'h0416_A33F);
         entry(22, 8'h58, "CAL",            32'h0000_0008);
         entry(23, 8'h5C, "FORCE",          32'h0000_0000);
         entry(24, 8'h60, "ID",             32'h4C56_0002);

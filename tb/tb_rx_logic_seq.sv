@@ -288,7 +288,7 @@ module tb_rx_logic_seq;
         // --- no hold-off: a longer decimation (32 matches an update) outruns the loop delay
         offset = '{12.0, -7.0, 3.0, -20.0};
         restart_lane(LANE);
-        apb_write(8'h54, 32'h4040_0514);
+        apb_write(8'h54, 32'h0640_0514);
         run_sequence(32'h0, 40000, status);
         wrong = 0;
         why   = "";
@@ -312,10 +312,16 @@ module tb_rx_logic_seq;
         // --- votes shorter than a word: 2 decisions a compare, 2 matches an update
         restart_lane(LANE);
         apb_write(8'h58, 32'h1);
-        apb_write(8'h54, 32'h4040_0114);
+        apb_write(8'h54, 32'h0640_0114);
         run_sequence(32'h0, 20000, status);
         $display("offset cal at 2 votes = %0d cycles, training at 2 matches = %0d cycles",
                  cycles_in[1], cycles_in[3]);
+        why = "";
+        for (int s = 0; s < 4; s++) begin
+            apb_read(8'h30 + 8'(4 * s), level[s]);
+            why = {why, $sformatf(" (%0d %0d)", signed9(level[s][8:0]), signed9(level[s][24:16]))};
+        end
+        $display("levels at 2 matches =%s", why);
         apb_write(8'h40, 32'h0);
         repeat (1000) @(posedge clk125);
         apb_read(8'h40, data);

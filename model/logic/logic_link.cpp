@@ -45,6 +45,9 @@ BringUp LogicLink::bring_up(int ctle_code, long max_ui, const Writes& writes, lo
         run_ui(kPollUi);
     }
     b.end_ui = static_cast<long>(link_.bits());
+
+    // the data-mode codes reach the pins a few clk125 cycles after STATUS says done
+    run_ui(256);
     read_codes(b);
     return b;
 }

@@ -76,6 +76,38 @@ Forcing: fNen = 1 makes phase N's select latch pass slicer (fNval ? "+" : "-") o
   dividers' state (ck500, ck250) = (0, 0) registered twice on ck0 (rx_ldgen's header), so the
   load edge comes two ck0 cycles before ck250 rises (plus the two dividers' clock-to-q).
 
+## Logic (rx_logic)
+The logic sits beside rx_lane: it takes rxd[7:0] and ck250 and drives the lane's code, cal and
+force pins. Every output to the lane is a flop output on clk125. Its ports, in order as written:
+
+| port | dir | width | connects to |
+|---|---|---|---|
+| ck250 | in | 1 | rx_lane ck250 |
+| rst_n | in | 1 | asynchronous reset, active low |
+| rxd | in | 8 | rx_lane rxd7..rxd0 |
+| clk125 | out | 1 | ck250 / 2, the clock of the APB port |
+| psel, penable, pwrite | in | 1 | APB3 |
+| paddr | in | 8 | APB3 byte address |
+| pwdata | in | 32 | APB3 |
+| prdata | out | 32 | APB3 |
+| pready | out | 1 | APB3, tied to 1 |
+| pslverr | out | 1 | APB3 |
+| ctle_cal | out | 1 | rx_lane cal |
+| ctle_code | out | 3 | rx_lane c2 c1 c0 |
+| th0_code .. th3_code | out | 9 | rx_lane s0code8..s0code0 .. s3code8..s3code0 (two's complement) |
+| f0en, f0val, f1en, f1val | out | 1 | rx_lane f0en f0val f1en f1val |
+| word | out | 16 | the gearbox's word, for the host |
+
+- Bit order: rx_gearbox puts the earlier byte in word[7:0], so word[0] is the earliest bit of a
+  word and word[15] the latest. In a word, odd bits are phase-0 decisions and even bits phase-180
+  decisions, and the bit before word[0] is word[15] of the previous word.
+- Slicer k of the logic (th{k}_code, TRIM{k}, TH{k}, LEVEL{k}) is slicer k of the quad: 0 = A0+,
+  1 = A0-, 2 = A1+, 3 = A1-.
+- The gearbox changes word on the falling clk125 edge, and rx_logic registers it on the rising
+  edge before any other use.
+- A simulation of rx_logic must give rst_n a falling edge (start it high or unknown), because
+  clk125 does not run during reset and the clk125 flops reset on that edge.
+
 ## Channel
 `channel/channel.spice` (generated, with its generator under tools/) holds
 `.subckt luavel_channel txp txn padp padn`: the 100 nF AC caps at the transmitter, the coupled

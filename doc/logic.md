@@ -72,7 +72,7 @@ ignore writes. An unmapped or unaligned address answers with pslverr and reads 0
 | 0x48 | CAL_TIMEOUT | rw | 0x004000 | [23:0] clk125 cycles |
 | 0x4C | LOCK_TIMEOUT | rw | 0x004000 | [23:0] clk125 cycles |
 | 0x50 | TRAIN_TIMEOUT | rw | 0x040000 | [23:0] clk125 cycles |
-| 0x54 | LMS | rw | 0x1416A31F | [3:0] coarse step, [7:4] fine step, [11:8] log2 matches an update, [15:12] hold-off in clk125 cycles, [23:16] coarse updates, [31:24] fine updates |
+| 0x54 | LMS | rw | 0x0416A33F | [3:0] coarse step, [7:4] fine step, [11:8] log2 matches an update, [15:12] hold-off in clk125 cycles, [23:16] coarse updates, [31:24] log2 fine updates (7 and above mean 128) |
 | 0x58 | CAL | rw | 8 | [3:0] log2 decisions a vote |
 | 0x5C | FORCE | rw | 0 | [0] f0en, [1] f0val, [2] f1en, [3] f1val, [4] cal |
 | 0x60 | ID | ro | 0x4C560002 | |
@@ -121,9 +121,16 @@ the level moves by one step in the sign of the vote, and not at all on a tie. Ma
 count in the same word are dropped. Every update, and every change of pattern or step, restarts the
 vote, and no match is counted for the next LMS[15:12] cycles, so that each vote sees only decisions
 made at the new code. The coarse updates use the coarse step and the fine updates the fine step,
-and every level starts at 0. A threshold is the midpoint of its slicer's two levels,
-rounded down. A step that would take trim + level outside -256..255 stops training with cause 6
-and sets clip.
+and every level starts at 0.
+
+The fine stage first moves the level by the fine step until its vote ties or reverses, or for at
+most 7 updates. It then has 2^LMS[31:24] more updates, during which the trained slicer sits at the
+level plus a dither of -8..7 codes, which takes each value once in 16 updates in bit-reversed order (update k
+uses the reverse of k[3:0], minus 8). Each fine update also waits 0..3 cycles beyond the hold-off,
+from an 8-bit LFSR (x^8 + x^6 + x^5 + x^4 + 1). At the end of the stage the level becomes the mean
+of the dithered codes at which its fine votes were taken, rounded to the nearest code. A threshold
+is the midpoint of its slicer's two levels, rounded down. A step that would take trim + level outside -256..255 stops training with cause 6
+and sets clip. Note that a dithered code beyond the range is driven saturated and also sets clip.
 
 Table 8.5 lists the failure causes.
 
@@ -147,29 +154,35 @@ last word. Both engines wait for it and restart the vote before counting again.
 
 With the reset registers on the behavioural quad of `tb_rx_logic_seq` (150 mV cursor, 40 mV h1,
 2 mV rms noise, 40 ns code delay, seed 1), offset calibration takes 604 clk125 cycles (9,664 UI),
-lock 7 cycles and training 2,780 cycles (44,480 UI). Calibration is bound by the vote: 14 compares
+lock 7 cycles and training 2,864 cycles (45,824 UI). Calibration is bound by the vote: 14 compares
 of 32 words, 8 settling words and 3 words of vote pipeline each. CAL = 6 would take about 4,300 UI.
 
 The reset LMS register is chosen as follows. The hold-off of 10 cycles (80 ns) covers the code
 flop, 50 ns of DAC settling, the demux, the gearbox and the word register. An update then costs
 about 17 cycles, of which the 8 matches take about 4 words. The coarse stage (22 updates of 15
 codes) reaches 330 codes, so that a level beyond full scale ends at the range end from any trim.
-The fine stage (20 updates of 1 code) covers the coarse stage's last step and leaves about five
-updates of dither. The levels of the run above lie within 2 LSB of their targets, (77 -42)
-(44 -75) (77 -43) (44 -75) against (76 -44) (44 -76) (76 -44) (44 -76). Without the hold-off, at
-the first reset register (0x40400314), a level change reached the counted decisions two to three
-updates late and the levels circled their targets by up to 4 LSB.
+The fine stage has up to 7 updates of 3 codes to cover the coarse stage's last step, and then 16
+updates that average the dither. The levels of the run above are (79 -44) (46 -74) (77 -43)
+(46 -74) against (76 -44) (44 -76) (76 -44) (44 -76). Without the first part of the fine stage,
+the way from the coarse end point weighed on the mean and these levels were up to 5 LSB off.
+Without the hold-off, at the first reset register (0x40400314), a level change reached the
+counted decisions two to three updates late and the levels circled their targets by up to 4 LSB.
 
-Note that a sign-sign level is a median. Where h2 and h3 split a pattern's values into two pairs,
-every level between the pairs is a median, and the fine stage wanders in that zone. On the logic
-bench's typical link (h2 = -15 mV, h3 = 5 mV) the zone is 20 mV wide and the trained thresholds
-lie up to 10 mV from +-h1 (see 8.6).
+The dither is there because a sign-sign level is a median. Where h2 and h3 split a pattern's
+values into two pairs, every level between the pairs is a median. On the logic bench's typical
+link (h2 = -15 mV, h3 = 5 mV) that zone is 20 mV (8 codes) wide, and without the dither the
+thresholds lay up to 10 mV from +-h1. With a dither as wide as the values' spread, the fraction of
+ones in a vote falls linearly with the level, and the walk centres on the values' mean. The dither
+covers values within 8 codes (20 mV) of the level, so h2 and h3 larger than that in sum are again
+trained towards a median. The LFSR wait is needed because with a fixed wait the vote windows fall
+on a short cycle of PRBS7 positions, and the walk then sticks at one edge of the zone.
 
 ### 8.5 Size
 
-`make rtl-lint` synthesises rx_logic with Yosys (generic cells, no latch) to 5,192 cells, 754 of
-them flip-flops. The register file is about 1,100 cells, the checker about 700 and each phase's
-vote about 560. Before the LMS hold-off was added (55 cells, 12 flip-flops), the logic mapped to
+`make rtl-lint` synthesises rx_logic with Yosys (generic cells, no latch) to 6,124 cells, 814 of
+them flip-flops. The fine-stage mean, dither, arrival test and LFSR added 932 cells and 60
+flip-flops. The register file is about 1,100 cells, the checker about 700 and each phase's vote
+about 560. Before the LMS hold-off was added (55 cells, 12 flip-flops), the logic mapped to
 the kit's sky130_fd_sc_hd cells at tt in 4,170 cells and 41,100 um2; that mapping has not been
 run again. Timing is judged by the flow, which is not run here.
 
@@ -179,20 +192,26 @@ Table 8.6 gives the benches of the logic and their results.
 
 | command | bench | result |
 |---|---|---|
-| `make rtl-lint` | Verilator -Wall lint, Verilator C++ generation, Yosys synthesis | clean, no waiver; 5,192 cells, no latch |
+| `make rtl-lint` | Verilator -Wall lint, Verilator C++ generation, Yosys synthesis | clean, no waiver; 6,124 cells, no latch |
 | `make logic-reset` | tb_rx_logic_reset: every register's reset value, no unknown output over about 1,000 cycles of PRBS7 on rxd, a reset in the middle of calibration | 11 passed, 0 failed |
 | `make logic-units` | tb_rx_prbs7_chk: lock, reference, one error counted once, idle and stuck inputs, saturation | 11 passed, 0 failed |
 | `make logic-units` | tb_rx_logic_seq: the sequence on a behavioural quad, every failure cause, overrides, margin, counters, votes shorter than a word | 21 passed, 0 failed |
-| `build/bin/logic_bench` | the Verilated logic around the link model, each case of tests/cases/logic, then the reset bench | 7 passed, 4 failed |
+| `build/bin/logic_bench` | the Verilated logic around the link model, each case of tests/cases/logic, then the reset bench | 10 passed, 1 failed |
 
-The logic bench runs from the project's root after `make tools`. Its four misses are the threshold
-checks of train_ok, mid_run, cal_far_end_sending and ctle_offset, and Table 8.7 gives their trained
-thresholds. Each of these cases reaches data mode 54,512 UI after start, about 44,400 UI of it in
-training. The misses come from the median zone of 8.4, not from the loop delay.
+Note that the case "short votes still reach an error-free data mode" (LMS 0x06400114, CAL 1: 2
+matches an update, no hold-off) passes on a wide eye only. Its levels are (105 -16) (78 -40)
+(75 -47) (21 -101) against (76 -44) (44 -76), and in a run without the bench's read of these
+levels it ended with 14 checker errors in 1,000 cycles. The dithered fine stage needs the
+hold-off, and its behaviour without one has not been traced.
+
+The logic bench runs from the project's root after `make tools`, and Table 8.7 gives the trained
+thresholds of the four cases that train. These cases reach data mode 54,816 to 56,336 UI after
+start. One check misses. In ctle_offset, slicers 0 and 2 lie one code (2.5 mV) below 50 mV, where
+the tolerance of 2 mV is less than a code.
 
 | case | thresholds (mV) | target (mV) | tolerance (mV) |
 |---|---|---|---|
-| train_ok | 45, -30, 37.5, -30 | +-40 | 3.75 |
-| mid_run | 47.5, -30, 47.5, -30 | +-40 | 3.75 |
-| cal_far_end_sending | 47.5, -30, 37.5, -30 | +-40 | 3.75 |
-| ctle_offset | 55, -20, 47.5, -20 | 50, -30 | 2 |
+| train_ok | 40, -37.5, 40, -40 | +-40 | 3.75 |
+| mid_run | 42.5, -37.5, 42.5, -37.5 | +-40 | 3.75 |
+| cal_far_end_sending | 42.5, -37.5, 40, -40 | +-40 | 3.75 |
+| ctle_offset | 47.5, -30, 47.5, -30 | 50, -30 | 2 |

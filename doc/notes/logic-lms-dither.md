@@ -36,3 +36,40 @@ and 120 and level (1,0) from -89 to -82 during the fine stage. No choice of deci
 hold-off removes this. The level patterns or the threshold rule would have to change (for example
 patterns that include the bit before the previous one, or the mean of the fine-stage levels), and
 those are fixed by the interface.
+
+## The median zone
+
+What failed: the thresholds of train_ok, mid_run, cal_far_end_sending and ctle_offset on the logic
+bench (design review R9), as described under Open above.
+
+Cause: besides the median zone itself, the fine stage did not walk in it. The mean of 128 fine
+levels, tried with a probe around the Verilated logic and the link model (seeds 1 to 10, not a
+project bench), still sat at one edge of the zone, for example (0,1) at 89 against a mean of 85.
+The vote windows started at fixed intervals and so fell on a short cycle of PRBS7 positions, whose
+h2 and h3 bits were not balanced. A plain mean of the fine levels also kept most of the start
+point, because 16 to 32 updates of 1 code are short against an 8-code zone.
+
+Fix: the level kept is the mean of the fine stage, over 2^LMS[31:24] updates (reset 16). During
+those updates the forced slicer sits at the level plus a dither of -8..7 codes, one value for each
+update in bit-reversed order, so that a vote weighs each value by its distance and the walk
+centres on the mean of the values within 8 codes. The mean is taken of these dithered codes,
+which removes the dither's own half-code offset. Each fine update also waits 0..3 cycles more than
+the hold-off, taken from an 8-bit LFSR, to break the cycle of vote windows. The averaged updates
+begin once the fine walk has arrived (its first tie or reversal, or 7 updates), because the way
+from the coarse end point otherwise weighed on a 16-update mean: without that, the levels of
+`tb_rx_logic_seq` were (81 -40) (41 -74) (79 -44) (45 -76) against (76 -44) (44 -76) and its case
+"levels at +-cursor +-h1 within 3 LSB" failed. The fine step is 3 codes and the reset LMS register
+is 0x0416A33F.
+
+Result: on the logic bench (`build/bin/logic_bench`, seed 7) train_ok, mid_run and
+cal_far_end_sending now pass, and the bring-up takes 54,816 to 56,336 UI. In ctle_offset slicers 0
+and 2 still come out at 47.5 mV against 50 +- 2 mV, one code low, and that tolerance is less than
+one code (2.5 mV). In the probe over seeds 1 to 8 with fine steps of 3 codes, 2 of 32 thresholds
+were 2 codes off at 0 mV of CTLE offset, and 29 of 32 missed the 2 mV tolerance at 10 mV, by up to
+three codes. A longer mean would help, but 32 averaged updates take the bring-up past 70,000 UI.
+
+Open: with no hold-off and 2 matches an update (the case "short votes still reach an error-free
+data mode" of `tb_rx_logic_seq`), the dithered fine stage ends far from its targets, at (105 -16)
+(78 -40) (75 -47) (21 -101) against (76 -44) (44 -76). The case checks only the data-mode errors.
+It failed with 14 errors in one run and passed in the next, which differed only in a few register
+reads that move the LFSR's timing. The cause has not been traced.

@@ -21,7 +21,9 @@ four SR latches during one 12.75 ns ramp instead of a search for each slicer. Th
 reltol 1e-3 and abstol 10 pA. On the same two tt samples reltol 1e-3 gave the same eight codes
 and residuals within 0.1 mV (6.65 / 6.97 / -4.21 / -5.12 mV against 6.57 / 6.88 / -4.24 /
 -5.12 mV), for 2.7 CPU minutes a sample instead of 4.5. The ten ss samples then took 16 min 13 s
-of user time in all (97 s a sample, two at a time on the loaded machine).
+of user time in all (97 s a sample, two at a time on the loaded machine), the twenty tt and ff
+samples 37 min 42 s (113 s a sample), and the ten ff samples of the final deck 16 min 12 s
+(97 s a sample).
 
 **Left.** The operating point is the DAC's DC output at the code, while with the clocks running
 the slicers' kick pumps the threshold lines about 2% of the code (plus about 0.2 mV) higher over

@@ -14,7 +14,8 @@ sample's ctle_cal_mv (the trim's last step of one LSB, 2.9 mV at ss, and the ram
 resolution); in sample 8 the CTLE sits at -11.94 mV in cal and the four residuals at -11.98 ..
 -12.51 mV. The trim's own part is small beside the CTLE's. The same holds at tt (worst 12.65 mV,
 sample 8, where the CTLE sits at -12.25 mV in cal; `signoff sim signoff/luavel.toml offset
---corner tt,ff`). At ff the trips sit 1 to 4.6 mV above ctle_cal_mv in most samples, which the
+--corner tt,ff`). At ff the worst is 10.16 mV (`signoff sim signoff/luavel.toml offset --corner ff`
+with the final window). At ff the trips sit 1 to 4.6 mV above ctle_cal_mv in most samples, which the
 search does not explain by itself; the slicer bench's threshold gain above 1 at tt and ff (notes
 slicerbench-input-cm, slicerbench-ff-threshold-gain) is the likely link, since the trim is
 searched with the sister slicer of each phase at a different level than on the ramp. Not
@@ -23,7 +24,7 @@ checked by a run. The CTLE's offset in normal mode (ctle_offset_mv, sigma
 
 **Open.** This is the design review's R9 seen from the other side: the CTLE's offset in cal,
 like its offset in data mode, is outside what the trim can see. Training absorbs it, because
-each threshold is set from its own slicer's decisions. The residual row is met at ss with about
-2.5 mV to spare; a smaller spread needs a CTLE whose cal output matches its data-mode zero
+each threshold is set from its own slicer's decisions. The residual row is met at every corner, with
+2.35 mV to spare at worst (tt); a smaller spread needs a CTLE whose cal output matches its data-mode zero
 (for example a larger dummy pair, since its current mismatch scales as 1/sqrt(W L)), which is a
 change to rx_ctle and not made here.
