@@ -97,7 +97,8 @@ not built yet, and the case stands on the pending list (signoff/pending) until t
      - Each speculative slicer tracks the two levels of its own patterns and sets its threshold at
        their midpoint.
      - Built: logic-bench case ctle_offset, 10 mV of CTLE offset outside the trim, thresholds
-       checked within 2 mV of their targets.
+       checked within 2 mV of their targets. The "+" slicers land one 2.5 mV code low (47.5 mV against
+       50 mV): a listed miss of the logic bench (tests/cases/logic/listed_misses).
    * - R10
      - minor
      - CI time: about 27 of 30 minutes are spent; a CTLE sweep or a fault on the lane would overrun.
@@ -155,7 +156,11 @@ the test or run that now covers it.
      - The offset bench drives the quad from rx_ctle in cal and its thresholds from rx_thdac, with
        mismatch, and searches the trim as rx_offset_cal does; the slicer bench takes its thresholds
        from rx_thdac.
-     - See signoff/pending (find:slicer:threshold_source) for the state of the rewritten benches.
+     - Built: bench ``offset`` (rx_ctle in cal, four rx_thdac, the logic's SAR trim search, 10
+       mismatch samples at tt, ss, ff; rows offset_residual and offset_raw) and bench ``slicer`` with
+       its thresholds from rx_thdac (row decision_time at ss). The slicer bench gives no figures at
+       ff (pending find:slicer:ff_cases), and the residual is set by the CTLE's offset in cal
+       (pending budget:offset:residual).
    * - L3
      - minor
      - The lane costs 15 to 21 minutes a corner, and CI would pass 30 minutes once the model runs

@@ -351,7 +351,23 @@ ModelOutcome run_model(const std::string& root, const std::string& dir, bool pri
                   << s.hmargin_notap << " UI without\n";
         if (s.trained && (m.best < 0 || s.hmargin_tap > m.scan[m.best].hmargin_tap)) m.best = c;
     }
-    if (m.best < 0) die("the logic trained at no CTLE code on the model");
+    if (m.best < 0) {
+        if (!print_all) die("the logic trained at no CTLE code on the model");
+
+        // no code trains: the link has no eye to sample, which is the model bench's finding
+        long longest = 0;
+        for (const auto& s : m.scan) longest = std::max(longest, s.bring.train_ui());
+        std::cerr << "lane: the logic trained at no CTLE code on the model: hmargin is 0 UI\n";
+        print("hmargin_ui", 0);
+        print("train_ui", static_cast<double>(longest));
+        print("trained_codes", 0);
+        int worst = 0;
+        for (int s = 0; s < lm::kSlicers; ++s)
+            for (int j = 0; j < 2; ++j)
+                worst = std::max(worst, std::abs(m.scan.back().bring.trim[s] + m.scan.back().bring.level[s][j]));
+        print("level_max_code_c7", worst);
+        return m;
+    }
 
     // the chosen code, 1e6 UI
     lm::Link link(m.pulses, fig, noisy_options(kModelSeed + 100));
@@ -376,6 +392,9 @@ ModelOutcome run_model(const std::string& root, const std::string& dir, bool pri
         print("checker_errors", errors);
         print("checker_bits", checked);
         print("ctle_code", m.best);
+        int trained = 0;
+        for (const auto& s : m.scan) trained += s.trained ? 1 : 0;
+        print("trained_codes", trained);
         for (int s = 0; s < lm::kSlicers; ++s) {
             const std::string n = std::to_string(s);
             print("trim_" + n, m.bring.trim[s]);
@@ -721,7 +740,9 @@ int plot_model(const std::string& dir, const std::string& out) {
         return m;
     }();
     const std::string c = info.at("corner");
-    const std::string run_name = "signoff sim signoff/luavel.toml model --corner " + c;
+    const std::string run_name = dir.find("signoff/luavel/spec/") != std::string::npos
+                                     ? "signoff run signoff/luavel.toml, bench model at " + c
+                                     : "signoff sim signoff/luavel.toml model --corner " + c;
     std::ostringstream gp;
     gp << "set terminal png size 640,420 font ',9'\nset grid\n";
 
@@ -755,7 +776,7 @@ int plot_model(const std::string& dir, const std::string& out) {
        << "set title \"model: margin over the CTLE codes, trained tap and tap off, " << c << "\\n" << run_name
        << "\" noenhanced\n"
        << "set xlabel 'CTLE code'\nset ylabel 'hmargin at 1e-12 (UI, estimate)'\nset y2label 'eye height (mV)'\n"
-       << "set ytics nomirror\nset y2tics\nset xrange [-0.5:7.5]\nset key top left\n"
+       << "set ytics nomirror\nset y2tics\nset xrange [-0.5:7.5]\nset key bottom right\n"
        << "plot '" << dir << "/model_scan.dat' using 1:2 with linespoints pt 7 title 'hmargin, tap trained', "
        << "'' using 1:3 with linespoints pt 6 title 'hmargin, tap off', "
        << "'' using 1:4 axes x1y2 with linespoints pt 5 dt 2 title 'height, tap trained', "
@@ -911,8 +932,10 @@ int lane(const Options& o, const std::string& root, const std::string& dir, cons
          << th_v[0] * 1e3 << " " << th_v[1] * 1e3 << " " << th_v[2] * 1e3 << " " << th_v[3] * 1e3
          << "\nsample_offset = " << sa.offset << "\nfirst_phase = " << first_phase
          << "\nn_sent = " << p.sent.size() << "\nrun = "
-         << (dir.find("/build/signoff/") != std::string::npos ? "signoff sim signoff/luavel.toml lane --corner " + corner
-                                                             : "build/bin/lane in " + dir)
+         << (dir.find("signoff/luavel/spec/") != std::string::npos
+                 ? "signoff run signoff/luavel.toml, bench lane at " + corner
+                 : dir.find("/build/signoff/") != std::string::npos ? "signoff sim signoff/luavel.toml lane --corner " + corner
+                                                                   : "build/bin/lane in " + dir)
          << "\\nerrors " << a.errors << " of " << a.compared << " bits, eye " << std::lround(height * 1e3)
          << " mV, CTLE " << p.ctle << "\n";
     spit(dir + "/lane.info", info.str());

@@ -3,109 +3,138 @@
 Luavel is a 2 Gb/s NRZ receiver slice on SKY130 at 1.8 V: from the pad to a 16-bit word at 125 MHz.
 It is clocked at half rate (two 1 GHz phases from the bench), has a loop-unrolled first DFE tap with
 a per-slicer threshold DAC that carries each slicer's offset trim and its tap, and is configured by
-firmware through registers. Circuits are hand-written SPICE run in ngspice on the kit's devices. The
-logic is SystemVerilog, and the measurements, bench drivers and (later) the link model are C++.
-The channel is the project's own model of a board trace and connector, and no compliance with a
-standard is claimed.
+firmware through APB3 registers. Its logic calibrates the slicer offsets, locks a PRBS7 checker and
+trains the unrolled tap by sign-sign LMS. Circuits are hand-written SPICE run in ngspice on the
+kit's devices. The logic is SystemVerilog, and the link model, the measurements and the bench
+drivers are C++. The channel is the project's own model of a board trace and connector, and no
+compliance with a standard is claimed.
 
-This tree is **release 1**: the whole receiver lane at transistor level (schematic, no layout yet),
-carrying PRBS7 from the bench transmitter through the channel and pads to 8-bit words at 250 MHz
-and through the RTL gearbox to 16-bit words, at the typical corner. The logic beyond the gearbox,
-the link model, the drawn slicer quad, the flow and the driver are later releases. Everything not
-met or not built yet is listed in `signoff/pending`, which CI prints.
+This tree is **release 2**: the receiver at transistor level (schematic, no layout yet), the logic
+(rtl/) and the bit-by-bit link model built around the Verilated logic (model/), with every bench at
+the three locked corners. The transistor lane runs on the codes that the logic finds on the model at
+the same corner. The drawn slicer quad is release 3, and the logic's flow and the C driver are
+release 4. Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The
+datasheet (doc/datasheet.md) has every block's figures.
 
 ## Block diagram
 
 ```
- bench Tx (PRBS7, 800 mVppd, 50 ohm a side, 80 ps edges; 0 mVd before its first bit)
+ bench Tx (PRBS7, 800 mVppd, 50 ohm a side, 80 ps edges, 0 mVd before its first bit)
    |
- luavel_channel: 100 nF AC caps - 0.33 m coupled stripline (RLGC ladder, skin and dielectric loss)
-   |             - 0.4 pF connector - 0.08 m - pads          (14.0 dB at 1 GHz, channel/)
- rx_pad x2 (ESD diodes, 200 fF)      bench CK0/CK180 1 GHz, 50 ohm      bench IREF 100 uA a block
+ luavel_channel: 100 nF AC caps, 0.33 m coupled stripline (RLGC ladder, skin and dielectric loss),
+   |             0.4 pF connector, 0.08 m to the pads    (14.0 dB at 1 GHz, channel/)
+ rx_pad x2 (ESD diodes, bond pad)    bench CK0/CK180 1 GHz, 50 ohm      bench IREF 100 uA a block
    |                                   |
  rx_term (2 x 50 ohm res_high_po, vcm = 0.62 vdd, 4.3 pF)
    |                                 rx_clkbuf -> ck0 ck0b ck180 ck180b
  rx_ctle (degenerated pair, c[2:0] MIM boost, cal steering)  |
-   |                                 rx_div2 -> rx_div2 -> ck500, ck250; rx_ldgen -> ld
+   |                                 rx_div2 -> rx_div2 -> ck500, ck250, rx_ldgen -> ld
  rx_slicer_bank = rx_slicer_quad (4 StrongARM: A0+ A0- on ck0, A1+ A1- on ck180, SR latches,
    |              two select latches closing the unrolled loop, force inputs)
    |              + 4 x rx_thdac (signed 9-bit, scale from a replica of the CTLE load)
- d0 -> rx_demux4 ;  d180 -> rx_retime (open while ck0 is high) -> rx_demux4   (both on ck0, one ld)
+ d0 -> rx_demux4,  d180 -> rx_retime (open while ck0 is high) -> rx_demux4   (both on ck0, one ld)
    |
- rxd[7:0] @ 250 MHz + ck250 -> rtl/rx_gearbox.sv -> word[15:0] @ 125 MHz
+ rxd[7:0] @ 250 MHz + ck250
+   |
+ rx_logic (rtl/): gearbox -> word[15:0] @ 125 MHz, PRBS7 checker, offset calibration, LMS,
+   |              sequencer, APB3 registers
+   +--> cal, c[2:0], four 9-bit threshold codes, force pins back to the lane
 ```
 
 ## Results
 
-Every figure here comes from the transistor **schematics** (no layout is drawn yet) in the whole
-sign-off run `signoff run signoff/luavel.toml` on a clean clone of commit 4ac8995 (CI's command),
-at the locked corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). The lane
-compares 277 bits a corner: a short transistor run proves no low error rate, and ngspice's devices
-are silent in transient. The datasheet (doc/datasheet.md) has every block's figures.
+Every figure here comes from the whole sign-off run `signoff run signoff/luavel.toml` on commit
+d01aeec, at the locked corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). Lane and
+block figures are from the transistor **schematics** (no layout is drawn yet), and the margin and
+training time from the link model on block data made at the same corner. The lane compares 277 bits
+a corner. A short transistor run proves no low error rate, and ngspice's devices are silent in
+transient. The margin at 1e-12 is an estimate for the Rj, DCD and noise that the model assumes.
 
 | row (bench) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| PRBS7 errors through channel and pads (lane) | 0 | 0 / 277 bits | 0 / 277 bits | 0 / 277 bits | met, hand-set codes (release 1) |
-| vertical opening at the selected slicer (lane) | >= 80 mVppd at ss | 478 | 520 | 374 | met on the schematic |
-| mean pad differential over the compared bits (lane, design review R3) | within +-10 mVd | 2.06 | 2.33 | 1.81 | met |
-| energy per bit, block by block (lane, stretch) | <= 8 pJ/bit | 7.09 | 6.42 | 7.70 | met |
-| differential return loss 50 MHz..1 GHz (rl) | >= 12 dB | 26.5 | 19.2 | 21.2 | met |
-| residual offset after trim, 10 mismatch samples (offset) | <= 15 mV | 2.66 | 2.66 | 2.66 | met |
-| offset before trim, worst (offset, reported) | - | 18.6 | 18.9 | 18.0 | reported |
-| decision time, 20 mV past threshold (slicer) | <= 440 ps at ss | - | 351 | - | met on the schematic |
-| CTLE peaking span / codes (ctle) | >= 6 dB, >= 4 at ss | 8.77 / 8 | 7.03 / 8 | 9.11 / 8 | met |
-| CTLE in cal, output with 800 mVppd PRBS7 in (ctle, R2) | <= 1 mVppd | 0.52 | 0.23 | 0.41 | met |
-| DAC step / range (dac, R1) | 2.0..3.0 mV / beyond +-400 mV | 2.46 / +-628 | 2.93 / +-748 | 2.06 / +-526 | met |
-| demux least setup / hold of every capture, D = 440 and 200 ps (demux, R4, second review case 1) | >= 50 ps | 493 / 108 | 337 / 150 | 552 / 78 | met |
-| pad common mode settled from discharged caps (cmstart, second review case 2) | <= 8 ms | 6.10 | 7.06 | 5.24 | met |
-| horizontal margin at 1e-12; model against lane (model) | 0.3 UI; 20 % | | | | pending: release 2 |
-| logic bench; flow slack and violations (logic, flow) | | | | | pending: releases 2 and 4 |
+| PRBS7 errors / bits, channel and pads, codes from the logic on the model (lane) | 0 / >= 254 | 0 / 277 | 0 / 277 | 0 / 277 | met on the schematic |
+| vertical opening at the selected slicer, mVppd (lane) | >= 80 at ss | 417 | 509 | 364 | met on the schematic |
+| model against lane, eye height / width, % (lane) | <= 20 | 1.4 / 1.6 | 5.2 / 1.7 | 13.0 / 1.4 | met |
+| energy per bit, block by block, pJ/bit (lane, stretch) | <= 8 | 7.08 | 6.41 | 7.70 | met (stretch) |
+| horizontal margin at an estimated 1e-12, UI (model) | >= 0.3 | 0.780 | 0.792 | 0.766 | met (estimate) |
+| offset calibration and training, UI (model, stretch) | <= 100,000 | 56,032 | 56,032 | 56,640 | met (stretch) |
+| differential return loss 50 MHz to 1 GHz, dB (rl) | >= 12 | 26.5 | 19.2 | 21.2 | met |
+| residual offset after trim, 10 mismatch samples, mV (offset) | <= 15 | 12.31 | 12.54 | 10.16 | met |
+| decision time, 20 mV past threshold, ps (slicer) | <= 440 at ss | | 407 | | met on the schematic |
+| CTLE peaking span, dB / codes (ctle) | >= 6 / >= 4 at ss | 8.77 / 8 | 7.03 / 8 | 9.11 / 8 | met |
+| logic bench and reset test, failed / run cases (logic) | 0 / >= 3 | 0 / 11 | | | met, 1 listed miss |
+| flow slack and route violations (flow) | >= 0 ns, 0 | | | | pending: release 4 |
 
-Eye at the selected slicer at tt: doc/plots/eye_tt.png, from `signoff sim signoff/luavel.toml lane
---corner tt` on the sources of commit 4ac8995 (the same 0 errors and 478 mV as the sign-off run).
-Channel loss: doc/plots/channel_loss.png, from `make channel` (the channel is unchanged since
-commit 6cc16a7).
-What stays open, with reasons and best figures: `signoff/pending`.
+The run ended `SIGNOFF FAIL`, because the planted fault dac_output_legs_half_length was not caught
+(datasheet, section 3). Every row that failed is on `signoff/pending`. The eye at the selected
+slicer at tt is doc/plots/eye_tt.png, and the model's eye, bathtub, training trace and margin scan
+at ss are doc/plots/model_*_ss.png (the datasheet names the run of each). The channel's loss plot,
+doc/plots/channel_loss.png, comes from `make channel` (the channel is unchanged since commit
+6cc16a7). What stays open, with reasons and best figures, is in `signoff/pending`.
 
 ## Set-up and the two commands
 
-On a fresh machine of this kind (with ngspice, Icarus Verilog, `signoff` and the SKY130 kit under
-`PDK_ROOT`), from the project's root:
+On a fresh machine of this kind (with ngspice, Icarus Verilog, Verilator, Yosys, `signoff` and the
+SKY130 kit under `PDK_ROOT`), from the project's root:
 
     make setup lane-tt      # installs what is missing, builds, runs the transistor lane at tt
     make setup check        # installs what is missing, builds, runs the tests
 
-`make check` is the test command: the gearbox's self-checking Icarus bench, then the C++
-measurement tests, whose runner ends on a line `N passed, N failed`. `make setup` installs the
-Debian packages the build uses (g++, make, doctest, FFTW3, gnuplot) and stops with an error if a
-tool that comes with the machine is missing. Other targets: `make channel` regenerates and checks
-the channel ladder and redraws its loss plot.
+`make setup` installs the Debian packages that the build uses (g++, make, doctest, FFTW3, gnuplot,
+time) and stops with an error if a tool that comes with the machine is missing. `make lane-tt`
+builds the tools and the Verilated logic, runs `signoff sim signoff/luavel.toml lane --corner tt`
+(block benches, the logic trained on the model, then the transistor lane on its codes, about 20
+minutes of one core) and draws doc/plots/eye_tt.png whenever the lane ran. It fails only if a row of
+the lane is missed. `make check` is the test command: the gearbox's self-checking Icarus bench, the
+logic's reset test in Icarus, then the C++ measurement and model tests, whose runner ends on a line
+`N passed, N failed`.
 
 ## Sign-off
 
-The project needs the installed command `signoff` (see `signoff help`): it is the project's
+The project needs the installed command `signoff` (see `signoff help`). It is the project's
 sign-off, and the project writes no runner, parser or judge of its own for what it checks.
-`signoff run signoff/luavel.toml` runs every bench at the locked corners (tt 1.8 V 27 C; ss 1.71 V
-125 C; ff 1.89 V -40 C) and holds each figure to the specification's locked limits
-(`signoff/luavel.limits.toml`, copied unchanged) and to the project's own rows in
-`signoff/luavel.toml`. Its last line is the verdict: **only `SIGNOFF PASS` is signed off**.
-`SIGNOFF OPEN` means that everything that failed stands on the pending list `signoff/pending`;
-`SIGNOFF FAIL` means something failed that is not on it. While designing, one bench at one corner:
-`signoff sim signoff/luavel.toml BENCH --corner tt`.
+`signoff run signoff/luavel.toml` runs every bench at the locked corners and holds each figure to
+the specification's locked limits (`signoff/luavel.limits.toml`, copied unchanged) and to the
+project's own rows in `signoff/luavel.toml`. Its last line is the verdict, and **only `SIGNOFF PASS`
+is signed off**. `SIGNOFF OPEN` means that everything that failed stands on the pending list
+`signoff/pending`, and `SIGNOFF FAIL` means that something failed that is not on it. While
+designing, one bench is run at one corner: `signoff sim signoff/luavel.toml BENCH --corner tt`.
 
 CI (`.ci/run`) installs what it uses, builds everything, runs `make check`, prints
-`signoff/pending`, then runs `signoff run signoff/luavel.toml` whole and fails on FAIL or ERROR; it
-prints each stage's time.
+`signoff/pending`, then runs `signoff run signoff/luavel.toml` whole and fails on FAIL or ERROR. It
+prints each stage's time and the CPU time of the whole run.
+
+## Other targets
+
+The other make targets are listed below. None of them is part of CI.
+
+| target | what it does |
+|---|---|
+| `make plots-ss` | runs `signoff sim signoff/luavel.toml model --corner ss` and draws the model's eye, bathtub, training trace and margin scan into doc/plots/ |
+| `make crossed` | each block's shortest bench once at eight crossed corners, from a scratch configuration in build/crossed/ (about 57 CPU minutes) |
+| `make model-speed` | 1e6 UI of PRBS7 with noise and jitter on the typical block data (tests/cases/blocks_typ), no logic, and its UI per CPU second |
+| `make model-bathtub` | the bathtub of the same run as build/model/bathtub_typ.png |
+| `make rtl-lint` | Verilator lint of rx_logic and a Yosys synthesis that fails on a latch and prints the cell and flip-flop counts |
+| `make logic-reset` | the logic's reset test in Icarus (every register's reset value, no unknown output) |
+| `make logic-units` | the checker's bench and the whole sequence on a behavioural slicer quad in Icarus (about 2 minutes) |
+| `make channel` | regenerates channel/channel.spice, checks its pulse against the RLGC(f) model and redraws doc/plots/channel_loss.png |
+
+The logic bench around the link model runs as `build/bin/logic_bench` from the project's root after
+`make tools`, and as the bench logic of the sign-off run.
 
 ## Layout of the tree
+
+The folders are described in the next table.
 
 | folder | what |
 |---|---|
 | analog/ | one block a file (hand-written SPICE subcircuits); rx_slicer_bank and rx_lane are levels above |
-| channel/ | the generated channel ladder (generator: tools/bin/chgen.cpp) |
-| benches/ | ngspice decks of the block benches; benches/behavioural/ holds stand-ins used only while closing the lane |
-| rtl/, tb/ | the 8:16 gearbox and its self-checking bench |
-| tools/ | C++: measurements (lib), bench drivers and post programs (bin), doctest tests (tests) |
+| channel/ | the generated channel ladder (generator: tools/bin/chgen.cpp) and its loss plot script |
+| benches/ | ngspice decks of the block benches; benches/behavioural/ holds stand-ins used only while debugging the lane |
+| rtl/ | the logic: rx_logic and its modules, the gearbox included |
+| tb/ | the logic's Icarus benches, the lane's word bench and the logic bench around the model (logic_bench.cpp) |
+| model/ | the link model (C++), its tests, and the wrapper around the Verilated logic (model/logic/) |
+| tools/ | C++: measurements (lib), bench drivers and post programs (bin, the lane bench included), doctest tests (tests) |
 | signoff/ | the locked limits, the configuration, the pending list |
 | doc/ | datasheet, design review table, interfaces, notes of design failures, plots |
-| tests/ | cases written here, fixtures from elsewhere, planted faults (patches) |
+| tests/ | cases written here (the logic bench's cases, the typical block data) and planted faults (patches) |

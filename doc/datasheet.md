@@ -1,174 +1,953 @@
-# Luavel receiver slice: datasheet (release 1)
+# Luavel receiver slice: datasheet (release 2)
 
-A 2 Gb/s NRZ receiver slice on SKY130 at 1.8 V, from the pad to 8-bit words at 250 MHz and, through
-the RTL gearbox, 16-bit words at 125 MHz. Half-rate clocking from two bench phases at 1 GHz, a
-loop-unrolled first DFE tap, a signed 9-bit threshold DAC per slicer carrying its offset trim and its
-tap, and a CTLE with a 3-bit boost code and a calibration mode.
+Luavel is a 2 Gb/s NRZ receiver slice on SKY130 at 1.8 V. It takes the differential input at the
+pads through a termination and a CTLE to four StrongARM slicers clocked at half rate, and leaves as
+16-bit words at 125 MHz. It has a loop-unrolled first DFE tap, a signed 9-bit threshold DAC per
+slicer that carries the slicer's offset trim and its tap, and logic that calibrates the offsets,
+trains the thresholds and is configured by firmware through APB3 registers.
 
-**Where the figures come from.** Every figure below is from the transistor schematics (kit devices,
-junction areas, estimated wire loads); nothing is drawn or extracted yet. Unless a line says
-otherwise, a figure comes from the whole sign-off run `signoff run signoff/luavel.toml` on a clean
-clone of commit 4ac8995, at the locked corners tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and
-capacitors high) and ff (1.89 V, -40 C, low); the per-bench logs of that run are
-`build/signoff/luavel/spec/BENCH/CORNER/`. A short transistor run proves no low error rate: the lane
-compares 277 bits a corner, and ngspice's devices are silent in transient (no noise, no jitter).
+Release 2 adds the logic (rtl/) and the link model (model/), and every bench runs at the three
+locked corners. The analog blocks are transistor schematics with junction areas and estimated wire
+loads. Nothing is drawn or extracted yet. The drawn slicer quad is release 3, and the logic's
+OpenROAD flow and the C driver are release 4.
 
-## Status against the specification's binding rows
+Unless a line says otherwise, every figure comes from the whole sign-off run
+`signoff run signoff/luavel.toml` on commit d01aeec, at the locked corners tt (1.8 V, 27 C), ss
+(1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Its per-bench logs are
+in `build/signoff/luavel/spec/BENCH/CORNER/`. The source of each figure is named as schematic
+(transistor benches and lane) or model (the link model with the Verilated logic, on block data that
+the block benches make at the same corner). A short transistor run proves no low error rate. The
+lane compares 277 bits a corner and ngspice's devices are silent in transient (no noise, no jitter),
+and an error rate from the model is an estimate for the noise and jitter that it assumes.
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| PRBS7 errors through channel and pads (lane) | 0 | 0 of 277 | 0 of 277 | 0 of 277 | met on the schematic, release 1's hand-set codes; the row's final form (drawn quad extracted, codes from the logic on the model) is pending |
-| bits compared (lane) | >= 254 | 277 | 277 | 277 | met |
-| differential return loss, 50 MHz..1 GHz (rl) | >= 12 dB | 26.5 | 19.2 | 21.2 | met on the schematic |
-| residual offset after trim, worst of 4 slicers, 10 mismatch samples (offset) | <= 15 mV | 2.66 | 2.66 | 2.66 | met on the schematic |
-| offset before trim, worst of 4, 10 samples (offset, reported) | - | 18.6 | 18.9 | 18.0 | reported |
-| decision time at 20 mV past threshold, worst sign (slicer) | <= 440 ps at ss | - | 351 | - | met on the schematic; extracted layout pending (release 3) |
-| vertical opening at the selected slicer (lane) | >= 80 mVppd at ss | 478 | 520 | 374 | met on the schematic; extracted layout pending (release 3) |
-| CTLE peaking span at 1 GHz over its rising codes (ctle) | >= 6 dB, >= 4 codes at ss | 8.77, 8 | 7.03, 8 | 9.11, 8 | met on the schematic |
-| horizontal margin at an estimated 1e-12 (model) | >= 0.3 UI | | | | pending: the link model is release 2 |
-| model against lane, eye height and width | <= 20 % | | | | pending: the link model is release 2 |
-| energy per bit, block by block with clock buffers (lane, stretch) | <= 8 pJ/bit | 7.09 | 6.42 | 7.70 | met on the schematic |
-| offset calibration and tap training time (model, stretch) | <= 100,000 UI | | | | pending: logic and model are release 2 |
+## 1 The design
 
-## Operating conditions and interface
+The receiver is built from ten leaf cells in analog/ (one block a file), two levels above them
+(rx_slicer_bank, rx_lane) and the logic in rtl/. The data and clock paths are shown below.
 
-- Supply 1.8 V +-5 %, -40 to 125 C; one supply pin a block in the lane (vdd_pad, vdd_term, vdd_ctle,
-  vdd_clk, vdd_div, vdd_dac, vdd_slicer, vdd_demux), so power is counted block by block.
-- Input: differential, AC-coupled on the board (100 nF a side), 50 ohm a side to vcm = 0.62 vdd.
-- Clocks: two 1 GHz CMOS phases, CK0 and CK180, from the bench (clock recovery lies outside this
-  slice). Reference: 100 uA into each bias pin (ib_ctle, ib_dac0..3).
-- Codes (CMOS): cal, c[2:0] (CTLE boost), four 9-bit two's-complement threshold codes (s0 = A0+,
-  s1 = A0-, s2 = A1+, s3 = A1-), force controls f0en/f0val/f1en/f1val, rstb.
-- Output: rxd[7:0] and ck250; rxd[0] is the earliest bit received; rxd[2i] comes from the phase-180
-  demux and rxd[2i+1] from the phase-0 demux. The gearbox keeps the order: word[0] earliest.
+```
+ bench Tx: PRBS7, 800 mVppd, 50 ohm a side, 80 ps edges, 0 mVd before its first bit
+   |
+ luavel_channel: 100 nF AC caps, 0.33 m coupled stripline, 0.4 pF connector, 0.08 m (channel/)
+   |
+ rx_pad x2 (ESD diodes, bond pad)         bench CK0/CK180 1 GHz, 50 ohm     bench IREF 100 uA a block
+   |                                          |
+ rx_term (2 x 50 ohm res_high_po, vcm = 0.62 vdd, 4.3 pF)
+   |                                        rx_clkbuf -> ck0 ck0b ck180 ck180b
+ rx_ctle (degenerated pair, c[2:0] MIM boost, cal steering)   |
+   |                                        rx_div2 -> rx_div2 -> ck500, ck250, rx_ldgen -> ld
+ rx_slicer_bank
+   rx_slicer_quad: A0+ A0- on ck0, A1+ A1- on ck180, SR latches, two select latches, force inputs
+   4 x rx_thdac: signed 9-bit, scale from a replica of the CTLE load
+   |
+ d0 -> rx_demux4,  d180 -> rx_retime -> rx_demux4   (both on ck0, one ld)
+   |
+ rxd[7:0] @ 250 MHz + ck250
+   |
+ rx_logic (rtl/): rx_gearbox -> word[15:0] @ 125 MHz, rx_prbs7_chk, rx_offset_cal, rx_lms,
+   |              rx_vote, rx_seq, rx_regs (APB3)
+   +--> cal, c[2:0], four 9-bit codes, force pins back to rx_lane
+```
 
-### Power-up: wait before lock
+The "+" slicer of a phase decides against +h1 and is selected when the previous bit was 1, and the
+"-" slicer against -h1. The select latch of each phase passes one of its two slicers on the other
+phase's selected decision, which closes the unrolled loop within 1 UI. Each DAC code is the sum of
+the slicer's trim and its trained threshold, formed in the logic. The CTLE has a calibration mode
+that steers its tail currents into a dummy pair, so that its output carries no signal while the
+offsets are trimmed with the far end sending. Clock recovery lies outside this slice.
 
-The board's AC caps charge through the termination's vcm divider (about 4.3 kohm Thevenin) from
-0 V: the pads' common mode has a time constant of 869 / 1014 / 742 us and comes within 1 mV of its
-final value after 6.10 / 7.06 / 5.24 ms at tt / ss / ff (bench cmstart). The driver waits 8 ms
-after power-up, or after a common-mode step at the far end, before it asks for lock (the row
-cm_settle holds the design to that wait). The driver is release 4.
+## 2 Operating conditions and interface
 
-## The lane (bench lane)
+The conditions below hold for every figure in this datasheet.
 
-Bench transmitter: PRBS7 (x^7 + x^6 + 1), 800 mVppd into 100 ohm, 50 ohm a side, 80 ps edges, at
-0 mVd until its first bit (the AC caps start uncharged); the project's channel (below); 1 GHz clocks
-through 50 ohm with 50 ps edges. Codes for release 1 were set by hand from pulse runs of the lane at
-tt (`build/bin/lane --pulse --ctle N`, N = 0..7): CTLE code 7, where the cursor less the rest of the
-pulse's tail is largest; there h1 is within one DAC step of zero, so the "+" slicers' thresholds are
-code -1 and the "-" slicers' +1; trims 0. The same codes run at every corner.
-The eye height is the CTLE output (the slicer input) at each clock edge at the quad, less the
-selected slicer's threshold taken as its code times the DAC's design step of 2.5 mV; the DAC's
-measured step (2.06 to 2.93 mV over the corners) puts the real thresholds within 0.44 mV of that
-at codes of +-1.
+| parameter | value |
+|---|---|
+| supply | 1.8 V +-5 %, one supply pin a block in the lane (vdd_pad, vdd_term, vdd_ctle, vdd_clk, vdd_div, vdd_dac, vdd_slicer, vdd_demux) |
+| temperature | -40 to 125 C |
+| input | differential, AC-coupled on the board (100 nF a side), 50 ohm a side to vcm = 0.62 vdd |
+| clocks | CK0 and CK180, two 1 GHz CMOS phases |
+| reference | 100 uA into each bias pin (ib_ctle, ib_dac0 to ib_dac3) |
+| logic clock | clk125 = ck250 / 2, made inside rx_logic |
+
+The pins of rx_lane are listed in the next table. Digital pins are CMOS 0/vdd. The ports of rx_logic
+and their registers are in section 7, and doc/interfaces.md gives the order of every port.
+
+| pin | dir | function |
+|---|---|---|
+| padp, padn | in | receiver input from the board |
+| ck0_in, ck180_in | in | 1 GHz clock phases |
+| rstb | in | reset of the dividers, the load generator and the demuxes, active low |
+| cal | in | CTLE calibration mode (from rx_logic ctle_cal) |
+| c2 c1 c0 | in | CTLE boost code |
+| s0code8..s0code0 .. s3code8..s3code0 | in | threshold codes of A0+, A0-, A1+, A1-, two's complement |
+| f0en f0val f1en f1val | in | force phase N's select latch to its "+" (fNval = 1) or "-" slicer |
+| ib_ctle, ib_dac0..ib_dac3 | in | 100 uA references |
+| rxd7..rxd0 | out | 8-bit word at 250 MHz, rxd0 the earliest bit |
+| ck250 | out | 250 MHz, rising mid-way through the word's stable 4 ns |
+
+In rxd, even bits come from the phase-180 demux and odd bits from the phase-0 demux. The gearbox
+keeps the order, so word[0] is the earliest bit of a word.
+
+### 2.1 Power-up wait
+
+The board's AC caps charge from 0 V through the termination's vcm divider. The pads' common mode
+settles with a time constant of 869 / 1014 / 742 us and comes within 1 mV of its final value after
+6.10 / 7.06 / 5.24 ms at tt / ss / ff (bench cmstart, schematic). The driver must wait 8 ms after
+power-up, or after a common-mode step at the far end, before it starts the sequence (row cm_settle
+holds the design to that wait). The driver is release 4.
+
+## 3 Results against the specification
+
+The next table holds each row of the specification with its limit and its figure at each corner. A
+blank cell is a corner at which the row is not judged and no bench of the run makes the figure.
+
+| row (bench) | limit | tt | ss | ff | source | status |
+|---|---|---|---|---|---|---|
+| PRBS7 errors / bits compared through channel and pads (lane) | 0 / >= 254 | 0 / 277 | 0 / 277 | 0 / 277 | schematic, codes from the logic on the model | met on the schematic, extracted quad pending (release 3) |
+| vertical opening at the selected slicer (lane) | >= 80 mVppd at ss | 417 | 509 | 364 | schematic | met on the schematic, extracted quad pending (release 3) |
+| eye height, model against lane (lane) | <= 20 % | 1.4 | 5.2 | 13.0 | model and schematic | met |
+| eye width, model against lane (lane) | <= 20 % | 1.6 | 1.7 | 1.4 | model and schematic | met |
+| energy per bit, block by block with clock buffers (lane, stretch) | <= 8 pJ/bit | 7.08 | 6.41 | 7.70 | schematic | met (stretch) |
+| differential return loss, 50 MHz to 1 GHz (rl) | >= 12 dB | 26.5 | 19.2 | 21.2 | schematic | met |
+| residual offset after trim, worst of 4 slicers, 10 mismatch samples (offset) | <= 15 mV | 12.31 | 12.54 | 10.16 | schematic | met |
+| offset before trim, worst of 4, 10 samples (offset) | reported | 14.9 | 17.4 | 17.0 | schematic | reported |
+| decision time, 20 mV past threshold, worst sign (slicer) | <= 440 ps at ss | 266 * | 407 | | schematic | met on the schematic, extracted quad pending (release 3) |
+| CTLE peaking span at 1 GHz / codes in it (ctle) | >= 6 dB / >= 4 at ss | 8.77 / 8 | 7.03 / 8 | 9.11 / 8 | schematic | met |
+| horizontal margin at an estimated 1e-12, Rj 0.01 UI rms, DCD 0.02 UI (model) | >= 0.3 UI | 0.780 | 0.792 | 0.766 | model | met (estimate) |
+| offset calibration and tap training from reset to done (model, stretch) | <= 100,000 UI | 56,032 | 56,032 | 56,640 | model | met (stretch) |
+| failed / run cases of the logic bench and its reset test (logic) | 0 / >= 3 | 0 / 11 | | | model (Verilated logic), Icarus | met, 1 listed miss (section 7.6) |
+| setup slack, hold slack, route violations of the logic (flow) | >= 0 ns, >= 0 ns, 0 | | | | | not built (release 4) |
+
+\* The row decision_time is judged at ss only, so the sign-off run makes no tt slicer figure. The tt
+figure comes from `signoff sim signoff/luavel.toml slicer --corner ss,tt` (note
+slicerbench-input-cm). At ff the slicer bench stops on a wrong decision and gives no figure (section
+6.4).
+
+The design review's cases are held by the project's own rows, which are given with their blocks in
+sections 4, 6 and 9. Of these, pad_cap_high at ss and pad_cap_low at ff are missed (section 6.1).
+The run ended `SIGNOFF FAIL`. Every row that failed stands on signoff/pending (the flow's three rows
+and the pad capacitance), but the planted fault dac_output_legs_half_length was not caught, and it
+is not on that list. With the DAC's output legs at half length, the block benches' gain staircase
+found no trip at tt and ff, so the model bench stopped there with no figure, and at ss the row
+model_levels_in_range read 166 codes against its limit of 200. The other two planted faults were
+caught (ctle_code_bits_swapped by ctle_codes, checker_lock_without_transitions by logic_failures).
+
+## 4 The lane (bench lane)
+
+The lane bench (build/bin/lane, from tools/bin/lane.cpp) runs the whole transistor receiver on the
+codes that the logic finds on the model at the same corner. At each corner it does the following:
+
+1. It runs the block benches for the model at the corner (section 8.6) and builds the model's symbol
+   responses from the channel and the CTLE's ac at that corner.
+2. It brings the Verilated logic up on the model at each CTLE code (offset calibration, lock,
+   training) and keeps the code whose trained eye has the widest horizontal margin (section 9).
+3. It brings the logic up once more at that code, runs 1e6 UI of PRBS7 through it and reads the four
+   slicer codes from its lane pins in data mode.
+4. It writes the corner's lane deck with those codes on the code pins, cal at 0 and no forcing, and
+   runs it in ngspice.
+5. It compares the received bits with those sent and passes the words through the logic's PRBS7
+   checker in Icarus (row lane_checker_agree).
+
+The transmitter sends PRBS7 (x^7 + x^6 + 1, seed 0x7F) at 800 mVppd into 100 ohm with 80 ps edges
+and sits at 0 mVd until its first bit, because the AC caps start uncharged (design review R3). The
+clock phases arrive through 50 ohm with 50 ps edges. The bits are placed so that each clock edge at
+the quad (the bench edge plus the clock delay that the block benches measure) falls at the model's
+sampling instant after the start of its bit at the transmitter. The first 40 bits are left to
+settle, and the compared bits, at least two PRBS7 periods, follow.
+
+The eye height is taken at each clock edge at the quad as the CTLE output (the slicer input) less
+the selected slicer's threshold, worst 1 less worst 0. The threshold is the slicer's code times the
+block benches' lsb_mv, which is the DAC's step times the slicer's measured threshold gain. The eye
+width is the span around the sampling instant in which every compared bit stays on its side of its
+selected threshold, each crossing interpolated on a 1/32 UI grid. The model's eye is taken on the
+same bits and sampling instant with neither noise nor jitter (design review R5). At ff the model's
+eye is markedly taller than the lane's (section 3), and the cause has not been traced.
+
+The lane's codes and its eye at each corner are given in the next table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| errors / bits compared | 0 / 277 | 0 / 277 | 0 / 277 |
-| eye height at the selected slicer (mVppd) | 478 | 520 | 374 |
-| mean pad differential over the compared bits (mVd) | 2.06 | 2.33 | 1.81 |
-| power: CTLE / clock buffer / slicers / DACs (mW) | 5.19 / 4.71 / 2.30 / 1.16 | 4.46 / 4.39 / 2.14 / 1.10 | 5.65 / 5.12 / 2.48 / 1.22 |
-| power: dividers and ld / demuxes and retiming / termination (mW) | 0.28 / 0.36 / 0.18 | 0.26 / 0.36 / 0.14 | 0.30 / 0.39 / 0.23 |
-| total power (mW) / energy (pJ/bit) | 14.18 / 7.09 | 12.84 / 6.42 | 15.39 / 7.70 |
+| CTLE code | 4 | 4 | 6 |
+| slicer codes A0+ A0- A1+ A1- | 0 1 0 0 | 8 -9 11 -8 | -3 3 -1 3 |
+| sampling instant after a bit's start (ps) | 3250.0 | 3265.6 | 3234.4 |
+| eye width at the selected slicer (UI) | 0.923 | 0.934 | 0.917 |
+| model on the same bits, height (mV) / width (UI) | 423 / 0.938 | 483 / 0.949 | 411 / 0.930 |
+| mean pad differential over the compared bits (mVd, rows pad_baseline_low/high, within +-10) | 2.06 | 2.33 | 1.81 |
+| logic's checker on the lane's words: errors / bits (row lane_checker_agree) | 0 / 256 | 0 / 256 | 0 / 256 |
 
-Eye at tt: doc/plots/eye_tt.png, drawn by `build/bin/lane --plot` (the plot line of `make lane-tt`)
-from the run `signoff sim signoff/luavel.toml lane --corner tt` on the sources of commit 4ac8995
-(0 errors in 277 bits, eye 478 mV: the same figures as the sign-off run).
+The power of each block is read from its own supply over the compared bits. The next table gives it
+block by block, with the clock buffers counted.
 
-## Channel (channel/, generated by tools/bin/chgen.cpp)
+| block (mW) | tt | ss | ff |
+|---|---|---|---|
+| rx_ctle | 5.19 | 4.45 | 5.65 |
+| rx_clkbuf | 4.70 | 4.38 | 5.13 |
+| rx_slicer_quad | 2.29 | 2.14 | 2.48 |
+| 4 x rx_thdac | 1.16 | 1.10 | 1.22 |
+| rx_div2 x2 and rx_ldgen | 0.28 | 0.26 | 0.30 |
+| rx_demux4 x2 and rx_retime | 0.36 | 0.36 | 0.39 |
+| rx_term | 0.18 | 0.14 | 0.23 |
+| total | 14.16 | 12.82 | 15.41 |
 
-Coupled differential stripline as an RLGC ladder (skin and dielectric loss) behind lossless delay
-sections, 0.33 m, then a 0.4 pF-a-side connector and 0.08 m to the pads, the board's 100 nF caps at
-the transmitter: 14.0 dB differential loss at 1 GHz (model), 14.01 dB (ladder); the ladder's pulse
-lies within 0.45 % of the peak of the RLGC(f) model's pulse at every UI from -2 to +14 (`make channel`,
-which runs `build/bin/chgen check`, on commit 6cc16a7, unchanged since; the channel has no process
-corner). Pulse at the pad as a share of
-the launch: cursor 0.383, h1 0.153, h2 0.076, h3 0.047; the connector's re-reflection is about
-0.05 % at 1.98 UI (model), well below the plan's 5 % estimate. Loss plot: doc/plots/channel_loss.png.
+The pads draw no measurable power. The lane is costly to simulate, and at tt ngspice spent 899 s of
+analysis on 7,716 equations and 13,327 time points (about 2.6 CPU s a bit against the plan's 1,
+pending budget:lane:cost).
 
-## Blocks
+Figure 4.1 (doc/plots/eye_tt.png) is the eye at the selected slicer at tt. The plot in the tree is
+still that of release 1: it was drawn by `build/bin/lane --plot` from
+`signoff sim signoff/luavel.toml lane --corner tt` on the sources of commit 4ac8995, with release
+1's hand-set codes, and its eye is 478 mV. `make lane-tt` redraws it on the logic's codes.
 
-### rx_pad, rx_term (bench rl)
+![eye at the selected slicer, tt](plots/eye_tt.png)
+
+## 5 Channel (channel/, generated by tools/bin/chgen.cpp)
+
+The channel is the project's own model, and no compliance with a standard is claimed. It is a
+coupled differential stripline as an RLGC ladder (skin and dielectric loss) behind lossless delay
+sections, 0.33 m long, then a 0.4 pF-a-side connector and 0.08 m to the pads, with the board's
+100 nF caps at the transmitter. Its differential loss at 1 GHz is 14.0 dB in the RLGC(f) model and
+14.01 dB in the ladder. The ladder's pulse lies within 0.45 % of the peak of the model's pulse at
+every UI from -2 to +14. The pulse at the pad, as a share of the launch, has a cursor of 0.383, h1
+of 0.153, h2 of 0.076 and h3 of 0.047. The connector's re-reflection is about 0.05 % at 1.98 UI,
+well below the plan's 5 % estimate. These figures come from `make channel` (which runs
+`build/bin/chgen check`) on commit 6cc16a7. The channel is unchanged since and has no process
+corner. Figure 5.1 (doc/plots/channel_loss.png) is drawn by the same target.
+
+![channel loss](plots/channel_loss.png)
+
+## 6 Blocks
+
+The row figures of section 3 are not repeated here.
+
+### 6.1 rx_pad and rx_term (benches rl, pad)
+
+rx_pad is a bond pad with the kit's ESD diodes to both rails, sized for the specification's 200 fF.
+rx_term is 50 ohm a side as four res_high_po legs, with vcm = 13/21 vdd from a res_high_po divider
+and 4.3 pF of MIM on vcm. Their figures are given in the next table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| return loss, worst 50 MHz..1 GHz, at 1 GHz (dB) | 26.51 | 19.22 | 21.23 |
+| return loss at 1 GHz (dB) | 26.51 | 19.22 | 21.23 |
 | pad common mode (V) | 1.114 | 1.059 | 1.170 |
+| pad capacitance at 1 GHz and 0.9 V (fF, rows pad_cap_low/high, 180 to 220) | 201.0 | 222.7 | 178.7 |
+| pad capacitance at 0.62 vdd (fF) | 200.5 | 222.4 | 178.3 |
 
-rx_pad: bond pad and the kit's ESD diodes to both rails, sized for the specification's 200 fF. No
-bench in the tree measures the pad's capacitance yet; a scratch ac run at tt during design (not
-kept) gave 201 fF at 0.9 V, and the measurement stands on the pending list. rx_term: 50 ohm a
-side as four res_high_po legs, vcm = 13/21 vdd from a res_high_po divider, 4.3 pF MIM on vcm.
+The pad capacitance is missed at ss and ff. The ESD diodes are 141 of the 201 fF at tt, and their
+junction capacitance follows the kit's corners and the temperature by about 15 %, while the bond pad
+and strap (60 fF) do not move (note pad-cap-corners). No sizing of the diodes alone meets +-10 % at
+both ends. Smaller diodes with more fixed capacitance, or a stated spread that the model carries,
+remain open.
 
-### rx_ctle (bench ctle)
+### 6.2 rx_ctle (bench ctle)
 
-Source-degenerated NMOS pair with split tails, res_high_po loads, binary MIM boost through NMOS
-switches (c[2:0]), cross-coupled neutralisers; cal steers the tail currents into a dummy pair whose
-drains split between the loads (design review R2).
+The CTLE is a source-degenerated NMOS pair with split tails and res_high_po loads. Its boost is a
+binary MIM capacitance switched by c[2:0] through NMOS switches, and cross-coupled neutralisers
+cancel the input pair's gate-drain coupling. In cal the tail currents are steered into a dummy pair
+whose drains split between the loads (design review R2). The peaking at 1 GHz over DC for each code
+is given in the next table.
+
+| code | tt (dB) | ss (dB) | ff (dB) |
+|---|---|---|---|
+| 0 | 1.51 | 1.23 | 1.01 |
+| 1 | 4.82 | 4.05 | 3.89 |
+| 2 | 6.80 | 5.62 | 5.98 |
+| 3 | 8.06 | 6.58 | 7.41 |
+| 4 | 8.91 | 7.22 | 8.42 |
+| 5 | 9.51 | 7.67 | 9.15 |
+| 6 | 9.95 | 8.00 | 9.70 |
+| 7 | 10.29 | 8.26 | 10.11 |
+
+Its other figures are given in the next table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| peaking at 1 GHz over DC, codes 0..7 (dB) | 1.51 4.82 6.80 8.06 8.91 9.51 9.95 10.29 | 1.23 4.05 5.62 6.58 7.22 7.67 8.00 8.26 | 1.01 3.89 5.98 7.41 8.42 9.15 9.70 10.11 |
-| DC gain, every code (dB) | -1.74 | +0.06 | -2.52 |
+| DC gain, every code (dB) | -1.74 | 0.06 | -2.52 |
 | second pole (GHz) | 2.19 | 1.79 | 2.69 |
-| output common mode (V) | 1.204 | 1.067 | 1.374 |
+| output impedance (ohm) | 527 | 633 | 430 |
+| output common mode, normal / cal (V) | 1.204 / 1.219 | 1.067 / 1.046 | 1.374 / 1.392 |
 | supply current (mA) | 2.79 | 2.52 | 2.89 |
-| cal: output with about 800 mVppd PRBS7 in (mVppd) / rejection (dB) | 0.52 / 63.7 | 0.23 / 71.7 | 0.41 / 65.1 |
-| gain compression at 600 / 649 / 549 mVppd in (dB) | -0.05 | 0.16 | 0.02 |
+| cal: output (mVppd, row ctle_cal, at most 1) / rejection (dB) | 0.52 / 63.7 | 0.23 / 71.7 | 0.41 / 65.1 |
+| cal: PRBS7 at the input (mVppd) | 799 | 866 | 732 |
+| gain compression at the input given (dB / mVppd) | -0.05 / 599 | 0.16 / 649 | 0.02 / 549 |
 
-### rx_thdac (bench dac)
+The second pole, the code-7 peaking at ss and the output common mode at ff miss the plan's budgets
+(section 11). The ctle and rl benches load the CTLE with 150 fF a side, and the final quad's input
+load has not been measured again (pending find:ctle:slicer_load).
 
-Signed 9-bit current-steering DAC: unit sinks of IREF/1024 steered into a replica of the CTLE's load
-(res_high_po, the same mirror), so its step follows the CTLE's swing over corners and temperature
-(design review R1, R8); two MSBs as three 128-unit thermometer cells, seven binary cells; 78 FETs.
+### 6.3 rx_thdac (bench dac)
+
+The DAC steers unit sinks of IREF/1024 into a replica of the CTLE's load (res_high_po, the same
+mirror), so that its step follows the CTLE's swing over corners and temperature (design review R1,
+R8). The two MSBs are three 128-unit thermometer cells and the seven LSBs are binary cells, 78 FETs
+in all. Its figures are given in the next table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| step (mV; the slicer's threshold gain of 0.98 refers it to the input) | 2.462 | 2.932 | 2.064 |
-| range, code +255 / -256 (mV) | +627.8 / -630.3 | +747.7 / -750.7 | +526.3 / -528.4 |
+| step (mV, rows dac_lsb_low/high, 2.0 to 3.0) | 2.462 | 2.932 | 2.064 |
+| output at code +255 / -256 (mV, rows dac_range_pos/neg, beyond +-400) | 627.8 / -630.3 | 747.7 / -750.7 | 526.3 / -528.4 |
 | DNL / INL (LSB) | 0.069 / 0.069 | 0.057 / 0.087 | 0.084 / 0.078 |
-| monotonic | yes | yes | yes |
+| monotonic (row dac_monotonic) | 1 | 1 | 1 |
 | output common mode (V) | 1.203 | 1.000 | 1.389 |
-| power (uW, with its 100 uA reference) | 290 | 274 | 305 |
+| power with its 100 uA reference (uW) | 290 | 274 | 305 |
 | settling after a full-scale step (ns) | 27.5 | 39.1 | 21.7 |
 
-### rx_slicer_quad (benches slicer, offset)
+The DAC's output common mode copies the CTLE's and falls below the 1.05 V floor of the window at ss
+(pending budget:dac:cm_ss).
 
-Four StrongARM slicers with aux threshold pairs (equal to the main pairs) and kickback dummies, SR
-latches, two select latches (transparent while their own clock is high) closing the unrolled loop,
-force inputs.
+### 6.4 rx_slicer_quad (benches slicer, offset, dfe)
+
+The quad holds four StrongARM slicers with aux threshold pairs (equal to the main pairs) and
+kickback dummies, SR latches, two select latches transparent while their own clock is high, and the
+force inputs. The slicer bench drives the quad from a source at the CTLE's output common mode and
+takes its thresholds from the bank's four rx_thdac. Its figures are given in the next table.
+
+| figure | tt * | ss |
+|---|---|---|
+| decision time, positive / negative case (ps) | 266.1 / 258.7 | 406.9 / 394.9 |
+| select latch contamination delay (ps) | 143.3 | 221.1 |
+| kickback at the input (mVd) | 16.0 | 12.0 |
+| threshold gain, phase 0 / phase 180 | 1.127 / 1.118 | 0.885 / 0.895 |
+
+\* From the run named under the table of section 3. At ff the bench stops on a wrong decision: a
+case 20 mV beyond the "-" slicer's DAC output is decided on the wrong side. A threshold gain above 1
+at ff is the likely cause, which no run has checked (pending find:slicer:ff_cases). The kickback
+misses the plan's 10 mVd (budget:slicer:kickback).
+
+The offset bench drives the quad from rx_ctle in cal and rx_term, takes its thresholds from
+rx_thdac, and searches each trim as rx_offset_cal does, over 10 mismatch samples a corner. The
+residual is set by the CTLE's own offset in cal, which the trim takes for zero. At ss every slicer
+of a sample trips between 2.3 mV below and 0.4 mV above that sample's CTLE output in cal (note
+offset-ctle-cal-offset). The worst CTLE output in cal over the samples is 12.2 / 11.9 / 11.6 mV at
+tt / ss / ff. Training absorbs that offset, because each threshold is set from its own slicer's
+decisions.
+
+The dfe bench drives the slicer bank at 2 Gb/s with a PRBS7 pattern of 60 mV cursor and 100 mV h1,
+which no threshold at 0 can resolve (design review L1). With the thresholds at +-h1 from rx_thdac
+the tap must give no error, and with both codes at 0 there must be errors. Its results are given in
+the next table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| decision time, 20 mV past threshold, worst sign (ps) | 279.9 * | 351.1 | 210.9 * |
-| select latch contamination delay (ps) | 143.5 * | 211.6 | 105.5 * |
-| kickback at the input (mVd; budget 10, pending) | 16.1 * | 12.8 | 18.5 * |
-| threshold gain of the aux pair | 0.980 * | 0.985 | 0.965 * |
-| raw offset, worst of 4, 10 mismatch samples (mV) | 18.6 | 18.9 | 18.0 |
-| residual after trim, worst of 4, 10 samples (mV) | 2.66 | 2.66 | 2.66 |
+| errors / decisions with the tap (rows dfe_errors, dfe_bits) | 0 / 204 | 0 / 204 | 0 / 204 |
+| errors / decisions without it (row dfe_notap_errors) | 25 / 52 | 25 / 52 | 25 / 52 |
+| tap code (DAC step in mV) | 41 (2.462) | 34 (2.933) | 48 (2.064) |
 
-\* The row decision_time is judged at ss only, so the sign-off run makes no tt or ff slicer figure;
-these come from `signoff sim signoff/luavel.toml slicer --corner tt` (and `--corner ff`) on commit
-f25c25a, whose slicer, its bench and its post program are those of 4ac8995.
-
-### rx_clkbuf, rx_div2, rx_ldgen, rx_retime, rx_demux4 (benches clkbuf, demux)
+The block benches that feed the model (section 8.6) find each slicer's trips by slow staircases up
+and down at code 0 and at code +16. The quad shows a few millivolts of hysteresis: a slicer whose
+last decision was 0 needs more input to decide 1 (note blocks-slicer-hysteresis, pending
+find:slicer:hysteresis). The threshold gain on the DAC's own output network, and the step that it
+gives at the slicer input, are given in the next table (schematic, the model bench's block data).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| clock edge, worst of four outputs (ps) | 48.1 | 59.1 | 37.4 |
-| duty error / 0/180 skew (ps) | 0.98 / 0.05 | 3.08 / 0.09 | 3.08 / 0.10 |
+| threshold step at the slicer input, lsb_mv (mV) | 2.759 | 2.563 | 2.408 |
+| largest slicer offset at code 0 (mV) | 0.33 | 0.57 | 0.06 |
+| decision time, forced slicers, 20 mV past 0 (ps) | 252 | 353 | 177 |
+
+The slicer's input-referred noise is not simulated, because ngspice has no transient noise and the
+clocked comparator has no .noise set-up yet. The model takes 0.55 mV rms, a gm estimate (pending
+budget:slicer:noise).
+
+### 6.5 Clocks and demux (benches clkbuf, demux)
+
+rx_clkbuf buffers the two 1 GHz phases into ck0, ck0b, ck180 and ck180b, with cross-coupled
+inverters for 0/180 alignment. Two rx_div2 make 500 and 250 MHz, and rx_ldgen makes the load enable
+ld. d180 is retimed into the ck0 domain by rx_retime, a latch open while ck0 is high, so that both
+rx_demux4 shift on ck0 and load all eight outputs on one ck0 edge (design review R4, S1). Their
+figures are given in the next table.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| clock delay, input to quad (ps) | 202 | 253 | 155 |
+| slowest 20-80 % edge of the four outputs (ps, row clk_edge, at most 60) | 48.1 | 59.1 | 37.4 |
+| duty error / 0-180 skew (ps, rows clk_duty, clk_skew, at most 10) | 0.98 / 0.05 | 3.08 / 0.09 | 3.08 / 0.10 |
 | clock buffer power (mW) | 5.03 | 4.67 | 5.44 |
-| dividers from reset at 1.4 GHz: ratios | 1.995, 4 | 1.994, 4 | 1.995, 4 |
-| demux: least setup / hold of every capture, D = 440 and 200 ps (ps) | 493 / 108 | 337 / 150 | 552 / 78 |
-| demux: errors / bits | 0 / 64 | 0 / 64 | 0 / 64 |
+| dividers from reset with 1.4 GHz in, ratios (rows div1/div2_ratio) | 1.995, 4 | 1.994, 4 | 1.995, 4 |
+| demux: least setup / hold of every capture, D = 440 and 200 ps (ps, rows demux_setup/hold, at least 50) | 493 / 108 | 337 / 150 | 552 / 78 |
+| demux: errors / bits (rows demux_errors, demux_bits) | 0 / 64 | 0 / 64 | 0 / 64 |
 
-## What is not met or not built (signoff/pending)
+The clock buffer's power misses the plan's 3 mW share, because 60 ps edges at ss into the quad's
+measured 110 fF a phase need wide PMOS (budget:clkbuf:power).
 
-The model (release 2), the logic beyond the gearbox (release 2), the drawn slicer quad (release 3),
-the flow and the driver (release 4) are not built, and their rows stand open. The plan's budgets that
-are missed, each with its best figure, are listed in signoff/pending: the CTLE's second pole, its
-code-7 peaking at ss and its output common mode at ff; the clock buffer's power; the slicers'
-kickback; the slicers' noise (not measured). The temperature step after which the driver retrains is
-not stated yet: it comes from the model's run trained at one end of the range and run at the other
-(design review R8, release 2).
+## 7 The logic (rtl/)
+
+The logic takes the slicers' decisions as 16-bit words, finds each slicer's offset trim, locks a
+PRBS7 checker to the incoming data, trains the four data levels of each phase and then runs the lane
+with thresholds at the level midpoints while it counts checker errors. Firmware reaches it through
+an APB3 register port. Everything runs on clk125 except the gearbox, which makes clk125 from ck250
+with its flop `ph`. The gearbox's word changes on the falling clk125 edge and is registered on the
+rising edge before any other use, so that every path inside has a whole 8 ns period.
+
+In a word, odd bits are phase-0 decisions and even bits phase-180 decisions, and the bit before bit
+k is bit k-1 (bit 15 of the previous word for bit 0). The modules, one a file, are listed in the
+next table.
+
+| module | function |
+|---|---|
+| rx_logic | top: gearbox, word register, codes and lane pins |
+| rx_gearbox | 8:16 stage and clk125 |
+| rx_regs | APB3 register file |
+| rx_seq | state machine with time-outs and failure cause |
+| rx_prbs7_chk | self-seeding PRBS7 checker, free-running reference, error and bit counts |
+| rx_vote | majority of 2^n selected decisions of one phase, shared by the two engines below |
+| rx_offset_cal | bisection of one phase's two trims |
+| rx_lms | sign-sign LMS of one phase's four levels |
+
+### 7.1 Ports
+
+The ports of rx_logic are given in the next table.
+
+| port | dir | width | function |
+|---|---|---|---|
+| ck250 | in | 1 | 250 MHz from rx_lane, rising mid-way through each byte |
+| rst_n | in | 1 | asynchronous reset, active low |
+| rxd | in | 8 | decisions, rxd[0] earliest |
+| clk125 | out | 1 | ck250 / 2, the clock of the APB port |
+| psel, penable, pwrite | in | 1 | APB3 control |
+| paddr | in | 8 | byte address, word aligned |
+| pwdata | in | 32 | write data |
+| prdata | out | 32 | read data, 0 outside a read |
+| pready | out | 1 | always 1 |
+| pslverr | out | 1 | 1 for an unmapped or unaligned address |
+| ctle_cal | out | 1 | rx_lane cal |
+| ctle_code | out | 3 | rx_lane c2 c1 c0 |
+| th0_code .. th3_code | out | 9 | rx_lane s0code .. s3code, two's complement |
+| f0en, f0val, f1en, f1val | out | 1 | rx_lane force pins |
+| word | out | 16 | the gearbox's word |
+
+Every output to the lane is a flop output. Note that a simulation must give rst_n a falling edge
+(start it high or unknown), because clk125 does not run during reset and the clk125 flops reset on
+that edge (note logic-reset-edge).
+
+### 7.2 Registers
+
+The register map is given in the next table. Registers are 32 bits wide on clk125. Unlisted bits
+read 0 and ignore writes, and an unmapped or unaligned address answers with pslverr and reads 0.
+
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | CTRL | rw | 0 | [0] start (a write of 1 runs the sequence from its reset state, reads 0), [1] trim_ovr, [2] th_ovr, [3] force_ovr, [4] cal_ovr |
+| 0x04 | STATUS | ro | 0 | [2:0] state, [3] done, [4] failed, [11:8] cause, [12] locked, [13] clip, [19:16] slicers whose trim ended at a range end |
+| 0x08 | CTLE | rw | 4 | [2:0] CTLE code |
+| 0x0C | MARGIN | rw | 0 | [8:0] signed offset added to all four codes in data mode |
+| 0x10..0x1C | TRIM0..TRIM3 | rw | 0 | [8:0] signed trim, reads the trim in use, a write is used while trim_ovr is set |
+| 0x20..0x2C | TH0..TH3 | rw | 0 | [8:0] signed threshold, reads the threshold in use, a write is used while th_ovr is set |
+| 0x30..0x3C | LEVEL0..LEVEL3 | ro | 0 | [8:0] first level, [24:16] second level |
+| 0x40 | ERRORS | ro, a write clears | 0 | saturating checker error count in data mode |
+| 0x44 | BITS | ro, a write clears | 0 | saturating checked-bit count in data mode |
+| 0x48 | CAL_TIMEOUT | rw | 0x004000 | [23:0] clk125 cycles |
+| 0x4C | LOCK_TIMEOUT | rw | 0x004000 | [23:0] clk125 cycles |
+| 0x50 | TRAIN_TIMEOUT | rw | 0x040000 | [23:0] clk125 cycles |
+| 0x54 | LMS | rw | 0x0416A33F | [3:0] coarse step, [7:4] fine step, [11:8] log2 matches an update, [15:12] hold-off in clk125 cycles, [23:16] coarse updates, [31:24] log2 averaged fine updates (7 and above mean 128) |
+| 0x58 | CAL | rw | 8 | [3:0] log2 decisions a vote |
+| 0x5C | FORCE | rw | 0 | [0] f0en, [1] f0val, [2] f1en, [3] f1val, [4] cal |
+| 0x60 | ID | ro | 0x4C560002 | |
+
+The first level of slicer 0 (A0+) is that of the pattern (previous, current) = (1,1) and its second
+that of (1,0). Slicer 1 (A0-) holds (0,1) and (0,0), and slicers 2 and 3 likewise for phase 180. A
+write to ERRORS or BITS clears both counters, and so does a start. A start also clears the trims,
+levels, cause, range-end marks and clip, but no configuration register.
+
+The override bits act at once on the lane pins. With trim_ovr set at start the sequence skips offset
+calibration, and with th_ovr set it skips training. The force_ovr bit drives the four force pins
+from FORCE[3:0], and cal_ovr drives ctle_cal from FORCE[4], in every state.
+
+### 7.3 Sequence
+
+A start leads through the states of the next table. A time-out counts clk125 cycles from the entry
+of its state, and its limit is read on that entry.
+
+| state | code | lane pins | ends |
+|---|---|---|---|
+| idle | 0 | no forcing, codes = trim + threshold + margin | on start |
+| offset cal | 1 | ctle_cal = 1, both phases forced, codes = trims | all four trims found |
+| lock | 2 | no forcing, codes = trims | checker locked |
+| train | 3 | both phases forced, the trained slicer at trim + level | all eight levels trained |
+| data | 4 | no forcing, codes = trim + threshold + margin | on start |
+| failed | 7 | as in idle | on start |
+
+Offset calibration runs both phases at once, the "+" slicer of each first. Each trim is found by
+bisection over -64..63: steps of 32 down to 1 from 0, then a final compare that lowers the result by
+one when the decision is 0. Every compare drops 8 words while the DAC settles, then takes the
+majority of 2^CAL decisions of its phase (a tie reads 0). A decision of 1 raises the trim. A trim
+that ends at -64 or 63 marks its slicer in STATUS[19:16]. All four slicers are calibrated before the
+sequence fails on a mark, so that firmware sees each slicer at the range end.
+
+The checker predicts every bit from the received bits 7 and 6 places before it. It locks after 32
+correct predictions in a row when the last 7 bits are not all zero and the 32-bit window holds at
+least 8 transitions. The first three words of the lock state are not looked at, because they were
+decided before it (note logic-transitions-before-lock). At lock its reference takes the last 7
+received bits and then runs free. It never re-seeds, because training forces slicers and their
+decisions are not data. A single wrong bit in data mode counts as one error.
+
+Training runs each phase on its own. In turn, the "+" slicer trains (1,1) and then (1,0), and the
+"-" slicer (0,1) and then (0,0), with the pattern taken from the checker's reference. A matching
+decision votes +1 when it is 1 and -1 otherwise. After 2^LMS[11:8] matches the level moves by one
+step in the sign of the vote, and not at all on a tie. Every update, and every change of pattern or
+step, restarts the vote, and no match is counted for the next LMS[15:12] cycles, so that each vote
+sees only decisions made at the new code (note logic-lms-dither). Each level starts at 0 and moves
+in LMS[23:16] coarse updates of the coarse step, then in the fine stage with the fine step.
+
+A sign-sign level alone is a median of the values behind its pattern. Where h2 and h3 split those
+values into two pairs, every level between the pairs is a median, and on the logic bench's typical
+link (h2 = -15 mV, h3 = 5 mV) that zone is 8 codes wide (note logic-lms-dither). The fine stage is
+therefore built to train the mean of the values. It first moves the level by the fine step until its
+vote ties or reverses, or for at most 7 updates. It then has 2^LMS[31:24] more updates, during which
+the trained slicer sits at the level plus a dither of -8..7 codes, each value once in 16 updates in
+bit-reversed order (update k uses the reverse of k[3:0], less 8). With the dither the fraction of
+ones in a vote falls linearly with the level, and the walk centres on the mean of the values within
+8 codes. At the end of the stage the level becomes the mean of the dithered codes at which its votes
+were taken, rounded to the nearest code. Each of these updates also waits 0..3 cycles beyond the
+hold-off, drawn from an 8-bit LFSR (x^8 + x^6 + x^5 + x^4 + 1), because with a fixed wait the vote
+windows fall on a short cycle of PRBS7 positions and the walk sticks at one edge of the zone. Note
+that h2 and h3 larger than 8 codes in sum are again trained towards a median.
+
+A threshold is the midpoint of its slicer's two levels, rounded down. A step that would take trim +
+level outside -256..255 stops training with cause 6 and sets clip (note
+logic-clip-at-level-range-end). A dithered code beyond that range is driven saturated and also sets
+clip. The failure causes are given in the next table.
+
+| cause | meaning |
+|---|---|
+| 1 | offset calibration time-out |
+| 2 | a trim ended at -64 or 63 (slicers in STATUS[19:16]) |
+| 3 | lock time-out, no window with 8 transitions seen |
+| 4 | lock time-out with transitions |
+| 5 | training time-out |
+| 6 | a level step would take its code out of range |
+
+A code is the sum saturated to -256..255, and a saturation sets the sticky clip bit. Codes in data
+mode are formed one slicer a clk125 cycle in two stages, so a register write reaches all four within
+five cycles. The vote behind both engines is a three-stage pipeline, and its result comes three
+words after its last word (note logic-timing-depth).
+
+### 7.4 Timing of the sequence
+
+With the reset registers on the behavioural quad of `tb_rx_logic_seq` (150 mV cursor, 40 mV h1, 2 mV
+rms noise, codes reaching the slicers 40 ns late, seed 1), offset calibration takes 604
+clk125 cycles (9,664 UI), lock 7 cycles and training 2,864 cycles (45,824 UI), from the bench of
+`make logic-units` on the sources of commit d01aeec. Calibration is bound by the vote. Each slicer
+needs 7 compares of 32 words of decisions, 8 settling words and 3 words of vote pipeline, and the
+two slicers of a phase run one after the other. CAL = 6 would take about 4,300 UI (note
+logic-cal-time). The training time on the model at each corner is given in section 9.
+
+The reset LMS register is chosen as follows. The hold-off of 10 cycles (80 ns) covers the code flop,
+50 ns of DAC settling, the demux, the gearbox and the word register. The coarse stage (22 updates of
+15 codes) reaches 330 codes, so that a level beyond full scale ends at the range end from any trim.
+The fine stage has up to 7 updates of 3 codes to cover the coarse stage's last step, and then 16
+updates that average the dither. In both stages 8 matches make an update, and an update costs about
+17 cycles. The levels of the run above are (79 -44) (46 -74) (77 -43) (46 -74) against (76 -44) (44
+-76) (76 -44) (44 -76). Without the first part of the fine stage the way from the coarse end point
+weighed on the mean, and these levels were up to 5 LSB off. Without the hold-off a level change
+reached the counted decisions two to three updates late, and the levels circled their targets by up
+to 4 LSB.
+
+### 7.5 Size
+
+`make rtl-lint` synthesises rx_logic with Yosys (generic cells, no latch) to 6,124 cells, 814 of
+them flip-flops (the sources of commit d01aeec). The fine stage's mean, dither, arrival test and
+LFSR take 932 cells and 60 flip-flops of these. The register file is about 1,100 cells, the checker
+about 700 and each phase's vote about 560, because about 350 readable bits each take a gate pair in
+the read multiplexer and the votes count up to 2^15 decisions (note logic-size). An earlier netlist
+mapped to the kit's sky130_fd_sc_hd cells at tt in 4,170 cells and 41,100 um2, and that mapping has
+not been run again. Timing is judged by the flow, which is not built.
+
+### 7.6 Verification
+
+The benches of the logic and their results are given in the next table.
+
+| command | bench | result |
+|---|---|---|
+| `make rtl-lint` | Verilator -Wall lint and Yosys synthesis | clean with no waiver, no latch |
+| `make logic-reset` | tb_rx_logic_reset: every register's reset value, no unknown output over about 1,000 cycles of PRBS7 on rxd, a reset in the middle of calibration | 11 passed, 0 failed |
+| `make logic-units` | tb_rx_prbs7_chk: lock, reference, one error counted once, idle and stuck inputs, saturation | 11 passed, 0 failed |
+| `make logic-units` | tb_rx_logic_seq: the sequence on a behavioural quad, every failure cause, overrides, margin, counters, votes shorter than a word | 21 passed, 0 failed |
+| `build/bin/logic_bench` (bench logic) | the Verilated logic around the link model, each case of tests/cases/logic, then the reset test | failures = 0 of cases = 11, with 10 passed and 1 listed miss (ctle_offset) |
+
+The first four lines were run with the commands of those targets on the sources of commit d01aeec,
+outside the sign-off run, and the last is the bench logic of the sign-off run. Note that the case
+"short votes still reach an error-free data mode" of tb_rx_logic_seq (2 matches an update, no
+hold-off) passes on a wide eye only. Its levels end far from their targets, and in one run that
+differed only in a few register reads it ended with 14 checker errors in 1,000 cycles. The dithered
+fine stage needs the hold-off, and its behaviour without one has not been traced (note
+logic-lms-dither).
+
+The logic bench runs from the project's root after `make tools`. Its cases close the loops around
+link models given in tests/cases/logic (250 mV cursor, 40 mV h1, -15 mV h2, 5 mV h3, a 2.5 mV step)
+and need no analog corner. A check listed in tests/cases/logic/listed_misses is printed as MISS with
+its reason and is not counted, and a listed check that passes fails the bench. The trained
+thresholds of the four cases that reach data mode are given in the next table, with the time from
+start to data mode.
+
+| case | thresholds (mV) | target (mV) | tolerance (mV) | start to data (UI) |
+|---|---|---|---|---|
+| train_ok | 40, -37.5, 40, -40 | +-40 | 3.75 | 56,336 |
+| mid_run | 42.5, -37.5, 42.5, -37.5 | +-40 | 3.75 | 54,816 |
+| cal_far_end_sending | 42.5, -37.5, 40, -40 | +-40 | 3.75 | 56,336 |
+| ctle_offset | 47.5, -30, 47.5, -30 | 50, -30 | 2 | 55,120 |
+
+The listed miss is ctle_offset (design review R9). Its "+" slicers train one code (2.5 mV) below
+50 mV, and a 2 mV window around a target that lies on a code passes that code alone. In a probe over
+eight seeds outside the project's benches, 29 of 32 thresholds missed the 2 mV window at 10 mV of
+CTLE offset, by up to three codes (note logic-lms-dither).
+
+## 8 The link model (model/)
+
+The link model is a bit-by-bit simulator of the receiver slice at 32 samples a UI (UI = 500 ps). It
+builds one symbol response at the slicer input for each CTLE code from the channel's RLGC model and
+the CTLE's ac at the corner, superposes it over the bits sent, and samples the result at each
+half-rate clock edge with the four slicers, their select latches, noise and jitter. It runs alone in
+build/bin/model_run, and one byte each 4 ns inside a wrapper around the Verilated logic
+(model/logic/) in the lane, model and logic benches. The sources are in model/ with their headers
+under model/include/luavel/model/, and the tests are in model/tests/.
+
+### 8.1 Symbol response
+
+The pad voltage per volt of transmitter EMF is taken from the channel, with the parameters read from
+the header of channel/channel.spice (the same RLGC per unit length as the ngspice ladder), the
+50 ohm source a side and a pad load of 50 ohm in parallel with 200 fF a side:
+
+    H_pad(f) = 2 v_ratio(ABCD_odd(f), 50 ohm, Z_pad(f))
+
+The CTLE between the pad and the slicer is fitted to the ctle bench's ac at the corner, one fit for
+each code c, with a DC gain K, one zero and two poles:
+
+    H_c(f) = K (1 + j f / f_z) / ((1 + j f / f_p1) (1 + j f / f_p2))
+
+The fit is a least-squares fit of the complex response from 1 MHz to 5 GHz. A linearised
+(Sanathanan-Koerner) pass gives the start, and Levenberg-Marquardt on K and the logs of the three
+corner frequencies refines it. Its error is the rms of |H_fit - H| over the rms of |H|.
+
+A symbol is the transmitter held at +A = 400 mVd (800 mVppd into 100 ohm) for one UI, with 80 ps
+edges (0 to 100 %), from 0 mVd before and after. Its response at the slicer input is
+
+    h_c(t) = A IFFT[ H_pad(f) H_c(f) X(f) ]
+
+where X(f) is the spectrum of the unit trapezoid, on a 512 ns window at UI/32. Time t = 0 is the
+bit's start, the 50 % point of its leading edge. The response is cut where it stays under 1e-3 of
+its peak, about 45 UI after the cursor at code 7 (note model-pulse-tail). The peak time t_peak, on
+the 1/32 UI grid, sets the nominal sampling instant, as the lane places its clock by it. The cursor
+and the post-cursors are
+
+    a = h_c(t_peak),   h_n = h_c(t_peak + n UI)
+
+and the data levels at the slicer are a + h1, a - h1, -a + h1 and -a - h1 plus the rest of the tail.
+
+The fits and symbol responses for the typical block data in tests/cases/blocks_typ (the ctle bench's
+ac at tt) are given in the next table, from the command of `make model-speed` (build/bin/model_run
+on that folder and channel/channel.spice) on the sources of commit d01aeec. The cursor is that of
+one symbol. A pulse from 0 to 800 mVd and back, as the lane's pulse runs and the channel check use,
+is twice these figures.
+
+| code | fit error rms / max (%) | K | f_z (GHz) | f_p1 (GHz) | f_p2 (GHz) | t_peak (ps) | a (mV) | h1 (mV) | h2 (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0.14 / 0.64 | 0.818 | 1.153 | 2.187 | 6.434 | 3265.6 | 134.8 | 44.6 | 23.1 |
+| 1 | 0.74 / 2.75 | 0.817 | 0.484 | 1.242 | 4.162 | 3250.0 | 162.4 | 29.2 | 17.5 |
+| 2 | 0.53 / 2.00 | 0.817 | 0.327 | 0.996 | 3.516 | 3250.0 | 188.9 | 15.7 | 10.8 |
+| 3 | 0.28 / 1.07 | 0.817 | 0.248 | 0.823 | 3.299 | 3250.0 | 213.3 | 5.9 | 3.4 |
+| 4 | 0.10 / 0.42 | 0.818 | 0.200 | 0.698 | 3.205 | 3250.0 | 235.2 | -0.3 | -4.1 |
+| 5 | 0.05 / 0.26 | 0.818 | 0.167 | 0.604 | 3.157 | 3250.0 | 254.7 | -3.5 | -11.4 |
+| 6 | 0.12 / 0.53 | 0.818 | 0.144 | 0.533 | 3.129 | 3250.0 | 271.9 | -4.2 | -18.1 |
+| 7 | 0.18 / 0.76 | 0.818 | 0.126 | 0.476 | 3.112 | 3250.0 | 287.2 | -3.1 | -23.9 |
+
+### 8.2 Bit by bit
+
+Bit k starts at k UI. Even bits are sampled by the phase-180 pair (A1+ and A1-, slicers 2 and 3) and
+odd bits by the phase-0 pair (A0+ and A0-, slicers 0 and 1), which is the lane's wiring. The clock
+edge of bit k lies at
+
+    t_k = t_k0 + d_k + S sin(2 pi f_sj t_k0) + R_k,    t_k0 = k UI + t_s
+
+where t_s is t_peak of the CTLE code in use (or an instant given to the model) plus a phase offset,
+d_k = +delta/2 for phase 0 and -delta/2 for phase 180 with delta = DCD UI + clk_duty_err + clk_skew,
+S and f_sj the sinusoidal jitter, and R_k a Gaussian of rms Rj UI drawn for each edge. A pulse whose
+post-cursor exceeds its cursor needs its instant given (note model-peak-clock).
+
+The slicer input at the edge is the superposition of the symbols a_j (+1, -1, or 0 while idle)
+
+    v_k = V_os + sum_j a_j h_c(t_k - j UI)
+
+with h_c linear between its samples and V_os = ctle_offset_mv plus an extra offset that tests can
+set (design review R9). In cal the CTLE's signal path is replaced by its leak (design review R2),
+and the input pair's offset is not seen because the tail currents bypass that pair:
+
+    v_k = L sum_j a_j h_pad(t_k - j UI),    L = 10^(ctle_cal_leak_db / 20)
+
+with h_pad the symbol response at the CTLE's input (H_c = 1).
+
+Each slicer i of the phase decides
+
+    d_i = [ v_k + n_c + n_i > code_i LSB + V_off,i ]
+
+where n_c is the CTLE's output noise at the code (shared by the four slicers at one instant) and n_i
+the slicer's own noise, both Gaussian and drawn for each bit from one seeded generator. The select
+latch of the phase passes the "+" slicer when the selected decision of the bit before (the other
+phase) was 1, and the "-" slicer otherwise. fNen = 1 makes it pass slicer fNval ? "+" : "-". The
+selected decision is rxd, with rxd[0] the earliest bit of each byte.
+
+The bit source is PRBS7 from the seed 0x7F (x^7 + x^6 + 1), idle (0 mVd), or a given sequence, once
+or repeated. The block data can be swapped between two runs without losing the bits in flight, for
+training at one corner's figures and running at another's (design review R8).
+
+### 8.3 Eye and horizontal margin
+
+For each bit with a whole history the model records the DFE-corrected slicer input
+
+    e_k(phi) = v_k(phi) - th(true previous bit)
+
+on 65 phases 1/32 UI apart across +-1 UI around the nominal instant, where th is the threshold of
+the phase's "+" slicer after a 1 and of its "-" slicer after a 0. The histogram eye counts e over
+the 32 phase bins of the UI at 1 mV levels. Its height is the worst 1 less the worst 0 at the
+nominal instant. Its width is the span of phases around the nominal instant in which every bit is on
+its correct side, each bit's crossings interpolated linearly between the grid points on either side
+(note model-eye-width-envelope). The ISI-only figures use e without noise.
+
+The bathtub comes from the same bits with noise and jitter. Bit k is decided correctly for the
+phases between its left and right crossings L_k and R_k, found with its noise sample and shifted by
+its clock edge's displacement J_k. For a sampling phase phi
+
+    BER(phi) = P(L_k - J_k > phi) + P(R_k - J_k < phi)
+
+Each side's tail is fitted on the Q scale, phi = mu + sigma Q^-1(BER) on the left and phi = mu -
+sigma Q^-1(BER) on the right, by least squares over the order statistics with BER from 1e-3 down to
+10 counts, and extrapolated to Q^-1(1e-12) = 7.034. An edge is never put outside the worst crossing
+seen. The horizontal margin is
+
+    hmargin = phi_R(1e-12) - phi_L(1e-12)
+
+It is an estimate that holds only for the noise and jitter assumed, and a bit closed at its nominal
+instant counts as an error at every phase (hmargin = 0). A fit needs 20 points between 10 counts and
+1e-3, which takes about 30,000 bits. With fewer bits, or with neither noise nor Rj, hmargin is the
+width seen, and model_run refuses a run with noise or Rj whose tails could not be fitted. The
+closure terms printed beside it (design review R6) are the ISI-only width, the Rj term 2 x 7.03 x
+Rj, the DCD, the clock's duty error and skew over the UI, and the noise through the eye's slope,
+7.03 sigma_n (1/s_L + 1/s_R), with sigma_n the rms sum of the CTLE and slicer noise and s_L, s_R the
+slopes of the ISI-only eye at its two ends.
+
+The same run on the typical block data at code 7, with thresholds where training puts them (+-h1,
+which is +-1 LSB there), is given in the next table.
+
+| figure | value |
+|---|---|
+| bits (PRBS7) / errors | 999,984 / 0 |
+| assumed Rj / DCD (UI) | 0.01 / 0.02 |
+| assumed noise, CTLE and slicer (mV rms) | 1.58 |
+| ISI-only eye height (mV) / width (UI) | 482.1 / 0.870 |
+| histogram eye with noise, height (mV) / width (UI) | 470.7 / 0.858 |
+| hmargin at an estimated 1e-12 (UI) | 0.705 |
+| its ends from the pulse peak (UI) | -0.425 / +0.280 |
+| fitted tail sigma, left / right (UI) | 0.0146 / 0.0149 |
+| closure: Rj / DCD / clock / noise (UI) | 0.141 / 0.020 / 0.002 / 0.025 |
+
+`make model-bathtub` draws the bathtub of the same run (build/model/bathtub_typ.png). The eye is not
+centred on the pulse peak, and its centre lies about 0.07 UI before it.
+
+### 8.4 Noise-free run and eye width
+
+clean_run takes a given bit sequence and sampling instant, with neither noise nor jitter, and
+returns each bit's slicer input at its clock edge, the threshold selected by its true previous bit,
+the 65-point trace around the edge, the eye height (as luavel::eye_height computes it on the lane)
+and the eye width at the selected threshold. The transmitter starts from 0 mVd, as on the lane, and
+the height and width count the bits from a given first bit onward, so that the settling bits that
+the lane leaves out are left out here too. The width is computed by eye_width from traces alone, and
+the same function measures the transistor lane's waveform (traces_at resamples a waveform on
+ngspice's time points onto the 1/32 UI grid around given instants).
+
+### 8.5 Run time
+
+`make model-speed` runs 1e6 UI of PRBS7 with noise and jitter and the eye collected on one core. The
+run above took 3.8 CPU s (266,000 UI per CPU second), and three earlier runs took 3.5 to 4.6 CPU s
+on this machine, which other jobs shared. Without the eye a bit costs two dot products of the
+pulse's length. The eye keeps 16 bytes a bit for the bathtub.
+
+### 8.6 Block data
+
+The model reads one corner's block data from a folder, as the block benches write it (run by the
+lane and model benches into spec/BENCH/CORNER/blocks/): figures.txt, and ctle_c0.txt to ctle_c7.txt
+with the wrdata of the ac of (vop - von) / (inp - inn) from 1 MHz to 10 GHz at 50 points a decade or
+more. The figures and their use in the model are given in the next table.
+
+| figure | source | use |
+|---|---|---|
+| lsb_mv | DAC op step over codes -16..+16 times the slicer's threshold gain from staircases at codes 0 and +16 | threshold step, code x LSB |
+| slicer_offset_mv_0 .. _3 | midpoint of each slicer's up and down staircase trips at code 0 | each slicer's threshold offset |
+| slicer_noise_mv | estimate from the input pair's gm | each slicer's noise n_i |
+| ctle_noise_mv_c0 .. _c7 | .noise of rx_ctle with rx_term and the 50 ohm source | the CTLE's noise n_c at the code in use |
+| ctle_offset_mv | op of rx_ctle, inputs quiet | V_os |
+| ctle_cal_leak_db | rx_ctle in cal with 800 mVppd PRBS7 in | the leak L in cal |
+| clk_duty_err_ps, clk_skew_ps | rx_clkbuf into its loads | added to the DCD in delta |
+| clk_delay_ps | rx_clkbuf | the lane's bit placement |
+| vdd_v, temp_c, slicer_tdec_ps | header, forced slicers | read and checked, not used by the bit-by-bit run |
+
+A missing, repeated, unknown or non-numeric figure, a figure outside its physical range, a ctle file
+that is missing or garbled, or a sweep that does not cover 1 MHz to 10 GHz at 50 points a decade
+stops the model with a message that names the file and the line. The typical set in
+tests/cases/blocks_typ holds the ctle bench's ac at tt and hand-typed tt figures, with estimates
+(stated in the file) where no bench made a figure when it was written. The schematic block benches
+find no slicer or CTLE offset, because the quad and the CTLE carry no mismatch there.
+
+### 8.7 What the model leaves out
+
+The model leaves out the AC caps, whose 10 us constant moves the response by about 1e-4 of the
+launch over the pulse. It leaves out the tail of the response under 1e-3 of its peak, which moves
+the ISI-only eye height by 1.5 mV at code 7 (482.1 against 483.5 mV with the whole 512 ns response).
+A new CTLE code takes effect at once, and the DAC's settling, the slicers' decision time, kickback
+and hysteresis are not modelled. Thresholds in the eye follow the true previous bit, while the
+decisions themselves follow the selected one, so the eye shows no error propagation. The noise is
+white from one bit to the next.
+
+## 9 Training and bring-up
+
+The sequence runs on the model in the model bench (build/bin/lane --model) and in the first steps of
+the lane bench, with the reset registers and the block data of the corner. Rj of 0.01 UI rms, DCD of
+0.02 UI, the clock's duty error and skew and the block data's noise are applied. At each CTLE code
+the Verilated logic is started, calibrates the offsets with the CTLE in cal and the far end sending,
+locks, trains and enters data mode. The eye of each code is then collected over 200,000 UI with the
+tap trained, and again with both thresholds of each phase at their mean (the tap off). The code with
+the widest margin with the tap is kept, the logic is brought up again on it and 1e6 UI run through
+its checker.
+
+The pulse at the slicer input for each code at ss and ff is given in the next table as cursor / h1
+in mV. At tt it equals that of the typical block data in section 8.1, because both come from the
+same ac of the ctle bench at tt.
+
+| code | ss | ff |
+|---|---|---|
+| 0 | 164 / 55.7 | 120 / 42.3 |
+| 1 | 195 / 41.1 | 139 / 31.8 |
+| 2 | 222 / 30.6 | 159 / 20.9 |
+| 3 | 246 / 24.9 | 178 / 10.8 |
+| 4 | 266 / 22.9 | 196 / 2.9 |
+| 5 | 284 / 20.1 | 213 / -2.8 |
+| 6 | 300 / 22.3 | 228 / -6.4 |
+| 7 | 313 / 25.8 | 242 / -8.3 |
+
+The margin scan is given in the next table as the horizontal margin at an estimated 1e-12 in UI,
+with the tap trained and with it off (design review L1).
+
+| code | tt, tap / off | ss, tap / off | ff, tap / off |
+|---|---|---|---|
+| 0 | 0.495 / 0.217 | 0.456 / 0.164 | 0.478 / 0.160 |
+| 1 | 0.623 / 0.505 | 0.609 / 0.469 | 0.625 / 0.443 |
+| 2 | 0.689 / 0.669 | 0.684 / 0.636 | 0.669 / 0.609 |
+| 3 | 0.747 / 0.762 | 0.725 / 0.715 | 0.685 / 0.679 |
+| 4 | 0.775 / 0.779 | 0.800 / 0.789 | 0.756 / 0.762 |
+| 5 | 0.761 / 0.756 | 0.769 / 0.769 | 0.769 / 0.768 |
+| 6 | 0.739 / 0.728 | 0.750 / 0.730 | 0.771 / 0.768 |
+| 7 | 0.706 / 0.684 | 0.725 / 0.700 | 0.746 / 0.742 |
+
+The tap widens the margin most at the low codes, where h1 is largest. From code 3 up the margins
+with and without it differ by 0.025 UI or less, because the CTLE leaves h1 small against the cursor
+there. At ss h1 stays near a tenth of the cursor at every code, and the eye without the tap is still
+wide enough for the margin to change little.
+
+The chosen code's bring-up and its 1e6-UI run are given in the next table. Its margin is the row
+figure of section 3. Trims and levels are in DAC codes, and the levels are those of (1,1) and (1,0)
+for the "+" slicers and of (0,1) and (0,0) for the "-" slicers.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| chosen CTLE code | 4 | 4 | 6 |
+| trims A0+ A0- A1+ A1- | 0 0 0 0 | -1 -1 0 0 | 0 0 0 0 |
+| levels A0+ | 86, -86 | 113, -95 | 91, -96 |
+| levels A0- | 87, -84 | 96, -111 | 97, -91 |
+| levels A1+ | 86, -86 | 114, -92 | 93, -95 |
+| levels A1- | 85, -84 | 96, -111 | 97, -91 |
+| thresholds A0+ A0- A1+ A1- | 0 1 0 0 | 9 -8 11 -8 | -3 3 -1 3 |
+| largest trim + level at code 7 (codes, row model_levels_in_range, at most 200) | 106 | 134 | 104 |
+| ISI-only eye height (mV) / width (UI) | 423 / 0.938 | 483 / 0.949 | 411 / 0.930 |
+| histogram eye with noise, height (mV) / width (UI) | 418 / 0.930 | 478 / 0.943 | 407 / 0.924 |
+| closures: Rj / DCD / clock / noise (UI) | 0.141 / 0.020 / 0.0022 / 0.0072 | 0.141 / 0.020 / 0.0065 / 0.0068 | 0.141 / 0.020 / 0.0063 / 0.0058 |
+| checker errors / bits over 1e6 UI | 0 / 1,000,050 | 0 / 1,000,050 | 0 / 1,000,050 |
+| CPU time of the model bench after its block benches (s) | 20 | 20 | 20 |
+
+The bring-up finishes within the stretch row at every corner. The trims are 0 or -1, because the
+schematic block benches see no mismatch (section 8.6). The thresholds follow h1 of the chosen code:
+near zero at tt, where h1 of code 4 is under 1 mV, about +-h1 at ss, and of reversed sign at ff,
+where h1 of code 6 is negative.
+
+The four figures below were drawn by `build/bin/lane --plot-model` (the plot step of
+`make plots-ss`) from the model bench at ss of the sign-off run named at the top. Their titles carry
+the command that `make plots-ss` runs. Figure 9.1 (doc/plots/model_training_ss.png) traces the four
+slicer codes through the bring-up at the chosen code. Figure 9.2
+(doc/plots/model_margin_scan_ss.png) is the margin scan. Figure 9.3 (doc/plots/model_eye_ss.png) is
+the histogram eye of the DFE-corrected slicer input, and Figure 9.4 (doc/plots/model_bathtub_ss.png)
+its bathtub with the fitted tails.
+
+![training trace, ss](plots/model_training_ss.png)
+![margin scan, ss](plots/model_margin_scan_ss.png)
+![histogram eye, ss](plots/model_eye_ss.png)
+![bathtub, ss](plots/model_bathtub_ss.png)
+
+## 10 Crossed corners
+
+The rows are signed off at the three locked corners, where the slow transistors run hot at 1.71 V
+with the kit's resistors and capacitors high, and the fast ones cold at 1.89 V with them low. The
+supply and temperature ranges also allow slow and cold, fast and hot at 1.71 V, and resistors and
+capacitors opposite to the transistors. Each block's shortest bench was run once at eight such
+crossings, outside CI, with `make crossed`, which builds a scratch configuration from the committed
+limits in build/crossed/. The crossing figures are from the schematics of commit ee642a4. The
+offset, lane, model, dfe and pad benches were not run there, and no mismatch samples were taken.
+Note crossed-corners gives every figure at every crossing and the CPU time of each bench (about 57
+CPU minutes for the whole target).
+
+The next table gives each row's worst figure at the locked corners (from the sign-off run named at
+the top) and at the crossings, with the crossing where it falls.
+
+| row | limit | locked corners | crossings | where |
+|---|---|---|---|---|
+| return loss (dB) | >= 12 | 19.22 | 19.31 | ff, 1.71 V, 125 C, res/cap high |
+| pad common mode settled (ms) | <= 8 | 7.06 | 7.20 | ff, 1.71 V, 125 C, res/cap high |
+| CTLE peaking span (dB) | >= 6 | 7.03 (ss) | 6.77 | ss, 1.71 V, 125 C, res/cap low |
+| CTLE codes in the span | >= 4 | 8 | 8 | every crossing |
+| CTLE output in cal (mVppd) | <= 1 | 0.52 | 1.110 (missed) | ff, 1.71 V, 125 C, res/cap high |
+| DAC step, low (mV) | >= 2.0 | 2.064 | 1.978 (missed) | ss, 1.71 V, -40 C, res/cap low |
+| DAC step, high (mV) | <= 3.0 | 2.932 | 2.996 | ff, 1.71 V, 125 C, res/cap high |
+| DAC range at +255 (mV) | >= 400 | 526.3 | 504.4 | ss, 1.71 V, -40 C, res/cap low |
+| decision time (ps) | <= 440 | 406.9 (ss) | 352.3 * | ss, 1.71 V, -40 C |
+| clock edge (ps) | <= 60 | 59.1 | 59.1 | ss, 1.71 V, 125 C, res/cap low |
+| clock duty error (ps) | <= 10 | 3.08 | 4.67 | ss, 1.71 V, -40 C |
+| demux setup (ps) | >= 50 | 337 | 288.5 | ss, 1.71 V, -40 C |
+| demux hold (ps) | >= 50 | 78 | 77.7 | ff, 1.89 V, -40 C, res/cap high |
+| demux errors in 64 bits | 0 | 0 | 0 | every crossing |
+
+\* The crossings ran the slicer bench of commit ee642a4, whose thresholds came from ideal sources.
+The bench in the tree takes them from rx_thdac and stops on a wrong decision at ss, 1.71 V, -40 C
+with the resistors low, as it does at ff (pending crossing:slicer:bench).
+
+Two rows are missed. The DAC's step falls to 1.978 mV with slow transistors at -40 C and the
+resistors low. The bias fold's PMOS diode leaves its NMOS unit 54 mV above saturation there, so the
+unit current is 2.3 % low, and the kit narrows or widens the poly resistors with the transistor
+corner. The proposed fix (lvt PMOS in the fold mirror and wider, longer output legs) gives 2.014 to
+2.994 mV over the locked and crossed corners in scratch operating points, and is not applied. The
+CTLE's output in cal reaches 1.110 mVppd with fast transistors at 125 C and the resistors high,
+because the neutralisers' best width moves from 29.8 um at ss to about 30.2 um there. With 30.0 um a
+scratch cal transient gives 0.67 mVppd at most over eleven corners, and this too is not applied.
+Three budgets of the plan are also missed at ff, 1.71 V, 125 C with the resistors high: the DAC
+settles in 52.7 ns against 50 ns, and the CTLE's and the DAC's output common modes (1.031 and
+0.984 V) fall under the 1.05 V floor. All of these stand on signoff/pending.
+
+## 11 What is not met or not built
+
+Every row and part that is not met or not built stands in signoff/pending with its reason, its best
+figure and the run that made it, and CI prints that list. The groups are summarised below.
+
+- Rows of the specification. The logic's flow is not built (release 4), so flow_setup, flow_hold and
+  flow_violations stand open. An unbuffered estimate outside the flow gives negative setup slack at
+  the slow corner (note logic-timing-depth).
+- The project's own rows. The pad capacitance misses 200 fF +-10 % at ss and ff (section 6.1).
+- Parts not built. The drawn slicer quad and its layout fault are release 3, and until then
+  prbs_errors, eye_height and decision_time are met on the schematic only. The flow and the C driver
+  are release 4, and the lane's CTLE code comes from the model bench's own scan until the driver
+  exists. The model trained on one temperature end's block data and run on the other's (design
+  review R8) is not run, so the temperature step after which the driver retrains is not stated yet.
+- Budgets of the plan. The CTLE's second pole, its code-7 peaking at ss, its code-0 peaking and its
+  output common mode at ff, the clock buffer's power, the slicers' kickback and noise, the DAC's
+  common mode at ss, the residual offset against the designed 5 mV, the logic's calibration time and
+  cell count, and the lane's CPU time a bit.
+- Findings in benches. The CTLE's load in its benches against the final quad's input, the slicer
+  bench's stop at ff, the quad's hysteresis and its threshold gain on the DAC's output network.
+- Planted faults. The fault dac_output_legs_half_length is not caught by the run (section 3), and it
+  is not on the pending list.
+- Crossed corners. The two missed rows and the three budgets of section 10, and the slicer bench's
+  stop at ss, 1.71 V, -40 C with the resistors low.
