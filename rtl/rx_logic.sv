@@ -128,8 +128,24 @@ module rx_logic (
         .state, .cause, .cal_begin, .lms_begin
     );
 
+    // Counting starts a hold-off after data mode is entered: the data codes need the DAC's
+    // settling and the word pipeline before the decisions are data again.
+    logic [3:0] data_settle;
+    logic       data_settled;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            data_settle <= 4'd0;
+        else if (state != DATA)
+            data_settle <= 4'd0;
+        else if (!data_settled)
+            data_settle <= data_settle + 4'd1;
+    end
+
+    assign data_settled = data_settle >= holdoff;
+
     rx_prbs7_chk prbs_checker (
-        .clk, .rst_n, .clear(start), .acquire(state == LOCK), .count(state == DATA),
+        .clk, .rst_n, .clear(start), .acquire(state == LOCK), .count(state == DATA && data_settled),
         .count_clear(counters_clear), .w, .locked, .transitions_seen, .reference,
         .reference_prev, .errors, .bits
     );

@@ -3,6 +3,7 @@
 // ==========================================================================================
 //
 // usage: logic_bench [CASE ...]     (default: every tests/cases/logic/*.case, then the reset test)
+//        logic_bench --speed        UI per CPU second of the link model with the logic inside
 //
 // A check listed in tests/cases/logic/listed_misses is printed as MISS and not counted in
 // failures; a case whose only failed checks are listed is a listed miss, neither passed nor failed.
@@ -14,6 +15,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <ctime>
 #include <fstream>
 #include <iostream>
 #include <map>
@@ -264,7 +266,9 @@ Verdict run_case(const Case& c) {
                 "threshold");
     }
 
-    // data mode
+    // data mode: nothing counted while the data codes settle, then a clean run
+    const std::uint32_t at_entry = ll.errors();
+    v.check(at_entry == 0, std::to_string(at_entry) + " checker errors counted on entering data mode", "entry");
     ll.logic().write(lm::reg::errors, 0);
     ll.run_ui(100000);
     const std::uint32_t errors = ll.errors(), checked = ll.bits_checked();
@@ -325,8 +329,36 @@ std::vector<std::string> case_files() {
 
 }  // namespace
 
+// The link model with the logic inside: bring-up on the train_ok link, then 1e6 UI in data mode
+// with noise, timed in CPU seconds.
+int speed() {
+    const Case c = read_case(std::string(kCaseDir) + "/train_ok.case");
+    const CaseLink l = case_link(c);
+    lm::LinkOptions opt;
+    opt.jitter.rj = 0.01;
+    opt.jitter.dcd = 0.02;
+    opt.seed = 7;
+    lm::Link link(l.pulses, l.figures, opt);
+    lm::LogicLink ll(link);
+    const auto b = ll.bring_up(4, kMaxUi);
+    if (!b.status.done) throw InputError("speed: the bring-up did not reach data mode");
+    const std::uint32_t at_entry = ll.errors();
+    ll.logic().write(lm::reg::errors, 0);
+    constexpr long kUi = 1000000;
+    const std::clock_t t0 = std::clock();
+    ll.run_ui(kUi);
+    const double cpu = static_cast<double>(std::clock() - t0) / CLOCKS_PER_SEC;
+    std::cout << figure_line("speed_ui", kUi) << "\n"
+              << figure_line("speed_cpu_s", cpu) << "\n"
+              << figure_line("ui_per_cpu_s", kUi / cpu) << "\n"
+              << figure_line("checker_errors", ll.errors()) << "\n"
+              << figure_line("checker_errors_at_entry", at_entry) << "\n";
+    return 0;
+}
+
 int main(int argc, char** argv) {
     try {
+        if (argc == 2 && std::string(argv[1]) == "--speed") return speed();
         std::vector<std::string> files;
         for (int i = 1; i < argc; ++i) files.push_back(argv[i]);
         const bool all = files.empty();

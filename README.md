@@ -112,6 +112,7 @@ The other make targets are listed below. None of them is part of CI.
 |---|---|
 | `make plots-ss` | runs `signoff sim signoff/luavel.toml model --corner ss` and draws the model's eye, bathtub, training trace and margin scan into doc/plots/ |
 | `make crossed` | each block's shortest bench once at eight crossed corners, from a scratch configuration in build/crossed/ (about 57 CPU minutes) |
+| `make logic-speed` | the same link model with the Verilated logic inside, on the logic bench's typical link: 1e6 UI in data mode and its UI per CPU second |
 | `make model-speed` | 1e6 UI of PRBS7 with noise and jitter on the typical block data (tests/cases/blocks_typ), no logic, and its UI per CPU second |
 | `make model-bathtub` | the bathtub of the same run as build/model/bathtub_typ.png |
 | `make rtl-lint` | Verilator lint of rx_logic and a Yosys synthesis that fails on a latch and prints the cell and flip-flop counts |

@@ -466,6 +466,9 @@ of its state, and its limit is read on that entry.
 | data | 4 | no forcing, codes = trim + threshold + margin | on start |
 | failed | 7 | as in idle | on start |
 
+In data mode the checker starts counting a hold-off (LMS[15:12], 10 clk125 cycles at reset) after
+the entry, while the data codes settle in the DACs and pass the word pipeline.
+
 Offset calibration runs both phases at once, the "+" slicer of each first. Each trim is found by
 bisection over -64..63: steps of 32 down to 1 from 0, then a final compare that lowers the result by
 one when the decision is 0. Every compare drops 8 words while the DAC settles, then takes the
@@ -544,8 +547,8 @@ to 4 LSB.
 
 ### 7.5 Size
 
-`make rtl-lint` synthesises rx_logic with Yosys (generic cells, no latch) to 6,124 cells, 814 of
-them flip-flops (the sources of commit d01aeec). The fine stage's mean, dither, arrival test and
+`make rtl-lint` synthesises rx_logic with Yosys (generic cells, no latch) to 6,169 cells, 818 of
+them flip-flops (the sources of commit b051452 with the data-entry hold-off of section 7.3). The fine stage's mean, dither, arrival test and
 LFSR take 932 cells and 60 flip-flops of these. The register file is about 1,100 cells, the checker
 about 700 and each phase's vote about 560, because about 350 readable bits each take a gate pair in
 the read multiplexer and the votes count up to 2^15 decisions (note logic-size). An earlier netlist
@@ -759,6 +762,10 @@ ngspice's time points onto the 1/32 UI grid around given instants).
 run above took 3.8 CPU s (266,000 UI per CPU second), and three earlier runs took 3.5 to 4.6 CPU s
 on this machine, which other jobs shared. Without the eye a bit costs two dot products of the
 pulse's length. The eye keeps 16 bytes a bit for the bathtub.
+
+`make logic-speed` runs the same link with the Verilated logic inside: the logic bench's typical
+link is brought up, and then 1e6 UI in data mode take 0.40 CPU s (2.5 million UI per CPU second,
+without the eye collected), with 0 checker errors at the entry to data mode and 0 in the run.
 
 ### 8.6 Block data
 
