@@ -83,8 +83,13 @@ LANE_TT := $(B)/signoff/luavel.sim.lane/spec/lane/tt
 .PHONY: lane-tt
 lane-tt:
 	$(MAKE) -j$$(nproc) tools
-	rm -f $(LANE_TT)/lane.info
-	signoff sim signoff/luavel.toml lane --corner tt; status=$$?; \
+	rm -f $(LANE_TT)/lane.info $(LANE_TT)/command.log
+	@# signoff keeps the command's own messages in command.log: its last progress line is shown
+	@# every 30 s while the lane runs
+	signoff sim signoff/luavel.toml lane --corner tt & pid=$$!; \
+	while kill -0 $$pid 2>/dev/null; do sleep 30; \
+	  grep -a "^lane" $(LANE_TT)/command.log 2>/dev/null | tail -n 1; done; \
+	wait $$pid; status=$$?; \
 	if [ -f $(LANE_TT)/lane.info ]; then $(B)/bin/lane --plot $(LANE_TT) doc/plots/eye_tt.png || status=1; fi; \
 	exit $$status
 
