@@ -4,6 +4,11 @@
 #   tools/tests/*.cpp  -> build/bin/luavel_tests  (doctest; ends on "N passed, N failed")
 # No -march=native: builds must run on any x86-64 host.
 
+# An empty HOME crashes gnuplot (a segmentation fault seen here): the tools get a private one.
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+endif
+
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -g -Wall -Wextra -Wpedantic
 CPPFLAGS += -Itools/include
