@@ -65,8 +65,9 @@ transient. The margin at 1e-12 is an estimate for the Rj, DCD and noise that the
 | logic bench and reset test, failed / run cases (logic) | 0 / >= 3 | 0 / 11 | | | met, 1 listed miss |
 | flow slack and route violations (flow) | >= 0 ns, 0 | | | | pending: release 4 |
 
-The run ended `SIGNOFF FAIL`, because the planted fault dac_output_legs_half_length was not caught
-(datasheet, section 3). Every row that failed is on `signoff/pending`. The eye at the selected
+`.ci/run` on a clean clone of commit b051452 gave the same figures and ended `SIGNOFF OPEN`: every
+row that failed is on `signoff/pending`, and the three planted faults are caught (datasheet,
+section 3). The eye at the selected
 slicer at tt is doc/plots/eye_tt.png, and the model's eye, bathtub, training trace and margin scan
 at ss are doc/plots/model_*_ss.png (the datasheet names the run of each). The channel's loss plot,
 doc/plots/channel_loss.png, comes from `make channel` (the channel is unchanged since commit
