@@ -11,5 +11,5 @@ of each sampling instant, and the last compared instants lie less than 1 UI befo
 
 Fix: the lane's deck stops at a breakpoint every 10 ns, prints the simulated time as progress_s
 and resumes; the program reads that line (a breakpoint adds a time point at each stop and nothing
-else). The width is taken over the compared instants whose whole trace lies in the run; the height
-and the error count keep every compared bit.
+else). The eye's height and width are taken over the compared instants whose whole trace lies in
+the run, which leaves the last one or two bits out of the eye; the word compare keeps every bit.
