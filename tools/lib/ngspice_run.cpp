@@ -7,6 +7,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -52,15 +53,16 @@ Rusage parse_rusage(const std::string& log) {
     return r;
 }
 
+// The simulated time only grows, and stdout's lines reach the log in bursts after stderr's, so
+// the largest of the keys' last values is taken.
 double last_reference_time(const std::string& log) {
     double t = -1;
-    std::size_t best = 0;
-    for (const std::string key : {"Reference value :", "progress_s = "}) {
+    for (const std::string key : {"Reference value :", "progress_s = ", "when time = "}) {
         const auto at = log.rfind(key);
-        if (at == std::string::npos || (t >= 0 && at < best)) continue;
+        if (at == std::string::npos) continue;
         std::istringstream in(log.substr(at + key.size(), 40));
         double v = -1;
-        if (in >> v && std::isfinite(v)) t = v, best = at;
+        if (in >> v && std::isfinite(v)) t = std::max(t, v);
     }
     return t;
 }

@@ -32,11 +32,15 @@ TEST_CASE("rusage: a missing or garbled line fails") {
     CHECK_THROWS_AS(parse_rusage(""), InputError);
 }
 
-TEST_CASE("progress: the last reference value, not the first") {
+TEST_CASE("progress: the last value of each line, the largest of them") {
     CHECK(last_reference_time(kLog) == doctest::Approx(6.90545e-08));
     CHECK(last_reference_time("progress_s = 1.000000e-08\nprogress_s = 2.000000e-08\n") == doctest::Approx(2e-08));
     CHECK(last_reference_time("progress_s = 3.0e-08\n Reference value :  4.0e-08\r") == doctest::Approx(4e-08));
     CHECK(last_reference_time(" Reference value :  4.0e-08\rprogress_s = 5.0e-08\n") == doctest::Approx(5e-08));
+    CHECK(last_reference_time("25: condition met: stop  when time = 1e-08\n26: condition met: stop  when time = 2e-08\n") ==
+          doctest::Approx(2e-08));
+    CHECK(last_reference_time("26: condition met: stop  when time = 2e-08\nprogress_s = 1.0e-08\n") ==
+          doctest::Approx(2e-08));
     CHECK(last_reference_time("no progress yet") == -1);
     CHECK(last_reference_time(" Reference value :  junk") == -1);
 }

@@ -17,8 +17,9 @@ struct Rusage {
 // Throws InputError when any of the three lines is missing or unreadable.
 Rusage parse_rusage(const std::string& log);
 
-// The later of the last "Reference value : T" (ngspice's own progress, which a long deck may not
-// print) and the last "progress_s = T" (a deck's breakpoints), or -1 when there is none yet.
+// The largest of the last "Reference value : T" (ngspice's own progress, which a long deck may not
+// print), the last "progress_s = T" and the last "condition met: stop when time = T" (a deck's
+// breakpoints; the last goes to stderr, which is not buffered), or -1 when there is none yet.
 double last_reference_time(const std::string& log);
 
 // Runs `ngspice -b deck` in dir, stdout and stderr to log. While it runs, prints
