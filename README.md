@@ -105,7 +105,10 @@ designing, one bench is run at one corner: `signoff sim signoff/luavel.toml BENC
 
 CI (`.ci/run`) installs what it uses, builds everything, runs `make check`, prints
 `signoff/pending`, then runs `signoff run signoff/luavel.toml` whole and fails on FAIL or ERROR. It
-prints each stage's time and the CPU time of the whole run.
+prints each stage's time and the CPU time of the whole run. On a clean clone with an empty HOME it
+took 1616 s on the 8 cores of this machine for commit 8c203d9, 160 CPU minutes in all (so about
+80 minutes on 2 cores), and 1903 s for commit b9351ee with both README commands run beside it;
+both ended `SIGNOFF OPEN` with the three planted faults caught.
 
 ## Other targets
 
