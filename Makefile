@@ -159,12 +159,12 @@ $(B)/bin/%: model/bin/%.cpp $(B)/lib/libluavel.a $(HDRS) $(MODEL_HDRS)
 
 tools: $(MODEL_BINS)
 
-# 1e6 UI of PRBS7 with noise and jitter on the typical block data, no logic: UI per CPU second.
 .PHONY: model-speed logic-speed
-# the same with the Verilated logic inside, on the logic bench's typical link, 1e6 UI in data mode
+# the Verilated logic inside the model, on the logic bench's typical link: 1e6 UI in data mode
 logic-speed: $(B)/bin/logic_bench
 	$(B)/bin/logic_bench --speed
 
+# 1e6 UI of PRBS7 with noise and jitter on the typical block data, no logic: UI per CPU second.
 model-speed: $(B)/bin/model_run
 	$(B)/bin/model_run tests/cases/blocks_typ channel/channel.spice --ui 1000000 --rj 0.01 --dcd 0.02 --speed
 
