@@ -69,7 +69,7 @@ setup:
 	if [ -n "$$missing" ]; then \
 	  export DEBIAN_FRONTEND=noninteractive; apt-get update -qq && apt-get install -y -qq $$missing >/dev/null; \
 	fi
-	@for t in ngspice iverilog vvp verilator yosys signoff gnuplot; do command -v $$t >/dev/null || { echo "error: '$$t' is not installed; this project needs it" >&2; exit 1; }; done
+	@for t in ngspice iverilog vvp verilator yosys signoff gnuplot magic; do command -v $$t >/dev/null || { echo "error: '$$t' is not installed; this project needs it" >&2; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "error: the SKY130 kit is not under PDK_ROOT ($$PDK_ROOT)" >&2; exit 1; }
 	@echo "setup: all tools present"
 
@@ -87,7 +87,7 @@ rtl-test:
 LANE_TT := $(B)/signoff/luavel.sim.lane/spec/lane/tt
 .PHONY: lane-tt
 lane-tt:
-	$(MAKE) -j$$(nproc) tools
+	$(MAKE) -j$$(nproc) tools layout
 	rm -f $(LANE_TT)/lane.info $(LANE_TT)/command.log
 	@# signoff keeps the command's own messages in command.log: its last progress line is shown
 	@# every 30 s while the lane runs
@@ -235,3 +235,22 @@ logic-units:
 	vvp -n $(B)/rtl/tb_rx_prbs7_chk.vvp
 	$(call icarus,$(B)/rtl/tb_rx_logic_seq.vvp,$(LOGIC_RTL) tb/tb_rx_logic_seq.sv)
 	vvp -n $(B)/rtl/tb_rx_logic_seq.vvp
+
+# --- Layout ------------------------------------------------------------------------------------
+# The quad drawn by layout/rx_slicer_quad.tcl from the kit's device generators, in Magic in batch,
+# in a fresh folder: Magic reads any stale CELL.mag that it finds beside it.
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-png
+layout: $(B)/layout/rx_slicer_quad.gds
+
+$(B)/layout/rx_slicer_quad.gds: $(wildcard layout/*.tcl)
+	rm -rf $(B)/layout && mkdir -p $(B)/layout
+	cd $(B)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rx_slicer_quad.tcl \
+	  > magic.log 2>&1 || { tail -n 30 magic.log >&2; exit 1; }
+	@test -s $@ || { tail -n 30 $(B)/layout/magic.log >&2; echo "make layout: no GDS written" >&2; exit 1; }
+	@grep -a "^rx_slicer_quad:" $(B)/layout/magic.log
+
+# Plot for the datasheet, by the KLayout module of PYTHON_EXE
+layout-png: $(B)/layout/rx_slicer_quad.gds
+	$(PYTHON_EXE) layout/png.py $< rx_slicer_quad doc/plots/layout_quad.png 900

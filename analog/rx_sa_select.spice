@@ -61,10 +61,4 @@ XPk1 pk   ck   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd
 XPk2 d    db   pk  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper pull-up db -> d, minimum W, L 0.3: weak
 XNk2 d    db   nk  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper pull-down db -> d, minimum W, L 0.3: weak
 XNk1 nk   ckb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper enable, on while ckb high (ck low), minimum W, L 0.3: weak
-* estimated wire loads
-Cwsel  sel  vss 1f   $ 5 um
-Cwselb selb vss 1f   $ 5 um
-Cwgp   gp   vss 1f   $ 5 um
-Cwgm   gm   vss 1f   $ 5 um
-Cwdb   db   vss 0.5f $ 2.5 um keeper loop
 .ends rx_sa_select

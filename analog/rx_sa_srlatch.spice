@@ -29,8 +29,4 @@ XPk1 q   qb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1
 XNk1 q   qb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper q = not qb, minimum W, L 0.3: weak
 XPk2 qb  q   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper qb = not q, minimum W, L 0.3: weak, matched to Pk1
 XNk2 qb  q   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper qb = not q, minimum W, L 0.3: weak, matched to Nk1
-* estimated wire loads
-Cws   s   vss 0.5f  $ 2.5 um
-Cwr   r   vss 0.5f  $ 2.5 um
-Cwq   q   vss 1f    $ 5 um keeper wire (qb's 20 um to the select latch is in rx_slicer_quad)
 .ends rx_sa_srlatch

@@ -11,8 +11,9 @@
 *        xp xn     outputs, both high in reset; xn low = 1, xp low = 0 (to the SR latch)
 .subckt rx_sa_strongarm inp inn thp thn ck xp xn vdd vss
 * tail: on while ck high; wide and short so that it does not limit the integration current at
-* the lowest input common mode (1.05 V at ss: 441 ps with 8 um, 385 ps with 16 um, slicer bench)
-XMt  tail ck   vss  vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ tail, 16 um, L min: 385 ps vs 441 ps with 8 um (1.05 V common mode, ss)
+* the lowest input common mode (1.05 V at ss: 441 ps with 8 um, 385 ps with 16 um on the schematic
+* with estimated wires; note layout-quad-decision-time for the extracted quad)
+XMt  tail ck   vss  vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ tail, 24 um, L min: the drawn quad's wiring needs the current (extracted quad at ss: 554 ps with 16 um, 489 with 24)
 * main pair: W*L = 2.4 um2 a device keeps its Vt sigma near 2.7 mV (Avt 3.36 mV*um and the
 * kit's small-device factors); a Vt step on one input device moves the trip by 0.94 of it, so
 * the four input devices give about 5 mV input-referred; L = 0.3 rather than 0.15 for matching
@@ -48,9 +49,4 @@ XR1  xn   ck   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 XR2  xp   ck   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ reset xp, 3 um, as R1
 XR3  p    ck   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ reset p, 3 um, as R1
 XR4  q    ck   vdd  vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ reset q, 3 um, as R1
-* estimated wire loads (about 0.2 fF/um)
-Cwp   p  vss 1f   $ 5 um from the input pairs to the latch NMOS
-Cwq   q  vss 1f   $ 5 um, matched to p
-Cwxn  xn vss 2f   $ 10 um to the SR latch input
-Cwxp  xp vss 2f   $ 10 um, matched to xn
 .ends rx_sa_strongarm

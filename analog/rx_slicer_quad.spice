@@ -35,25 +35,4 @@ Xsr3 xn3 xp3 a3 ab3 vdd vss rx_sa_srlatch
 * select latches: each phase's previous bit is the other phase's selected decision
 Xsel0 ab0 ab1 d180 f0en f0val ck0   ck0b   d0   vdd vss rx_sa_select
 Xsel1 ab2 ab3 d0   f1en f1val ck180 ck180b d180 vdd vss rx_sa_select
-* estimated wire loads (about 0.2 fF/um)
-Cwinp  inp  vss 12f  $ 60 um input bus along the four slicers
-Cwinn  inn  vss 12f  $ 60 um, matched
-Cwt0p  th0p vss 4f   $ 20 um from the DAC
-Cwt0n  th0n vss 4f
-Cwt1p  th1p vss 4f
-Cwt1n  th1n vss 4f
-Cwt2p  th2p vss 4f
-Cwt2n  th2n vss 4f
-Cwt3p  th3p vss 4f
-Cwt3n  th3n vss 4f
-Cwck0  ck0    vss 8f $ 40 um to two tails, eight reset switches and the select latch
-Cwck0b ck0b   vss 4f $ 20 um to the latch
-Cwck1  ck180  vss 8f $ 40 um, as ck0
-Cwck1b ck180b vss 4f $ 20 um
-Cwa0   ab0  vss 4f   $ 20 um SR latch to select latch
-Cwa1   ab1  vss 4f
-Cwa2   ab2  vss 4f
-Cwa3   ab3  vss 4f
-Cwd0   d0   vss 6f   $ 30 um to the other phase's force mux
-Cwd180 d180 vss 6f   $ 30 um
 .ends rx_slicer_quad

@@ -1,0 +1,48 @@
+# Decision time of the extracted quad
+
+The first drawn quad (StrongARMs in one row; SR latches and select latches side by side in a row
+above it) passed DRC and LVS at once, but the slicer bench at ss on its extracted netlist
+(`signoff sim signoff/luavel.toml slicer --corner ss`) measured 539.5 ps on its first case and then
+stopped on a wrong decision at 7.086 ns: the select latch was still passing the previous cycle's
+decision at the edge. The row's limit is 440 ps. The same bench on the schematic, which had just lost
+its estimated wire loads, gave 373.5 ps (`--schematic`).
+
+## Where the time went
+
+The bench's deck was rerun by hand on edited copies of the extracted netlist, 16 ns of it, with the
+StrongARM's p, q, xn and xp, both SR latch outputs of phase 0 and d0 written out. Table 1 gives the
+worst settled decision of the first four phase-0 and phase-180 cases.
+
+Table 1. Decision time at ss on edited copies of the first extracted quad
+
+| copy of the extracted netlist | worst (ps) |
+|---|---|
+| as extracted | 554 |
+| the kickback dummies' lumped diffusion area set to their own | 554 |
+| wiring capacitance of the StrongARMs' nets removed | 469 |
+| wiring capacitance of the SR and select latches' nets removed | 450 |
+| only ab0..ab3, d0 and d180 wiring removed | 479 |
+| only the SR latches' inner nets' wiring removed | 509 |
+| only the select latches' inner nets' wiring removed | 519 |
+| clock wiring removed | 522 |
+| tail 1.5 times wider | 489 |
+| NMOS latch pair 1.5 times wider | wrong decision |
+| SR latch input inverters 2 times wider | 588 |
+| SR and select latch drivers 1.6 times wider | 573 |
+| drivers 1.6 times wider and every wiring capacitance halved | 445 |
+
+The extracted wiring was far above the schematic's estimates: p and q 14 fF each (1 fF estimated),
+xn and xp 12 to 13 fF (2 fF), the tail 16.5 fF, ck0 29.6 fF (8 fF), d0 15 fF (6 fF), each ab net
+9 fF (4 fF). Wider latch drivers only load the stage before them. The tail's current and shorter
+wires are what buy time.
+
+Magic's extraction gives one kickback dummy of each side the diffusion area of the whole p (or q)
+node (11.6 um2 and 88 um of perimeter) because its source and drain are the same net, so the node's
+diffusion is counted twice. That costs no measurable time here (second row of Table 1).
+
+## Fix
+
+The tail goes from 16 to 24 um. The StrongARM is redrawn for short p, q, xn, xp and tail wires, and
+the quad is re-floorplanned in three rows: each SR latch directly above its StrongARM and turned so
+that the two share the vdd rail (xn and xp run about 6 um), and the two select latches above the SR
+latches, facing each other across the centre gap with their loop and clock pads on the gap side.
