@@ -13,7 +13,7 @@
 * tail: on while ck high; wide and short so that it does not limit the integration current at
 * the lowest input common mode (1.05 V at ss: 441 ps with 8 um, 385 ps with 16 um on the schematic
 * with estimated wires; note layout-quad-decision-time for the extracted quad)
-XMt  tail ck   vss  vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ tail, 24 um, L min: the drawn quad's wiring needs the current (extracted quad at ss: 554 ps with 16 um, 489 with 24)
+XMt  tail ck   vss  vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ tail, 24 um, L min: the drawn quad's wiring needs the current (first drawn quad at ss: 554 ps with 16 um, 489 with 24)
 * main pair: W*L = 2.4 um2 a device keeps its Vt sigma near 2.7 mV (Avt 3.36 mV*um and the
 * kit's small-device factors); a Vt step on one input device moves the trip by 0.94 of it, so
 * the four input devices give about 5 mV input-referred; L = 0.3 rather than 0.15 for matching
@@ -23,13 +23,10 @@ XM2  q    inn  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.
 * aux pair, equal to the main pair (threshold gain near 1 at the same common mode)
 XM1a p    thn  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ aux pair (thn), equal to M1: threshold gain near 1
 XM2a q    thp  tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ aux pair (thp), equal to M2: threshold gain near 1
-* kickback neutralisation: each input's gate also sees the opposite drain through a dummy of
-* half its width with drain and source tied (two overlaps = one overlap of the 8 um device), so
-* the p/q swing reaches inp and inn (and thp, thn) as common mode, not as a differential kick
-XK1  q    inp  q    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kickback dummy inp to q, half of M1, D = S: one overlap of M1
-XK2  p    inn  p    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kickback dummy inn to p, half of M2, D = S, matched to K1
-XK1a q    thn  q    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kickback dummy thn to q, half of M1a, D = S
-XK2a p    thp  p    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kickback dummy thp to p, half of M2a, D = S, matched to K1a
+* no kickback dummies: four gate-to-drain dummies (half of M1, drain tied to source) took the
+* kickback at the input from 23 to about 14 mVd, but on the drawn quad they cost 78 ps of decision
+* time at ss (note layout-quad-decision-time); the kick at the thresholds is common mode once p
+* and q have both fallen
 * NMOS latch pair: a Vt step here moves the trip by 0.44 of it (offset bench with a 10 mV gate
 * step, tt), so at 4 um (6.9 mV a device) it added 4.3 mV of offset sigma; 8 um (4.5 mV a
 * device) brings that to 2.8 mV for 10 ps at ss. L min for regeneration speed

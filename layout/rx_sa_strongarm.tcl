@@ -2,10 +2,9 @@
 # rx_sa_strongarm.tcl     StrongARM with aux threshold pair
 ####################################################################################################
 # Shared-diffusion rows, mirror-symmetric about the centre line, from the vss rail up: tail (16
-# fingers), input pairs with the kickback dummies between their drain contacts, NMOS latch, and
-# PMOS latch with the resets. Every net that joins two rows runs straight up, so no long p, q or
-# tail track is left. The fingers are drawn from plain layers because the generator places one
-# finger only.
+# fingers), input pairs, NMOS latch, and PMOS latch with the resets. Every net that joins two rows
+# runs straight up or with short jogs, so no long p, q or tail track is left. The fingers are
+# drawn from plain layers because the generator places one finger only.
 
 namespace eval strongarm {}
 
@@ -58,8 +57,9 @@ proc strongarm::row {type x0 y1 y2 items {sp 0.08}} {
 
 proc rx_sa_strongarm {} {
     draw::begin rx_sa_strongarm
-    set xc 5.3
-    set w  [expr {2 * $xc}]
+    # width no less than the SR latch above it in the quad
+    set w  8.7
+    set xc [expr {$w / 2}]
     set h  17.5
 
     # rows: diffusion bottoms and tops
@@ -81,14 +81,15 @@ proc rx_sa_strongarm {} {
     set y(qlink)   [expr {$ib + 0.25}]
     set y(plink)   [expr {$ib + 0.75}]
     set y(up)      [expr {$it - 0.25}]
+    set y(down)    [expr {$lb - 0.25}]
     set y(xn)      [expr {$lt + 0.3}]
     set y(xp)      [expr {$lt + 0.8}]
     set y(jog)     [expr {$pb - 0.3}]
     set y(ckbar)   [expr {$pt + 0.52}]
     set y(xpad)    [expr {$pb + 1.0}]
     set xck  0.6
-    set xpl  [expr {$xc - 4.2}]
-    set xpr  [expr {$xc + 4.2}]
+    set xpl  [expr {$xc - 3.15}]
+    set xpr  [expr {$xc + 3.15}]
 
     # --- rails and well
     draw::rect nwell -0.4 [expr {$lt + 0.7}] [expr {$w + 0.4}] [expr {$h + 0.65}]
@@ -96,10 +97,9 @@ proc rx_sa_strongarm {} {
     draw::tap n 0 $w $h
 
     # --- tail: 16 fingers of 1.5 um between tail (even) and vss (odd) contacts, gates joined
-    # by a poly bar below; every other tail contact lines up with one of the input row's
+    # by a poly bar below
     set items {}
     for {set j 0} {$j <= 16} {incr j} { lappend items t$j [expr {$j < 16 ? 0.15 : 0}] }
-    set x0 [expr {$xc - 3.48}]
     set gates [strongarm::row n [expr {$xc - 3.52}] $tb $tt $items 0.06]
     foreach {xg l} $gates { strongarm::gate $xg $l [expr {$tb - 0.45}] [expr {$tt + 0.13}] }
     draw::rect poly [expr {$xck - 0.165}] [expr {$tb - 0.45}] [expr {[lindex $gates end-1] + 0.075}] [expr {$tb - 0.12}]
@@ -113,14 +113,11 @@ proc rx_sa_strongarm {} {
     }
     draw::h metal1 $y(tailbar) [expr {$xs(t0) - 0.115}] [expr {$xs(t16) + 0.115}] 0.23
 
-    # --- input row: M1 M1a M2a M2 | M2 M2a M1a M1, each drain contact split by its kickback
-    # dummy (K2 inn, K1 inp | K1a thn, K2a thp), dummy poly at both ends
-    set items {
-        c0 0.3 c1a 0.15 c1b 0.3 c2 0.3 c3a 0.15 c3b 0.3 c4 0.3 c5a 0.15 c5b 0.3 c6 0.3
-        c7a 0.15 c7b 0.3 c8 0
-    }
-    set gates [strongarm::row n $x0 $ib $it $items]
-    set nets {inp inn thn thp inp inn inn thn thp thn thp inp}
+    # --- input row: M1 M1a M2a M2 | M2 M2a M1a M1 at a 0.63 um contact pitch, tail contacts
+    # shared, p outer and q inner; dummy poly at both ends
+    set items {c0 0.3 c1 0.3 c2 0.3 c3 0.3 c4 0.3 c5 0.3 c6 0.3 c7 0.3 c8 0}
+    set gates [strongarm::row n [expr {$xc - 2.52}] $ib $it $items]
+    set nets {inp thn thp inn inn thp thn inp}
     foreach {xg l} $gates net $nets {
         strongarm::gate $xg $l [expr {$ib - 0.13}] $y($net)
         strongarm::pcont $xg $y($net)
@@ -133,14 +130,14 @@ proc rx_sa_strongarm {} {
     # tail contacts down to the bar
     foreach c {c0 c2 c4 c6 c8} { draw::v metal1 $xs($c) $y(tailbar) $ib 0.23 }
 
-    # p and q: the two halves joined by m2 links of equal length over the row's bottom, one m2
-    # line each up from the outer contact of a pair. The p link runs above the q link: with p
-    # below, p had 0.45 fF more than q (its contacts are the outer ones)
-    set xl [expr {$xs(c0) + 0.63}]
-    set xr [expr {$xs(c8) - 0.63}]
-    foreach {net cs} {plink {c1a c1b c7a c7b} qlink {c3a c3b c5a c5b}} {
+    # p and q: the two halves joined by m2 links over the row's bottom. The p link runs above
+    # the q link: with p below, p had 0.45 fF more than q (its contacts are the outer ones). The
+    # q link runs 0.6 um past the p link at both ends to balance p's longer jogs (0.21 fF)
+    set xl [expr {$xs(c1) - 0.16}]
+    set xr [expr {$xs(c7) + 0.16}]
+    foreach {net cs ext} {plink {c1 c7} 0 qlink {c3 c5} 0.6} {
         foreach c $cs { draw::via1 $xs($c) $y($net) }
-        draw::h metal2 $y($net) [expr {$xl - 0.16}] [expr {$xr + 0.16}]
+        draw::h metal2 $y($net) [expr {$xl - $ext}] [expr {$xr + $ext}]
     }
 
     # tracks and pads: inp and thn on the left, inn and thp on the right, each pad at its own y
@@ -159,22 +156,22 @@ proc rx_sa_strongarm {} {
         draw::pad3 $xpr $ypad($net)
     }
 
-    # --- NMOS latch: M3 M4 | M4 M3, one finger each; sources over the input row's p and q
-    # contacts, drains outwards for M3 and inwards for M4
-    set lp 0.56
+    # --- NMOS latch: M3 M4 | M4 M3, one finger each at the PMOS row's 0.44 um pitch, drains
+    # in line with the PMOS drains of the same net
     set xlatch {}
-    foreach {xa na} [list [expr {$xc - 3.41}] {xn p} [expr {$xc - 1.12}] {q xp} \
-                          [expr {$xc + 0.56}] {xp q} [expr {$xc + 2.85}] {p xn}] {
-        set xb [expr {$xa + $lp}]
-        strongarm::row n $xa $lb $lt [list l$xa 0.15 l$xb 0] 0.12
-        lappend xlatch [expr {$xa + $lp / 2}] $na $xa $xb
+    foreach {xa na} [list [expr {$xc - 2.77}] {xn p} [expr {$xc - 0.88}] {q xp} \
+                          [expr {$xc + 0.44}] {xp q} [expr {$xc + 2.33}] {p xn}] {
+        set xb [expr {$xa + 0.44}]
+        strongarm::row n $xa $lb $lt [list l$xa 0.15 l$xb 0] 0.06
+        lappend xlatch [expr {$xa + 0.22}]
     }
 
-    # --- PMOS row: resets and PMOS latch, M5 and M6 on the latch's gate lines
+    # --- PMOS row: resets and PMOS latch, M5 and M6 on the latch's gate lines; the p contacts
+    # sit over the input row's
     set prow [list \
-        [expr {$xc - 3.97}] {vdd 0.15 xnl 0.15 vdd 0.15 pl 0} \
-        [expr {$xc - 1.68}] {ql 0.15 vdd 0.15 xpl 0.15 vdd 0.15 xpr 0.15 vdd 0.15 qr 0} \
-        [expr {$xc + 2.29}] {pr 0.15 vdd 0.15 xnr 0.15 vdd 0}]
+        [expr {$xc - 3.21}] {vdd 0.15 xnl 0.15 vdd 0.15 pl 0} \
+        [expr {$xc - 1.32}] {ql 0.15 vdd 0.15 xpl 0.15 vdd 0.15 xpr 0.15 vdd 0.15 qr 0} \
+        [expr {$xc + 1.89}] {pr 0.15 vdd 0.15 xnr 0.15 vdd 0}]
     set pgates {}
     foreach {xa items} $prow {
         set named {}
@@ -182,21 +179,19 @@ proc rx_sa_strongarm {} {
         foreach {net l} $items {
             lappend named [expr {$net eq "vdd" ? "vdd[incr k]_$xa" : $net}] $l
         }
-        foreach {xg l} [strongarm::row p $xa $pb $pt $named 0.12] { lappend pgates $xg }
+        foreach {xg l} [strongarm::row p $xa $pb $pt $named 0.06] { lappend pgates $xg }
         foreach {net l} $named {
             if {[string match vdd* $net]} { draw::v metal1 $xs($net) $pt $h 0.23 }
         }
     }
 
     # latch gates through both rows; resets on ck up to a poly bar
-    set xgm {}
-    foreach {xg nets xa xb} $xlatch {
+    foreach xg $xlatch {
         strongarm::gate $xg 0.15 [expr {$lb - 0.13}] [expr {$pt + 0.13}]
-        lappend xgm $xg
     }
     foreach xg $pgates {
         set latchgate 0
-        foreach xm $xgm { if {abs($xm - $xg) < 0.01} { set latchgate 1 } }
+        foreach xm $xlatch { if {abs($xm - $xg) < 0.01} { set latchgate 1 } }
         if {!$latchgate} {
             strongarm::gate $xg 0.15 [expr {$pb - 0.13}] [expr {$y(ckbar) + 0.165}]
         }
@@ -213,45 +208,49 @@ proc rx_sa_strongarm {} {
     set y(ckpad) 4.5
     draw::pad3 $xck $y(ckpad)
 
-    # cross-coupling in m1 across the channel: each gate contact sits on its source side,
-    # away from the drain line that runs on up to the PMOS row
+    # cross-coupling in m1 across the channel: each gate contact sits 0.18 off its gate line, away
+    # from the drain line that runs on up to the PMOS row
     foreach s {-1 1} {
-        set xdn [expr {$xc + $s * 3.41}]
-        set xdp [expr {$xc + $s * 0.56}]
-        set xg3 [expr {$xc + $s * 2.97}]
-        set xg4 [expr {$xc + $s * 1.0}]
+        set xdn [expr {$xc + $s * 2.77}]
+        set xdp [expr {$xc + $s * 0.44}]
+        set xg3 [expr {$xc + $s * 2.37}]
+        set xg4 [expr {$xc + $s * 0.84}]
         draw::v metal1 $xdn $lt $pb 0.23
         draw::v metal1 $xdp $lt $pb 0.23
         strongarm::pcont $xg3 $y(xp)
         strongarm::pcont $xg4 $y(xn)
         draw::h metal1 $y(xp) $xdp $xg3 0.23
         draw::h metal1 $y(xn) $xdn $xg4 0.23
-        draw::h metal1 $y(xp) $xdp [expr {$xc + $s * 0.2}] 0.23
+        draw::h metal1 $y(xp) $xdp $xc 0.23
 
-        # p and q up in m2 to the latch sources, on from their tops with a jog to the resets;
-        # no m2 over the latch columns (0.5 fF on p and q)
-        foreach {xf xt} [list [expr {$xc + $s * 2.85}] [expr {$xc + $s * 2.29}] \
-                              [expr {$xc + $s * 1.12}] [expr {$xc + $s * 1.68}]] {
-            draw::via1 $xf $y(up)
-            draw::v metal2 $xf $y(up) [expr {$lb + 0.2}]
-            draw::via1 $xf [expr {$lb + 0.2}]
-            draw::v metal2 $xf [expr {$lt - 0.2}] $y(jog)
-            draw::via1 $xf [expr {$lt - 0.2}]
-            draw::h metal2 $y(jog) $xf $xt
-            draw::v metal2 $xt $y(jog) [expr {$pb + 0.2}]
-            draw::via1 $xt [expr {$pb + 0.2}]
+        # p and q up in m2 with a jog to the latch source, on from its top with a jog to the
+        # reset. No m2 over the latch columns (0.5 fF on p and q); p's m2 straight past the
+        # latch, over open field, had 0.24 fF more than q
+        foreach {xi xm xr} [list [expr {$xc + $s * 1.89}] [expr {$xc + $s * 2.33}] [expr {$xc + $s * 1.89}] \
+                                 [expr {$xc + $s * 0.63}] [expr {$xc + $s * 0.88}] [expr {$xc + $s * 1.32}]] {
+            draw::via1 $xi $y(up)
+            draw::v metal2 $xi $y(up) $y(down)
+            draw::h metal2 $y(down) $xi $xm
+            draw::v metal2 $xm $y(down) [expr {$lb + 0.2}]
+            draw::via1 $xm [expr {$lb + 0.2}]
+            draw::via1 $xm [expr {$lt - 0.2}]
+            draw::v metal2 $xm [expr {$lt - 0.2}] $y(jog)
+            draw::h metal2 $y(jog) $xm $xr
+            draw::v metal2 $xr $y(jog) [expr {$pb + 0.2}]
+            draw::via1 $xr [expr {$pb + 0.2}]
         }
     }
 
     # xn and xp: the two halves joined by m2 links over the PMOS row; the pads, mirror-symmetric,
-    # reach down and up to their links. xn's drains are the outer ones, which see more open
-    # field, so xp's link and channel line run on as stubs to balance them (0.6 fF apart without)
-    foreach {net xd xp dy reach} [list xn [expr {$xc - 3.41}] [expr {$xc - 1.985}] -0.25 3.57 \
-                                       xp [expr {$xc - 0.56}] [expr {$xc + 1.985}] 0.25 4.2] {
+    # reach down and up to their links. xn's latch drains are the outer ones and face open field
+    # (0.5 fF more to vss), so xp's link is wider and longer and its channel lines meet at the
+    # centre line; 0.3 fF is left
+    foreach {net xd xp dy reach wide} [list xn [expr {$xc - 2.77}] [expr {$xc - 1.985}] -0.25 2.93 0.2 \
+                                            xp [expr {$xc - 0.44}] [expr {$xc + 1.985}] 0.25 3.5  0.3] {
         set yl [expr {$y(xpad) + $dy}]
         draw::via1 $xd $yl
         draw::via1 [expr {2 * $xc - $xd}] $yl
-        draw::h metal2 $yl [expr {$xc - $reach}] [expr {$xc + $reach}]
+        draw::h metal2 $yl [expr {$xc - $reach}] [expr {$xc + $reach}] $wide
         draw::via2 $xp $yl
         draw::v metal3 $xp $yl [expr {$y(xpad) - $dy}] 0.37
         draw::rect metal3 [expr {$xp - 0.185}] [expr {$y(xpad) - 0.35}] \

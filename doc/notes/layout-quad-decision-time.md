@@ -40,9 +40,38 @@ Magic's extraction gives one kickback dummy of each side the diffusion area of t
 node (11.6 um2 and 88 um of perimeter) because its source and drain are the same net, so the node's
 diffusion is counted twice. That costs no measurable time here (second row of Table 1).
 
+## Second floorplan
+
+The tail went from 16 to 24 um, the StrongARM was redrawn in four rows with shared-diffusion
+fingers (p and q wiring 14 to 8.5 fF, tail 16.4 to 11.7 fF, xn and xp 8.2 to 6.6 fF), and the quad
+was re-floorplanned in three rows: each SR latch directly above its StrongARM and turned so that the
+two share the vdd rail, and the two select latches above, facing each other across the centre gap
+with their loop and clock pads on the gap side. In the quad, d0 fell from 15.1 to 11.1 fF, ab0
+from 9.0 to 7.8 fF and xn0 from 11.9 to 9.1 fF. The slicer bench at ss then measured 506.7 ps
+(`signoff sim signoff/luavel.toml slicer --corner ss`), every decision right.
+
+Table 2 gives the same hand runs on edited copies of this second extraction.
+
+Table 2. Decision time at ss on edited copies of the second extracted quad
+
+| copy of the extracted netlist | worst (ps) |
+|---|---|
+| as extracted | 509 |
+| tail 32 um | 479 |
+| every wiring capacitance halved | 432 |
+| clock wiring removed | 502 |
+| the input pair's two kickback dummies removed | 478 |
+| the same and tail 32 um | 467 |
+| all four kickback dummies removed | 431 |
+| all four removed and tail 32 um | 421 |
+
+The kickback dummies (gate on an input or threshold, drain and source on p or q) add their
+junctions and overlaps to p and q, and turn on as p and q fall below the input's common mode.
+They had taken the input kickback from 23 to about 14 mVd (note slicer-kickback). The kick that
+they cancel at the thresholds is common mode once p and q have both fallen, and the input's kick
+settles through the CTLE's output long before the other phase samples. A wider tail buys little
+more, because it slows the clock edge.
+
 ## Fix
 
-The tail goes from 16 to 24 um. The StrongARM is redrawn for short p, q, xn, xp and tail wires, and
-the quad is re-floorplanned in three rows: each SR latch directly above its StrongARM and turned so
-that the two share the vdd rail (xn and xp run about 6 um), and the two select latches above the SR
-latches, facing each other across the centre gap with their loop and clock pads on the gap side.
+The four kickback dummies are removed from rx_sa_strongarm and from its layout.

@@ -1,0 +1,38 @@
+# Quad layout: failures met while drawing
+
+Each failure below was met while writing layout/draw.tcl, layout/rx_sa_srlatch.tcl and
+layout/rx_slicer_quad.tcl, and running `make layout` and `signoff run signoff/rx_slicer_quad.toml`.
+
+## Drawing helpers
+
+- **Gate contact placement.** With one gate contact (topc 1, botc 0) the generator puts it on the
+  top of a single finger but alternates it between top and bottom over several fingers. Every device
+  is therefore drawn as nf 1 fingers, and its pins are computed from the generator's geometry.
+- **Integer division.** `-$w / 2` in Tcl with w = 3 gives -2, not -1.5, so every device of integer
+  width landed 0.5 um low (DRC errors between columns and gate pads). draw::fet converts W and L to
+  doubles first.
+- **Stale cells.** A second Magic run in the same folder read the previous run's rx_sa_srlatch.mag
+  on `load`, and the new devices were drawn over the old ones, unturned. `make layout` now runs in a
+  fresh build/layout folder.
+- **The port command.** Inside the draw namespace `port` resolved to draw::port itself, and
+  `::port` failed with an empty message. draw::port calls magic::port.
+- **Gate pad to columns.** The first guess of the gate contact's height put gate vias 0.12 um from
+  the diffusion columns (met1.2). The contact's centre is 0.275 um (NMOS) or 0.32 um (PMOS) beyond
+  the diffusion, and a via on it must sit 0.3 um or more beyond.
+- **Notches.** An m3 line 0.3 um wide between two 0.37 um via2 pads left 0.035 um notches that
+  Magic reports as met3.2. m3 lines are drawn 0.37 um wide.
+- **Minimum area.** A lone via2 pad (0.137 um2) is under m3's 0.24 um2; port pads use draw::pad3.
+
+## Assembly
+
+- **Tap li between abutting cells.** draw::tap stopped its li 0.04 um short of each end, so two
+  abutting cells left a 0.08 um li gap (li.3, 96 places). The li now runs the full length.
+- **Taps overlapping between cells.** With the SR latches turned onto the StrongARMs' vdd rail, the
+  two cells' ntap strips overlapped in part, which Magic forbids between subcells. The rows now sit
+  0.8 um apart with their m1 rails joined in the quad.
+- **Nwell notch.** The narrower SR latches, centred over the StrongARMs, left 1.1 um gaps between
+  their wells above the StrongARMs' wells (nwell.2a). One nwell strip now runs along the shared
+  vdd rail.
+- **Loop run on the clock.** The phase-180 loop run into the gap, offset 0.8 um below its d pad,
+  landed on the m4 line of ck180 after the select latch's pads moved (LVS: ck180 and d180 shorted).
+  It is offset 0.8 um above instead.
