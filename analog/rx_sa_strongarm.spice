@@ -13,7 +13,7 @@
 * tail: on while ck high; wide and short so that it does not limit the integration current at
 * the lowest input common mode (1.05 V at ss: 441 ps with 8 um, 385 ps with 16 um on the schematic
 * with estimated wires; note layout-quad-decision-time for the extracted quad)
-XMt  tail ck   vss  vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ tail, 24 um, L min: the drawn quad's wiring needs the current (first drawn quad at ss: 554 ps with 16 um, 489 with 24)
+XMt  tail ck   vss  vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ tail, 32 um, L min: the drawn quad's wiring needs the current (note layout-quad-decision-time)
 * main pair: W*L = 2.4 um2 a device keeps its Vt sigma near 2.7 mV (Avt 3.36 mV*um and the
 * kit's small-device factors); a Vt step on one input device moves the trip by 0.94 of it, so
 * the four input devices give about 5 mV input-referred; L = 0.3 rather than 0.15 for matching

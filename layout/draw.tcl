@@ -146,9 +146,11 @@ proc draw::tap {type x1 x2 y} {
 
 # --- cells and ports
 # a new cell; its ports are numbered in the order drawn and kept in ::draw::ports(CELL,NAME);
-# each cell's drawing sets ::draw::size(CELL) to its pitch in the row, {width height}
+# each cell's drawing sets ::draw::size(CELL) to its pitch in the row, {width height}, and
+# ::draw::nwell(CELL) to the bottom of its nwell where the level above must fill between copies
 array set ::draw::ports {}
 array set ::draw::size {}
+array set ::draw::nwell {}
 proc draw::begin {name} {
     load $name
     set ::draw::cell $name

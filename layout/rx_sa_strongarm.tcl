@@ -60,14 +60,14 @@ proc rx_sa_strongarm {} {
     # width no less than the SR latch above it in the quad
     set w  8.7
     set xc [expr {$w / 2}]
-    set h  17.5
+    set h  18.0
 
     # rows: diffusion bottoms and tops
     set tb 0.95
-    set tt [expr {$tb + 1.5}]
+    set tt [expr {$tb + 2.0}]
     set ib [expr {$tt + 0.6}]
     set it [expr {$ib + 4}]
-    set lb 9.55
+    set lb 10.05
     set lt [expr {$lb + 4}]
     set pb [expr {$lt + 1.35}]
     set pt [expr {$pb + 1.5}]
@@ -96,7 +96,7 @@ proc rx_sa_strongarm {} {
     draw::tap p 0 $w 0
     draw::tap n 0 $w $h
 
-    # --- tail: 16 fingers of 1.5 um between tail (even) and vss (odd) contacts, gates joined
+    # --- tail: 16 fingers of 2 um between tail (even) and vss (odd) contacts, gates joined
     # by a poly bar below
     set items {}
     for {set j 0} {$j <= 16} {incr j} { lappend items t$j [expr {$j < 16 ? 0.15 : 0}] }
@@ -269,4 +269,5 @@ proc rx_sa_strongarm {} {
     draw::port vdd metal1 $xc        $h
     draw::port vss metal1 $xc        0
     set ::draw::size(rx_sa_strongarm) [list $w $h]
+    set ::draw::nwell(rx_sa_strongarm) [expr {$lt + 0.7}]
 }

@@ -76,9 +76,14 @@ proc rx_slicer_quad {} {
     draw::begin rx_slicer_quad
 
     # --- floorplan
-    # centre gap 4 um: four m3 lines (ck0, d180, d0, ck180) at 0.8 um pitch
+    # centre gap 4 um: four m3 lines (d180, ck0, ck180, d0) at 0.8 um pitch; the clocks in the
+    # middle, because they run beside the inner slicers (0.1 fF more of ck0 on xp than on xn
+    # of the inner slicer, with ck0 1.2 um from it, gave it about 4 mV of offset)
     set gap   4.0
-    set half  [expr {2 * $wsa}]
+    # 1.2 um between the two slicers of a phase, which decide together: abutted, xp of one ran
+    # beside xn of the other (0.34 fF after the jogs were moved up)
+    set gsa   1.2
+    set half  [expr {2 * $wsa + $gsa}]
     set xc    [expr {$half + $gap / 2}]
     set width [expr {2 * $half + $gap}]
     # the rows' rails sit 0.8 um apart, joined in m1: taps of two cells may not overlap in part
@@ -95,11 +100,11 @@ proc rx_slicer_quad {} {
         lassign $names sao sai sro sri sel mirror
         set sgn [expr {$mirror ? -1 : 1}]
         set xg  [expr {$xc - $sgn * $gap / 2}]
-        foreach {sa sr k} [list $sai $sri 1 $sao $sro 2] {
+        foreach {sa sr k} [list $sai $sri 0 $sao $sro 1] {
             # StrongARM, then its SR latch centred over it, turned about x so that vdd is shared
-            set x0 [expr {$xg - $sgn * $k * $wsa}]
-            quad::place $sa rx_sa_strongarm $x0 0 $mirror
-            set xs [expr {$x0 + $sgn * ($wsa - $wsr) / 2}]
+            set x0 [expr {$mirror ? $xg + $k * ($wsa + $gsa) : $xg - $wsa - $k * ($wsa + $gsa)}]
+            quad::place $sa rx_sa_strongarm [expr {$mirror ? $x0 + $wsa : $x0}] 0 $mirror
+            set xs [expr {$x0 + ($wsa - $wsr) / 2 + ($mirror ? $wsr : 0)}]
             quad::place $sr rx_sa_srlatch $xs $ysr $mirror 1
         }
         # select latch against the gap, on the SR latches' vss rail
@@ -113,6 +118,9 @@ proc rx_slicer_quad {} {
     # one nwell along the shared vdd rail: the StrongARMs' and the SR latches' own wells would
     # leave notches between cells
     draw::rect nwell -0.4 $hsa [expr {$width + 0.4}] [expr {$ysr - 6.6}]
+    foreach x [list [expr {$xc - $gap / 2 - $wsa - $gsa}] [expr {$xc + $gap / 2 + $wsa}]] {
+        draw::rect nwell $x $::draw::nwell(rx_sa_strongarm) [expr {$x + $gsa}] $hsa
+    }
     draw::rect metal1 $xl [expr {$hsa - 0.24}] $xr [expr {$hsa + 1.04}]
     draw::rect metal1 $xl [expr {$ysr - 0.24}] $xr [expr {$ysel + 0.24}]
     set yvs [expr {$ysel + $hsr}]
@@ -128,15 +136,23 @@ proc rx_slicer_quad {} {
         quad::m3 $xd $hsa $yvs
     }
 
-    # --- data input: one m4 line each across the four slicers
+    # --- data input: one m4 line each across the four slicers, both over the same span so that
+    # the CTLE sees equal loads (inn's pads sit inward of inp's on the outer slicers)
+    set xs {}
     foreach port {inp inn} {
-        set xs {}
         foreach sa {sa0 sa1 sa3 sa2} {
             lassign [quad::at $sa $port] x y
             draw::via3 $x $y
             lappend xs $x
         }
-        quad::m4 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+    }
+    # Every m4 line over a StrongARM crosses it whole, so that it couples to p and q alike: a line
+    # that stopped at a pad over one half gave that slicer several mV of offset (note layout-quad)
+    set xa [expr {$xc - $gap / 2 - $half + 0.2}]
+    set xb [expr {$xc + $gap / 2 + $half - 0.2}]
+    foreach port {inp inn} {
+        lassign [quad::at sa0 $port] x y
+        quad::m4 $xa $y $xb $y
     }
 
     foreach {side names} $sides {
@@ -151,15 +167,17 @@ proc rx_slicer_quad {} {
             }
         }
 
-        # --- clock: fed at the midpoint of the two slicers' pads, from an m3 line in the gap
-        # that also reaches the select latch, so that both slicers of a phase see equal wire
+        # --- clock: one m4 line across both slicers of the phase, fed between them from an m3
+        # line in the centre gap that also reaches the select latch
         lassign [quad::at $sao ck] xo yck
         lassign [quad::at $sai ck] xi yck
         draw::via3 $xo $yck
         draw::via3 $xi $yck
-        quad::m4 $xo $yck $xi $yck
-        set xmid [expr {($xo + $xi) / 2}]
-        set xv   [expr {$xc - $sgn * 1.2}]
+        set xg   [expr {$xc - $sgn * $gap / 2}]
+        set xend [expr {$xg - $sgn * (2 * $wsa + $gsa - 0.2)}]
+        quad::m4 $xend $yck [expr {$xg - $sgn * 0.2}] $yck
+        set xmid [expr {$xg - $sgn * ($wsa + $gsa / 2)}]
+        set xv   [expr {$xc - $sgn * 0.4}]
         set yfeed [expr {$yck - 1.5}]
         quad::m4 $xmid $yck $xmid $yfeed $xv $yfeed
         draw::via3 $xv $yfeed
@@ -172,9 +190,11 @@ proc rx_slicer_quad {} {
         quad::stub $x $y
 
         # --- decisions: each slicer's xn and xp straight up to its SR latch's sb and rb, with
-        # one jog in m4 just above the shared vdd rail
-        set track [expr {$hsa + 0.4}]
+        # one jog in m4 just under the SR latch's pads. A jog low down ran xp of one slicer 0.8 um
+        # from xn of its neighbour for 5 um (0.61 fF): at code 0 the two slicers of a phase, which
+        # decide together, then held opposite decisions through +-6 mV (note layout-quad)
         foreach {sa sr} [list $sao $sro $sai $sri] {
+            set track [expr {min([lindex [quad::at $sr sb] 1], [lindex [quad::at $sr rb] 1]) - 0.75}]
             foreach {from to} {xn sb xp rb} {
                 lassign [quad::at $sa $from] x1 y1
                 lassign [quad::at $sr $to] x2 y2
@@ -198,7 +218,7 @@ proc rx_slicer_quad {} {
         # --- unrolled loop: this side's d across into the gap, up the gap in m3 and across to
         # the other select latch's dprev; the two sides' runs into the gap sit 0.8 um apart
         lassign [quad::at $sel d] x1 y1
-        set xv [expr {$xc + $sgn * 0.4}]
+        set xv [expr {$xc + $sgn * 1.2}]
         set other [expr {$mirror ? "sel0" : "sel1"}]
         lassign [quad::at $other dprev] x2 y2
         set ylow [expr {$mirror ? $y1 + 0.8 : $y1}]

@@ -295,8 +295,10 @@ constexpr double kUi            = 500e-12;
 constexpr double kNoiseFlo      = 1e6;
 constexpr double kNoiseFhi      = 1e10;
 constexpr int    kDacCode       = 16;       // the gain run's threshold
-constexpr double kStairStep     = 0.5e-3;
-constexpr int    kStairHalf     = 12;       // +-6 mV
+// +-12 mV: the drawn quad's slicers hold their last decision over up to about 10 mV at code 0
+// (note layout-quad)
+constexpr double kStairStep     = 1e-3;
+constexpr int    kStairHalf     = 12;       // +-12 mV
 constexpr double kGainStep      = 1e-3;
 constexpr int    kGainHalf      = 12;       // +-12 mV
 constexpr double kSlicerTmax    = 10e-12;
@@ -889,9 +891,9 @@ void run_block_benches(const std::string& header, const std::string& netlist,
         const std::string n = "slicer_offset_mv_" + std::to_string(k);
         const double trip = 0.5 * (a.up[k] + a.down[k]);
         fig.value[n] = 1e3 * (trip - gain[k] * a.th[k]);
-        fig.source[n] = str("staircase trip at code 0, 0.5 mV steps: %.3g mV up, %.3g mV down, "
+        fig.source[n] = str("staircase trip at code 0, %.3g mV steps: %.3g mV up, %.3g mV down, "
                             "threshold at the pins %.3g mV",
-                            a.up[k] * 1e3, a.down[k] * 1e3, a.th[k] * 1e3);
+                            kStairStep * 1e3, a.up[k] * 1e3, a.down[k] * 1e3, a.th[k] * 1e3);
     }
     fig.value["slicer_tdec_ps"] = a.tdec * 1e12;
     fig.source["slicer_tdec_ps"] =
