@@ -295,10 +295,10 @@ constexpr double kUi            = 500e-12;
 constexpr double kNoiseFlo      = 1e6;
 constexpr double kNoiseFhi      = 1e10;
 constexpr int    kDacCode       = 16;       // the gain run's threshold
-// +-12 mV: the drawn quad's slicers hold their last decision over up to about 10 mV at code 0
-// (note layout-quad)
-constexpr double kStairStep     = 1e-3;
-constexpr int    kStairHalf     = 12;       // +-12 mV
+// +-24 mV: the drawn quad's inner slicers hold their last decision over more than 12 mV at
+// code 0 at ff (note layout-quad)
+constexpr double kStairStep     = 2e-3;
+constexpr int    kStairHalf     = 12;       // +-24 mV
 constexpr double kGainStep      = 1e-3;
 constexpr int    kGainHalf      = 12;       // +-12 mV
 constexpr double kSlicerTmax    = 10e-12;

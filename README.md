@@ -9,12 +9,14 @@ kit's devices. The logic is SystemVerilog, and the link model, the measurements 
 drivers are C++. The channel is the project's own model of a board trace and connector, and no
 compliance with a standard is claimed.
 
-This tree is **release 2**: the receiver at transistor level (schematic, no layout yet), the logic
-(rtl/) and the bit-by-bit link model built around the Verilated logic (model/), with every bench at
-the three locked corners. The transistor lane runs on the codes that the logic finds on the model at
-the same corner. The drawn slicer quad is release 3, and the logic's flow and the C driver are
-release 4. Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The
-datasheet (doc/datasheet.md) has every block's figures.
+This tree is **release 3**: the receiver at transistor level, the logic (rtl/) and the bit-by-bit
+link model built around the Verilated logic (model/), with every bench at the three locked corners,
+and the slicer quad drawn in Magic Tcl (layout/) and extracted: every bench that uses the quad (the
+lane, the slicer, offset and dfe benches and the block benches that feed the model) simulates its
+extracted netlist, and the other blocks stay schematic with estimated wire loads. The transistor
+lane runs on the codes that the logic finds on the model at the same corner. The logic's flow and
+the C driver are release 4. Everything not met or not built yet is listed in `signoff/pending`,
+which CI prints. The datasheet (doc/datasheet.md) has every block's figures.
 
 ## Block diagram
 
@@ -29,7 +31,7 @@ datasheet (doc/datasheet.md) has every block's figures.
    |                                 rx_clkbuf -> ck0 ck0b ck180 ck180b
  rx_ctle (degenerated pair, c[2:0] MIM boost, cal steering)  |
    |                                 rx_div2 -> rx_div2 -> ck500, ck250, rx_ldgen -> ld
- rx_slicer_bank = rx_slicer_quad (4 StrongARM: A0+ A0- on ck0, A1+ A1- on ck180, SR latches,
+ rx_slicer_bank = rx_slicer_quad, drawn (4 StrongARM: A0+ A0- on ck0, A1+ A1- on ck180, SR latches,
    |              two select latches closing the unrolled loop, force inputs)
    |              + 4 x rx_thdac (signed 9-bit, scale from a replica of the CTLE load)
  d0 -> rx_demux4,  d180 -> rx_retime (open while ck0 is high) -> rx_demux4   (both on ck0, one ld)
@@ -103,12 +105,12 @@ is signed off**. `SIGNOFF OPEN` means that everything that failed stands on the 
 `signoff/pending`, and `SIGNOFF FAIL` means that something failed that is not on it. While
 designing, one bench is run at one corner: `signoff sim signoff/luavel.toml BENCH --corner tt`.
 
-CI (`.ci/run`) installs what it uses, builds everything, runs `make check`, prints
-`signoff/pending`, then runs `signoff run signoff/luavel.toml` whole and fails on FAIL or ERROR. It
-prints each stage's time and the CPU time of the whole run. On a clean clone with an empty HOME it
-took 1616 s on the 8 cores of this machine for commit 8c203d9, 160 CPU minutes in all (so about
-80 minutes on 2 cores), and 1903 s for commit b9351ee with both README commands run beside it;
-both ended `SIGNOFF OPEN` with the three planted faults caught.
+CI (`.ci/run`) installs what it uses, builds everything (the drawn quad too), runs `make check`,
+prints `signoff/pending`, then runs `signoff run` whole on both configurations in signoff/ side by
+side and fails on FAIL or ERROR of either. `signoff/rx_slicer_quad.toml` (kind analog) holds the
+drawn quad alone: DRC with the kit's KLayout deck and Magic's full rules, LVS, extraction, the
+decision time at ss on the extracted quad, and the layout's planted fault. CI prints each stage's
+time and the CPU time of the whole run (see Results for the last clean-clone run).
 
 ## Other targets
 
@@ -116,6 +118,8 @@ The other make targets are listed below. None of them is part of CI.
 
 | target | what it does |
 |---|---|
+| `make layout` | draws the slicer quad in Magic in batch into build/layout/rx_slicer_quad.gds (CI builds it; the sign-off run extracts it) |
+| `make layout-png` | draws doc/plots/layout_quad.png from that GDS with KLayout |
 | `make plots-ss` | runs `signoff sim signoff/luavel.toml model --corner ss` and draws the model's eye, bathtub, training trace and margin scan into doc/plots/ |
 | `make crossed` | each block's shortest bench once at eight crossed corners, from a scratch configuration in build/crossed/ (about 57 CPU minutes) |
 | `make logic-speed` | the same link model with the Verilated logic inside, on the logic bench's typical link: 1e6 UI in data mode and its UI per CPU second |
@@ -136,12 +140,13 @@ The folders are described in the next table.
 | folder | what |
 |---|---|
 | analog/ | one block a file (hand-written SPICE subcircuits); rx_slicer_bank and rx_lane are levels above |
+| layout/ | the slicer quad in Magic Tcl (one script a cell, draw.tcl's few drawing procedures) and the layout plot's generator |
 | channel/ | the generated channel ladder (generator: tools/bin/chgen.cpp) and its loss plot script |
 | benches/ | ngspice decks of the block benches; benches/behavioural/ holds stand-ins used only while debugging the lane |
 | rtl/ | the logic: rx_logic and its modules, the gearbox included |
 | tb/ | the logic's Icarus benches, the lane's word bench and the logic bench around the model (logic_bench.cpp) |
 | model/ | the link model (C++), its tests, and the wrapper around the Verilated logic (model/logic/) |
 | tools/ | C++: measurements (lib), bench drivers and post programs (bin, the lane bench included), doctest tests (tests) |
-| signoff/ | the locked limits, the configuration, the pending list |
+| signoff/ | the locked limits, the two configurations (luavel.toml of kind models, rx_slicer_quad.toml of kind analog for the drawn quad), the pending list |
 | doc/ | datasheet, design review table, interfaces, notes of design failures, plots |
 | tests/ | cases written here (the logic bench's cases, the typical block data) and planted faults (patches) |

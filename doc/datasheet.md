@@ -1,4 +1,4 @@
-# Luavel receiver slice: datasheet (release 2)
+# Luavel receiver slice: datasheet (release 3)
 
 Luavel is a 2 Gb/s NRZ receiver slice on SKY130 at 1.8 V. It takes the differential input at the
 pads through a termination and a CTLE to four StrongARM slicers clocked at half rate, and leaves as
@@ -6,10 +6,10 @@ pads through a termination and a CTLE to four StrongARM slicers clocked at half 
 slicer that carries the slicer's offset trim and its tap, and logic that calibrates the offsets,
 trains the thresholds and is configured by firmware through APB3 registers.
 
-Release 2 adds the logic (rtl/) and the link model (model/), and every bench runs at the three
-locked corners. The analog blocks are transistor schematics with junction areas and estimated wire
-loads. Nothing is drawn or extracted yet. The drawn slicer quad is release 3, and the logic's
-OpenROAD flow and the C driver are release 4.
+Release 2 added the logic (rtl/) and the link model (model/), and every bench runs at the three
+locked corners. Release 3 draws the slicer quad in Magic Tcl (section 6.5) and puts its extracted
+netlist into every bench that uses it. The other analog blocks are transistor schematics with
+junction areas and estimated wire loads. The logic's OpenROAD flow and the C driver are release 4.
 
 Unless a line says otherwise, every figure comes from the whole sign-off run
 `signoff run signoff/luavel.toml` on commit d01aeec, at the locked corners tt (1.8 V, 27 C), ss
@@ -352,7 +352,54 @@ The slicer's input-referred noise is not simulated, because ngspice has no trans
 clocked comparator has no .noise set-up yet. The model takes 0.55 mV rms, a gm estimate (pending
 budget:slicer:noise).
 
-### 6.5 Clocks and demux (benches clkbuf, demux)
+### 6.5 Layout of the quad (layout/, make layout)
+
+The quad is the one drawn block. layout/rx_slicer_quad.tcl places the kit's device generators
+(`sky130::sky130_fd_pr__nfet_01v8` and `pfet_01v8`) for the SR latches and the select latches, and
+wires every cell by hand-placed paths and vias, with no router. The StrongARM's rows share
+diffusion between its devices (tail, the common-centroid input row M1 M1a M2a M2 | M2 M2a M1a M1,
+the latch), which one generator call cannot draw, so its fingers are painted from the kit's layers
+by the cell's own small procedures (note layout-strongarm). `make layout` runs the script in Magic
+in batch and writes build/layout/rx_slicer_quad.gds, and `make layout-png` draws
+doc/plots/layout_quad.png with KLayout (layout/png.py).
+
+The floorplan has three rows. The four StrongARMs sit on the quad's vss rail, 1.2 um apart within a
+phase. Each SR latch sits directly above its StrongARM, turned so that the two share the vdd rail,
+and the two select latches sit above the SR latches, facing each other across a 4 um centre gap
+that holds the two clock lines and the two loop lines in metal3. The right half mirrors the left.
+The quad's own wiring is metal4 over the cells, and every metal4 line along the row of StrongARMs
+crosses each of them whole, so that it loads p and q alike.
+
+The next table gives the checks and the quad's size (`signoff run signoff/rx_slicer_quad.toml`).
+
+| check or figure | result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
+| LVS against analog/rx_slicer_quad.spice (netgen) | match |
+| frame / bounding box with the supply straps | 41.2 x 51.7 um / 2328.8 um2 |
+| devices in the extracted netlist | 300 (parallel fingers separate) |
+| extracted wiring capacitance, whole quad | 453.7 fF |
+| planted layout fault quad_inner_clock_via_missing | caught by LVS |
+
+The next table gives the extracted wiring capacitance on the quad's pins and on the nets that set
+the decision time, summed over every capacitor of the net (coupling counted on both nets).
+
+| net | wiring (fF) |
+|---|---|
+| inp / inn | 15.09 / 12.54 |
+| th0p / th0n (each threshold pair alike) | 2.72 / 2.63 |
+| ck0 / ck180 | 28.43 / 28.41 |
+| ck0b / ck180b | 0.55 / 0.55 |
+| d0 / d180 | 11.00 / 10.87 |
+| ab0 .. ab3 (SR latch to select latch) | 7.60 .. 7.71 |
+| xn0 / xp0 (StrongARM outputs) | 9.50 / 9.14 |
+| p / q of a StrongARM | 8.51 / 8.44 |
+| tail of a StrongARM | 13.54 |
+
+inp carries 2.5 fF more than inn, which the CTLE sees as a 1.7 % imbalance of its load (pending
+find:quad:input_balance).
+
+### 6.6 Clocks and demux (benches clkbuf, demux)
 
 rx_clkbuf buffers the two 1 GHz phases into ck0, ck0b, ck180 and ck180b, with cross-coupled
 inverters for 0/180 alignment. Two rx_div2 make 500 and 250 MHz, and rx_ldgen makes the load enable

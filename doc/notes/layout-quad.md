@@ -36,3 +36,31 @@ layout/rx_slicer_quad.tcl, and running `make layout` and `signoff run signoff/rx
 - **Loop run on the clock.** The phase-180 loop run into the gap, offset 0.8 um below its d pad,
   landed on the m4 line of ck180 after the select latch's pads moved (LVS: ck180 and d180 shorted).
   It is offset 0.8 um above instead.
+
+## Slicers of one phase holding opposite decisions
+
+With the three-row floorplan the block benches' staircase at code 0 (tt, +-6 mV in 0.5 mV steps)
+found no trip: slicer 0 held 0 and slicer 1 held 1 through the whole sweep, so the model and lane
+benches stopped. The schematic of the same quad, run in the same deck, trips every slicer at about
++3.75 mV going up and -3.75 mV going down: without the kickback dummies the quad's hysteresis grew
+from about +-2.25 mV to that. Three changes were tried on the drawn quad, each rerun in the same deck
+on a new extraction:
+
+- The xn/xp jogs ran xp of the outer slicer 0.8 um from xn of the inner one for 5 um (0.61 fF).
+  Moving the jogs up under the SR latches' pads and setting the two slicers of a phase 1.2 um apart
+  took that to 0.21 fF. Removing every capacitor between nets of different slicers from the
+  netlist left the trips unchanged, so that coupling was not the cause.
+- The clock line of a phase stopped over the inner slicer's p side, and its feed crossed only the
+  outer slicer's q side. Every metal4 line along the row now crosses each StrongARM whole. The trips
+  barely moved.
+- The phase's clock line in the centre gap ran 1.2 um from the inner slicer's xp side (0.36 fF to
+  xp against 0.29 fF to xn). The clock lines now run in the middle of the gap and the loop lines
+  outside them. The trips barely moved.
+
+The outer slicers still trip at about +6 mV going up and -0.5 mV going down, and the inner ones
+at about -1.5 mV going up and below -6 mV going down (tt). The cause is not found. With the tail
+at 32 um the block benches' staircase over +-12 mV in 1 mV steps found every trip at tt (inner
+slicers down at -8 to -9 mV) and at ss, but at ff the inner slicers held 1 down to -12 mV and the
+outer ones went up only at +11 mV. The staircase now spans +-24 mV in 2 mV steps so that the model
+gets each slicer's trips, and what the model takes as each slicer's offset is the midpoint of its
+two trips (pending find:quad:inner_outer_offset).
