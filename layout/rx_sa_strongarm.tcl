@@ -1,273 +1,401 @@
 ####################################################################################################
 # rx_sa_strongarm.tcl     StrongARM with aux threshold pair
 ####################################################################################################
-# Shared-diffusion rows, mirror-symmetric about the centre line, from the vss rail up: tail (16
-# fingers), input pairs, NMOS latch, and PMOS latch with the resets. Every net that joins two rows
-# runs straight up or with short jogs, so no long p, q or tail track is left. The fingers are
-# drawn from plain layers because the generator places one finger only.
+# Rows from the vss rail up: tail, input pair, threshold pair, NMOS latch, and PMOS latch with the
+# resets. Every row mirrors about the centre line, q and its devices on the left, p on the right,
+# so that each net meets the same wiring as its partner. Every device is one call of the kit's
+# generator. At L = 0.15 with nf 2 or more the generator alternates the gate contact between the
+# two ends of the fingers, so such a device has gates on both sides and its inner columns leave
+# through via1.
 
-namespace eval strongarm {}
-
-# --- device layers
-proc strongarm::diff {type x1 x2 y1 y2} {
-    draw::rect [expr {$type eq "n" ? "ndiffusion" : "pdiffusion"}] $x1 $y1 $x2 $y2
+namespace eval strongarm {
+    array set unit {}
 }
 
-# contact column over a diffusion from y1 to y2: licon, li, mcon and m1 0.23 wide
-proc strongarm::contact {type x y1 y2} {
-    set cont [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]
-    draw::rect $cont   [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
-    draw::rect locali  [expr {$x - 0.085}] [expr {$y1 - 0.02}] [expr {$x + 0.085}] [expr {$y2 + 0.02}]
-    draw::rect viali   [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
-    draw::rect metal1  [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-}
-
-proc strongarm::gate {x l y1 y2} {
-    draw::rect poly [expr {$x - $l / 2}] $y1 [expr {$x + $l / 2}] $y2
-}
-
-# poly contact with its li and m1 pads, centred on (x, y)
-proc strongarm::pcont {x y} {
-    draw::rect poly     [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    draw::rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    draw::rect locali   [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    draw::rect viali    [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    draw::rect metal1   [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-}
-
-# a row of contacts from x0 on: each item is a contact's net and the gate length that follows it
-# (0 ends the row), sp the space from a contact to a gate; fills xs(NAME) with the contact
-# centres, and draws diffusion and contacts
-proc strongarm::row {type x0 y1 y2 items {sp 0.08}} {
-    upvar xs xs
-    set x $x0
-    set first $x0
-    set gates {}
-    foreach {name l} $items {
-        set xs($name) $x
-        strongarm::contact $type $x $y1 $y2
-        if {$l > 0} {
-            lappend gates [expr {$x + 0.085 + $sp + $l / 2}] $l
-            set x [expr {$x + 0.17 + 2 * $sp + $l}]
-        }
+# --- generator placement
+# One generator call with its diffusion centred on (cx, cy). side: top or bot (every gate
+# contact on that end), alt (the generator alternates, first finger at the bottom); flip
+# mirrors the device about its own centre. Fills unit(NAME,cols) with the column x's left to
+# right, unit(NAME,gates) with {x y side} of each finger's gate contact, and unit(NAME,y) with
+# the diffusion's bottom and top.
+proc strongarm::fet {name type w l nf cx cy side {flip 0}} {
+    set w [expr {double($w)}]
+    set l [expr {double($l)}]
+    set pitch [expr {$l < 0.26 ? 0.48 : $l + 0.29}]
+    if {$nf == 1} { set pitch [expr {$l + 0.29}] }
+    set half [expr {$nf * $pitch / 2 + 0.145}]
+    if {$type eq "n"} {
+        set dev sky130::sky130_fd_pr__nfet_01v8
+        set xb $half
+        set reach 0.44
+        set gy 0.275
+    } else {
+        set dev sky130::sky130_fd_pr__pfet_01v8
+        set xb [expr {$half + 0.18}]
+        set reach 0.5
+        set gy 0.32
     }
-    strongarm::diff $type [expr {$first - 0.145}] [expr {$x + 0.145}] $y1 $y2
-    return $gates
+    # bounding box below and above the diffusion
+    switch $side {
+        top { set below 0.13;   set above $reach; set topc 1; set botc 0 }
+        bot { set below $reach; set above 0.13;   set topc 0; set botc 1 }
+        alt { set below $reach; set above $reach; set topc 1; set botc 1 }
+    }
+    set x1 [expr {$cx - $xb}]
+    set y1 [expr {$cy - $w / 2 - $below}]
+    box [format %.3f $x1]um [format %.3f $y1]um [format %.3f $x1]um [format %.3f $y1]um
+    magic::gencell $dev $name w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
+    set x0 [expr {$cx - $nf * $pitch / 2}]
+    set cols {}
+    for {set j 0} {$j <= $nf} {incr j} { lappend cols [expr {$x0 + $j * $pitch}] }
+    set gates {}
+    for {set k 0} {$k < $nf} {incr k} {
+        set xg [expr {$x0 + ($k + 0.5) * $pitch}]
+        if {$side eq "alt"} {
+            set s [expr {$k % 2 ? "top" : "bot"}]
+        } else {
+            set s $side
+        }
+        set yg [expr {$s eq "top" ? $cy + $w / 2 + $gy : $cy - $w / 2 - $gy}]
+        lappend gates [list $xg $yg $s]
+    }
+    if {$flip} { set gates [lreverse [lmap g $gates {
+        list [expr {2 * $cx - [lindex $g 0]}] [lindex $g 1] [lindex $g 2]}]] }
+    set strongarm::unit($name,cols)  $cols
+    set strongarm::unit($name,gates) $gates
+    set strongarm::unit($name,y)     [list [expr {$cy - $w / 2}] [expr {$cy + $w / 2}]]
+}
+
+# column j's x, and gate contact k's {x y}
+proc strongarm::col {name j} {
+    return [lindex $strongarm::unit($name,cols) $j]
+}
+proc strongarm::gate {name k} {
+    return [lrange [lindex $strongarm::unit($name,gates) $k] 0 1]
+}
+
+# via1 and via2 on one spot, for an m3 line
+proc strongarm::stack {x y} {
+    draw::via1 $x $y
+    draw::via2 $x $y
+}
+
+# m3 line as wide as the via2 pads
+proc strongarm::m3 {x y1 y2} {
+    draw::v metal3 $x [expr {min($y1, $y2) - 0.185}] [expr {max($y1, $y2) + 0.185}] 0.37
+}
+
+# port pad on an m3 line: no via2 of its own, whose m2 pad would crowd the tracks below
+proc strongarm::pad {x y} {
+    draw::rect metal3 [expr {$x - 0.185}] [expr {$y - 0.35}] [expr {$x + 0.185}] [expr {$y + 0.35}]
 }
 
 proc rx_sa_strongarm {} {
     draw::begin rx_sa_strongarm
-    # width no less than the SR latch above it in the quad
-    set w  8.7
+    # the PMOS row sets the width (six units of nf 2)
+    set w  9.5
     set xc [expr {$w / 2}]
-    set h  18.0
+    set h  17.9
 
-    # rows: diffusion bottoms and tops
+    # rows: diffusion bottoms
     set tb 0.95
+    set ab 4.25
+    set ib 6.75
+    set lb 9.9
+    set pb 15.1
     set tt [expr {$tb + 2.0}]
-    set ib [expr {$tt + 0.6}]
-    set it [expr {$ib + 4}]
-    set lb 10.05
+    set at [expr {$ab + 2}]
+    set it [expr {$ib + 2}]
     set lt [expr {$lb + 4}]
-    set pb [expr {$lt + 1.35}]
     set pt [expr {$pb + 1.5}]
 
-    # m1 input tracks above the input row, each with its pad on one side
-    set y(inn) [expr {$it + 0.45}]
-    set y(inp) [expr {$it + 0.95}]
-    set y(thp) [expr {$it + 1.45}]
-    set y(thn) [expr {$it + 1.95}]
-    set y(tailbar) [expr {$tt + 0.3}]
-    set y(qlink)   [expr {$ib + 0.25}]
-    set y(plink)   [expr {$ib + 0.75}]
-    set y(up)      [expr {$it - 0.25}]
-    set y(down)    [expr {$lb - 0.25}]
-    set y(xn)      [expr {$lt + 0.3}]
-    set y(xp)      [expr {$lt + 0.8}]
-    set y(jog)     [expr {$pb - 0.3}]
-    set y(ckbar)   [expr {$pt + 0.52}]
-    set y(xpad)    [expr {$pb + 1.0}]
-    set xck  0.6
-    set xpl  [expr {$xc - 3.15}]
-    set xpr  [expr {$xc + 3.15}]
+    # pads: distinct heights 1 um apart, none 1 um above ck: the quad's ck line in m4 runs at ck's
+    # height across both slicers of a phase, and an input line 1 um from it took 2.9 fF of ck
+    # against the other input's 1.4
+    set y(ck)  5.0
+    set y(inn) 7.0
+    set y(inp) 8.0
+    set y(thp) 9.0
+    set y(thn) 10.0
 
     # --- rails and well
-    draw::rect nwell -0.4 [expr {$lt + 0.7}] [expr {$w + 0.4}] [expr {$h + 0.65}]
+    draw::rect nwell -0.4 [expr {$pb - 0.55}] [expr {$w + 0.4}] [expr {$h + 0.65}]
     draw::tap p 0 $w 0
     draw::tap n 0 $w $h
 
-    # --- tail: 16 fingers of 2 um between tail (even) and vss (odd) contacts, gates joined
-    # by a poly bar below
-    set items {}
-    for {set j 0} {$j <= 16} {incr j} { lappend items t$j [expr {$j < 16 ? 0.15 : 0}] }
-    set gates [strongarm::row n [expr {$xc - 3.52}] $tb $tt $items 0.06]
-    foreach {xg l} $gates { strongarm::gate $xg $l [expr {$tb - 0.45}] [expr {$tt + 0.13}] }
-    draw::rect poly [expr {$xck - 0.165}] [expr {$tb - 0.45}] [expr {[lindex $gates end-1] + 0.075}] [expr {$tb - 0.12}]
-    strongarm::pcont $xck [expr {$tb - 0.3}]
+    # =============================================================================================
+    # tail: 16 fingers of 2 um, vss on the even columns (the ends), tail on the odd ones
+    # =============================================================================================
+    strongarm::fet Mt n 2 0.15 16 $xc [expr {$tb + 1.0}] alt
+
+    # ck: a strap over each row of gate contacts, joined past the right end
+    set xj [expr {$w - 0.4}]
+    set ygb [expr {$tb - 0.275}]
+    set ygt [expr {$tt + 0.275}]
+    draw::h metal1 $ygb 0.24 [expr {$xj + 0.115}] 0.23
+    draw::h metal1 $ygt [expr {[lindex [strongarm::gate Mt 1] 0] - 0.145}] [expr {$xj + 0.115}] 0.23
+    draw::v metal1 $xj $ygb $ygt 0.23
+    set xck 0.4
+    strongarm::stack $xck $ygb
+
+    # vss columns down to the rail in m2; tail columns onto an m2 bar
+    set ytb [expr {$tt - 0.25}]
     for {set j 0} {$j <= 16} {incr j} {
+        set x [strongarm::col Mt $j]
         if {$j % 2} {
-            draw::v metal1 $xs(t$j) 0 $tb 0.23
+            draw::via1 $x $ytb
         } else {
-            draw::v metal1 $xs(t$j) $tt $y(tailbar) 0.23
+            draw::via1 $x [expr {$tb + 0.25}]
+            draw::v metal2 $x 0 [expr {$tb + 0.25}]
+            draw::via1 $x 0
         }
     }
-    draw::h metal1 $y(tailbar) [expr {$xs(t0) - 0.115}] [expr {$xs(t16) + 0.115}] 0.23
+    draw::h metal2 $ytb [strongarm::col Mt 1] [strongarm::col Mt 15]
 
-    # --- input row: M1 M1a M2a M2 | M2 M2a M1a M1 at a 0.63 um contact pitch, tail contacts
-    # shared, p outer and q inner; dummy poly at both ends
-    set items {c0 0.3 c1 0.3 c2 0.3 c3 0.3 c4 0.3 c5 0.3 c6 0.3 c7 0.3 c8 0}
-    set gates [strongarm::row n [expr {$xc - 2.52}] $ib $it $items]
-    set nets {inp thn thp inn inn thp thn inp}
-    foreach {xg l} $gates net $nets {
-        strongarm::gate $xg $l [expr {$ib - 0.13}] $y($net)
-        strongarm::pcont $xg $y($net)
-        lappend gx($net) $xg
+    # =============================================================================================
+    # input pairs: one unit of nf 4 (tail, drain, tail, drain, tail) for each device, the q side
+    # on the left under M4 and the p side on the right under M3, a dummy at each row's ends.
+    # Inputs below with their gates at the bottom, thresholds above with theirs at the top, so
+    # that the columns of the two rows meet in m1 between them, and the thresholds, driven by the
+    # DAC, stay away from the tail and its ck straps
+    # =============================================================================================
+    set uq [expr {$xc - 1.46}]
+    set up [expr {$xc + 1.46}]
+    set ud 3.495
+    strongarm::fet Maq n 2 0.3 4 $uq [expr {$ab + 1}] bot
+    strongarm::fet Map n 2 0.3 4 $up [expr {$ab + 1}] bot
+    strongarm::fet Miq n 2 0.3 4 $uq [expr {$ib + 1}] top
+    strongarm::fet Mip n 2 0.3 4 $up [expr {$ib + 1}] top
+    foreach {row yb side} [list a $ab bot i $ib top] {
+        strongarm::fet D${row}l n 2 0.3 1 [expr {$xc - $ud}] [expr {$yb + 1}] $side
+        strongarm::fet D${row}r n 2 0.3 1 [expr {$xc + $ud}] [expr {$yb + 1}] $side
     }
-    foreach xd [list [expr {$xs(c0) - 0.37}] [expr {$xs(c8) + 0.37}]] {
-        strongarm::gate $xd 0.3 [expr {$ib - 0.13}] [expr {$it + 0.13}]
-    }
-
-    # tail contacts down to the bar
-    foreach c {c0 c2 c4 c6 c8} { draw::v metal1 $xs($c) $y(tailbar) $ib 0.23 }
-
-    # p and q: the two halves joined by m2 links over the row's bottom. The p link runs above
-    # the q link: with p below, p had 0.45 fF more than q (its contacts are the outer ones). The
-    # q link runs 0.6 um past the p link at both ends to balance p's longer jogs (0.21 fF)
-    set xl [expr {$xs(c1) - 0.16}]
-    set xr [expr {$xs(c7) + 0.16}]
-    foreach {net cs ext} {plink {c1 c7} 0 qlink {c3 c5} 0.6} {
-        foreach c $cs { draw::via1 $xs($c) $y($net) }
-        draw::h metal2 $y($net) [expr {$xl - $ext}] [expr {$xr + $ext}]
+    foreach d {Maq Map Dal Dar} {
+        foreach x $strongarm::unit($d,cols) { draw::v metal1 $x $at $ib 0.23 }
     }
 
-    # tracks and pads: inp and thn on the left, inn and thp on the right, each pad at its own y
-    foreach net {inp thn} {
-        draw::h metal1 $y($net) $xpl [expr {[lindex $gx($net) end] + 0.145}] 0.23
-        draw::via1 $xpl $y($net)
-        draw::pad3 $xpl $y($net)
-    }
-    foreach {net dy} {inn -0.5 thp 1.5} {
-        draw::h metal1 $y($net) [expr {[lindex $gx($net) 0] - 0.145}] $xpr 0.23
-        draw::via1 $xpr $y($net)
-        draw::via2 $xpr $y($net)
-        draw::v metal2 $xpr $y($net) [expr {$y($net) + $dy}] 0.37
-        set ypad($net) [expr {$y($net) + $dy}]
-        draw::v metal3 $xpr $y($net) $ypad($net) 0.37
-        draw::pad3 $xpr $ypad($net)
-    }
-
-    # --- NMOS latch: M3 M4 | M4 M3, one finger each at the PMOS row's 0.44 um pitch, drains
-    # in line with the PMOS drains of the same net
-    set xlatch {}
-    foreach {xa na} [list [expr {$xc - 2.77}] {xn p} [expr {$xc - 0.88}] {q xp} \
-                          [expr {$xc + 0.44}] {xp q} [expr {$xc + 2.33}] {p xn}] {
-        set xb [expr {$xa + 0.44}]
-        strongarm::row n $xa $lb $lt [list l$xa 0.15 l$xb 0] 0.06
-        lappend xlatch [expr {$xa + 0.22}]
-    }
-
-    # --- PMOS row: resets and PMOS latch, M5 and M6 on the latch's gate lines; the p contacts
-    # sit over the input row's
-    set prow [list \
-        [expr {$xc - 3.21}] {vdd 0.15 xnl 0.15 vdd 0.15 pl 0} \
-        [expr {$xc - 1.32}] {ql 0.15 vdd 0.15 xpl 0.15 vdd 0.15 xpr 0.15 vdd 0.15 qr 0} \
-        [expr {$xc + 1.89}] {pr 0.15 vdd 0.15 xnr 0.15 vdd 0}]
-    set pgates {}
-    foreach {xa items} $prow {
-        set named {}
-        set k 0
-        foreach {net l} $items {
-            lappend named [expr {$net eq "vdd" ? "vdd[incr k]_$xa" : $net}] $l
-        }
-        foreach {xg l} [strongarm::row p $xa $pb $pt $named 0.06] { lappend pgates $xg }
-        foreach {net l} $named {
-            if {[string match vdd* $net]} { draw::v metal1 $xs($net) $pt $h 0.23 }
+    # tail up from the bar to the input row's tail columns
+    set ytv [expr {$ab + 0.25}]
+    foreach u {Maq Map} {
+        foreach j {0 2 4} {
+            set x [strongarm::col $u $j]
+            # the outer columns from the bar's next via in, clear of the gates' via stacks
+            set xv [expr {abs($x - $xc) > 2 ? ($x < $xc ? $xc - 2.4 : $xc + 2.4) : $x}]
+            draw::v metal2 $xv $ytb $ytv
+            draw::h metal2 $ytv $xv $x
+            draw::via1 $x $ytv
         }
     }
 
-    # latch gates through both rows; resets on ck up to a poly bar
-    foreach xg $xlatch {
-        strongarm::gate $xg 0.15 [expr {$lb - 0.13}] [expr {$pt + 0.13}]
+    # dummies: gate and columns on vss. Left: the tail's end column runs up to them in m1;
+    # right: the same in m2 from the tail's other end
+    set xl0 [strongarm::col Mt 0]
+    set ya [expr {$ab - 0.275}]
+    draw::v metal1 $xl0 $tt $ab 0.23
+    draw::rect metal1 [expr {$xl0 - 0.115}] [expr {$ya - 0.115}] [lindex [strongarm::gate Dal 0] 0] [expr {$ya + 0.115}]
+    set xr0 [strongarm::col Mt 16]
+    set xr1 [strongarm::col Dar 1]
+    draw::via1 $xr0 $ytb
+    draw::h metal2 $ytb $xr1 $xr0
+    draw::v metal2 $xr1 $ytb $ytv
+    draw::via1 $xr1 $ytv
+    lassign [strongarm::gate Dar 0] xg yg
+    draw::via1 $xg [expr {$yg - 0.1}]
+    draw::h metal2 [expr {$yg - 0.1}] $xg $xr1 0.32
+    set ydl [expr {$ab + 1.85}]
+    foreach d {Dal Dar} {
+        draw::via1 [strongarm::col $d 0] $ydl
+        draw::via1 [strongarm::col $d 1] $ydl
+        draw::h metal2 $ydl [strongarm::col $d 0] [strongarm::col $d 1]
     }
-    foreach xg $pgates {
-        set latchgate 0
-        foreach xm $xlatch { if {abs($xm - $xg) < 0.01} { set latchgate 1 } }
-        if {!$latchgate} {
-            strongarm::gate $xg 0.15 [expr {$pb - 0.13}] [expr {$y(ckbar) + 0.165}]
+    foreach d {Dil Dir} {
+        lassign [strongarm::gate $d 0] xg yg
+        set xd [strongarm::col $d [expr {$d eq "Dil" ? 0 : 1}]]
+        set yd [expr {$it - 0.25}]
+        set yg [expr {$yg + 0.1}]
+        draw::via1 $xg $yg
+        draw::via1 $xd $yd
+        draw::rect metal2 [expr {min($xg, $xd) - 0.16}] [expr {$yd - 0.16}] \
+            [expr {max($xg, $xd) + 0.16}] [expr {$yg + 0.16}]
+    }
+
+    # gates: each unit's four contacts strapped, out to an m3 line at the unit's outer end; a
+    # via on a strap sits 0.1 off the contacts, clear of the columns
+    set yi [expr {$it + 0.275}]
+    foreach {u net ys yv} [list Maq inn $ya [expr {$ya - 0.1}] Map inp $ya [expr {$ya - 0.1}] \
+                                Miq thp $yi [expr {$yi + 0.1}] Mip thn $yi [expr {$yi + 0.1}]] {
+        set xs [lmap g $strongarm::unit($u,gates) {lindex $g 0}]
+        set xe [expr {$u in {Maq Miq} ? $xc - 2.9 : $xc + 2.9}]
+        draw::h metal1 $ys [tcl::mathfunc::min {*}[concat $xs $xe]] [tcl::mathfunc::max {*}[concat $xs $xe]] 0.23
+        draw::v metal1 $xe $ys $yv 0.23
+        strongarm::stack $xe $yv
+        strongarm::m3 $xe $yv $y($net)
+        strongarm::pad $xe $y($net)
+        set xport($net) $xe
+    }
+
+    # =============================================================================================
+    # NMOS latch (M4 left, M3 right) and PMOS row (R2 M6 R4 | R3 M5 R1), nf 2 each, drains in the
+    # middle. M4's channel-side gate faces M6's and the two are strapped across; their other
+    # gates (below M4, above M6) are joined by an m3 line that is also the xn port. xn is on the
+    # left, as the quad routes it to the SR latch's sb
+    # =============================================================================================
+    set ylc [expr {$lb + 2}]
+    set ypc [expr {$pb + 0.75}]
+    strongarm::fet M4 n 4 0.15 2 [expr {$xc - 2.28}] $ylc alt 1
+    strongarm::fet M3 n 4 0.15 2 [expr {$xc + 2.28}] $ylc alt 0
+    foreach {name dx flip} {R2 -3.8 0 M6 -2.28 0 R4 -0.76 0 R3 0.76 1 M5 2.28 1 R1 3.8 1} {
+        strongarm::fet $name p 1.5 0.15 2 [expr {$xc + $dx}] $ypc alt $flip
+    }
+
+    # cross-coupled gates: straps across the channel, m3 lines from the far contacts
+    set ylow  [expr {$lb - 0.375}]
+    set yhigh [expr {$pt + 0.32}]
+    set ych   [expr {$lt + 0.6}]
+    foreach {n net} {M3 xp M4 xn} {
+        foreach g $strongarm::unit($n,gates) {
+            lassign $g x yg s
+            if {$s eq "top"} {
+                draw::v metal1 $x $yg [expr {$pb - 0.32}] 0.29
+                set xt $x
+            } else {
+                set xm $x
+            }
+        }
+        strongarm::stack $xm $ylow
+        strongarm::stack $xm $yhigh
+        strongarm::m3 $xm $ylow $yhigh
+        set xpad($net) $xm
+
+        # the strap joins the line past the latch's outer end, where the channel is free
+        set xs [expr {$xt < $xc ? $xt - 0.78 : $xt + 0.78}]
+        draw::h metal1 $ych $xt $xs 0.23
+        strongarm::stack $xs $ych
+        draw::h metal3 $ych $xs $xm 0.37
+    }
+
+    # xn and xp across the centre: m2 links over the NMOS latch, from the drains on one side
+    # to the m3 line on the other
+    set y(xnlink) [expr {$lb + 0.75}]
+    set y(xplink) [expr {$lb + 1.25}]
+    foreach {net from to} [list xnlink M3 $xpad(xn) xplink M4 $xpad(xp)] {
+        set xd [strongarm::col $from 1]
+        draw::via1 $xd $y($net)
+        draw::via2 $to $y($net)
+        draw::h metal2 $y($net) $xd $to
+    }
+
+    # latch drains up to the PMOS drains; R1 and R2 joined over their row
+    set yup [expr {$lt - 0.25}]
+    set yjog [expr {$pb + 0.25}]
+    foreach {n r} {M3 R1 M4 R2} {
+        set x [strongarm::col $n 1]
+        draw::via1 $x $yup
+        draw::via1 $x $yjog
+        draw::v metal2 $x $yup $yjog
+        draw::via1 [strongarm::col $r 1] $yjog
+        draw::h metal2 $yjog $x [strongarm::col $r 1]
+    }
+
+    # p and q: the two drain columns of each input unit joined, then up to the latch sources
+    # and on to the resets
+    set yls [expr {$lb + 0.25}]
+    set yls2 [expr {$lb + 1.75}]
+    set yr [expr {$it - 0.25}]
+    foreach {u n r} {Mip M3 R3 Miq M4 R4} {
+        set xa [strongarm::col $u 1]
+        set xb [strongarm::col $u 3]
+        draw::via1 $xa $yr
+        draw::via1 $xb $yr
+        draw::h metal2 $yr $xa $xb
+        set xr [expr {abs($xa - $xc) < abs($xb - $xc) ? $xa : $xb}]
+        draw::v metal2 $xr $yr $yls
+        set xs0 [strongarm::col $n 0]
+        set xs2 [strongarm::col $n 2]
+        draw::via1 $xs0 $yls
+        draw::via1 $xs2 $yls
+        draw::h metal2 $yls [expr {min($xr, $xs0)}] [expr {max($xr, $xs2)}]
+        # the same jog again 0.5 um above the xp link, as the first lies 0.5 um below the xn
+        # link: with one jog only, p and q pulled 0.21 fF harder on xn than on xp, which gave
+        # 2 mV of the slicer's offset
+        draw::via1 $xs0 $yls2
+        draw::via1 $xs2 $yls2
+        draw::h metal2 $yls2 [expr {min($xr, $xs0)}] [expr {max($xr, $xs2)}]
+        set xo [expr {abs($xs0 - $xc) < abs($xs2 - $xc) ? $xs0 : $xs2}]
+        draw::via1 $xo $yup
+        draw::v metal2 $xo $yup $yjog
+        draw::via1 [strongarm::col $r 1] $yjog
+        draw::h metal2 $yjog $xo [strongarm::col $r 1]
+    }
+
+    # vdd: each unit's free column up to the rail in m1, the other by an m2 jog to it
+    set yvj [expr {$pt - 0.25}]
+    foreach {name free} {R2 0 M6 0 R4 0 R3 2 M5 2 R1 2} {
+        draw::v metal1 [strongarm::col $name $free] $pt $h 0.23
+    }
+    foreach {x1 x2 xs} [list [strongarm::col R2 2] [strongarm::col M6 0] {} \
+                             [strongarm::col M6 2] [strongarm::col R4 2] [strongarm::col R4 0] \
+                             [strongarm::col R3 0] [strongarm::col M5 0] [strongarm::col R3 2] \
+                             [strongarm::col M5 2] [strongarm::col R1 0] {}] {
+        draw::via1 $x1 $yvj
+        draw::via1 $x2 $yvj
+        foreach x $xs { draw::via1 $x $yvj }
+        draw::h metal2 $yvj $x1 $x2
+    }
+
+    # ck to the resets: an m2 strap above the row takes the top contacts; the bottom ones come
+    # up to it in m3. The ck line runs up the left edge in m3 from the tail's strap
+    set ycs [expr {$pt + 0.745}]
+    foreach r {R2 R4 R3 R1} {
+        foreach g $strongarm::unit($r,gates) {
+            lassign $g x yg s
+            if {$s eq "top"} {
+                draw::v metal1 $x $yg $ycs 0.23
+                draw::via1 $x $ycs
+            } else {
+                # the end resets' bottom contacts land on an m3 line at each edge of the cell:
+                # on the left the ck line itself, on the right a stub as long, so that the
+                # nets of each pair see the same ck wiring
+                strongarm::stack $x $yg
+                if {$r eq "R1"} {
+                    set xe [expr {$w - $xck}]
+                    strongarm::m3 $xe $ygb $ycs
+                    draw::via2 $xe $ycs
+                    lappend xr2 $xe
+                } elseif {$r ne "R2"} {
+                    strongarm::m3 $x $yg $ycs
+                    draw::via2 $x $ycs
+                }
+                lappend xr2 $x
+            }
         }
     }
-    draw::rect poly [expr {$xck - 0.165}] [expr {$y(ckbar) - 0.165}] \
-        [expr {[lindex $pgates end] + 0.075}] [expr {$y(ckbar) + 0.165}]
-    strongarm::pcont $xck $y(ckbar)
-
-    # ck: m2 up the left edge from the tail's bar to the resets' bar
-    foreach yv [list [expr {$tb - 0.3}] $y(ckbar)] {
-        draw::via1 $xck $yv
+    draw::h metal2 $ycs $xck [tcl::mathfunc::max {*}$xr2]
+    foreach r {R2 R4 R3 R1} {
+        set xs [lmap g $strongarm::unit($r,gates) {lindex $g 0}]
+        if {$r eq "R2"} { lappend xs $xck }
+        if {$r eq "R1"} { lappend xs [expr {$w - $xck}] }
+        draw::h metal2 $ycs [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.32
     }
-    draw::v metal2 $xck [expr {$tb - 0.3}] $y(ckbar)
-    set y(ckpad) 4.5
-    draw::pad3 $xck $y(ckpad)
-
-    # cross-coupling in m1 across the channel: each gate contact sits 0.18 off its gate line, away
-    # from the drain line that runs on up to the PMOS row
-    foreach s {-1 1} {
-        set xdn [expr {$xc + $s * 2.77}]
-        set xdp [expr {$xc + $s * 0.44}]
-        set xg3 [expr {$xc + $s * 2.37}]
-        set xg4 [expr {$xc + $s * 0.84}]
-        draw::v metal1 $xdn $lt $pb 0.23
-        draw::v metal1 $xdp $lt $pb 0.23
-        strongarm::pcont $xg3 $y(xp)
-        strongarm::pcont $xg4 $y(xn)
-        draw::h metal1 $y(xp) $xdp $xg3 0.23
-        draw::h metal1 $y(xn) $xdn $xg4 0.23
-        draw::h metal1 $y(xp) $xdp $xc 0.23
-
-        # p and q up in m2 with a jog to the latch source, on from its top with a jog to the
-        # reset. No m2 over the latch columns (0.5 fF on p and q); p's m2 straight past the
-        # latch, over open field, had 0.24 fF more than q
-        foreach {xi xm xr} [list [expr {$xc + $s * 1.89}] [expr {$xc + $s * 2.33}] [expr {$xc + $s * 1.89}] \
-                                 [expr {$xc + $s * 0.63}] [expr {$xc + $s * 0.88}] [expr {$xc + $s * 1.32}]] {
-            draw::via1 $xi $y(up)
-            draw::v metal2 $xi $y(up) $y(down)
-            draw::h metal2 $y(down) $xi $xm
-            draw::v metal2 $xm $y(down) [expr {$lb + 0.2}]
-            draw::via1 $xm [expr {$lb + 0.2}]
-            draw::via1 $xm [expr {$lt - 0.2}]
-            draw::v metal2 $xm [expr {$lt - 0.2}] $y(jog)
-            draw::h metal2 $y(jog) $xm $xr
-            draw::v metal2 $xr $y(jog) [expr {$pb + 0.2}]
-            draw::via1 $xr [expr {$pb + 0.2}]
-        }
-    }
-
-    # xn and xp: the two halves joined by m2 links over the PMOS row; the pads, mirror-symmetric,
-    # reach down and up to their links. xn's latch drains are the outer ones and face open field
-    # (0.5 fF more to vss), so xp's link is wider and longer and its channel lines meet at the
-    # centre line; 0.3 fF is left
-    foreach {net xd xp dy reach wide} [list xn [expr {$xc - 2.77}] [expr {$xc - 1.985}] -0.25 2.93 0.2 \
-                                            xp [expr {$xc - 0.44}] [expr {$xc + 1.985}] 0.25 3.5  0.3] {
-        set yl [expr {$y(xpad) + $dy}]
-        draw::via1 $xd $yl
-        draw::via1 [expr {2 * $xc - $xd}] $yl
-        draw::h metal2 $yl [expr {$xc - $reach}] [expr {$xc + $reach}] $wide
-        draw::via2 $xp $yl
-        draw::v metal3 $xp $yl [expr {$y(xpad) - $dy}] 0.37
-        draw::rect metal3 [expr {$xp - 0.185}] [expr {$y(xpad) - 0.35}] \
-            [expr {$xp + 0.185}] [expr {$y(xpad) + 0.35}]
-        set xpad($net) $xp
-    }
+    draw::via2 $xck $ycs
+    strongarm::m3 $xck $ygb $ycs
+    strongarm::pad $xck $y(ck)
 
     # --- ports
-    draw::port inp metal3 $xpl       $y(inp)
-    draw::port inn metal3 $xpr       $ypad(inn)
-    draw::port thp metal3 $xpr       $ypad(thp)
-    draw::port thn metal3 $xpl       $y(thn)
-    draw::port ck  metal3 $xck       $y(ckpad)
-    draw::port xp  metal3 $xpad(xp)  $y(xpad)
-    draw::port xn  metal3 $xpad(xn)  $y(xpad)
+    draw::port inp metal3 $xport(inp) $y(inp)
+    draw::port inn metal3 $xport(inn) $y(inn)
+    draw::port thp metal3 $xport(thp) $y(thp)
+    draw::port thn metal3 $xport(thn) $y(thn)
+    draw::port ck  metal3 $xck       $y(ck)
+    draw::port xp  metal3 $xpad(xp)  $yhigh
+    draw::port xn  metal3 $xpad(xn)  $yhigh
     draw::port vdd metal1 $xc        $h
     draw::port vss metal1 $xc        0
+    set ::draw::nwell(rx_sa_strongarm) [expr {$pb - 0.55}]
     set ::draw::size(rx_sa_strongarm) [list $w $h]
-    set ::draw::nwell(rx_sa_strongarm) [expr {$lt + 0.7}]
 }

@@ -300,9 +300,11 @@ The DAC's output common mode copies the CTLE's and falls below the 1.05 V floor 
 
 ### 6.4 rx_slicer_quad (benches slicer, offset, dfe)
 
-The quad holds four StrongARM slicers with aux threshold pairs (equal to the main pairs) and
-kickback dummies, SR latches, two select latches transparent while their own clock is high, and the
-force inputs. The slicer bench drives the quad from a source at the CTLE's output common mode and
+The quad holds four StrongARM slicers with aux threshold pairs (equal to the main pairs), SR
+latches, two select latches transparent while their own clock is high, and the force inputs. The
+StrongARM's tail is 32 um wide and it has no kickback dummies, both for the decision time on the
+drawn quad (note layout-quad-decision-time). Every figure of this section comes from the
+extracted quad (section 6.5). The slicer bench drives the quad from a source at the CTLE's output common mode and
 takes its thresholds from the bank's four rx_thdac. Its figures are given in the next table.
 
 | figure | tt * | ss |
@@ -354,14 +356,14 @@ budget:slicer:noise).
 
 ### 6.5 Layout of the quad (layout/, make layout)
 
-The quad is the one drawn block. layout/rx_slicer_quad.tcl places the kit's device generators
-(`sky130::sky130_fd_pr__nfet_01v8` and `pfet_01v8`) for the SR latches and the select latches, and
-wires every cell by hand-placed paths and vias, with no router. The StrongARM's rows share
-diffusion between its devices (tail, the common-centroid input row M1 M1a M2a M2 | M2 M2a M1a M1,
-the latch), which one generator call cannot draw, so its fingers are painted from the kit's layers
-by the cell's own small procedures (note layout-strongarm). `make layout` runs the script in Magic
-in batch and writes build/layout/rx_slicer_quad.gds, and `make layout-png` draws
-doc/plots/layout_quad.png with KLayout (layout/png.py).
+The quad is the one drawn block. layout/rx_slicer_quad.tcl and the three cell scripts that it
+sources place the kit's device generators (`sky130::sky130_fd_pr__nfet_01v8` and `pfet_01v8`),
+every transistor one generator call, and wire them by hand-placed paths and vias, with no router.
+In each StrongARM every row mirrors about the cell's centre line, the q side on the left and the p
+side on the right, with generator dummies at the ends of the input and threshold rows. The pairs
+are side by side, not common-centroid (pending layout:strongarm_matching, note layout-strongarm).
+`make layout` runs the script in Magic in batch and writes build/layout/rx_slicer_quad.gds, and
+`make layout-png` draws doc/plots/layout_quad.png with KLayout (layout/png.py).
 
 The floorplan has three rows. The four StrongARMs sit on the quad's vss rail, 1.2 um apart within a
 phase. Each SR latch sits directly above its StrongARM, turned so that the two share the vdd rail,

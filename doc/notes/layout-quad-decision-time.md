@@ -75,3 +75,15 @@ more, because it slows the clock edge.
 ## Fix
 
 The four kickback dummies are removed from rx_sa_strongarm and from its layout.
+
+## Third round
+
+Without the dummies the quad measured 437.6 ps at ss. The rows were then redrawn for the inner and
+outer slicers' offsets (note layout-quad), which put it at 440.07 ps, and the tail went to 32 um:
+an edited copy of the netlist gave about -17 ps on the worst phase-0 case, and input pairs at
+L = 0.25 about -7 ps more (not taken). The StrongARM was then redrawn with every transistor one
+call of the kit's generator: as eight common-centroid units it measured 453 to 458 ps, and as
+mirror-symmetric devices of four fingers, with the p/q couplings to xn and xp balanced by a second
+pair of jogs, 438.32 ps with a trip offset of -0.1 mV (`signoff sim signoff/luavel.toml slicer
+--corner ss` on a scratch copy of the configuration, note layout-strongarm). That is the cell
+drawn now.

@@ -92,7 +92,7 @@ Table 3. Slicer bench at ss
 | the same, gate straps on both pairs | 453.1 | 440.3, 453.1 | -2.4, -1.4 | 0.936 |
 | one device of nf 4 a transistor, mirrored | 456.0 | 434.2, 456.0 | -3.3, -3.3 | 0.942 |
 | the same, inputs next to the tail | 457.6 | 434.3, 457.6 | -3.3, -3.3 | 0.942 |
-| present cell, 32 um tail | FINAL |
+| present cell, 32 um tail | 438.3 | 430.8, 438.3 | -0.1, -0.1 | 0.961 |
 
 The bench places the input 20 mV past thresholds of about +-100 mV, so a threshold gain below
 one takes (1 - gain) x 100 mV off the overdrive of the cases between the thresholds: 6 mV at
