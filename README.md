@@ -45,35 +45,39 @@ which CI prints. The datasheet (doc/datasheet.md) has every block's figures.
 
 ## Results
 
-Every figure here comes from the whole sign-off run `signoff run signoff/luavel.toml` on commit
-d01aeec, at the locked corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C). Lane and
-block figures are from the transistor **schematics** (no layout is drawn yet), and the margin and
-training time from the link model on block data made at the same corner. The lane compares 277 bits
-a corner. A short transistor run proves no low error rate, and ngspice's devices are silent in
-transient. The margin at 1e-12 is an estimate for the Rj, DCD and noise that the model assumes.
+Every figure here comes from the whole sign-off run of the clean-clone CI run of commit 6f22f46
+(`.ci/run`, both configurations), at the locked corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff
+(1.89 V, -40 C). The source column says where each figure comes from: **extracted** (the drawn
+quad's extracted netlist with the other blocks as schematics), **schematic** (transistor schematics
+with estimated wire loads) or **model** (the link model on block data made at the same corner from
+the extracted quad). The lane compares 277 bits a corner. A short transistor run proves no low error
+rate, and ngspice's devices are silent in transient. The margin at 1e-12 is an estimate for the Rj,
+DCD and noise that the model assumes.
 
-| row (bench) | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| PRBS7 errors / bits, channel and pads, codes from the logic on the model (lane) | 0 / >= 254 | 0 / 277 | 0 / 277 | 0 / 277 | met on the schematic |
-| vertical opening at the selected slicer, mVppd (lane) | >= 80 at ss | 417 | 509 | 364 | met on the schematic |
-| model against lane, eye height / width, % (lane) | <= 20 | 1.4 / 1.6 | 5.2 / 1.7 | 13.0 / 1.4 | met |
-| energy per bit, block by block, pJ/bit (lane, stretch) | <= 8 | 7.08 | 6.41 | 7.70 | met (stretch) |
-| horizontal margin at an estimated 1e-12, UI (model) | >= 0.3 | 0.780 | 0.792 | 0.766 | met (estimate) |
-| offset calibration and training, UI (model, stretch) | <= 100,000 | 56,032 | 56,032 | 56,640 | met (stretch) |
-| differential return loss 50 MHz to 1 GHz, dB (rl) | >= 12 | 26.5 | 19.2 | 21.2 | met |
-| residual offset after trim, 10 mismatch samples, mV (offset) | <= 15 | 12.31 | 12.54 | 10.16 | met |
-| decision time, 20 mV past threshold, ps (slicer) | <= 440 at ss | | 407 | | met on the schematic |
-| CTLE peaking span, dB / codes (ctle) | >= 6 / >= 4 at ss | 8.77 / 8 | 7.03 / 8 | 9.11 / 8 | met |
-| logic bench and reset test, failed / run cases (logic) | 0 / >= 3 | 0 / 11 | | | met, 1 listed miss |
-| flow slack and route violations (flow) | >= 0 ns, 0 | | | | pending: release 4 |
+| row (bench) | limit | tt | ss | ff | source | status |
+|---|---|---|---|---|---|---|
+| PRBS7 errors / bits, channel and pads, codes from the logic on the model (lane) | 0 / >= 254 | 0 / 277 | 0 / 277 | 0 / 277 | extracted | met |
+| vertical opening at the selected slicer, mVppd (lane) | >= 80 at ss | 408.7 | 507.3 | 335.6 | extracted | met |
+| decision time, 20 mV past threshold, ps (slicer) | <= 440 at ss | | 438.3 | | extracted | met |
+| model against lane, eye height / width, % (lane) | <= 20 | 3.7 / 3.0 | 4.7 / 3.3 | 14.1 / 2.1 | model, extracted | met |
+| residual offset after trim, worst of 10 mismatch samples, mV (offset) | <= 15 | 14.36 | 12.75 | 18.30 | extracted | **missed at ff** (1 sample of 10) |
+| energy per bit, block by block, pJ/bit (lane, stretch) | <= 8 | 7.35 | 6.62 | 8.05 | extracted | missed at ff (stretch) |
+| horizontal margin at an estimated 1e-12, UI (model) | >= 0.3 | 0.777 | 0.790 | 0.775 | model | met (estimate) |
+| offset calibration and training, UI (model, stretch) | <= 100,000 | 56,640 | 59,376 | 55,728 | model | met (stretch) |
+| differential return loss 50 MHz to 1 GHz, dB (rl) | >= 12 | 26.5 | 19.2 | 21.2 | schematic | met |
+| CTLE peaking span, dB / codes (ctle) | >= 6 / >= 4 at ss | | 7.03 / 8 | | schematic | met |
+| logic bench and reset test, failed / run cases (logic) | 0 / >= 3 | 0 / 11 | | | model (Verilated logic), Icarus | met, 1 listed miss |
+| flow slack and route violations (flow) | >= 0 ns, 0 | | | | | pending: release 4 |
 
-`.ci/run` on a clean clone of commit b051452 gave the same figures and ended `SIGNOFF OPEN`: every
-row that failed is on `signoff/pending`, and the three planted faults are caught (datasheet,
-section 3). The eye at the selected
-slicer at tt is doc/plots/eye_tt.png, and the model's eye, bathtub, training trace and margin scan
-at ss are doc/plots/model_*_ss.png (the datasheet names the run of each). The channel's loss plot,
-doc/plots/channel_loss.png, comes from `make channel` (the channel is unchanged since commit
-6cc16a7). What stays open, with reasons and best figures, is in `signoff/pending`.
+Of the project's own rows, dfe_errors (2 errors in 203 decisions at ss on the extracted quad, 0 at
+tt and ff) and the pad capacitance at ss and ff are missed; every other row holds. The drawn quad's
+own configuration (`signoff/rx_slicer_quad.toml`) shows DRC 0 with the kit's KLayout deck and
+Magic's full rules, an LVS match, the decision time above and its planted fault caught (datasheet,
+section 6.5). The eye at the selected slicer at tt is doc/plots/eye_tt.png, the layout
+doc/plots/layout_quad.png, and the model's eye, bathtub, training trace and margin scan at ss
+doc/plots/model_*_ss.png (the datasheet names the run of each). The channel's loss plot,
+doc/plots/channel_loss.png, comes from `make channel`. What stays open, with reasons and best
+figures, is in `signoff/pending`.
 
 ## Set-up and the two commands
 

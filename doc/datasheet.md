@@ -11,11 +11,13 @@ locked corners. Release 3 draws the slicer quad in Magic Tcl (section 6.5) and p
 netlist into every bench that uses it. The other analog blocks are transistor schematics with
 junction areas and estimated wire loads. The logic's OpenROAD flow and the C driver are release 4.
 
-Unless a line says otherwise, every figure comes from the whole sign-off run
-`signoff run signoff/luavel.toml` on commit d01aeec, at the locked corners tt (1.8 V, 27 C), ss
+Sections 3, 6.4 and 6.5 give the figures of the clean-clone CI run of commit 6f22f46, in which every
+bench that uses the quad simulated its extracted netlist. Unless a line says otherwise, the other
+sections' figures come from the whole sign-off run `signoff run signoff/luavel.toml` on commit
+d01aeec (release 2, schematic quad). Both runs are at the locked corners tt (1.8 V, 27 C), ss
 (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Its per-bench logs are
-in `build/signoff/luavel/spec/BENCH/CORNER/`. The source of each figure is named as schematic
-(transistor benches and lane) or model (the link model with the Verilated logic, on block data that
+in `build/signoff/luavel/spec/BENCH/CORNER/`. The source of each figure is named as extracted (the drawn
+quad's extracted netlist), schematic (transistor benches and lane) or model (the link model with the Verilated logic, on block data that
 the block benches make at the same corner). A short transistor run proves no low error rate. The
 lane compares 277 bits a corner and ngspice's devices are silent in transient (no noise, no jitter),
 and an error rate from the model is an estimate for the noise and jitter that it assumes.
@@ -98,43 +100,46 @@ holds the design to that wait). The driver is release 4.
 
 ## 3 Results against the specification
 
-The next table holds each row of the specification with its limit and its figure at each corner. A
-blank cell is a corner at which the row is not judged and no bench of the run makes the figure.
+The next table holds each row of the specification with its limit and its figure at each corner,
+from the clean-clone CI run of commit 6f22f46. A blank cell is a corner at which the row is not
+judged and no bench of the run makes the figure. The source is extracted (the drawn quad's
+extracted netlist, the other blocks as schematics), schematic or model.
 
 | row (bench) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| PRBS7 errors / bits compared through channel and pads (lane) | 0 / >= 254 | 0 / 277 | 0 / 277 | 0 / 277 | schematic, codes from the logic on the model | met on the schematic, extracted quad pending (release 3) |
-| vertical opening at the selected slicer (lane) | >= 80 mVppd at ss | 417 | 509 | 364 | schematic | met on the schematic, extracted quad pending (release 3) |
-| eye height, model against lane (lane) | <= 20 % | 1.4 | 5.2 | 13.0 | model and schematic | met |
-| eye width, model against lane (lane) | <= 20 % | 1.6 | 1.7 | 1.4 | model and schematic | met |
-| energy per bit, block by block with clock buffers (lane, stretch) | <= 8 pJ/bit | 7.08 | 6.41 | 7.70 | schematic | met (stretch) |
+| PRBS7 errors / bits compared through channel and pads (lane) | 0 / >= 254 | 0 / 277 | 0 / 277 | 0 / 277 | extracted, codes from the logic on the model | met |
+| vertical opening at the selected slicer (lane) | >= 80 mVppd at ss | 408.7 | 507.3 | 335.6 | extracted | met |
+| eye height, model against lane (lane) | <= 20 % | 3.7 | 4.7 | 14.1 | model and extracted | met |
+| eye width, model against lane (lane) | <= 20 % | 3.0 | 3.3 | 2.1 | model and extracted | met |
+| energy per bit, block by block with clock buffers (lane, stretch) | <= 8 pJ/bit | 7.35 | 6.62 | 8.05 | extracted | missed at ff (stretch) |
 | differential return loss, 50 MHz to 1 GHz (rl) | >= 12 dB | 26.5 | 19.2 | 21.2 | schematic | met |
-| residual offset after trim, worst of 4 slicers, 10 mismatch samples (offset) | <= 15 mV | 12.31 | 12.54 | 10.16 | schematic | met |
-| offset before trim, worst of 4, 10 samples (offset) | reported | 14.9 | 17.4 | 17.0 | schematic | reported |
-| decision time, 20 mV past threshold, worst sign (slicer) | <= 440 ps at ss | 266 * | 407 | | schematic | met on the schematic, extracted quad pending (release 3) |
-| CTLE peaking span at 1 GHz / codes in it (ctle) | >= 6 dB / >= 4 at ss | 8.77 / 8 | 7.03 / 8 | 9.11 / 8 | schematic | met |
-| horizontal margin at an estimated 1e-12, Rj 0.01 UI rms, DCD 0.02 UI (model) | >= 0.3 UI | 0.780 | 0.792 | 0.766 | model | met (estimate) |
-| offset calibration and tap training from reset to done (model, stretch) | <= 100,000 UI | 56,032 | 56,032 | 56,640 | model | met (stretch) |
+| residual offset after trim, worst of 4 slicers, 10 mismatch samples (offset) | <= 15 mV | 14.36 | 12.75 | 18.30 | extracted | missed at ff (one sample) |
+| offset before trim, worst of 4, 10 samples (offset) | reported | 17.5 | 20.3 | 24.2 | extracted | reported |
+| decision time, 20 mV past threshold, worst sign (slicer) | <= 440 ps at ss | | 438.3 | | extracted | met |
+| CTLE peaking span at 1 GHz / codes in it (ctle) | >= 6 dB / >= 4 at ss | | 7.03 / 8 | | schematic | met |
+| horizontal margin at an estimated 1e-12, Rj 0.01 UI rms, DCD 0.02 UI (model) | >= 0.3 UI | 0.777 | 0.790 | 0.775 | model | met (estimate) |
+| offset calibration and tap training from reset to done (model, stretch) | <= 100,000 UI | 56,640 | 59,376 | 55,728 | model | met (stretch) |
 | failed / run cases of the logic bench and its reset test (logic) | 0 / >= 3 | 0 / 11 | | | model (Verilated logic), Icarus | met, 1 listed miss (section 7.6) |
 | setup slack, hold slack, route violations of the logic (flow) | >= 0 ns, >= 0 ns, 0 | | | | | not built (release 4) |
 
-\* The row decision_time is judged at ss only, so the sign-off run makes no tt slicer figure. The tt
-figure comes from `signoff sim signoff/luavel.toml slicer --corner ss,tt` (note
-slicerbench-input-cm). At ff the slicer bench stops on a wrong decision and gives no figure (section
-6.4).
+The next table sets the rows that depend on the quad side by side on the schematic quad of release 2
+(with estimated wire loads, the 16 um tail and the kickback dummies; run on d01aeec) and on the drawn
+quad, extracted (CI run of 6f22f46).
+
+| row | schematic quad, tt / ss / ff | extracted quad, tt / ss / ff |
+|---|---|---|
+| PRBS7 errors / bits (lane) | 0 / 277 at each | 0 / 277 at each |
+| vertical opening, mVppd (lane) | 417 / 509 / 364 | 408.7 / 507.3 / 335.6 |
+| decision time at ss, ps (slicer) | 407 | 438.3 |
+| residual offset after trim, mV (offset) | 12.31 / 12.54 / 10.16 | 14.36 / 12.75 / 18.30 |
+| errors with the +-h1 codes (dfe) | 0 / 0 / 0 | 0 / 2 / 0 |
+| energy per bit, pJ/bit (lane) | 7.08 / 6.41 / 7.70 | 7.35 / 6.62 / 8.05 |
+| kickback at the input at ss, mVd (slicer) | 12.0 | 17.6 |
 
 The design review's cases are held by the project's own rows, which are given with their blocks in
-sections 4, 6 and 9. Of these, pad_cap_high at ss and pad_cap_low at ff are missed (section 6.1).
-The run on d01aeec ended `SIGNOFF FAIL` on one planted fault. With the DAC's output legs at half
-length (dac_output_legs_half_length), the block benches' gain staircase found no trip at tt and ff,
-so the model bench stopped with no figure, which is no catch, and at ss the row
-model_levels_in_range read 166 codes against its limit of 200. That fault was replaced by
-ck180_driver_from_ck0_chain, in which the ck180 final driver takes its input from the ck0 chain: the
-block benches measure a 0/180 skew of half a period, no CTLE code trains on the model, and the row
-hmargin reads 0 UI. `.ci/run` on a clean clone of commit b051452 then ended `SIGNOFF OPEN` with all
-three planted faults caught (ctle_code_bits_swapped by ctle_codes, checker_lock_without_transitions
-by logic_failures, ck180_driver_from_ck0_chain by hmargin), its 44 row figures equal to those of
-the run on d01aeec, and only the flow's three rows and the pad capacitance open.
+sections 4, 6 and 9. Of these, dfe_errors at ss (2 errors in 203 decisions), and pad_cap_high at ss
+and pad_cap_low at ff are missed (sections 6.1, 6.4). The run ended `SIGNOFF OPEN` on the quad's
+configuration only after its fault patch was made again (section 6.5 and note layout-quad).
 
 ## 4 The lane (bench lane)
 
@@ -307,17 +312,16 @@ drawn quad (note layout-quad-decision-time). Every figure of this section comes 
 extracted quad (section 6.5). The slicer bench drives the quad from a source at the CTLE's output common mode and
 takes its thresholds from the bank's four rx_thdac. Its figures are given in the next table.
 
-| figure | tt * | ss |
-|---|---|---|
-| decision time, positive / negative case (ps) | 266.1 / 258.7 | 406.9 / 394.9 |
-| select latch contamination delay (ps) | 143.3 | 221.1 |
-| kickback at the input (mVd) | 16.0 | 12.0 |
-| threshold gain, phase 0 / phase 180 | 1.127 / 1.118 | 0.885 / 0.895 |
+| figure | ss |
+|---|---|
+| decision time, positive / negative case (ps) | 430.8 / 438.3 |
+| select latch contamination delay (ps) | 269.2 |
+| kickback at the input (mVd) | 17.6 |
+| threshold gain, phase 0 / phase 180 | 0.956 / 0.966 |
 
-\* From the run named under the table of section 3. At ff the bench stops on a wrong decision: a
-case 20 mV beyond the "-" slicer's DAC output is decided on the wrong side. A threshold gain above 1
-at ff is the likely cause, which no run has checked (pending find:slicer:ff_cases). The kickback
-misses the plan's 10 mVd (budget:slicer:kickback).
+The row decision_time is judged at ss only, so the run makes no slicer figure at tt or ff. The
+kickback misses the plan's 10 mVd (budget:slicer:kickback): the kickback dummies that took it to
+about 12 mVd on the schematic cost 78 ps of decision time on the drawn quad and were removed.
 
 The offset bench drives the quad from rx_ctle in cal and rx_term, takes its thresholds from
 rx_thdac, and searches each trim as rx_offset_cal does, over 10 mismatch samples a corner. The
@@ -334,8 +338,8 @@ the next table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| errors / decisions with the tap (rows dfe_errors, dfe_bits) | 0 / 204 | 0 / 204 | 0 / 204 |
-| errors / decisions without it (row dfe_notap_errors) | 25 / 52 | 25 / 52 | 25 / 52 |
+| errors / decisions with the tap (rows dfe_errors, dfe_bits) | 0 / 204 | 2 / 203 | 0 / 204 |
+| errors / decisions without it (row dfe_notap_errors) | 25 / 52 | 24 / 51 | 25 / 52 |
 | tap code (DAC step in mV) | 41 (2.462) | 34 (2.933) | 48 (2.064) |
 
 The block benches that feed the model (section 8.6) find each slicer's trips by slow staircases up
@@ -372,34 +376,39 @@ that holds the two clock lines and the two loop lines in metal3. The right half 
 The quad's own wiring is metal4 over the cells, and every metal4 line along the row of StrongARMs
 crosses each of them whole, so that it loads p and q alike.
 
-The next table gives the checks and the quad's size (`signoff run signoff/rx_slicer_quad.toml`).
+The next table gives the checks and the quad's size, from `signoff run signoff/rx_slicer_quad.toml`
+in the clean-clone CI run of commit 6f22f46 (the fault's patch as in the next commit).
 
 | check or figure | result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS against analog/rx_slicer_quad.spice (netgen) | match |
-| frame / bounding box with the supply straps | 41.2 x 51.7 um / 2328.8 um2 |
-| devices in the extracted netlist | 300 (parallel fingers separate) |
-| extracted wiring capacitance, whole quad | 453.7 fF |
+| frame / bounding box with the supply straps | 44.4 x 51.6 um / 2491.9 um2 |
+| devices in the extracted netlist | 348 (fingers and generator dummies separate) |
+| extracted wiring capacitance, whole quad | 476.6 fF |
+| decision time at ss, extracted (row decision_time, at most 440 ps) | 438.3 ps |
 | planted layout fault quad_inner_clock_via_missing | caught by LVS |
 
 The next table gives the extracted wiring capacitance on the quad's pins and on the nets that set
-the decision time, summed over every capacitor of the net (coupling counted on both nets).
+the decision time, summed over every capacitor of the net with coupling counted on both nets
+(`signoff extract signoff/rx_slicer_quad.toml rx_slicer_quad` on the same commit).
 
 | net | wiring (fF) |
 |---|---|
-| inp / inn | 15.09 / 12.54 |
-| th0p / th0n (each threshold pair alike) | 2.72 / 2.63 |
-| ck0 / ck180 | 28.43 / 28.41 |
+| inp / inn | 16.57 / 16.01 |
+| th0p / th0n (each threshold pair alike) | 1.75 / 1.90 |
+| ck0 / ck180 | 43.57 / 43.55 |
 | ck0b / ck180b | 0.55 / 0.55 |
-| d0 / d180 | 11.00 / 10.87 |
-| ab0 .. ab3 (SR latch to select latch) | 7.60 .. 7.71 |
-| xn0 / xp0 (StrongARM outputs) | 9.50 / 9.14 |
-| p / q of a StrongARM | 8.51 / 8.44 |
-| tail of a StrongARM | 13.54 |
+| d0 / d180 | 10.99 / 10.87 |
+| ab0 .. ab3 (SR latch to select latch) | 7.53 .. 7.82 |
+| xn0 / xp0 (StrongARM outputs) | 9.65 / 9.70 |
+| p / q of a StrongARM | 7.31 / 7.30 |
+| tail of a StrongARM | 15.27 |
 
-inp carries 2.5 fF more than inn, which the CTLE sees as a 1.7 % imbalance of its load (pending
-find:quad:input_balance).
+The schematic without wire loads, with the tail still at 24 um, gave 325.4 ps for the decision time
+at ss (`signoff sim signoff/luavel.toml slicer --corner ss --schematic`), so the drawn wiring costs
+over 100 ps of it. Note layout-quad-decision-time gives the three rounds that brought the first drawn
+quad's 554 ps down to this.
 
 ### 6.6 Clocks and demux (benches clkbuf, demux)
 
@@ -996,15 +1005,20 @@ figure and the run that made it, and CI prints that list. The groups are summari
   flow_violations stand open. An unbuffered estimate outside the flow gives negative setup slack at
   the slow corner (note logic-timing-depth).
 - The project's own rows. The pad capacitance misses 200 fF +-10 % at ss and ff (section 6.1).
-- Parts not built. The drawn slicer quad and its layout fault are release 3, and until then
-  prbs_errors, eye_height and decision_time are met on the schematic only. The flow and the C driver
-  are release 4, and the lane's CTLE code comes from the model bench's own scan until the driver
+- Rows missed on the drawn quad. offset_residual at ff (18.30 mV in one sample of 10) and the
+  project's row dfe_errors at ss (2 errors in 203 decisions), both met on the schematic quad of
+  release 2, and the stretch row on energy at ff (8.05 pJ/bit). The drawn quad's slicers hold their
+  last decision over a wider band than the schematic's, and its inner slicers sit lower than its
+  outer ones (find:quad:inner_outer_offset, note layout-quad). The StrongARM's pairs are side by
+  side, not common-centroid (layout:strongarm_matching).
+- Parts not built. The flow and the C driver are release 4, and the lane's CTLE code comes from the model bench's own scan until the driver
   exists. The model trained on one temperature end's block data and run on the other's (design
   review R8) is not run, so the temperature step after which the driver retrains is not stated yet.
 - Budgets of the plan. The CTLE's second pole, its code-7 peaking at ss, its code-0 peaking and its
   output common mode at ff, the clock buffer's power, the slicers' kickback and noise, the DAC's
   common mode at ss, the residual offset against the designed 5 mV, the logic's calibration time and
-  cell count, and the lane's CPU time a bit.
+  cell count, and the lane's CPU time a bit (1124 to 1362 s of ngspice analysis a corner on the
+  extracted quad, so CI takes longer than its 30-minute aim).
 - Findings in benches. The CTLE's load in its benches against the final quad's input, the slicer
   bench's stop at ff, the quad's hysteresis and its threshold gain on the DAC's output network.
 - Crossed corners. The two missed rows and the three budgets of section 10, and the slicer bench's

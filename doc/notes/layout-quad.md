@@ -64,3 +64,10 @@ slicers down at -8 to -9 mV) and at ss, but at ff the inner slicers held 1 down 
 outer ones went up only at +11 mV. The staircase now spans +-24 mV in 2 mV steps so that the model
 gets each slicer's trips, and what the model takes as each slicer's offset is the midpoint of its
 two trips (pending find:quad:inner_outer_offset).
+
+## The planted fault stopped applying
+
+The first clean-clone CI run with the whole-width clock line ended SIGNOFF FAIL on the quad's
+configuration: the patch of quad_inner_clock_via_missing no longer applied, because the lines
+around the removed via had changed. The patch was made again against the present script, and
+`signoff run signoff/rx_slicer_quad.toml --only lvs,faults` shows it caught by LVS.
