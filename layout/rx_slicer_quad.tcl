@@ -1,9 +1,6 @@
 ####################################################################################################
 # rx_slicer_quad.tcl      slicer quad, hand-placed from the kit's generators
 ####################################################################################################
-# Run by make layout (Magic in batch, in an empty folder): draws the three leaf cells and the
-# quad, prints Magic's DRC count and writes rx_slicer_quad.gds.
-#
 # Three rows: the four StrongARMs on the quad's vss rail; above each, its SR latch, turned so that
 # the two share the vdd rail; above those, the two select latches, facing each other across the
 # centre gap so that the unrolled loop (d0 -> dprev of phase 180 -> d180 -> dprev of phase 0)
