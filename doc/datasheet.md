@@ -343,16 +343,19 @@ the next table.
 | tap code (DAC step in mV) | 41 (2.462) | 34 (2.933) | 48 (2.064) |
 
 The block benches that feed the model (section 8.6) find each slicer's trips by slow staircases up
-and down at code 0 and at code +16. The quad shows a few millivolts of hysteresis: a slicer whose
-last decision was 0 needs more input to decide 1 (note blocks-slicer-hysteresis, pending
-find:slicer:hysteresis). The threshold gain on the DAC's own output network, and the step that it
-gives at the slicer input, are given in the next table (schematic, the model bench's block data).
+and down at code 0 (over +-24 mV in 2 mV steps) and at code +16. The drawn quad holds its last
+decision over several millivolts: a slicer whose last decision was 0 needs more input to decide 1.
+Its inner slicers (1 and 3) sit lower than its outer ones, by about 3 mV at tt and 4 mV at ff, for a
+reason not found yet (note layout-quad, pending find:quad:inner_outer_offset and
+find:slicer:hysteresis). The step that the threshold DAC gives at the slicer input, the offsets
+and the forced decision time are given in the next table (extracted quad, the model bench's block
+data in the CI run of 6f22f46).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| threshold step at the slicer input, lsb_mv (mV) | 2.759 | 2.563 | 2.408 |
-| largest slicer offset at code 0 (mV) | 0.33 | 0.57 | 0.06 |
-| decision time, forced slicers, 20 mV past 0 (ps) | 252 | 353 | 177 |
+| threshold step at the slicer input, lsb_mv (mV) | 2.789 | 2.653 | 2.501 |
+| slicer offset at code 0, outer / inner slicers (mV, midpoint of the two trips) | -0.81..0.21 / -2.88 | -0.91..0.11 / -1.95 | -0.71 / -4.83 |
+| decision time, forced slicers, 20 mV past 0 (ps) | 303 | 399 | 229 |
 
 The slicer's input-referred noise is not simulated, because ngspice has no transient noise and the
 clocked comparator has no .noise set-up yet. The model takes 0.55 mV rms, a gm estimate (pending
