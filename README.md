@@ -89,9 +89,9 @@ SKY130 kit under `PDK_ROOT`), from the project's root:
 
 `make setup` installs the Debian packages that the build uses (g++, make, doctest, FFTW3, gnuplot,
 time) and stops with an error if a tool that comes with the machine is missing. `make lane-tt`
-builds the tools and the Verilated logic, runs `signoff sim signoff/luavel.toml lane --corner tt`
-(block benches, the logic trained on the model, then the transistor lane on its codes, about 20
-minutes of one core) and draws doc/plots/eye_tt.png whenever the lane ran. While it runs, the
+builds the tools, the Verilated logic and the drawn quad, runs `signoff sim signoff/luavel.toml
+lane --corner tt` (block benches, the logic trained on the model, then the transistor lane on its
+codes with the quad extracted, about 30 minutes of one core) and draws doc/plots/eye_tt.png whenever the lane ran. While it runs, the
 latest line of the bench's own log is shown every 30 s (the model's scan of the CTLE codes, then
 the simulated time of the transistor lane against the run's length). It fails only if a row of the
 lane is missed. `make check` is the test command: the gearbox's self-checking Icarus bench, the
