@@ -81,8 +81,8 @@ figures, is in `signoff/pending`.
 
 ## Set-up and the two commands
 
-On a fresh machine of this kind (with ngspice, Icarus Verilog, Verilator, Yosys, `signoff` and the
-SKY130 kit under `PDK_ROOT`), from the project's root:
+On a fresh machine of this kind (with ngspice, Icarus Verilog, Verilator, Yosys, Magic, `signoff`
+and the SKY130 kit under `PDK_ROOT`), from the project's root:
 
     make setup lane-tt      # installs what is missing, builds, runs the transistor lane at tt
     make setup check        # installs what is missing, builds, runs the tests
