@@ -114,7 +114,11 @@ prints `signoff/pending`, then runs `signoff run` whole on both configurations i
 side and fails on FAIL or ERROR of either. `signoff/rx_slicer_quad.toml` (kind analog) holds the
 drawn quad alone: DRC with the kit's KLayout deck and Magic's full rules, LVS, extraction, the
 decision time at ss on the extracted quad, and the layout's planted fault. CI prints each stage's
-time and the CPU time of the whole run (see Results for the last clean-clone run).
+time and the CPU time of the whole run. On a clean clone of commit b5b74b2 with an empty HOME it
+took 2003 s on the 8 cores of this machine (216.3 CPU minutes), over its 30-minute aim
+(budget:ci:time), and ended `SIGNOFF OPEN` on luavel.toml and `SIGNOFF PASS` on
+rx_slicer_quad.toml, with the four planted faults caught; its figures equal those of 6f22f46
+given under Results.
 
 ## Other targets
 
