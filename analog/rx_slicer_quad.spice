@@ -10,11 +10,8 @@
 * through the reset phase, so d0 is valid from D after the ck0 edge to the next ck0 edge plus
 * the select latch's contamination delay. All kit CMOS; no sources inside.
 *
-* Loads it presents (estimates from the sizes): inp/inn about 4 x 15 fF of input gates (two of
-* them in evaluation at a time) plus 12 fF of bus; each th pin one input gate and 4 fF; ck0 and
-* ck180 two tails (32 um), eight reset switches (24 um of PMOS gate), the select latch's enables
-* and keeper (5 um): about 60 um of gate, about 100 fF, plus 8 fF of wire; ck0b/ck180b one
-* keeper gate and 4 fF.
+* No wire loads here: the quad is drawn (layout/rx_slicer_quad.tcl) and its extracted wiring, per
+* pin in the datasheet's section on its layout, replaces them in every bench.
 .include rx_sa_strongarm.spice
 .include rx_sa_srlatch.spice
 .include rx_sa_select.spice

@@ -2,7 +2,7 @@
 # draw.tcl                drawing helpers for the hand-placed layouts
 ####################################################################################################
 # Coordinates in um. A device is one finger of the kit's generator (nf 1, gate contact on top
-# only), placed by the centre of its diffusion; rotate 180 puts the gate contact below.
+# only), placed by the centre of its diffusion; rotate 1 turns it upside down, gate contact below.
 
 namespace eval draw {}
 
