@@ -88,6 +88,7 @@ LANE_TT := $(B)/signoff/luavel.sim.lane/spec/lane/tt
 .PHONY: lane-tt
 lane-tt:
 	$(MAKE) -j$$(nproc) tools layout
+	$(MAKE) extracted
 	rm -f $(LANE_TT)/lane.info $(LANE_TT)/command.log
 	@# signoff keeps the command's own messages in command.log: its last progress line is shown
 	@# every 30 s while the lane runs
@@ -102,7 +103,8 @@ lane-tt:
 MODEL_SS := $(B)/signoff/luavel.sim.model/spec/model/ss
 .PHONY: plots-ss
 plots-ss:
-	$(MAKE) -j$$(nproc) tools
+	$(MAKE) -j$$(nproc) tools layout
+	$(MAKE) extracted
 	rm -f $(MODEL_SS)/model.info
 	signoff sim signoff/luavel.toml model --corner ss; status=$$?; \
 	if [ -f $(MODEL_SS)/model.info ]; then $(B)/bin/lane --plot-model $(MODEL_SS) doc/plots || status=1; fi; \
@@ -123,7 +125,7 @@ channel: $(B)/bin/chgen
 CROSSED_BENCHES := rl cmstart ctle dac clkbuf slicer demux
 CROSSED_POSTS   := $(addprefix $(B)/bin/,rl_post ctle_post dac_post slicer_post demux_post)
 .PHONY: crossed
-crossed: $(CROSSED_POSTS) $(B)/bin/crossed
+crossed: $(CROSSED_POSTS) $(B)/bin/crossed extracted
 	$(B)/bin/crossed $(B)/crossed
 	@status=0; for bench in $(CROSSED_BENCHES); do \
 	  /usr/bin/time -f "crossed: $$bench took %U s user, %S s system" \
@@ -250,6 +252,16 @@ $(B)/layout/rx_slicer_quad.gds: $(wildcard layout/*.tcl)
 	  > magic.log 2>&1 || { tail -n 30 magic.log >&2; exit 1; }
 	@test -s $@ || { tail -n 30 $(B)/layout/magic.log >&2; echo "make layout: no GDS written" >&2; exit 1; }
 	@grep -a "^rx_slicer_quad:" $(B)/layout/magic.log
+
+# The benches' netlist of the quad: Magic's extraction by signoff, each transistor's fingers merged
+# into one instance (m), which halves the transistors that ngspice evaluates
+.PHONY: extracted
+extracted: $(B)/layout/rx_slicer_quad.sim.spice
+
+$(B)/layout/rx_slicer_quad.sim.spice: $(B)/layout/rx_slicer_quad.gds $(B)/bin/merge_fingers \
+    $(wildcard analog/rx_slicer_quad.spice analog/rx_sa_*.spice)
+	signoff extract signoff/rx_slicer_quad.toml rx_slicer_quad
+	$(B)/bin/merge_fingers $(B)/extracted/rx_slicer_quad.spice $@
 
 # Plot for the datasheet, by the KLayout module of PYTHON_EXE
 layout-png: $(B)/layout/rx_slicer_quad.gds

@@ -102,8 +102,8 @@ Xs2n a2n c2 vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.
 * --- bias: 100 uA into a diode of one unit (4 um / 0.5 um); L = 0.5 um for the mirror's output
 * resistance. Tails 14 units (1.39 mA at tt; 1.26 mA at ss, where the tails have only 0.30 V
 * and are near triode) each; dummy tail 26 units: its drain sits higher than the main tails', so
-* 26 units give the cal CM within +15 / -20 / +18 mV of the normal CM at tt / ss / ff (28 gave
-* -28 / -65 mV at tt / ss).
+* 26 units give the cal CM within +23 / +4 / +26 mV of the normal CM at tt / ss / ff with the
+* 14/0.35 um dummy pair (28 gave -28 / -65 mV at tt / ss with the earlier 10/0.15 um pair).
 Xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ reference diode, 100 uA
 Xmt1 s1 nbm vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58   $ tail, 14 units, 1.4 mA
 Xmt2 s2 nbm vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58   $ tail, 14 units, 1.4 mA
@@ -116,9 +116,11 @@ Xpass ibias calb nbm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 Xoff nbm cal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ turns the main tails off when cal = 1
 Xpu1 s1 calb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ holds s1 at vdd in cal: main pair hard off
 Xpu2 s2 calb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ holds s2 at vdd in cal
-* dummy pair: on only in cal (gates on cal), drains split equally between the loads
-Xd1 vop cal sd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ dummy, about 1.3 mA in cal
-Xd2 von cal sd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ dummy, about 1.3 mA in cal
+* dummy pair: on only in cal (gates on cal), drains split equally between the loads. Its mismatch
+* is the output's offset in cal, which the trim takes for zero: at 10/0.15 um it was 6 mV sigma
+* (note offset-ctle-cal-offset); 14/0.35 um gives 3.4 times the area and a larger overdrive
+Xd1 vop cal sd vss sky130_fd_pr__nfet_01v8 w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ dummy, about 1.3 mA in cal; 14/0.35: cal CM within +26 mV of normal at every corner
+Xd2 von cal sd vss sky130_fd_pr__nfet_01v8 w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ dummy, matched to Xd1
 
 * --- estimated wire loads
 Cwinp inp vss 6f    $ 30 um from rx_term to the gates

@@ -14,35 +14,40 @@
 *        dprev   the other phase's d;  fen fval  force enable and value
 *        ck ckb  this phase's clock and its complement;  d  the selected decision
 .subckt rx_sa_select apb amb dprev fen fval ck ckb d vdd vss
-* --- force mux: selb = AOI22(fen & fval, fenb & dprev), sel = not selb; off the critical path
+* --- force mux: selb = AOI22(fen & fval, fenb & dprev), sel = not selb
+* dprev can settle 70 ps before this phase's edge when the other phase decides late; with 1 um
+* stacks sel then followed 330 ps later and the enables 170 ps after that, which cost the dfe
+* bench 2 errors at ss on the drawn quad (note slicer-select-speed)
 XPi1 fenb fen  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fenb inverter pull-up, 2x the NMOS: force mux, off the critical path
 XNi1 fenb fen  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fenb inverter pull-down, minimum: off the critical path
-* AOI22, dprev (the later input) next to the output; 1 um NMOS stacks, 2 um PMOS stacks
+* AOI22, dprev (the later input) next to the output. The devices on dprev keep their size, since
+* 1 um more of NMOS and of PMOS on it slowed d by 5 ps at ss; the ones in series with them carry
+* the speed-up
 XNf1 selb fval nf1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ AOI22 fen & fval stack, 1 um NMOS: off the critical path
 XNf2 nf1  fen  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ AOI22 fen & fval stack, 1 um NMOS, as Nf1
-XNf3 selb dprev nf2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ AOI22 fenb & dprev stack, 1 um NMOS: dprev (later input) next to selb
-XNf4 nf2  fenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ AOI22 fenb & dprev stack, 1 um NMOS, as Nf3
+XNf3 selb dprev nf2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ AOI22 fenb & dprev stack, 1 um NMOS: dprev (later input) next to selb, kept small on the other phase's d
+XNf4 nf2  fenb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AOI22 fenb & dprev stack, 2 um NMOS: the stack's resistance, without loading dprev
 * pull-up (fval | fen) in series with (dprev | fenb)
-XPf1 selb fval pf1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AOI22 pull-up (fval | fen), 2 um PMOS stack
-XPf2 selb fen  pf1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AOI22 pull-up (fval | fen), 2 um, as Pf1
-XPf3 pf1  dprev vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AOI22 pull-up (dprev | fenb), 2 um PMOS stack
+XPf1 selb fval pf1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ AOI22 pull-up (fval | fen), 3 um PMOS stack: the on device in series with dprev's
+XPf2 selb fen  pf1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ AOI22 pull-up (fval | fen), 3 um, as Pf1
+XPf3 pf1  dprev vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AOI22 pull-up (dprev | fenb), 2 um PMOS stack, kept small on the other phase's d
 XPf4 pf1  fenb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AOI22 pull-up (dprev | fenb), 2 um, as Pf3
 * sel = not selb
-XPi2 sel  selb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sel = not selb pull-up, 2x the NMOS
-XNi2 sel  selb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sel = not selb pull-down, half the PMOS
+XPi2 sel  selb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sel = not selb pull-up, 2 um: 2x the NMOS
+XNi2 sel  selb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sel = not selb pull-down, 1 um: half the PMOS
 * --- enables: gpb = NAND(ck, sel), gp = not gpb; gmb = NAND(ck, selb), gm = not gmb
-XPg1 gpb  ck   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND(ck, sel) pull-up on ck, 1 um
-XPg2 gpb  sel  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND(ck, sel) pull-up on sel, 1 um, as Pg1
-XNg1 gpb  ck   ng1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND(ck, sel) stack on ck, 1.5 um NMOS
-XNg2 ng1  sel  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND(ck, sel) stack on sel (early), 1.5 um, as Ng1
-XPg3 gp   gpb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gp = not gpb pull-up, 2x the NMOS: drives the 4 um Na1
-XNg3 gp   gpb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gp = not gpb pull-down, 1 um
-XPg4 gmb  ck   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND(ck, selb) pull-up on ck, 1 um, matched to Pg1
-XPg5 gmb  selb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NAND(ck, selb) pull-up on selb, 1 um, matched to Pg2
-XNg4 gmb  ck   ng2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND(ck, selb) stack on ck, 1.5 um, matched to Ng1
-XNg5 ng2  selb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NAND(ck, selb) stack on selb (early), 1.5 um, matched to Ng2
-XPg6 gm   gmb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm = not gmb pull-up, 2x the NMOS: drives the 4 um Nb1, matched to Pg3
-XNg6 gm   gmb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm = not gmb pull-down, 1 um, matched to Ng3
+XPg1 gpb  ck   vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND(ck, sel) pull-up on ck, 3 um: with 1 um the latch stayed open about 300 ps after ck fell at ss
+XPg2 gpb  sel  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND(ck, sel) pull-up on sel, 3 um, as Pg1
+XNg1 gpb  ck   ng1 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ NAND(ck, sel) stack on ck, 2.2 um NMOS: the widest that tier 2 holds
+XNg2 ng1  sel  vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ NAND(ck, sel) stack on sel (early), 2.2 um, as Ng1
+XPg3 gp   gpb  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gp = not gpb pull-up, 3 um: drives the 4 um Na1
+XNg3 gp   gpb  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gp = not gpb pull-down, 2 um
+XPg4 gmb  ck   vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND(ck, selb) pull-up on ck, 3 um, matched to Pg1
+XPg5 gmb  selb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND(ck, selb) pull-up on selb, 3 um, matched to Pg2
+XNg4 gmb  ck   ng2 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ NAND(ck, selb) stack on ck, 2.2 um, matched to Ng1
+XNg5 ng2  selb vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ NAND(ck, selb) stack on selb (early), 2.2 um, matched to Ng2
+XPg6 gm   gmb  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm = not gmb pull-up, 3 um: drives the 4 um Nb1, matched to Pg3
+XNg6 gm   gmb  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm = not gmb pull-down, 2 um, matched to Ng3
 * --- clocked inverters onto d: data devices next to d (late), enables next to the rails.
 * d carries the demux input (5 fF + 20 um), the other phase's force mux (~3 fF + 30 um), the
 * keeper and these drains: ~30 fF. 4 um NMOS and 6 um PMOS stacks give ~45 ps edges at tt.

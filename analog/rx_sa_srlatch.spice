@@ -5,9 +5,8 @@
 *   q : pulled up by a PMOS on sb (one stage from the comparator), pulled down by an NMOS on
 *       r = not rb (two stages)
 *   qb: pulled up by a PMOS on rb, pulled down by an NMOS on s = not sb
-* The comparator outputs see only the gates of one small PMOS (off while the output is near vdd,
-* so its capacitance does not depend on the stored state) and one inverter, both equal on the two
-* sides. A NAND latch on the comparator instead gave 20 mV of hysteresis (doc/notes).
+* The comparator outputs see only the gate of one high-Vt PMOS and one inverter, both equal on
+* the two sides. A NAND latch on the comparator instead gave 20 mV of hysteresis (doc/notes).
 *
 * Ports: sb rb  active-low set and reset (xn, xp); q qb  outputs (q is the decision; the select
 *        latch reads qb, which falls in two fast stages, an inverter and an NMOS)
@@ -18,11 +17,15 @@ XNs  s   sb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XPr  r   rb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ r = not rb pull-up, 2x the NMOS, matched to Ps
 XNr  r   rb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ r = not rb pull-down, 1 um: drives the 3 um Nq only, matched to Ns
 * output drivers: qb (the one the select latch reads) carries a clocked inverter's gates
-* (~12 fF) and 20 um of wire; 3 um up and down give ~35 ps edges at tt and overpower the
-* keeper at once. q is sized the same so that xp and xn see equal loads.
-XPq  q   sb  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ q pull-up on sb (one stage), 3 um as qb: xn and xp see equal loads
+* (~12 fF) and 20 um of wire; 3 um NMOS give ~35 ps edges at tt and overpower the keeper at
+* once. q is sized the same so that xp and xn see equal loads.
+* The pull-ups are high-Vt: a standard-Vt PMOS on xn turns on while the comparator is still
+* regenerating, and its gate load then depends on whether q already holds 1, so the last decision
+* was favoured (13 to 15 mV of hysteresis at ff on the drawn quad). High-Vt turns on later and
+* 5 um restores the edge (note slicer-srlatch-memory).
+XPq  q   sb  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ q pull-up on sb, high-Vt 5 um as qb: xn and xp see equal loads
 XNq  q   r   vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ q pull-down on r (two stages), 3 um as qb: equal loads
-XPqb qb  rb  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ qb pull-up on rb, 3 um: ~35 ps edges into ~12 fF + 20 um, overpowers the keeper
+XPqb qb  rb  vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ qb pull-up on rb, high-Vt 5 um: on late in the regeneration, edge as fast as 3 um standard-Vt
 XNqb qb  s   vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ qb pull-down on s, 3 um: ~35 ps edges, overpowers the keeper
 * keeper: cross-coupled minimum inverters with L = 0.3 (weak), hold q/qb through the reset phase
 XPk1 q   qb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper q = not qb, minimum W, L 0.3: weak, holds through reset

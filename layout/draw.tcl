@@ -68,7 +68,8 @@ proc draw::fet {name type w l cx cy {rotate 0}} {
         set dy -0.155
         set gy 0.275
     } else {
-        set dev sky130::sky130_fd_pr__pfet_01v8
+        # p: standard Vt; ph: high Vt, the same geometry inside the generator's hvtp
+        set dev [expr {$type eq "ph" ? "sky130::sky130_fd_pr__pfet_01v8_hvt" : "sky130::sky130_fd_pr__pfet_01v8"}]
         set halfx [expr {$l / 2 + 0.47}]
         set y1 [expr {-$w / 2 - 0.49}]
         set y2 [expr {$w / 2 + 0.32}]

@@ -92,16 +92,16 @@ proc rx_sa_select {} {
 
     # --- PMOS row (not turned), gates up
     foreach {name col w} {
-        pg3 0  2
-        pg1 1  1
-        pg2 2  1
-        pg5 3  1
-        pg4 4  1
-        pg6 5  2
-        pi2 6  1
+        pg3 0  3
+        pg1 1  3
+        pg2 2  3
+        pg5 3  3
+        pg4 4  3
+        pg6 5  3
+        pi2 6  2
         pi1 7  0.84
-        pf2 8  2
-        pf1 9  2
+        pf2 8  3
+        pf1 9  3
         pf4 10 2
         pf3 11 2
     } {
@@ -110,17 +110,17 @@ proc rx_sa_select {} {
 
     # --- NMOS row (turned), gates down
     foreach {name col w} {
-        ng3 0  1
-        ng1 1  1.5
-        ng2 2  1.5
-        ng5 3  1.5
-        ng4 4  1.5
-        ng6 5  1
-        ni2 6  0.5
+        ng3 0  2
+        ng1 1  2.2
+        ng2 2  2.2
+        ng5 3  2.2
+        ng4 4  2.2
+        ng6 5  2
+        ni2 6  1
         ni1 7  0.42
         nf2 8  1
         nf1 9  1
-        nf4 10 1
+        nf4 10 2
         nf3 11 1
     } {
         draw::fet $name n $w 0.15 [mux::x $col] [expr {$bn2 + $w / 2.0}] 1

@@ -8,6 +8,7 @@ proc rx_sa_srlatch {} {
     draw::begin rx_sa_srlatch
     set tn 3.9
     set bp 7.1
+    set top 12.7
 
     # --- NMOS row, diffusion tops at tn
     draw::fet ns   n 1    0.15 0.9 [expr {$tn - 0.5}]
@@ -19,18 +20,18 @@ proc rx_sa_srlatch {} {
 
     # --- PMOS row, diffusion bottoms at bp, gates below
     draw::fet ps   p 2    0.15 0.9 [expr {$bp + 1}]    1
-    draw::fet pq   p 3    0.15 2.2 [expr {$bp + 1.5}]  1
+    draw::fet pq   ph 5   0.15 2.2 [expr {$bp + 2.5}]  1
     draw::fet pk1  p 0.42 0.3  3.5 [expr {$bp + 0.21}] 1
     draw::fet pk2  p 0.42 0.3  4.8 [expr {$bp + 0.21}] 1
-    draw::fet pqb  p 3    0.15 6.1 [expr {$bp + 1.5}]  1
+    draw::fet pqb  ph 5   0.15 6.1 [expr {$bp + 2.5}]  1
     draw::fet pr   p 2    0.15 7.4 [expr {$bp + 1}]    1
 
     # --- rails and well
-    draw::rect nwell -0.4 [expr {$bp - 0.5}] 9.1 11.35
+    draw::rect nwell -0.4 [expr {$bp - 0.5}] 9.1 [expr {$top + 0.65}]
     draw::tap p 0 8.7 0
-    draw::tap n 0 8.7 10.7
+    draw::tap n 0 8.7 $top
     foreach d {ns nq nk1 nk2 nqb nr} { draw::col $d s 0 }
-    foreach d {ps pq pk1 pk2 pqb pr} { draw::col $d s 10.7 }
+    foreach d {ps pq pk1 pk2 pqb pr} { draw::col $d s $top }
 
     # --- gate straps: sb, qb, q, rb
     foreach {n p} {ns ps nk1 pk1 nk2 pk2 nr pr} {
@@ -105,7 +106,7 @@ proc rx_sa_srlatch {} {
     draw::port rb  metal3 8.3   $yrb
     draw::port q   metal3 $xq1  $yq
     draw::port qb  metal3 $xqb2 $yqb
-    draw::port vdd metal1 4.35 10.7
+    draw::port vdd metal1 4.35 $top
     draw::port vss metal1 4.35 0
-    set ::draw::size(rx_sa_srlatch) {8.7 10.7}
+    set ::draw::size(rx_sa_srlatch) [list 8.7 $top]
 }

@@ -120,7 +120,7 @@ proc rx_slicer_quad {} {
     }
     draw::rect metal1 $xl [expr {$hsa - 0.24}] $xr [expr {$hsa + 1.04}]
     draw::rect metal1 $xl [expr {$ysr - 0.24}] $xr [expr {$ysel + 0.24}]
-    set yvs [expr {$ysel + $hsr}]
+    set yvs [expr {$ysel + [lindex $::draw::ports(rx_sa_select,vdd) 1]}]
     set yss [expr {$ysel + $hsel}]
     draw::h metal1 $yvs $xl $xr 0.48
     draw::h metal1 $yss [expr {$xc - $gap / 2 - $wsel}] [expr {$xc + $gap / 2 + $wsel}] 0.48

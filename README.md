@@ -89,7 +89,7 @@ and the SKY130 kit under `PDK_ROOT`), from the project's root:
 
 `make setup` installs the Debian packages that the build uses (g++, make, doctest, FFTW3, gnuplot,
 time) and stops with an error if a tool that comes with the machine is missing. `make lane-tt`
-builds the tools, the Verilated logic and the drawn quad, runs `signoff sim signoff/luavel.toml
+builds the tools, the Verilated logic and the drawn quad and its extracted netlist, runs `signoff sim signoff/luavel.toml
 lane --corner tt` (block benches, the logic trained on the model, then the transistor lane on its
 codes with the quad extracted, about 30 minutes of one core) and draws doc/plots/eye_tt.png whenever the lane ran. While it runs, the
 latest line of the bench's own log is shown every 30 s (the model's scan of the CTLE codes, then
@@ -126,7 +126,8 @@ The other make targets are listed below. None of them is part of CI.
 
 | target | what it does |
 |---|---|
-| `make layout` | draws the slicer quad in Magic in batch into build/layout/rx_slicer_quad.gds (CI builds it; the sign-off run extracts it) |
+| `make layout` | draws the slicer quad in Magic in batch into build/layout/rx_slicer_quad.gds (CI builds it) |
+| `make extracted` | extracts that GDS with `signoff extract` and merges each transistor's fingers into one instance, build/layout/rx_slicer_quad.sim.spice, the netlist that luavel.toml's benches simulate (CI builds it) |
 | `make layout-png` | draws doc/plots/layout_quad.png from that GDS with KLayout |
 | `make plots-ss` | runs `signoff sim signoff/luavel.toml model --corner ss` and draws the model's eye, bathtub, training trace and margin scan into doc/plots/ |
 | `make crossed` | each block's shortest bench once at eight crossed corners, from a scratch configuration in build/crossed/ (about 57 CPU minutes) |

@@ -22,9 +22,14 @@ searched with the sister slicer of each phase at a different level than on the r
 checked by a run. The CTLE's offset in normal mode (ctle_offset_mv, sigma
 2.2 mV at ss) is a separate figure, read at the quad's pins and left out of the residual.
 
-**Open.** This is the design review's R9 seen from the other side: the CTLE's offset in cal,
-like its offset in data mode, is outside what the trim can see. Training absorbs it, because
-each threshold is set from its own slicer's decisions. The residual row is met at every corner, with
-2.35 mV to spare at worst (tt); a smaller spread needs a CTLE whose cal output matches its data-mode zero
-(for example a larger dummy pair, since its current mismatch scales as 1/sqrt(W L)), which is a
-change to rx_ctle and not made here.
+**Fix (release 3).** With the SR latch's memory gone (note slicer-srlatch-memory), the drawn quad's
+residual at tt rose from 14.36 to 16.76 mV (sample 8): the memory had moved each upward trip
+towards the CTLE's negative cal offsets. The dummy pair is now 14/0.35 um, 3.4 times the area of
+10/0.15 um with a larger overdrive, so its current split carries less of its Vt mismatch. Over the
+ten samples ctle_cal_mv has a sigma of 2.73 / 2.53 / 2.74 mV at tt / ss / ff (6.08 mV at tt before),
+and the worst residual is 7.44 / 7.30 / 5.55 mV (`signoff sim signoff/luavel.toml offset --corner
+tt,ss,ff`). The dummy pair's drains are 40% wider, and the ctle bench keeps its rows (span 7.03 dB
+at ss, cal residue 0.53 / 0.18 / 0.43 mVpp at tt / ss / ff); the cal CM sits +23 / +4 / +26 mV from
+the normal CM at tt / ss / ff. A 10/0.5 um pair gave a sigma of 2.04 mV at tt, but its dummy tail
+left saturation at ss and the cal CM rose 130 mV there. The plan's 5 mV is still not reached
+(budget:offset:residual).
