@@ -13,7 +13,8 @@ This tree is **release 3**: the receiver at transistor level, the logic (rtl/) a
 link model built around the Verilated logic (model/), with every bench at the three locked corners,
 and the slicer quad drawn in Magic Tcl (layout/) and extracted: every bench that uses the quad (the
 lane, the slicer, offset and dfe benches and the block benches that feed the model) simulates its
-extracted netlist, and the other blocks stay schematic with estimated wire loads. The transistor
+extracted netlist (Magic's, each transistor's fingers merged into one instance), and the other
+blocks stay schematic with estimated wire loads. The transistor
 lane runs on the codes that the logic finds on the model at the same corner. The logic's flow and
 the C driver are release 4. Everything not met or not built yet is listed in `signoff/pending`,
 which CI prints. The datasheet (doc/datasheet.md) has every block's figures.
@@ -45,7 +46,7 @@ which CI prints. The datasheet (doc/datasheet.md) has every block's figures.
 
 ## Results
 
-Every figure here comes from the whole sign-off run of the clean-clone CI run of commit 6f22f46
+Every figure here comes from the whole sign-off run of the clean-clone CI run of commit f5fea3c
 (`.ci/run`, both configurations), at the locked corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff
 (1.89 V, -40 C). The source column says where each figure comes from: **extracted** (the drawn
 quad's extracted netlist with the other blocks as schematics), **schematic** (transistor schematics
@@ -57,27 +58,27 @@ DCD and noise that the model assumes.
 | row (bench) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors / bits, channel and pads, codes from the logic on the model (lane) | 0 / >= 254 | 0 / 277 | 0 / 277 | 0 / 277 | extracted | met |
-| vertical opening at the selected slicer, mVppd (lane) | >= 80 at ss | 408.7 | 507.3 | 335.6 | extracted | met |
-| decision time, 20 mV past threshold, ps (slicer) | <= 440 at ss | | 438.3 | | extracted | met |
-| model against lane, eye height / width, % (lane) | <= 20 | 3.7 / 3.0 | 4.7 / 3.3 | 14.1 / 2.1 | model, extracted | met |
-| residual offset after trim, worst of 10 mismatch samples, mV (offset) | <= 15 | 14.36 | 12.75 | 18.30 | extracted | **missed at ff** (1 sample of 10) |
-| energy per bit, block by block, pJ/bit (lane, stretch) | <= 8 | 7.35 | 6.62 | 8.05 | extracted | missed at ff (stretch) |
-| horizontal margin at an estimated 1e-12, UI (model) | >= 0.3 | 0.777 | 0.790 | 0.775 | model | met (estimate) |
-| offset calibration and training, UI (model, stretch) | <= 100,000 | 56,640 | 59,376 | 55,728 | model | met (stretch) |
+| vertical opening at the selected slicer, mVppd (lane) | >= 80 at ss | 406.4 | 506.7 | 333.8 | extracted | met |
+| decision time, 20 mV past threshold, ps (slicer) | <= 440 at ss | | 435.6 | | extracted | met |
+| model against lane, eye height / width, % (lane) | <= 20 | 3.5 / 2.5 | 4.5 / 2.8 | 14.3 / 2.5 | model, extracted | met |
+| residual offset after trim, worst of 10 mismatch samples, mV (offset) | <= 15 | 7.44 | 7.30 | 5.55 | extracted | met |
+| energy per bit, block by block, pJ/bit (lane, stretch) | <= 8 | 7.44 | 6.70 | 8.14 | extracted | missed at ff (stretch) |
+| horizontal margin at an estimated 1e-12, UI (model) | >= 0.3 | 0.781 | 0.795 | 0.774 | model | met (estimate) |
+| offset calibration and training, UI (model, stretch) | <= 100,000 | 56,640 | 58,768 | 56,640 | model | met (stretch) |
 | differential return loss 50 MHz to 1 GHz, dB (rl) | >= 12 | 26.5 | 19.2 | 21.2 | schematic | met |
 | CTLE peaking span, dB / codes (ctle) | >= 6 / >= 4 at ss | | 7.03 / 8 | | schematic | met |
 | logic bench and reset test, failed / run cases (logic) | 0 / >= 3 | 0 / 11 | | | model (Verilated logic), Icarus | met, 1 listed miss |
 | flow slack and route violations (flow) | >= 0 ns, 0 | | | | | pending: release 4 |
 
-Of the project's own rows, dfe_errors (2 errors in 203 decisions at ss on the extracted quad, 0 at
-tt and ff) and the pad capacitance at ss and ff are missed; every other row holds. The drawn quad's
-own configuration (`signoff/rx_slicer_quad.toml`) shows DRC 0 with the kit's KLayout deck and
-Magic's full rules, an LVS match, the decision time above and its planted fault caught (datasheet,
-section 6.5). The eye at the selected slicer at tt is doc/plots/eye_tt.png, the layout
-doc/plots/layout_quad.png, and the model's eye, bathtub, training trace and margin scan at ss
-doc/plots/model_*_ss.png (the datasheet names the run of each). The channel's loss plot,
-doc/plots/channel_loss.png, comes from `make channel`. What stays open, with reasons and best
-figures, is in `signoff/pending`.
+Of the project's own rows, only the pad capacitance at ss and ff is missed; every other row holds,
+dfe_errors included (0 errors with the +-h1 codes at every corner). The drawn quad's own
+configuration (`signoff/rx_slicer_quad.toml`) shows DRC 0 with the kit's KLayout deck and Magic's
+full rules, an LVS match, the decision time above on Magic's unmerged extraction (435.6 ps, equal
+to the merged one's) and its planted fault caught (datasheet, section 6.5). The eye at the selected
+slicer at tt is doc/plots/eye_tt.png, the layout doc/plots/layout_quad.png, and the model's eye,
+bathtub, training trace and margin scan at ss doc/plots/model_*_ss.png (the datasheet names the run
+of each). The channel's loss plot, doc/plots/channel_loss.png, comes from `make channel`. What stays
+open, with reasons and best figures, is in `signoff/pending`.
 
 ## Set-up and the two commands
 
@@ -114,11 +115,10 @@ prints `signoff/pending`, then runs `signoff run` whole on both configurations i
 side and fails on FAIL or ERROR of either. `signoff/rx_slicer_quad.toml` (kind analog) holds the
 drawn quad alone: DRC with the kit's KLayout deck and Magic's full rules, LVS, extraction, the
 decision time at ss on the extracted quad, and the layout's planted fault. CI prints each stage's
-time and the CPU time of the whole run. On a clean clone of commit b5b74b2 with an empty HOME it
-took 2003 s on the 8 cores of this machine (216.3 CPU minutes), over its 30-minute aim
-(budget:ci:time), and ended `SIGNOFF OPEN` on luavel.toml and `SIGNOFF PASS` on
-rx_slicer_quad.toml, with the four planted faults caught; its figures equal those of 6f22f46
-given under Results.
+time and the CPU time of the whole run. On a clean clone of commit f5fea3c with an empty HOME it
+took 1619 s on the 8 cores of this machine (173.0 CPU minutes), inside its 30-minute aim, and ended
+`SIGNOFF OPEN` on luavel.toml and `SIGNOFF PASS` on rx_slicer_quad.toml, with the four planted
+faults caught.
 
 ## Other targets
 

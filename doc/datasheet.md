@@ -11,7 +11,7 @@ locked corners. Release 3 draws the slicer quad in Magic Tcl (section 6.5) and p
 netlist into every bench that uses it. The other analog blocks are transistor schematics with
 junction areas and estimated wire loads. The logic's OpenROAD flow and the C driver are release 4.
 
-Sections 3, 6.4 and 6.5 give the figures of the clean-clone CI run of commit 6f22f46, in which every
+Sections 3, 6.4 and 6.5 give the figures of the clean-clone CI run of commit f5fea3c, in which every
 bench that uses the quad simulated its extracted netlist. Unless a line says otherwise, the other
 sections' figures come from the whole sign-off run `signoff run signoff/luavel.toml` on commit
 d01aeec (release 2, schematic quad). Both runs are at the locked corners tt (1.8 V, 27 C), ss
@@ -101,45 +101,46 @@ holds the design to that wait). The driver is release 4.
 ## 3 Results against the specification
 
 The next table holds each row of the specification with its limit and its figure at each corner,
-from the clean-clone CI run of commit 6f22f46. A blank cell is a corner at which the row is not
+from the clean-clone CI run of commit f5fea3c. A blank cell is a corner at which the row is not
 judged and no bench of the run makes the figure. The source is extracted (the drawn quad's
 extracted netlist, the other blocks as schematics), schematic or model.
 
 | row (bench) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors / bits compared through channel and pads (lane) | 0 / >= 254 | 0 / 277 | 0 / 277 | 0 / 277 | extracted, codes from the logic on the model | met |
-| vertical opening at the selected slicer (lane) | >= 80 mVppd at ss | 408.7 | 507.3 | 335.6 | extracted | met |
-| eye height, model against lane (lane) | <= 20 % | 3.7 | 4.7 | 14.1 | model and extracted | met |
-| eye width, model against lane (lane) | <= 20 % | 3.0 | 3.3 | 2.1 | model and extracted | met |
-| energy per bit, block by block with clock buffers (lane, stretch) | <= 8 pJ/bit | 7.35 | 6.62 | 8.05 | extracted | missed at ff (stretch) |
+| vertical opening at the selected slicer (lane) | >= 80 mVppd at ss | 406.4 | 506.7 | 333.8 | extracted | met |
+| eye height, model against lane (lane) | <= 20 % | 3.5 | 4.5 | 14.3 | model and extracted | met |
+| eye width, model against lane (lane) | <= 20 % | 2.5 | 2.8 | 2.5 | model and extracted | met |
+| energy per bit, block by block with clock buffers (lane, stretch) | <= 8 pJ/bit | 7.44 | 6.70 | 8.14 | extracted | missed at ff (stretch) |
 | differential return loss, 50 MHz to 1 GHz (rl) | >= 12 dB | 26.5 | 19.2 | 21.2 | schematic | met |
-| residual offset after trim, worst of 4 slicers, 10 mismatch samples (offset) | <= 15 mV | 14.36 | 12.75 | 18.30 | extracted | missed at ff (one sample) |
-| offset before trim, worst of 4, 10 samples (offset) | reported | 17.5 | 20.3 | 24.2 | extracted | reported |
-| decision time, 20 mV past threshold, worst sign (slicer) | <= 440 ps at ss | | 438.3 | | extracted | met |
+| residual offset after trim, worst of 4 slicers, 10 mismatch samples (offset) | <= 15 mV | 7.44 | 7.30 | 5.55 | extracted | met |
+| offset before trim, worst of 4, 10 samples (offset) | reported | 18.0 | 17.3 | 25.0 | extracted | reported |
+| decision time, 20 mV past threshold, worst sign (slicer) | <= 440 ps at ss | | 435.6 | | extracted | met |
 | CTLE peaking span at 1 GHz / codes in it (ctle) | >= 6 dB / >= 4 at ss | | 7.03 / 8 | | schematic | met |
-| horizontal margin at an estimated 1e-12, Rj 0.01 UI rms, DCD 0.02 UI (model) | >= 0.3 UI | 0.777 | 0.790 | 0.775 | model | met (estimate) |
-| offset calibration and tap training from reset to done (model, stretch) | <= 100,000 UI | 56,640 | 59,376 | 55,728 | model | met (stretch) |
+| horizontal margin at an estimated 1e-12, Rj 0.01 UI rms, DCD 0.02 UI (model) | >= 0.3 UI | 0.781 | 0.795 | 0.774 | model | met (estimate) |
+| offset calibration and tap training from reset to done (model, stretch) | <= 100,000 UI | 56,640 | 58,768 | 56,640 | model | met (stretch) |
 | failed / run cases of the logic bench and its reset test (logic) | 0 / >= 3 | 0 / 11 | | | model (Verilated logic), Icarus | met, 1 listed miss (section 7.6) |
 | setup slack, hold slack, route violations of the logic (flow) | >= 0 ns, >= 0 ns, 0 | | | | | not built (release 4) |
 
 The next table sets the rows that depend on the quad side by side on the schematic quad of release 2
-(with estimated wire loads, the 16 um tail and the kickback dummies; run on d01aeec) and on the drawn
-quad, extracted (CI run of 6f22f46).
+(with estimated wire loads, the 16 um tail and the kickback dummies; run on d01aeec), on the first
+drawn quad (clean-clone CI run of 6f22f46) and on the drawn quad as it stands (CI run of f5fea3c),
+which has high-Vt SR latch pull-ups (note slicer-srlatch-memory), faster select latch enables (note
+slicer-select-speed) and the CTLE's larger dummy pair (section 6.2).
 
-| row | schematic quad, tt / ss / ff | extracted quad, tt / ss / ff |
-|---|---|---|
-| PRBS7 errors / bits (lane) | 0 / 277 at each | 0 / 277 at each |
-| vertical opening, mVppd (lane) | 417 / 509 / 364 | 408.7 / 507.3 / 335.6 |
-| decision time at ss, ps (slicer) | 407 | 438.3 |
-| residual offset after trim, mV (offset) | 12.31 / 12.54 / 10.16 | 14.36 / 12.75 / 18.30 |
-| errors with the +-h1 codes (dfe) | 0 / 0 / 0 | 0 / 2 / 0 |
-| energy per bit, pJ/bit (lane) | 7.08 / 6.41 / 7.70 | 7.35 / 6.62 / 8.05 |
-| kickback at the input at ss, mVd (slicer) | 12.0 | 17.6 |
+| row | schematic quad, tt / ss / ff | first drawn quad, tt / ss / ff | drawn quad, tt / ss / ff |
+|---|---|---|---|
+| PRBS7 errors / bits (lane) | 0 / 277 at each | 0 / 277 at each | 0 / 277 at each |
+| vertical opening, mVppd (lane) | 417 / 509 / 364 | 408.7 / 507.3 / 335.6 | 406.4 / 506.7 / 333.8 |
+| decision time at ss, ps (slicer) | 407 | 438.3 | 435.6 |
+| residual offset after trim, mV (offset) | 12.31 / 12.54 / 10.16 | 14.36 / 12.75 / 18.30 | 7.44 / 7.30 / 5.55 |
+| errors with the +-h1 codes (dfe) | 0 / 0 / 0 | 0 / 2 / 0 | 0 / 0 / 0 |
+| energy per bit, pJ/bit (lane) | 7.08 / 6.41 / 7.70 | 7.35 / 6.62 / 8.05 | 7.44 / 6.70 / 8.14 |
+| kickback at the input at ss, mVd (slicer) | 12.0 | 17.6 | 17.6 |
 
 The design review's cases are held by the project's own rows, which are given with their blocks in
-sections 4, 6 and 9. Of these, dfe_errors at ss (2 errors in 203 decisions), and pad_cap_high at ss
-and pad_cap_low at ff are missed (sections 6.1, 6.4). The run ended `SIGNOFF OPEN` on the quad's
-configuration only after its fault patch was made again (section 6.5 and note layout-quad).
+sections 4, 6 and 9. Of these, pad_cap_high at ss and pad_cap_low at ff are missed (section 6.1).
+The run ended `SIGNOFF OPEN` on luavel.toml and `SIGNOFF PASS` on the quad's configuration.
 
 ## 4 The lane (bench lane)
 
@@ -252,8 +253,11 @@ remain open.
 The CTLE is a source-degenerated NMOS pair with split tails and res_high_po loads. Its boost is a
 binary MIM capacitance switched by c[2:0] through NMOS switches, and cross-coupled neutralisers
 cancel the input pair's gate-drain coupling. In cal the tail currents are steered into a dummy pair
-whose drains split between the loads (design review R2). The peaking at 1 GHz over DC for each code
-is given in the next table.
+whose drains split between the loads (design review R2). The dummy pair is 14/0.35 um, so that its
+mismatch, which the slicers see in cal and the trim takes for zero, stays near 2.7 mV sigma at the
+output (note offset-ctle-cal-offset). The peaking at 1 GHz over DC for each code is given in the
+next table. The code-7 line, the output common mode and the cal figures come from the clean-clone
+CI run of f5fea3c, which has that dummy pair, and the rest from the run on d01aeec.
 
 | code | tt (dB) | ss (dB) | ff (dB) |
 |---|---|---|---|
@@ -264,7 +268,7 @@ is given in the next table.
 | 4 | 8.91 | 7.22 | 8.42 |
 | 5 | 9.51 | 7.67 | 9.15 |
 | 6 | 9.95 | 8.00 | 9.70 |
-| 7 | 10.29 | 8.26 | 10.11 |
+| 7 | 10.27 | 8.24 | 10.10 |
 
 Its other figures are given in the next table.
 
@@ -273,9 +277,9 @@ Its other figures are given in the next table.
 | DC gain, every code (dB) | -1.74 | 0.06 | -2.52 |
 | second pole (GHz) | 2.19 | 1.79 | 2.69 |
 | output impedance (ohm) | 527 | 633 | 430 |
-| output common mode, normal / cal (V) | 1.204 / 1.219 | 1.067 / 1.046 | 1.374 / 1.392 |
+| output common mode, normal / cal (V) | 1.204 / 1.227 | 1.067 / 1.070 | 1.374 / 1.399 |
 | supply current (mA) | 2.79 | 2.52 | 2.89 |
-| cal: output (mVppd, row ctle_cal, at most 1) / rejection (dB) | 0.52 / 63.7 | 0.23 / 71.7 | 0.41 / 65.1 |
+| cal: output (mVppd, row ctle_cal, at most 1) / rejection (dB) | 0.53 / 63.6 | 0.18 / 73.7 | 0.43 / 64.5 |
 | cal: PRBS7 at the input (mVppd) | 799 | 866 | 732 |
 | gain compression at the input given (dB / mVppd) | -0.05 / 599 | 0.16 / 649 | 0.02 / 549 |
 
@@ -308,16 +312,19 @@ The DAC's output common mode copies the CTLE's and falls below the 1.05 V floor 
 The quad holds four StrongARM slicers with aux threshold pairs (equal to the main pairs), SR
 latches, two select latches transparent while their own clock is high, and the force inputs. The
 StrongARM's tail is 32 um wide and it has no kickback dummies, both for the decision time on the
-drawn quad (note layout-quad-decision-time). Every figure of this section comes from the
-extracted quad (section 6.5). The slicer bench drives the quad from a source at the CTLE's output common mode and
-takes its thresholds from the bank's four rx_thdac. Its figures are given in the next table.
+drawn quad (note layout-quad-decision-time). The SR latch's pull-ups on the comparator outputs are
+high-Vt, so that the latch's stored state does not load the comparator while it regenerates (note
+slicer-srlatch-memory). Every figure of this section comes from the extracted quad (section 6.5) in
+the clean-clone CI run of f5fea3c. The slicer bench drives the quad from a source at the CTLE's
+output common mode and takes its thresholds from the bank's four rx_thdac. Its figures are given in
+the next table.
 
 | figure | ss |
 |---|---|
-| decision time, positive / negative case (ps) | 430.8 / 438.3 |
-| select latch contamination delay (ps) | 269.2 |
+| decision time, positive / negative case (ps) | 435.6 / 422.0 |
+| select latch contamination delay (ps) | 280.8 |
 | kickback at the input (mVd) | 17.6 |
-| threshold gain, phase 0 / phase 180 | 0.956 / 0.966 |
+| threshold gain, phase 0 / phase 180 | 0.966 / 0.956 |
 
 The row decision_time is judged at ss only, so the run makes no slicer figure at tt or ff. The
 kickback misses the plan's 10 mVd (budget:slicer:kickback): the kickback dummies that took it to
@@ -325,11 +332,10 @@ about 12 mVd on the schematic cost 78 ps of decision time on the drawn quad and 
 
 The offset bench drives the quad from rx_ctle in cal and rx_term, takes its thresholds from
 rx_thdac, and searches each trim as rx_offset_cal does, over 10 mismatch samples a corner. The
-residual is set by the CTLE's own offset in cal, which the trim takes for zero. At ss every slicer
-of a sample trips between 2.3 mV below and 0.4 mV above that sample's CTLE output in cal (note
-offset-ctle-cal-offset). The worst CTLE output in cal over the samples is 12.2 / 11.9 / 11.6 mV at
-tt / ss / ff. Training absorbs that offset, because each threshold is set from its own slicer's
-decisions.
+residual is mostly the CTLE's own offset in cal, which the trim takes for zero (note
+offset-ctle-cal-offset). The worst CTLE output in cal over the samples is 4.5 / 3.8 / 4.8 mV at tt
+/ ss / ff, and the worst residual 7.44 / 7.30 / 5.55 mV. Training absorbs that offset, because each
+threshold is set from its own slicer's decisions.
 
 The dfe bench drives the slicer bank at 2 Gb/s with a PRBS7 pattern of 60 mV cursor and 100 mV h1,
 which no threshold at 0 can resolve (design review L1). With the thresholds at +-h1 from rx_thdac
@@ -338,24 +344,30 @@ the next table.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| errors / decisions with the tap (rows dfe_errors, dfe_bits) | 0 / 204 | 2 / 203 | 0 / 204 |
+| errors / decisions with the tap (rows dfe_errors, dfe_bits) | 0 / 204 | 0 / 203 | 0 / 204 |
 | errors / decisions without it (row dfe_notap_errors) | 25 / 52 | 24 / 51 | 25 / 52 |
 | tap code (DAC step in mV) | 41 (2.462) | 34 (2.933) | 48 (2.064) |
 
+The unrolled loop is tightest when one phase decides late: the other phase's select latch must turn
+its d into an enable before the selected slicer's decision arrives. With the select latch's enable
+gates as first drawn, that took 500 ps at ss and the bench counted 2 errors (note
+slicer-select-speed).
+
 The block benches that feed the model (section 8.6) find each slicer's trips by slow staircases up
-and down at code 0 (over +-24 mV in 2 mV steps) and at code +16. The drawn quad holds its last
-decision over several millivolts: a slicer whose last decision was 0 needs more input to decide 1.
-Its inner slicers (1 and 3) sit lower than its outer ones, by about 3 mV at tt and 4 mV at ff, for a
-reason not found yet (note layout-quad, pending find:quad:inner_outer_offset and
-find:slicer:hysteresis). The step that the threshold DAC gives at the slicer input, the offsets
-and the forced decision time are given in the next table (extracted quad, the model bench's block
-data in the CI run of 6f22f46).
+and down at code 0 (over +-24 mV in 2 mV steps) and at code +16. A slicer still holds its last
+decision over a few millivolts (find:slicer:hysteresis), and the inner slicers (1 and 3) sit lower
+than the outer ones, by about 2 mV at tt and 4 mV at ff. That offset comes from the drawn wiring: xn of
+an outer slicer has 0.28 fF more capacitance to the rails than its xp, and xp of an inner slicer
+0.14 fF more than its xn (`signoff extract` on f5fea3c). The trim takes it out (note
+slicer-srlatch-memory). The step that the threshold DAC gives at the slicer input, the
+offsets and the forced decision time are given in the next table (the model bench's block data in
+the CI run of f5fea3c).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| threshold step at the slicer input, lsb_mv (mV) | 2.789 | 2.653 | 2.501 |
-| slicer offset at code 0, outer / inner slicers (mV, midpoint of the two trips) | -0.81..0.21 / -2.88 | -0.91..0.11 / -1.95 | -0.71 / -4.83 |
-| decision time, forced slicers, 20 mV past 0 (ps) | 303 | 399 | 229 |
+| threshold step at the slicer input, lsb_mv (mV) | 2.781 | 2.622 | 2.438 |
+| slicer offset at code 0, outer / inner slicers (mV, midpoint of the two trips) | -0.81 / -2.88 | 0.11 / -1.95 | 0.30 / -4.83 .. -3.82 |
+| decision time, forced slicers, 20 mV past 0 (ps) | 305 | 412 | 253 |
 
 The slicer's input-referred noise is not simulated, because ngspice has no transient noise and the
 clocked comparator has no .noise set-up yet. The model takes 0.55 mV rms, a gm estimate (pending
@@ -364,8 +376,8 @@ budget:slicer:noise).
 ### 6.5 Layout of the quad (layout/, make layout)
 
 The quad is the one drawn block. layout/rx_slicer_quad.tcl and the three cell scripts that it
-sources place the kit's device generators (`sky130::sky130_fd_pr__nfet_01v8` and `pfet_01v8`),
-every transistor one generator call, and wire them by hand-placed paths and vias, with no router.
+sources place the kit's device generators (`sky130::sky130_fd_pr__nfet_01v8`, `pfet_01v8` and
+`pfet_01v8_hvt`), every transistor one generator call, and wire them by hand-placed paths and vias, with no router.
 In each StrongARM every row mirrors about the cell's centre line, the q side on the left and the p
 side on the right, with generator dummies at the ends of the input and threshold rows. The pairs
 are side by side, not common-centroid (pending layout:strongarm_matching, note layout-strongarm).
@@ -380,38 +392,46 @@ The quad's own wiring is metal4 over the cells, and every metal4 line along the 
 crosses each of them whole, so that it loads p and q alike.
 
 The next table gives the checks and the quad's size, from `signoff run signoff/rx_slicer_quad.toml`
-in the clean-clone CI run of commit 6f22f46 (the fault's patch as in the next commit).
+in the clean-clone CI run of commit f5fea3c.
 
 | check or figure | result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS against analog/rx_slicer_quad.spice (netgen) | match |
-| frame / bounding box with the supply straps | 44.4 x 51.6 um / 2491.9 um2 |
-| devices in the extracted netlist | 348 (fingers and generator dummies separate) |
-| extracted wiring capacitance, whole quad | 476.6 fF |
-| decision time at ss, extracted (row decision_time, at most 440 ps) | 438.3 ps |
+| frame / bounding box with the supply straps | 44.4 x 53.6 um / 2587.1 um2 |
+| devices in Magic's extracted netlist | 348 (fingers and generator dummies separate) |
+| extracted wiring capacitance, whole quad | 503.5 fF |
+| decision time at ss on Magic's netlist (row decision_time, at most 440 ps) | 435.6 ps |
 | planted layout fault quad_inner_clock_via_missing | caught by LVS |
+
+The benches of luavel.toml simulate the same extraction with each transistor's fingers merged into
+one instance (m and mult) and the shorted dummies dropped: 176 devices, the same capacitors and net
+names (`make extracted`, tools/lib/fingers.cpp). signoff matches that netlist against the schematic,
+and its decision time at ss equals the one above. The merge took the lane from 8,496 to 7,636
+equations, and CI's whole run took 1619 s on f5fea3c against 2003 s on b5b74b2 (note
+lane-merged-fingers).
 
 The next table gives the extracted wiring capacitance on the quad's pins and on the nets that set
 the decision time, summed over every capacitor of the net with coupling counted on both nets
-(`signoff extract signoff/rx_slicer_quad.toml rx_slicer_quad` on the same commit).
+(`signoff extract signoff/rx_slicer_quad.toml rx_slicer_quad` on f5fea3c).
 
 | net | wiring (fF) |
 |---|---|
 | inp / inn | 16.57 / 16.01 |
 | th0p / th0n (each threshold pair alike) | 1.75 / 1.90 |
-| ck0 / ck180 | 43.57 / 43.55 |
+| ck0 / ck180 | 44.06 / 44.03 |
 | ck0b / ck180b | 0.55 / 0.55 |
 | d0 / d180 | 10.99 / 10.87 |
-| ab0 .. ab3 (SR latch to select latch) | 7.53 .. 7.82 |
-| xn0 / xp0 (StrongARM outputs) | 9.65 / 9.70 |
+| ab0 .. ab3 (SR latch to select latch) | 8.10 .. 8.39 |
+| xn0 / xp0 (StrongARM outputs) | 9.87 / 9.91 |
 | p / q of a StrongARM | 7.31 / 7.30 |
 | tail of a StrongARM | 15.27 |
+| sel / selb / gp / gpb of a select latch | 3.99 / 7.02 / 4.97 / 6.20 |
 
 The schematic without wire loads, with the tail still at 24 um, gave 325.4 ps for the decision time
 at ss (`signoff sim signoff/luavel.toml slicer --corner ss --schematic`), so the drawn wiring costs
 over 100 ps of it. Note layout-quad-decision-time gives the three rounds that brought the first drawn
-quad's 554 ps down to this.
+quad's 554 ps down to 438 ps.
 
 ### 6.6 Clocks and demux (benches clkbuf, demux)
 
@@ -1008,20 +1028,16 @@ figure and the run that made it, and CI prints that list. The groups are summari
   flow_violations stand open. An unbuffered estimate outside the flow gives negative setup slack at
   the slow corner (note logic-timing-depth).
 - The project's own rows. The pad capacitance misses 200 fF +-10 % at ss and ff (section 6.1).
-- Rows missed on the drawn quad. offset_residual at ff (18.30 mV in one sample of 10) and the
-  project's row dfe_errors at ss (2 errors in 203 decisions), both met on the schematic quad of
-  release 2, and the stretch row on energy at ff (8.05 pJ/bit). The drawn quad's slicers hold their
-  last decision over a wider band than the schematic's, and its inner slicers sit lower than its
-  outer ones (find:quad:inner_outer_offset, note layout-quad). The StrongARM's pairs are side by
-  side, not common-centroid (layout:strongarm_matching).
+- The drawn quad. The stretch row on energy misses at ff (8.14 pJ/bit). The StrongARM's pairs are
+  side by side, not common-centroid (layout:strongarm_matching).
 - Parts not built. The flow and the C driver are release 4, and the lane's CTLE code comes from the model bench's own scan until the driver
   exists. The model trained on one temperature end's block data and run on the other's (design
   review R8) is not run, so the temperature step after which the driver retrains is not stated yet.
 - Budgets of the plan. The CTLE's second pole, its code-7 peaking at ss, its code-0 peaking and its
   output common mode at ff, the clock buffer's power, the slicers' kickback and noise, the DAC's
   common mode at ss, the residual offset against the designed 5 mV, the logic's calibration time and
-  cell count, and the lane's CPU time a bit (1124 to 1362 s of ngspice analysis a corner on the
-  extracted quad, so CI takes longer than its 30-minute aim).
+  cell count, and the lane's CPU time a bit (993 to 1197 s of ngspice analysis a corner on the
+  extracted quad, about 4 CPU s a bit).
 - Findings in benches. The CTLE's load in its benches against the final quad's input, the slicer
   bench's stop at ff, the quad's hysteresis and its threshold gain on the DAC's output network.
 - Crossed corners. The two missed rows and the three budgets of section 10, and the slicer bench's

@@ -26,3 +26,9 @@ is judged on the extraction as written.
 mVd, as in the clean-clone CI run of 6f22f46 on Magic's netlist), and the block benches' staircase
 gave the same trips for every slicer in a hand run at tt (the lane's blocks deck, stiff
 thresholds).
+
+**Outcome.** The clean-clone CI run of f5fea3c took 1619 s (173.0 CPU minutes), with the SR and
+select latch changes and the CTLE's larger dummy pair of the same commit. The lane's ngspice
+analysis took 1086 / 993 / 1197 s at tt / ss / ff with 7,636 equations, and rx_slicer_quad.toml's
+decision time on Magic's unmerged netlist (435.64 ps, tcd 280.81 ps) equals luavel.toml's on the
+merged one.

@@ -63,7 +63,9 @@ at 32 um the block benches' staircase over +-12 mV in 1 mV steps found every tri
 slicers down at -8 to -9 mV) and at ss, but at ff the inner slicers held 1 down to -12 mV and the
 outer ones went up only at +11 mV. The staircase now spans +-24 mV in 2 mV steps so that the model
 gets each slicer's trips, and what the model takes as each slicer's offset is the midpoint of its
-two trips (pending find:quad:inner_outer_offset).
+two trips. Both causes were found later (note slicer-srlatch-memory): the band was the SR latch's
+standard-Vt pull-ups on xn and xp, and the inner slicers' lower trips come from 0.1 to 0.25 fF of
+difference between the rail capacitance of xn and xp, which the trim takes out.
 
 ## The planted fault stopped applying
 

@@ -32,3 +32,7 @@ Table 1. Select latch sizes against the loop and the decision time at ss
 
 The last row is the one drawn. The cell keeps its footprint, and the quad's DRC and LVS pass
 unchanged.
+
+In the clean-clone CI run of f5fea3c the dfe bench counts 0 errors with the tap at tt, ss and ff
+(204 / 203 / 204 decisions), and the slicer bench gives 435.6 ps at ss (422.0 ps for the negative
+case) with a contamination delay of 280.8 ps.

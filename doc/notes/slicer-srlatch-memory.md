@@ -44,15 +44,22 @@ gate. The side that would change the stored decision was slowed, so the last dec
 **Fix.** XPq and XPqb are high-Vt PMOS of 5 um (sky130_fd_pr__pfet_01v8_hvt), which turn on later in
 the regeneration, and the extra width keeps the qb edge as fast as before. The SR latch's PMOS row is
 2 um taller (cell 8.7 x 12.7 um) and the quad 53.6 um tall (2587.1 um2). On the new drawn quad the
-staircase gives 1, 1, 3 and 2 mV at tt, 4, 4, 5 and 6 mV at ff, and 2, 1, 4 and 4 mV at ss (5, 5,
-3 and 3 before). With `signoff sim signoff/luavel.toml BENCH --corner C` on the merged extraction:
-decision_time 438.3 ps at ss (slicer), offset_residual 13.45 mV at ff in the worst of 10 samples
-(offset).
+staircase gives 1, 1, 3 and 2 mV at tt, 4, 4, 5 and 6 mV at ff, and 2, 1, 4 and 4 mV at ss (3, 3,
+5 and 5 before). With the select latch still as in release 3 and the working tree otherwise as
+committed later, `signoff sim signoff/luavel.toml slicer --corner ss` gave 438.3 ps and the offset
+bench (`offset --corner C`, each corner alone) 16.76 / 14.28 / 13.45 mV at tt / ss / ff: ff was met,
+and tt got worse, because the memory had pulled each upward trip towards the CTLE's negative cal
+offsets (note offset-ctle-cal-offset, where the CTLE's dummy pair is enlarged for it). The dfe bench
+still counted 2 errors at ss (note slicer-select-speed).
+
+With those two changes as well, the clean-clone CI run of f5fea3c gives a worst residual of 7.44 /
+7.30 / 5.55 mV at tt / ss / ff, and the block benches' staircase at ff (2 mV steps) finds the outer
+slicers' trips at +1 and -1 mV and the inner ones' at -3 and -7 mV and at -3 and -5 mV.
 
 ## The inner slicers' offset
 
-Each phase's inner slicer (1 and 3) sat about 3 mV below its outer one at ff (find:quad:
-inner_outer_offset). The same staircase on copies with parts of the wiring removed placed it:
+Each phase's inner slicer (1 and 3) sat about 3 mV below its outer one at ff, which had been
+listed as a finding with no cause. The same staircase on copies with parts of the wiring removed placed it:
 
 - without any wiring capacitance all four slicers trip alike (midpoints -0.5 mV at ff);
 - with only the capacitors that touch xn and xp the difference stays, and with only those of p, q
@@ -60,7 +67,7 @@ inner_outer_offset). The same staircase on copies with parts of the wiring remov
 - removing the capacitors between nets of different slicers moves it by under 1 mV.
 
 The cause is the capacitance of xn and xp to the rails. On the outer slicers xn carries 0.24 fF more
-to vss and vdd than xp, and on the inner ones xp carries 0.10 fF more than xn; at about 10 mV a fF
-at ff this is the difference. Adding the missing part on the lighter side of each slicer put all
+to vss and vdd than xp, and on the inner ones xp carries 0.10 fF more than xn (0.28 and 0.14 fF on
+the quad with the taller SR latches); at about 10 mV a fF at ff this is the difference. Adding the missing part on the lighter side of each slicer put all
 four within 1 mV of each other (midpoints -4.5 to -3.5 mV at ff). It is an offset like any other,
 which the trim takes out, and the drawn wiring is left as it is.
