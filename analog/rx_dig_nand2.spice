@@ -1,6 +1,6 @@
-* rx_dig_nand2: static CMOS two-input NAND, shared by the demux's load mux and the ld generator.
-* Ports: a b (in), y (out), vdd, vss. L = 0.15 um throughout. No wire load inside: the nets it
-* drives carry their estimated wires (Cw*) in the cell that places it.
+************************************************************************************
+* rx_dig_nand2.spice     static CMOS two-input NAND
+************************************************************************************
 .subckt rx_dig_nand2 a b y vdd vss
 Xn1 y a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                         ; two in series: 2x the 0.42 um unit so the fall matches an inverter
 Xn2 n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                       ; as above

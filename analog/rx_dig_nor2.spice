@@ -1,6 +1,6 @@
-* rx_dig_nor2: static CMOS two-input NOR, used by the ld generator's state decode.
-* Ports: a b (in), y (out), vdd, vss. L = 0.15 um throughout. No wire load inside: the nets it
-* drives carry their estimated wires (Cw*) in the cell that places it.
+************************************************************************************
+* rx_dig_nor2.spice      static CMOS two-input NOR
+************************************************************************************
 .subckt rx_dig_nor2 a b y vdd vss
 Xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                        ; one NMOS alone pulls down: the unit
 Xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                        ; as above

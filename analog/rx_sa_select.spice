@@ -1,33 +1,22 @@
-* rx_sa_select: select latch of one phase of the unrolled first DFE tap, with its force mux.
-*
-*   sel = fen ? fval : dprev           (dprev: the other phase's selected decision, one UI earlier)
-*   d   = sel ? ap : am                transparent while ck is high, held while ck is low
-*
-* A mux-latch whose storage node is the output: two clocked (tristate) inverters drive d from the
-* SR latches' inverted outputs apb/amb, the one for apb enabled by ck & sel, the one for amb by
-* ck & !sel, so the late data passes a single gate. The enables come from the early select (dprev
-* settles D - 500 ps before this edge) through NAND + inverter, so a clock edge reaches d through
-* three stages: the contamination delay that the demux's hold needs (>= 50 ps). While ck is low a
-* clocked inverter from db = not d keeps d.
-*
-* Ports: apb amb inverted decisions (SR latch qb) of the "+" and "-" slicers of this phase
-*        dprev   the other phase's d;  fen fval  force enable and value
-*        ck ckb  this phase's clock and its complement;  d  the selected decision
+************************************************************************************
+* rx_sa_select.spice     select latch of one phase, with force mux
+************************************************************************************
 .subckt rx_sa_select apb amb dprev fen fval ck ckb d vdd vss
-* --- force mux: selb = AOI22(fen & fval, fenb & dprev), sel = not selb
-* dprev can settle 70 ps before this phase's edge when the other phase decides late; with 1 um
+
+* --- force mux
+* dprev can settle 70 ps before this phase's edge when the other phase decides late. With 1 um
 * stacks sel then followed 330 ps later and the enables 170 ps after that, which cost the dfe
-* bench 2 errors at ss on the drawn quad (note slicer-select-speed)
+* bench 2 errors at ss on the drawn quad (note slicer-select-speed).
 XPi1 fenb fen  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fenb inverter pull-up, 2x the NMOS: force mux, off the critical path
 XNi1 fenb fen  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fenb inverter pull-down, minimum: off the critical path
-* AOI22, dprev (the later input) next to the output. The devices on dprev keep their size, since
-* 1 um more of NMOS and of PMOS on it slowed d by 5 ps at ss; the ones in series with them carry
-* the speed-up
+* AOI22
+* The devices on dprev keep their size because 1 um more of NMOS and of PMOS on it slowed d by
+* 5 ps at ss. The ones in series with them carry the speed-up.
 XNf1 selb fval nf1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ AOI22 fen & fval stack, 1 um NMOS: off the critical path
 XNf2 nf1  fen  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ AOI22 fen & fval stack, 1 um NMOS, as Nf1
 XNf3 selb dprev nf2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ AOI22 fenb & dprev stack, 1 um NMOS: dprev (later input) next to selb, kept small on the other phase's d
 XNf4 nf2  fenb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AOI22 fenb & dprev stack, 2 um NMOS: the stack's resistance, without loading dprev
-* pull-up (fval | fen) in series with (dprev | fenb)
+* AOI22 pull-up
 XPf1 selb fval pf1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ AOI22 pull-up (fval | fen), 3 um PMOS stack: the on device in series with dprev's
 XPf2 selb fen  pf1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ AOI22 pull-up (fval | fen), 3 um, as Pf1
 XPf3 pf1  dprev vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AOI22 pull-up (dprev | fenb), 2 um PMOS stack, kept small on the other phase's d
@@ -35,7 +24,10 @@ XPf4 pf1  fenb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * sel = not selb
 XPi2 sel  selb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sel = not selb pull-up, 2 um: 2x the NMOS
 XNi2 sel  selb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sel = not selb pull-down, 1 um: half the PMOS
-* --- enables: gpb = NAND(ck, sel), gp = not gpb; gmb = NAND(ck, selb), gm = not gmb
+
+* --- enables
+* A clock edge reaches d through three stages (NAND, inverter, clocked inverter), which is the
+* contamination delay that the demux's hold needs (50 ps or more).
 XPg1 gpb  ck   vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND(ck, sel) pull-up on ck, 3 um: with 1 um the latch stayed open about 300 ps after ck fell at ss
 XPg2 gpb  sel  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND(ck, sel) pull-up on sel, 3 um, as Pg1
 XNg1 gpb  ck   ng1 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ NAND(ck, sel) stack on ck, 2.2 um NMOS: the widest that tier 2 holds
@@ -48,9 +40,11 @@ XNg4 gmb  ck   ng2 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd
 XNg5 ng2  selb vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ NAND(ck, selb) stack on selb (early), 2.2 um, matched to Ng2
 XPg6 gm   gmb  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm = not gmb pull-up, 3 um: drives the 4 um Nb1, matched to Pg3
 XNg6 gm   gmb  vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm = not gmb pull-down, 2 um, matched to Ng3
-* --- clocked inverters onto d: data devices next to d (late), enables next to the rails.
-* d carries the demux input (5 fF + 20 um), the other phase's force mux (~3 fF + 30 um), the
-* keeper and these drains: ~30 fF. 4 um NMOS and 6 um PMOS stacks give ~45 ps edges at tt.
+
+* --- clocked inverters onto d
+* The late data passes a single gate, next to d, with the enables next to the rails. d carries
+* about 30 fF (the demux input and 20 um, the other phase's force mux and 30 um, the keeper and
+* these drains).
 XPa1 pa   gpb  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ enable gpb next to vdd, 6 um PMOS stack: ~45 ps edges on d (~30 fF)
 XPa2 d    apb  pa  vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ data apb next to d (late), 6 um PMOS stack: ~45 ps edges
 XNa2 d    apb  na  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data apb next to d (late), 4 um NMOS stack: ~45 ps edges
@@ -59,7 +53,8 @@ XPb1 pb   gmb  vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 XPb2 d    amb  pb  vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ data amb next to d (late), 6 um, matched to Pa2
 XNb2 d    amb  nb  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data amb next to d (late), 4 um, matched to Na2
 XNb1 nb   gm   vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable gm next to vss, 4 um, matched to Na1
-* --- keeper: db = not d (minimum), and a clocked inverter db -> d on while ck is low (weak, L 0.3)
+
+* --- keeper
 XPk0 db   d    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ db = not d pull-up, minimum: keeper loop only
 XNk0 db   d    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ db = not d pull-down, minimum: keeper loop only
 XPk1 pk   ck   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper enable, on while ck low, minimum W, L 0.3: weak

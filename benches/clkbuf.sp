@@ -1,29 +1,27 @@
 clkbuf bench: clock buffer figures at 1 GHz and the dividers from reset at 1.4 GHz
-* rx_clkbuf from the bench's CK0/CK180 (50 ohm, 50 ps edges, CMOS levels) into its lane load,
-* with the divider chain and the ld generator behind it.
-* Loads: the quad as measured by the slicer bench's engineer on the final rx_slicer_quad (about
-* 110 fF on ck0 and ck180, the StrongARM tails and select latches, and 6 fF on ck0b and ck180b);
-* the two rx_demux4 and the
-* retiming latch on ck0 and ck0b, estimated as 70 fF a rail (eight flops' clock pins, 3 fF
-* each, and 8 fF of rail in each demux, the latch's 2 fF); the real dividers and ld generator;
-* the gearbox's clock buffer on ck250, 20 fF.
-* Run 1 (1 GHz, 12 ns): delay_ps (source crossing to ck0 crossing, rising), edge_ps (the worst
-* 10-90 % transition of the four outputs, rising and falling), duty_err_ps (worst |high time -
-* 500 ps|), skew_ps (ck180 rising against ck0 rising + 500 ps), comp_skew_ps (ck0b falling
-* against ck0 rising).
-* Run 2 (1.4 GHz, reset released at 3.3 ns, 14 ns): div1_ratio and div2_ratio, the periods of
-* ck500 and ck250 over the input period (2 and 4 when both dividers toggle from reset).
+************************************************************************************
+* clkbuf.sp              clock buffer, dividers and ld generator in the lane load
+************************************************************************************
 .param fck=1g
 
+* --- supplies
 Vddck vddck 0 {vdd}       ; rx_clkbuf alone, for its power
 Vddd vddd 0 {vdd}         ; dividers and ld generator
 Vdd vdd 0 {vdd}           ; reference for the thresholds
 
+* --- bench clocks, 50 ohm and 50 ps edges
 Vc0 c0s 0 pulse(0 {vdd} 0.1n 50p 50p {0.5/fck-50p} {1/fck})
 Vc1 c1s 0 pulse(0 {vdd} {0.1n+0.5/fck} 50p 50p {0.5/fck-50p} {1/fck})
 Rc0 c0s ck0_in 50
 Rc1 c1s ck180_in 50
+
+* --- device under test
 Xcb ck0_in ck180_in ck0 ck0b ck180 ck180b vddck 0 rx_clkbuf
+
+* --- lane loads
+* The quad's loads were measured on the final rx_slicer_quad. The demuxes and the retiming latch
+* are estimated at 70 fF a rail (eight flops' clock pins at 3 fF and 8 fF of rail in each demux,
+* 2 fF for the latch).
 Cq0 ck0 0 110f            ; quad, phase 0 (measured load of the final quad)
 Cq0b ck0b 0 6f
 Cq180 ck180 0 110f        ; quad, phase 180 (measured load of the final quad)
@@ -31,6 +29,7 @@ Cq180b ck180b 0 6f
 Cdm0 ck0 0 70f            ; two demuxes and the retiming latch (estimate, above)
 Cdm0b ck0b 0 70f
 
+* --- dividers and ld generator, reset released at 3.3 ns
 Vrs rss 0 pwl(0 0 3.25n 0 3.35n {vdd})
 Rrs rss rstb 1k
 Xdv1 ck0 ck0b c500 c500b rstb vddd 0 rx_div2

@@ -1,47 +1,26 @@
 Luavel ctle bench: rx_ctle ac over its eight codes, operating point, and the cal rejection
-
-* rx_ctle as the lane uses it: fed from rx_term (which sets its input common mode at 0.62*vdd)
-* and, through the board's 100 nF AC caps, from a bench transmitter of 50 ohm a side; its ibias
-* pin fed from the bench reference (100 uA with 1 Meg in parallel, a Norton source); its digital
-* pins from static CMOS levels behind 1 kohm (an inverter's output). Load: 150 fF a side, the
-* slicer quad's four input pairs with their 60 um input bus (the quad's own bench puts 12 fF on
-* that bus), the estimate that the architecture budgets. A scratch ac of rx_slicer_quad at tt
-* (1 GHz, inputs at 1.2 V, clocks held) gave 54 fF a side with its clocks low and 120 fF with them
-* high; with the lane's 10 fF of wire the 150 fF is the high side of the real load.
-* The CTLE has its own supply source Vddc, so idd_ma is the block's current alone.
-*
-* 1. op at code 0, cal = 0: vout_cm_v (output common mode), idd_ma.
-* 2. ac, 1 MHz to 10 GHz, 50 points a decade (1 GHz falls on the grid), codes 0..7 by
-*    alterparam: H = (vop - von) / (inp - inn) at the CTLE's own pins, written to ctle_cN.txt.
-*    ctle_post prints dc_gain_db_cN, peak_db_cN (|H| at 1 GHz over |H| at 1 MHz), fpk_ghz_cN,
-*    peak_span_db and codes (the longest run of codes each peaking more than the one before).
-*    Then, inputs quiet, 1 A ac into vop out of von (Izo): the differential output impedance,
-*    written to ctle_zout.txt; ctle_post prints zout_ohm and p2_ghz, where it is 3 dB down:
-*    the output pole, which is the CTLE's second pole.
-* 3. cal = 1 (code 7): op for vout_cm_cal_v, then a transient with one period of PRBS7 (127 bits,
-*    2 Gb/s, 80 ps edges, 800 mVppd into 100 ohm: 1.6 V open circuit behind 50 ohm a side),
-*    starting at 0 mVd so the AC caps start at their operating point. Printed: cal_in_mvpp (at
-*    the CTLE's pins), cal_out_mvpp (vop - von, peak to peak) and cal_rejection_db, both over the
-*    bits from 3 ns to 64.5 ns.
-* 4. Compression: a 20 MHz sine at code 0, 100 and then 600 mVppd at the pins; comp_db is the
-*    small-signal gain over the large-signal gain (the budget: under 1 dB at 600 mVppd), and
-*    comp_in_mvpp the large input as measured.
-
+************************************************************************************
+* ctle.sp                CTLE gain, peaking, output pole, cal and compression
+************************************************************************************
 * At ss (125 C) the transient's Newton steps stall on picoamp residues in the devices' internal
-* body-resistor nodes: with the default abstol of 1 pA the cal transient took 84,000 time points
-* for 20 ns (doc/notes/frontend-ss-abstol.md). 10 pA is far below any current that this bench
+* body-resistor nodes. With the default abstol of 1 pA the cal transient took 84,000 time points
+* for 20 ns (doc/notes/frontend-ss-abstol.md), and 10 pA is far below any current that this bench
 * measures (1 mV on 330 ohm is 3 uA).
 .option abstol=1e-11
 
+* --- device under test, fed from rx_term
 Xterm inp inn vcm vdd 0 rx_term
 Xctle inp inn vop von cal c2 c1 c0 ibias vddc 0 rx_ctle
 
+* --- supplies, the CTLE's alone for idd_ma
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
-* bias: the bench reference, 100 uA with 1 Meg in parallel (Norton)
+
+* --- bench reference, Norton
 Ib vdd ibias 100u
 Rib vdd ibias 1Meg
-* digital pins: code (0..7) and cal by alterparam, as CMOS levels behind 1 kohm
+
+* --- code and cal pins behind 1 kohm
 .param code = 0
 .param cal = 0
 Vcal cald 0 {cal*vdd}
@@ -52,11 +31,17 @@ Vc1 c1d 0 {(floor(code/2) - 2*floor(code/4))*vdd}
 Rc1 c1d c1 1k
 Vc0 c0d 0 {(code - 2*floor(code/2))*vdd}
 Rc0 c0d c0 1k
-* load: the slicer quad's input pairs and bus, 150 fF a side
+
+* --- quad input load
+* A scratch ac of rx_slicer_quad at tt (1 GHz, inputs at 1.2 V) gave 54 fF a side with its
+* clocks low and 120 fF with them high. With the lane's 10 fF of wire, 150 fF is the high side
+* of the real load.
 Clp vop 0 150f
 Cln von 0 150f
 
-* transmitter: 50 ohm a side, board AC caps; ac +-0.5 V, PRBS7 for the cal transient
+* --- transmitter and AC caps
+* One period of PRBS7 at 2 Gb/s with 80 ps edges, 800 mVppd into 100 ohm. It starts at 0 mVd so
+* that the AC caps start at their operating point.
 * acin: 1 for the gain runs, 0 for the output impedance run (then Izo drives the outputs)
 .param acin = 1
 .param acout = 0
@@ -112,11 +97,15 @@ Cacn bn inn 100n
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* 1. operating point, code 0
 op
 let vcmo = (v(vop) + v(von)) / 2
 let idd = -i(vddc) * 1000
 echo "vout_cm_v = $&vcmo"
 echo "idd_ma = $&idd"
+
+* 2. gain at each code, 50 points a decade with 1 GHz on the grid
 alterparam code = 0
 reset
 ac dec 50 1e6 1e10
@@ -157,6 +146,8 @@ reset
 ac dec 50 1e6 1e10
 let h = (v(vop) - v(von)) / (v(inp) - v(inn))
 wrdata ctle_c7.txt h
+
+* differential output impedance, 1 A into vop out of von
 alterparam code = 0
 alterparam acin = 0
 alterparam acout = 1
@@ -164,6 +155,8 @@ reset
 ac dec 50 1e6 1e10
 let zo = v(vop) - v(von)
 wrdata ctle_zout.txt zo
+
+* 3. cal rejection at code 7
 alterparam acin = 1
 alterparam acout = 0
 alterparam cal = 1
@@ -184,8 +177,10 @@ let rej = 20 * log10(inpp / outpp)
 echo "cal_in_mvpp = $&inpp"
 echo "cal_out_mvpp = $&outpp"
 echo "cal_rejection_db = $&rej"
-* 4. compression at 20 MHz (below every code's zero), code 0, cal = 0: 100 and 600 mVppd at the
-*    pins (about 200 and 1200 mVppd open circuit); gain over the second period of each.
+
+* 4. compression at 20 MHz, code 0
+* 20 MHz is below every code's zero. The two runs put 100 and 600 mVppd at the pins (about 200
+* and 1200 mVppd open circuit), and the gain is read over the second period of each.
 alterparam cal = 0
 alterparam code = 0
 alterparam prbs = 0

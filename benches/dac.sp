@@ -1,49 +1,37 @@
 Luavel DAC bench: transfer, range, DNL, monotonicity, output CM, supply current and settling of rx_thdac
-
-* One rx_thdac as the slicer bank uses it. Its outputs carry one slicer's aux-pair gates
-* (rx_sa_strongarm: W = 8 um, L = 0.3 um, about 24 fF a side with overlaps, in inversion while
-* the slicer evaluates) and the quad's 20 um of threshold wire (4 fF). ibias is fed by the
-* bench reference: 100 uA from the block's vdd into the pin with 1 Meg in parallel. Codes come
-* from CMOS sources with 1 ns edges through 1 kohm (a logic flop's output), 0/vdd.
-*
-* One transient, a slow code sweep:
-*   0 .. ta            code -256 (from the operating point)
-*   ta                 full-scale step -256 -> +255 (every bit changes), held tfs
-*   ta + tfs           full-scale step +255 -> -256, held tfs
-*   tc + u ts          code c = u - 256 for u = 1 .. 511, each held ts = 40 ns (7 time
-*                      constants at ss), with tc = ta + 2 tfs - ts the counter's origin
-* The last nanoseconds of each hold are the DC transfer; each edge is a code change whose
-* settling dac_post measures. Bits 0..7 are a PWL one-shot (1 from ta to ta + tfs) in series
-* with an offset-binary counter (bit k is 1 in the second half of each 2^(k+1) ts period from
-* tc); code8 (the sign, !u8) is PWL.
-*
-* dac_post (--ta --tfs --ts as below) reads dac.txt (time, v(thp), v(thn), i(vdd), on a 1 ns
-* grid; the solver's steps are at most 10 ns) and prints lsb_mv (the DAC's own output step),
-* range_pos_mv, range_neg_mv, range_min_mv, zero_mv, dnl_max_lsb, inl_max_lsb, monotonic,
-* out_cm_v, cm_shift_mv, idd_ua, p_uw, settle_ns (worst code change, to within 1/2 LSB of the
-* held value) and settle_fs_ns (worst of the two full-scale steps). About 21 s of one core.
-
+************************************************************************************
+* dac.sp                 threshold DAC transfer and settling in one sweep
+************************************************************************************
+* --- sweep timing
+* The code is -256 until ta and steps full scale each way for tfs. From tc on it counts up from
+* -255 with each code held ts (7 time constants at ss). Each edge is a code change whose
+* settling is measured, and the end of each hold is the DC transfer.
 .param ta = 100n
 .param tfs = 150n
 .param ts = 40n
 .param tr = 1n
 .param tc = {ta + 2*tfs - ts}
-* the run ends at tc + 512 ts = 20.84 us (the tran line below)
+* the run ends at tc + 512 ts = 20.84 us
 
+* --- supply and bench reference, Norton
 Vdd vdd 0 {vdd}
-* bench reference: Norton source from the block's supply into ibias
 Iref vdd ib 100u
 Rref vdd ib 1Meg
 
+* --- device under test
 Xdut c8 c7 c6 c5 c4 c3 c2 c1 c0 ib thp thn vdd 0 rx_thdac
 
-* load: one slicer's aux gates (24 fF a side) and the quad's threshold wire (4 fF, 20 um)
+* --- load
+* The aux pair's gates (W = 8 um, L = 0.3 um) are in inversion while the slicer evaluates,
+* about 24 fF a side with overlaps.
 Caux_p thp 0 24f
 Caux_n thn 0 24f
 Cwthp thp 0 4f   $ 20 um from the DAC to the quad
 Cwthn thn 0 4f   $ 20 um
 
-* code drive, each pin through 1 kohm from its source
+* --- code drive, 1 ns edges behind 1 kohm
+* Bits 0 to 7 are a one-shot (1 from ta to ta + tfs) in series with an offset-binary counter,
+* and code8 is a PWL.
 Vs8 s8 0 PWL(0 {vdd} {ta} {vdd} {ta+tr} 0 {ta+tfs} 0 {ta+tfs+tr} {vdd} {tc+256*ts} {vdd} {tc+256*ts+tr} 0)
 Vf sf 0 PWL(0 0 {ta} 0 {ta+tr} {vdd} {ta+tfs} {vdd} {ta+tfs+tr} 0)
 Vq7 s7 sf PULSE(0 {vdd} {tc+128*ts} {tr} {tr} {128*ts-tr} {256*ts})

@@ -1,32 +1,18 @@
 demux bench: clocks, dividers, ld, retiming latch and both 1:4 demuxes at the corner
-* The clock and demux path of the lane from the bench's 1 GHz CK0/CK180 to the 8 parallel bits:
-* rx_clkbuf from 50 ohm sources with 50 ps edges; two rx_div2 (ck0 -> ck500 -> ck250); rx_ldgen;
-* rx_retime on d180; two rx_demux4 clocked by ck0. d0 and d180 come from small CMOS drivers (a
-* stage like the select latch's output) whose transitions land D after the clkbuf's ck0 / ck180
-* edges: the deck first measures the clock buffer's and the drivers' delays at the corner (a
-* 6 ns run at a 2 ps step, written for the clock figures too: the flops are in reset then, and
-* their clock pins load ck0 and ck0b as in operation), then shifts the data sources so that D is
-* 440 ps (the allowed maximum, the second review's case 1) and then 200 ps (a short D), and
-* writes each run for demux_post, which prints the setup and hold of every capture at the flops'
-* pins, the word compare and the clock figures.
-* Data: PRBS7 (x^7 + x^6 + 1, seed all ones), bit k launched at the ck0 edge n (k = 2n, d0)
-* or the ck180 edge n (k = 2n + 1, d180), from n = 1. Reset until 3.6 ns; the D = 440 ps run
-* is 32 ns (6 words compared), the D = 200 ps run 24 ns (4 words): about 3 CPU minutes a corner
-* (the design review, R10).
-* Loads: the quad on each clock output, estimated 40 fF a phase output (two StrongARM tails
-* and a select latch's clock pins); the logic's flop on each demux output, 10 fF (pin and
-* 40 um); the gearbox's clock buffer on ck250, 20 fF; 100 um of route from the select latches to
-* the demux and the retiming latch (Cwd*).
-* toff: the data sources' shift; 300 ps for the delay run, where the drivers switch clear of
-* the clock edges (the flop's pass gate couples into d0 at an edge and slows it by 10 ps)
+************************************************************************************
+* demux.sp               clock and demux path to the 8 parallel bits
+************************************************************************************
+* toff shifts the data sources. It is 300 ps for the delay run, where the drivers switch clear of
+* the clock edges, because the flop's pass gate couples into d0 at an edge and slows it by 10 ps.
 .param toff0=300p toff180=300p
 
+* --- supplies
 Vddck vddck 0 {vdd}      ; rx_clkbuf alone, for its power
 Vddd vddd 0 {vdd}        ; dividers, ld generator, retiming latch, demuxes
 Vddx vddx 0 {vdd}        ; the bench's data drivers
 Vdd vdd 0 {vdd}          ; reference for the post's thresholds
 
-* bench clocks: 1 GHz, CMOS levels, 50 ps edges, 50 ohm; ck180 half a period later
+* --- bench clocks, 50 ohm and 50 ps edges
 Vc0 c0s 0 pulse(0 {vdd} 0.1n 50p 50p 450p 1n)
 Vc1 c1s 0 pulse(0 {vdd} 0.6n 50p 50p 450p 1n)
 Rc0 c0s ck0_in 50
@@ -37,18 +23,21 @@ Cq0b ck0b 0 6f
 Cq180 ck180 0 110f         ; quad, phase 180 (measured load of the final rx_slicer_quad)
 Cq180b ck180b 0 6f
 
-* reset: low until 3.6 ns (between ck0 edges), 100 ps edge through 1 kohm
+* --- reset until 3.6 ns, between ck0 edges
 Vrs rss 0 pwl(0 0 3.55n 0 3.65n {vdd})
 Rrs rss rstb 1k
 
-* divider chain and load enable
+* --- dividers and ld generator
 Xdv1 ck0 ck0b c500 c500b rstb vddd 0 rx_div2
 Xdv2 c500 c500b c250 c250b rstb vddd 0 rx_div2
 Cl250 c250 0 20f           ; gearbox clock buffer (estimate)
 Xld ck0 ck0b c500 c250 ld rstb vddd 0 rx_ldgen
 
-* data drivers: PWL (shifted by toff) -> 100 ohm -> two inverters, the last like a select
-* latch's output stage
+* --- data drivers
+* PRBS7 (x^7 + x^6 + 1, seed all ones), bit k launched at ck0 edge n as d0 (k = 2n) or at ck180
+* edge n as d180 (k = 2n + 1), from n = 1. Each source drives 100 ohm and two inverters, the last
+* like a select latch's output stage, and the control block shifts it so that its edges land D
+* after the clock buffer's.
 Vd0 d0s 0 pwl(
 + 0n 0 1.1n 0 1.15n {vdd} 4.1n {vdd} 4.15n 0 10.1n 0 10.15n {vdd} 11.1n {vdd} 11.15n 0 16.1n 0
 + 16.15n {vdd} 18.1n {vdd} 18.15n 0 22.1n 0 22.15n {vdd} 23.1n {vdd} 23.15n 0 24.1n 0 24.15n {vdd}
@@ -79,10 +68,11 @@ Xd180a d180i d180n vddx 0 rx_dig_inv wn=0.42 wp=0.84
 Xd180b d180n d180 vddx 0 rx_dig_inv wn=0.84 wp=1.68
 Cwd180 d180 0 20f          ; 100 um select latch to the retiming latch
 
-* retiming latch and the two demuxes (both on ck0)
+* --- retiming latch and demuxes, both on ck0
 Xrt d180 ck0 ck0b rt vddd 0 rx_retime
 Xdm0 d0 ck0 ck0b ld q0_3 q0_2 q0_1 q0_0 rstb vddd 0 rx_demux4
 Xdm1 rt ck0 ck0b ld q1_3 q1_2 q1_1 q1_0 rstb vddd 0 rx_demux4
+* the logic's flop on each output: pin and 40 um
 Co03 q0_3 0 10f
 Co02 q0_2 0 10f
 Co01 q0_1 0 10f
@@ -100,9 +90,10 @@ save v(c0s) v(c1s) v(d0s) v(d180s) v(vdd) v(rstb) v(ck0) v(ck0b) v(ck180) v(ck18
 + v(c500) v(c250) v(ld) v(xdm0.s3) v(xdm0.s2) v(xdm0.s1) v(xdm0.y3) v(xdm0.y2) v(xdm0.y1) v(xdm0.y0)
 + v(xdm1.s3) v(xdm1.s2) v(xdm1.s1) v(xdm1.y3) v(xdm1.y2) v(xdm1.y1) v(xdm1.y0) v(xld.n1) v(xld.l1) v(xdv1.fb)
 + v(xdv2.fb) v(q0_3) v(q0_2) v(q0_1) v(q0_0) v(q1_3) v(q1_2) v(q1_1) v(q1_0) i(vddck) i(vddd)
-* 1) delays at this corner: the clock buffer's (source to ck0 / ck180) and the drivers' (the
-*    mean of their first rise and first fall); with a 2 ps step, this run also gives the
-*    clock figures (edges, duty, skew) with the real demux, latch and divider loads on ck0
+
+* 1) delays of the clock buffer and the drivers at this corner
+* The flops are in reset here but load ck0 and ck0b as in operation, and the 2 ps step makes
+* this run give the clock figures too.
 tran 1p 6n 0 2p
 let vh = v(vdd)[0] / 2
 meas tran tcb0 trig v(c0s) val=$&vh rise=2 targ v(ck0) val=$&vh rise=2
@@ -122,7 +113,8 @@ set o0l = $&off0l
 set o180l = $&off180l
 set o0s = $&off0s
 set o180s = $&off180s
-* 2) D = 440 ps
+
+* 2) D = 440 ps, the largest allowed
 alterparam toff0 = $o0l
 alterparam toff180 = $o180l
 reset
@@ -137,6 +129,7 @@ wrdata demux_d440.txt v(vdd) v(rstb) v(ck0) v(ck0b) v(ck180) v(ck180b) v(d0) v(d
 + v(xdm0.s3) v(xdm0.s2) v(xdm0.s1) v(xdm0.y3) v(xdm0.y2) v(xdm0.y1) v(xdm0.y0)
 + v(xdm1.s3) v(xdm1.s2) v(xdm1.s1) v(xdm1.y3) v(xdm1.y2) v(xdm1.y1) v(xdm1.y0) v(xld.n1) v(xld.l1) v(xdv1.fb)
 + v(xdv2.fb) v(q0_3) v(q0_2) v(q0_1) v(q0_0) v(q1_3) v(q1_2) v(q1_1) v(q1_0)
+
 * 3) D = 200 ps
 alterparam toff0 = $o0s
 alterparam toff180 = $o180s

@@ -1,37 +1,22 @@
 Luavel offset bench: slicer trim by SAR through rx_thdac, the CTLE in cal, then the offset left
-**************************************************************************************************
+************************************************************************************
 * offset.sp              slicer trim search, residual and raw offset
-**************************************************************************************************
-* The quad sees what it sees in calibration: rx_ctle in cal (fed from rx_term and the board's
-* 100 nF caps, the transmitter quiet) on its inputs and the bank's four rx_thdac on its
-* thresholds, every block with the sample's mismatch. The search is rx_offset_cal's: each
-* phase forced to one slicer (slicers 0 and 2, then 1 and 3), SAR on a signed 7-bit trim from
-* code 0 with steps 32 .. 1 and a final compare; a 1 (threshold below the input) moves the trim
-* up, and the result is the last code that decided 1. A step is alterparam, reset and a short
-* transient: the operating point holds the DAC settled at its code, as after the logic's wait.
-* Each step takes two decisions a phase and a third only when they disagree.
-*
-* The offset left is then read with the CTLE out of cal, all four trims set, on a slow ramp from
-* the transmitter through the AC caps: each slicer's trip is the differential at the quad's
-* pins (vop - von, at the clock edge) where its SR latch turns from 0 to 1. The ramp is placed
-* from an op (the CTLE's own offset) and a one-point ac (transmitter to pins); a window that
-* misses a trip is widened once. The offset before trim is that trip less the DAC's output step
-* from code 0 to the trim (both at the operating point), i.e. with a threshold gain of 1.
-
-* reltol 1e-3 rather than the sign-off's 1e-4: the same codes and trips within 0.1 mV on two
-* samples at tt, for 40% less time (note offset-bench-cost). abstol 10 pA as in the ctle bench:
-* at ss the CTLE's internal body-resistor nodes stall Newton on picoamp residues
+************************************************************************************
+* reltol 1e-3 rather than the sign-off's 1e-4 gave the same codes, and trips within 0.1 mV, on
+* two samples at tt in 40% less time (note offset-bench-cost). abstol is 10 pA as in the ctle
+* bench because at ss the CTLE's internal body-resistor nodes stall Newton on picoamp residues.
 .option reltol=1e-3 abstol=1e-11
 
 * the bank is a level above the listed cells
 .include $ROOT/analog/rx_slicer_bank.spice
 
-* --- supplies: the CTLE and the DACs on their own, as in the lane
+* --- supplies, as in the lane
 Vdd  vdd  0 {vdd}
 Vddc vddc 0 {vdd}
 Vddd vddd 0 {vdd}
 
-* --- transmitter, quiet during the search; the ramp afterwards (txlo -> txhi open circuit)
+* --- transmitter and AC caps
+* quiet during the search, then a ramp from txlo to txhi (open circuit)
 .param txlo = 0
 .param txhi = 0
 Vtxp txp 0 PWL(0 0 100p {txlo/2} {tlead} {txlo/2} {tlead + tramp} {txhi/2}) ac 0.5
@@ -56,6 +41,8 @@ Rc1  0 c1 1k
 Rc0  0 c0 1k
 
 * --- slicer bank
+* In cal every block carries the sample's mismatch, and the quad sees the CTLE's cal output on
+* its inputs and the four DACs on its thresholds.
 .param t0 = 0
 .param t1 = 0
 .param t2 = 0
@@ -66,7 +53,7 @@ Xbank vop von
 + s2c8 s2c7 s2c6 s2c5 s2c4 s2c3 s2c2 s2c1 s2c0
 + s3c8 s3c7 s3c6 s3c5 s3c4 s3c3 s3c2 s3c1 s3c0
 + ib0 ib1 ib2 ib3 ck0 ck0b ck180 ck180b f0en f0val f1en f1val d0 d180 vddd vdd 0 rx_slicer_bank
-Cd0   d0   0 9f     $ rx_demux4's input latch and 20 um of wire
+Cd0   d0   0 9f   $ rx_demux4's input latch and 20 um of wire
 Cd180 d180 0 9f
 
 * --- DAC codes (trim, level 0) and bias
@@ -106,7 +93,8 @@ R1 s1 b1 1k
 R0 s0 b0 1k
 .ends code9
 
-* --- force pins: both phases forced; fv = 1 picks slicers 0 and 2, fv = 0 slicers 1 and 3
+* --- force pins, both phases forced
+* fv = 1 picks slicers 0 and 2, fv = 0 slicers 1 and 3
 .param fv = 1
 Vfen  sfen  0 {vdd}
 Vfval sfval 0 {fv*vdd}
@@ -115,9 +103,9 @@ Rf1en sfen  f1en  1k
 Rf0v  sfval f0val 1k
 Rf1v  sfval f1val 1k
 
-* --- clocks through rx_clkbuf's last two stages, ideal 50 ps edges behind 50 ohm
-* ck0 rises at 0.254, 1.254 .. ns and ck180 at 0.754, 1.754 .. (50%): the first edge comes
-* early because the operating point is already the slicers' reset state
+* --- clocks through rx_clkbuf's last two stages
+* The first edges come early (ck0 at 0.254 ns, ck180 at 0.754 ns) because the operating point
+* is already the slicers' reset state.
 Vc0  c0a  0 PULSE(0 {vdd} 0.14n 50p 50p 450p 1n)
 Vc0b c0ba 0 PULSE({vdd} 0 0.14n 50p 50p 450p 1n)
 Vc1  c1a  0 PULSE(0 {vdd} 0.64n 50p 50p 450p 1n)
@@ -176,7 +164,10 @@ let vd1 = vector(10)
 let dec = vector(40)
 let nz = 0
 
-* ---- trim: SAR on both forced slicers of a pass, 32 16 8 4 2 1 and a final compare
+* --- trim
+* rx_offset_cal's SAR on both forced slicers of a pass, steps 32 to 1 and a final compare. Each
+* step is an alterparam, a reset and a short transient, whose operating point holds the DAC
+* settled at its code as after the logic's wait.
 while pass lt 2
   let fvv = 1 - pass
   let sa = pass
@@ -268,7 +259,8 @@ while k lt 4
   let k = k + 1
 end
 
-* ---- out of cal: the CTLE's own offset at the pins and the transmitter-to-pin gain
+* --- out of cal
+* the CTLE's own offset at the pins and the transmitter-to-pin gain
 alterparam cal = 0
 reset
 op
@@ -288,12 +280,14 @@ if gain lt 0.1
   quit 1
 end
 
-* ---- the offset left: a ramp over the trips, read on the four SR latches at once
-* The window is centred on the CTLE's output in cal, which the trim took for zero: at tt and ss
-* the trips fell 0 .. 1 LSB below it, at ff up to 4.6 mV above (note offset-ctle-cal-offset).
-* A window that misses a trip is widened four times, once. Ten edges a
-* phase (ck0 at 2.254 .. 11.254 ns, ck180 at 2.754 .. 11.754) after the lead-in; each
-* decision is read 0.95 ns after its edge, the input at the edge.
+* --- offset left
+* A ramp from the transmitter crosses the trips, and the four SR latches are read at once. Each
+* trip is the differential at the quad's pins where its SR latch turns from 0 to 1. The window
+* is centred on the CTLE's output in cal, which the trim took for zero. At tt and ss the trips
+* fell 0 to 1 LSB below it and at ff up to 4.6 mV above (note offset-ctle-cal-offset), and a
+* window that misses a trip is widened four times, once. Each phase has ten edges after the
+* lead-in (ck0 at 2.254 to 11.254 ns, ck180 at 2.754 to 11.754 ns), and each decision is read
+* 0.95 ns after its edge.
 let centre = vcal
 let hw = 6e-3
 let try = 0
@@ -372,7 +366,9 @@ if miss gt 0.5
   quit 1
 end
 
-* ---- figures
+* --- figures
+* The offset before trim is the trip less the DAC's step from code 0 to the trim (both at the
+* operating point), with a threshold gain of 1.
 let rawmax = 0
 let resmax = 0
 let k = 0

@@ -1,36 +1,7 @@
 Luavel slicer bench: decision time, contamination delay, kickback and threshold gain of rx_slicer_quad
-**************************************************************************************************
+************************************************************************************
 * slicer.sp              the quad in its bank, thresholds from rx_thdac
-**************************************************************************************************
-* The quad as the lane uses it, inside rx_slicer_bank: the CTLE output drives inp/inn through
-* its load (about 350 ohm a side, 80 fF of its own drain and wire at the pin) at the CTLE's
-* output common mode at the corner (from a reference rx_ctle's op), the bank's four
-* rx_thdac drive the threshold pins (12.7 kohm and about 330 fF a side, so the kickback into them
-* is the real one), rx_clkbuf's last stages drive the clocks (two kit inverters per clock, 5/2.5
-* and 20/10 um, from a 50 ps ideal edge behind 50 ohm: 20-80% edges of about 54 ps at the pins at
-* ss, the clock buffer's 60 ps budget), and each of d0/d180 carries rx_demux4's input latch (5 fF)
-* and 20 um of wire (4 fF); the other select latch is inside the quad.
-*
-* Thresholds: codes +ch on slicers 0 and 2 (A0+, A1+), -ch on 1 and 3 (A0-, A1-), with ch set
-* from an operating point for about +-100 mV at the corner's LSB; thp and thm, the mean DAC
-* outputs of the "+" and "-" slicers at the operating point, place the input's levels.
-*
-* Part 1 (1..22.5 ns), loop closed. The input steps 250 ps before each sampling edge (ck0 rises
-* at 1, 2, 3 .. ns, ck180 at 1.5, 2.5 ..). Each of eight cases sets the phase's previous
-* decision to the opposite of the expected one and the other phase's bit to the wanted select
-* with +-300 mV bits, then puts the input 20 mV past the selected threshold (thp + 20 mV over thp,
-* thp - 20 under it, thm + 20 over thm, thm - 20 under it), once on each phase. Two more cases
-* (15.5..19 ns) leave A+ and A- disagreeing (0 mV), then flip the select, so the latch passes the
-* other slicer's old decision at its clock edge: the contamination delay. 19.5..22.5 ns holds
-* 0 mVd still for the kickback.
-* Part 2 (22.5..83.3 ns): both phases forced (f0en = f1en = 1), first to their "+" slicer while
-* the input ramps thp - 30 -> thp + 30 mV, then (fval = 0 from 53.25 ns) to their "-" slicer while
-* it ramps thm - 30 -> thm + 30 mV (2 mV a decision): the trip points' distance over the
-* thresholds' is the threshold gain.
-*
-* slicer_post reads slicer.txt and prints tdec_ps (worst of both signs), tdec_pos_ps,
-* tdec_neg_ps, tcd_ps, kickback_mvd and threshold_gain.
-
+************************************************************************************
 * the bank is a level above the listed cells
 .include $ROOT/analog/rx_slicer_bank.spice
 
@@ -41,6 +12,8 @@ Luavel slicer bench: decision time, contamination delay, kickback and threshold 
 .param rs = 350
 
 * --- device under test
+* The bank's own DACs drive the thresholds (12.7 kohm and about 330 fF a side), and the
+* kickback into them is the real one.
 Xbank inp inn
 + s0c8 s0c7 s0c6 s0c5 s0c4 s0c3 s0c2 s0c1 s0c0
 + s1c8 s1c7 s1c6 s1c5 s1c4 s1c3 s1c2 s1c1 s1c0
@@ -51,10 +24,20 @@ Xbank inp inn
 Vdd  vdd  0 {vdd}
 Vddd vddd 0 {vdd}
 
-* --- data input: CTLE output as a Thevenin source, 350 ohm a side, at the CTLE's own output
-* common mode (vcm, from the reference CTLE below): the DAC's output sits at its replica of it,
-* and the aux pair's gm against the main pair's follows the difference
+* --- data input through the CTLE's output impedance
+* The source sits at the CTLE's own output common mode (vcm, from the reference CTLE below)
+* because the DAC's output sits at its replica of it and the aux pair's gm against the main
+* pair's follows the difference.
 Vcm cm 0 {vcm}
+
+* input pattern
+* Until 22.5 ns the loop is closed and the input steps 250 ps before each sampling edge. Eight
+* cases each set the phase's previous decision opposite to the expected one, select a slicer
+* with the other phase's bit and put the input 20 mV past its threshold. Two more (15.5 to 19 ns)
+* leave A+ and A- disagreeing and flip the select, for the contamination delay, and 19.5 to
+* 22.5 ns hold 0 mVd for the kickback. From 22.5 ns both phases are forced, first to their "+"
+* slicer while the input ramps 30 mV either side of thp, then to their "-" slicer around thm,
+* 2 mV a decision.
 Vinp srcp cm PWL(
 + 0n -150m 1.22n -150m 1.28n -150m 1.72n -150m 1.78n -150m 2.22n -150m 2.28n -150m 2.72n -150m
 + 2.78n -150m 3.22n -150m 3.28n 150m 3.72n 150m 3.78n {(thp+0.02)/2} 4.22n {(thp+0.02)/2} 4.28n -150m 4.72n -150m
@@ -87,7 +70,8 @@ Rinn srcn inn {rs}
 Cinp inp 0 80f   $ CTLE drain and output wire at the pin
 Cinn inn 0 80f
 
-* --- reference CTLE at code 0, quiet, out of the signal path: its output common mode at the op
+* --- reference CTLE at code 0
+* quiet and out of the signal path, for its output common mode at the op
 Xrterm rtp rtn rvcm vdd 0 rx_term
 Xrctle rtp rtn rop ron 0 0 0 0 ribias vddc 0 rx_ctle
 Vddc vddc 0 {vdd}
@@ -96,7 +80,9 @@ Rbc  vddc ribias 1Meg
 Crop rop 0 150f           $ the quad's input load, as in the ctle bench
 Cron ron 0 150f
 
-* --- DAC codes (static CMOS behind 1 kohm) and the bench reference into each bias pin
+* --- DAC codes and bench references
+* Codes +ch on the "+" slicers and -ch on the "-" slicers, with ch set in the control block for
+* about +-100 mV at the corner's LSB.
 Xcode0 s0c8 s0c7 s0c6 s0c5 s0c4 s0c3 s0c2 s0c1 s0c0 vdd 0 code9 c={ch}
 Xcode1 s1c8 s1c7 s1c6 s1c5 s1c4 s1c3 s1c2 s1c1 s1c0 vdd 0 code9 c={-ch}
 Xcode2 s2c8 s2c7 s2c6 s2c5 s2c4 s2c3 s2c2 s2c1 s2c0 vdd 0 code9 c={ch}
@@ -133,8 +119,8 @@ R1 s1 b1 1k
 R0 s0 b0 1k
 .ends code9
 
-* --- force pins from the logic (CMOS through 1 kohm, 60 ps edges): forced from 22.2 ns, to the
-* "-" slicers from 53.25 ns
+* --- force pins behind 1 kohm
+* forced from 22.2 ns, to the "-" slicers from 53.25 ns
 Vf0en sf0en 0 PWL(0 0 22.17n 0 22.23n {vdd})
 Vf1en sf1en 0 PWL(0 0 22.17n 0 22.23n {vdd})
 Vfval sfval 0 PWL(0 {vdd} 53.22n {vdd} 53.28n 0)
@@ -143,7 +129,7 @@ Rf1en sf1en f1en 1k
 Rf0v  sfval f0val 1k
 Rf1v  sfval f1val 1k
 
-* --- clocks: rx_clkbuf's last two stages; ideal 1 GHz edges of 50 ps behind 50 ohm
+* --- clocks through rx_clkbuf's last two stages
 Vc0  c0  0 PULSE(0 {vdd} 0.94n 50p 50p 450p 1n)
 Vc0b c0b 0 PULSE({vdd} 0 0.94n 50p 50p 450p 1n)
 Vc1  c1  0 PULSE(0 {vdd} 1.44n 50p 50p 450p 1n)
@@ -161,8 +147,8 @@ XP2 y  y1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=
 XN2 y  y1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends clkdrv
 
-* --- decision loads: rx_demux4's input latch and 20 um of wire
-Cd0   d0   0 9f
+* --- decision loads
+Cd0   d0   0 9f   $ rx_demux4's input latch and 20 um of wire
 Cd180 d180 0 9f
 
 .control

@@ -1,6 +1,9 @@
-# Differential insertion loss of the channel: the ladder's ngspice ac run beside the RLGC(f) model.
-# Called by `make channel` with datafile and labels (written by chgen check) and outfile set.
+####################################################################################################
+# loss.gp                 channel insertion loss, ladder against RLGC model
+####################################################################################################
 set terminal pngcairo size 640,400 font ",10"
+
+# datafile, labels and outfile are set by `make channel`
 set output outfile
 set title "luavel\\_channel: differential insertion loss, 100 ohm differential, connector included"
 set xlabel "frequency"

@@ -1,9 +1,6 @@
 ####################################################################################################
 # draw.tcl                drawing helpers for the hand-placed layouts
 ####################################################################################################
-# Coordinates in um. A device is one finger of the kit's generator (nf 1, gate contact on top
-# only), placed by the centre of its diffusion; rotate 1 turns it upside down, gate contact below.
-
 namespace eval draw {}
 
 # --- paint
@@ -54,6 +51,8 @@ proc draw::pad3 {x y} {
 # each {x y1 y2} for the columns and {x y} for the gate; s is the left column, rotated or not.
 array set ::draw::pins {}
 
+# A device is one finger of the kit's generator (nf 1, gate contact on top only), placed in um
+# by the centre of its diffusion. rotate 1 turns it upside down, with the gate contact below.
 proc draw::fet {name type w l cx cy {rotate 0}} {
     set w [expr {double($w)}]
     set l [expr {double($l)}]

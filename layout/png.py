@@ -1,8 +1,6 @@
 # ==================================================================================================
 # png.py                  layout plot of a GDS cell, drawn by KLayout
 # ==================================================================================================
-# Usage: $PYTHON_EXE layout/png.py GDS CELL OUT.png [WIDTH_PX]
-# Writes a small PNG of the cell with the kit's layer colours; fails on a missing file or cell.
 
 import os
 import sys

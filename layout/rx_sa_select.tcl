@@ -1,13 +1,6 @@
 ####################################################################################################
 # rx_sa_select.tcl        select latch with force mux, two tiers
 ####################################################################################################
-# Tier 1 (vss at 0, vdd at 10.7) holds the clocked inverters onto d and the keeper, drawn as the
-# SR latch. Tier 2 (vdd at 10.7, vss at 21.4) is its mirror and holds the force mux and the enable
-# gates. Row tracks in m2 run over the diffusions for the stack nodes; the enables and ck cross
-# between the tiers on m3 lines between columns, joined to the drains by short m2 bars.
-# The right edge faces the other select latch across the quad's centre gap, so the loop and clock
-# pads are placed along it.
-
 namespace eval mux {
     variable x0    0.8
     variable pitch 1.3
@@ -48,6 +41,7 @@ proc rx_sa_select {} {
     # ==============================================================================================
     # tier 1: clocked inverters and keeper
     # ==============================================================================================
+    # Tier 1 has vss at 0 and vdd at 10.7 and is drawn like the SR latch.
     # Enables on the left, data and keeper on the right, so that d stays within the right half.
     # Nk0/Pk0 sit 0.35 clear of the d tracks: their gate strap carries d across the channel.
     # Nk1 sits low so that ckb leaves its gate below the d track.
@@ -89,6 +83,7 @@ proc rx_sa_select {} {
     # ==============================================================================================
     # tier 2: enables and force mux
     # ==============================================================================================
+    # Tier 2 mirrors tier 1, with vdd at 10.7 and vss at 21.4.
 
     # --- PMOS row (not turned), gates up
     foreach {name col w} {
@@ -236,6 +231,7 @@ proc rx_sa_select {} {
     draw::h metal2 6.3 $xck $xd
 
     # --- lines to tier 2: gp gpb gmb gm ck
+    # m3 between the columns, joined to the drains by short m2 bars
     draw::v metal3 [mux::x 0 0.65] 3.75 18.8  0.37
     draw::v metal3 [mux::x 1 0.65] 6.75 18.8  0.37
     draw::v metal3 [mux::x 3 0.65] 6.75 18.8  0.37
@@ -357,6 +353,8 @@ proc rx_sa_select {} {
     # ==============================================================================================
     # ports
     # ==============================================================================================
+    # The right edge faces the other select latch across the quad's centre gap and carries the
+    # loop and clock pads.
     draw::port apb   metal3 [mux::x 5 0.65] 3.9
     draw::port amb   metal3 [mux::x 7 0.65] 4.7
     draw::port dprev metal3 $xd             14.65

@@ -1,9 +1,6 @@
 ####################################################################################################
 # rx_sa_srlatch.tcl       SR latch behind one StrongARM
 ####################################################################################################
-# PMOS row on top, turned so that its gates face the channel; NMOS row below. Inverter pairs
-# whose gates share a net sit in one column and are joined by an m1 strap across the channel.
-
 proc rx_sa_srlatch {} {
     draw::begin rx_sa_srlatch
     set tn 3.9
@@ -34,6 +31,8 @@ proc rx_sa_srlatch {} {
     foreach d {ps pq pk1 pk2 pqb pr} { draw::col $d s $top }
 
     # --- gate straps: sb, qb, q, rb
+    # Inverter pairs whose gates share a net sit in one column, with the PMOS row turned so that
+    # its gates face the channel.
     foreach {n p} {ns ps nk1 pk1 nk2 pk2 nr pr} {
         lassign [draw::pin $n g] x y1
         lassign [draw::pin $p g] x y2

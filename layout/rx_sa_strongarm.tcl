@@ -1,18 +1,13 @@
 ####################################################################################################
 # rx_sa_strongarm.tcl     StrongARM with aux threshold pair
 ####################################################################################################
-# Rows from the vss rail up: tail, input pair, threshold pair, NMOS latch, and PMOS latch with the
-# resets. Every row mirrors about the centre line, q and its devices on the left, p on the right,
-# so that each net meets the same wiring as its partner. Every device is one call of the kit's
-# generator. At L = 0.15 with nf 2 or more the generator alternates the gate contact between the
-# two ends of the fingers, so such a device has gates on both sides and its inner columns leave
-# through via1.
-
 namespace eval strongarm {
     array set unit {}
 }
 
 # --- generator placement
+# At L = 0.15 with nf 2 or more the generator alternates the gate contact between the fingers'
+# two ends. Such a device has gates on both sides, and its inner columns leave through via1.
 # One generator call with its diffusion centred on (cx, cy). side: top or bot (every gate
 # contact on that end), alt (the generator alternates, first finger at the bottom); flip
 # mirrors the device about its own centre. Fills unit(NAME,cols) with the column x's left to
@@ -103,6 +98,8 @@ proc rx_sa_strongarm {} {
     set h  17.9
 
     # rows: diffusion bottoms
+    # Every row mirrors about the centre line (q and its devices on the left, p on the right) for
+    # each net to meet the same wiring as its partner.
     set tb 0.95
     set ab 4.25
     set ib 6.75
@@ -129,8 +126,9 @@ proc rx_sa_strongarm {} {
     draw::tap n 0 $w $h
 
     # =============================================================================================
-    # tail: 16 fingers of 2 um, vss on the even columns (the ends), tail on the odd ones
+    # tail
     # =============================================================================================
+    # 16 fingers of 2 um, vss on the even columns (the ends), tail on the odd ones
     strongarm::fet Mt n 2 0.15 16 $xc [expr {$tb + 1.0}] alt
 
     # ck: a strap over each row of gate contacts, joined past the right end
@@ -158,12 +156,12 @@ proc rx_sa_strongarm {} {
     draw::h metal2 $ytb [strongarm::col Mt 1] [strongarm::col Mt 15]
 
     # =============================================================================================
-    # input pairs: one unit of nf 4 (tail, drain, tail, drain, tail) for each device, the q side
-    # on the left under M4 and the p side on the right under M3, a dummy at each row's ends.
-    # Inputs below with their gates at the bottom, thresholds above with theirs at the top, so
-    # that the columns of the two rows meet in m1 between them, and the thresholds, driven by the
-    # DAC, stay away from the tail and its ck straps
+    # input pairs
     # =============================================================================================
+    # One unit of nf 4 (tail, drain, tail, drain, tail) for each device, with a dummy at each
+    # row's ends. The inputs' gates are at the bottom and the thresholds' at the top, which lets
+    # the two rows' columns meet in m1 between them and keeps the thresholds, driven by the DAC,
+    # away from the tail and its ck straps.
     set uq [expr {$xc - 1.46}]
     set up [expr {$xc + 1.46}]
     set ud 3.495
@@ -240,11 +238,12 @@ proc rx_sa_strongarm {} {
     }
 
     # =============================================================================================
-    # NMOS latch (M4 left, M3 right) and PMOS row (R2 M6 R4 | R3 M5 R1), nf 2 each, drains in the
-    # middle. M4's channel-side gate faces M6's and the two are strapped across; their other
-    # gates (below M4, above M6) are joined by an m3 line that is also the xn port. xn is on the
-    # left, as the quad routes it to the SR latch's sb
+    # latches and resets
     # =============================================================================================
+    # NMOS latch (M4 left, M3 right) and PMOS row (R2 M6 R4 | R3 M5 R1), nf 2 each with the
+    # drains in the middle. M4's channel-side gate is strapped across to M6's, and their other
+    # gates are joined by an m3 line that is also the xn port. xn is on the left because the
+    # quad routes it to the SR latch's sb.
     set ylc [expr {$lb + 2}]
     set ypc [expr {$pb + 0.75}]
     strongarm::fet M4 n 4 0.15 2 [expr {$xc - 2.28}] $ylc alt 1

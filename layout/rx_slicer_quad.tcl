@@ -1,12 +1,6 @@
 ####################################################################################################
 # rx_slicer_quad.tcl      slicer quad, hand-placed from the kit's generators
 ####################################################################################################
-# Three rows: the four StrongARMs on the quad's vss rail; above each, its SR latch, turned so that
-# the two share the vdd rail; above those, the two select latches, facing each other across the
-# centre gap so that the unrolled loop (d0 -> dprev of phase 180 -> d180 -> dprev of phase 0)
-# stays short. The right half mirrors the left. The quad's own wiring is metal4 over the cells
-# and metal3 in the centre gap and at the supply straps.
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here draw.tcl]
 source [file join $here rx_sa_strongarm.tcl]
@@ -73,6 +67,10 @@ proc rx_slicer_quad {} {
     draw::begin rx_slicer_quad
 
     # --- floorplan
+    # Three rows, the right half mirroring the left. Each SR latch sits above its StrongARM,
+    # turned so that the two share the vdd rail, and the two select latches face each other
+    # across the centre gap to keep the unrolled loop short. The quad's own wiring is metal4
+    # over the cells and metal3 in the centre gap and at the supply straps.
     # centre gap 4 um: four m3 lines (d180, ck0, ck180, d0) at 0.8 um pitch; the clocks in the
     # middle, because they run beside the inner slicers (0.1 fF more of ck0 on xp than on xn
     # of the inner slicer, with ck0 1.2 um from it, gave it about 4 mV of offset)

@@ -1,10 +1,12 @@
-* Behavioural helpers for the stand-ins in this folder (never in the landed lane). Ideal switches
-* and B sources: a latch, a flip-flop and a level restorer, all 0/vdd.
+************************************************************************************
+* bh_common.spice        behavioural helpers for the stand-ins
+************************************************************************************
+* These never enter the landed lane.
 .model bh_sw sw vt=0.9 vh=0 ron=50 roff=1e12
 .model bh_swr sw vt=0.9 vh=0 ron=1 roff=1e12
 
-* bh_latch: transparent while en is high, holding while low; rstb low clears it (q = 0).
-* Output restored to the rails with a 20 ps RC edge.
+* --- latch, transparent while en is high
+* rstb low clears it, and the output is restored to the rails with a 20 ps RC edge.
 .subckt bh_latch d en q rstb vdd vss
 Eb db vss d vss 1
 S1 db m en vss bh_sw
@@ -16,14 +18,14 @@ Rq qi q 1k
 Cq q vss 20f
 .ends bh_latch
 
-* bh_dff: rising-edge flip-flop (master open while ck is low), rstb low clears it.
+* --- rising-edge flip-flop
 .subckt bh_dff d ck q rstb vdd vss
 Ek ckn vss vdd ck 1
 Xm d ckn m vdd vdd vss bh_latch
 Xs m ck q rstb vdd vss bh_latch
 .ends bh_dff
 
-* bh_inv: an inverter, 20 ps edges.
+* --- inverter, 20 ps edges
 .subckt bh_inv a y vdd vss
 Bq yi vss V = v(vdd)*0.5*(1-tanh(40*(v(a)-0.5*v(vdd))))
 Rq yi y 1k

@@ -1,9 +1,13 @@
-* Stand-in for the channel (channel/channel.spice), used only until the channel model exists:
-* 100 nF AC caps, a 1 ns LC ladder of 50 ohm a side (10 sections of 5 nH and 2 pF), then two RC
-* sections a side (25 ohm, 2.2 pF) for roughly 14 dB of loss at 1 GHz into the termination.
+************************************************************************************
+* luavel_channel.spice   stand-in for the board channel
+************************************************************************************
 .subckt luavel_channel txp txn padp padn
+* --- AC caps
 Cacp txp p0 100n
 Cacn txn n0 100n
+
+* --- positive side
+* a 1 ns LC ladder of 50 ohm, then two RC sections for roughly 14 dB of loss at 1 GHz
 Lp0 p0 p1 5n
 Cp0 p1 0 2p
 Lp1 p1 p2 5n
@@ -28,6 +32,8 @@ R1p p10 pc 25
 C1p pc 0 2.2p
 R2p pc padp 25
 C2p padp 0 2.2p
+
+* --- negative side
 Ln0 n0 n1 5n
 Cn0 n1 0 2p
 Ln1 n1 n2 5n

@@ -1,6 +1,8 @@
-* Stand-in for rx_clkbuf: each input restored to the rails with 20 ps edges; ck0 and ck180b follow
-* ck0_in, ck180 and ck0b follow ck180_in (as the real chains do). 3 fF on each input.
+************************************************************************************
+* rx_clkbuf.spice        stand-in for rx_clkbuf, ideal restoring chains
+************************************************************************************
 .subckt rx_clkbuf ck0_in ck180_in ck0 ck0b ck180 ck180b vdd vss
+* ck0 and ck180b follow ck0_in, ck180 and ck0b follow ck180_in, as in the real chains
 Ca ck0_in vss 3f
 Cb ck180_in vss 3f
 Xa ck0_in a vdd vss bh_inv

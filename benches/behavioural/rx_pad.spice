@@ -1,4 +1,6 @@
-* Stand-in for rx_pad (benches/behavioural, never in the landed lane): 200 fF at the pad, 1 ohm strap.
+************************************************************************************
+* rx_pad.spice           stand-in for rx_pad, 200 fF and 1 ohm
+************************************************************************************
 .subckt rx_pad pad core vdd vss
 Cpad pad vss 200f
 Rs pad core 1

@@ -1,5 +1,6 @@
-* Stand-in for the rx_slicer_bank level (the quad and four threshold DACs), used only while the
-* real level is not yet in analog/.
+************************************************************************************
+* rx_slicer_bank.spice   stand-in for the rx_slicer_bank level
+************************************************************************************
 .subckt rx_slicer_bank inp inn
 + s0code8 s0code7 s0code6 s0code5 s0code4 s0code3 s0code2 s0code1 s0code0
 + s1code8 s1code7 s1code6 s1code5 s1code4 s1code3 s1code2 s1code1 s1code0

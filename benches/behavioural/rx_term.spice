@@ -1,4 +1,6 @@
-* Stand-in for rx_term: 2 x 50 ohm to vcm, vcm = 13/21 vdd from a divider, 4.3 pF to vss.
+************************************************************************************
+* rx_term.spice          stand-in for rx_term, 2 x 50 ohm to 13/21 vdd
+************************************************************************************
 .subckt rx_term inp inn vcm vdd vss
 Rp inp vcm 50
 Rn inn vcm 50

@@ -1,6 +1,8 @@
-* Stand-in for rx_thdac: a signed 9-bit code (two's complement, code8 the sign) to
-* vthp - vthn = code * 2.5 mV around 1.2 V; the stand-in quad refers it 1:1. ibias sinks 100 uA.
+************************************************************************************
+* rx_thdac.spice         stand-in for rx_thdac, 2.5 mV a code
+************************************************************************************
 .subckt rx_thdac code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias vthp vthn vdd vss
+* vthp - vthn = code x 2.5 mV around 1.2 V, which the stand-in quad refers 1:1
 Rib ibias vss 6k
 Bc c vss V = -256*(v(code8) > 0.9) + 128*(v(code7) > 0.9) + 64*(v(code6) > 0.9)
 + + 32*(v(code5) > 0.9) + 16*(v(code4) > 0.9) + 8*(v(code3) > 0.9) + 4*(v(code2) > 0.9)
