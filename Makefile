@@ -56,6 +56,7 @@ test: $(B)/bin/luavel_tests
 # The README's test command: the gearbox's RTL bench, then the C++ tests (whose runner prints the
 # closing 'N passed, N failed' line last).
 check:
+	@$(MAKE) --no-print-directory -j$$(nproc) tools
 	@$(MAKE) --no-print-directory rtl-test
 	@$(MAKE) --no-print-directory logic-reset
 	@$(MAKE) --no-print-directory test
@@ -266,3 +267,34 @@ $(B)/layout/rx_slicer_quad.sim.spice: $(B)/layout/rx_slicer_quad.gds $(B)/bin/me
 # Plot for the datasheet, by the KLayout module of PYTHON_EXE
 layout-png: $(B)/layout/rx_slicer_quad.gds
 	$(PYTHON_EXE) layout/png.py $< rx_slicer_quad doc/plots/layout_quad.png 900
+
+# --- Driver ------------------------------------------------------------------------------------
+# The C bring-up driver (fw/*.c) goes into the library. Its tests run it on the Verilated logic,
+# so luavel_tests links the logic's objects and libraries as lane does.
+CFLAGS  ?= -std=c99 -O2 -g -Wall -Wextra -Wpedantic
+FW_SRC  := $(wildcard fw/*.c)
+FW_OBJ  := $(FW_SRC:fw/%.c=$(B)/obj/fw/%.o)
+CPPFLAGS += -Ifw
+
+$(B)/obj/fw/%.o: fw/%.c fw/luavel.h
+	@mkdir -p $(@D)
+	$(CC) $(CFLAGS) -c $< -o $@
+
+$(B)/lib/libluavel.a: $(FW_OBJ)
+
+$(B)/obj/model_tests/test_driver.o: CPPFLAGS += -Imodel/logic
+$(B)/obj/model_tests/test_driver.o: fw/luavel.h model/logic/*.hpp
+
+TEST_OBJ += $(LOGIC_OBJ)
+$(B)/bin/luavel_tests: $(LOGIC_OBJ) $(VL_LIBS)
+$(B)/bin/luavel_tests: LDLIBS += $(VL_LIBS) -pthread -latomic
+
+$(B)/bin/lane: fw/luavel.h model/logic/driver_hook.hpp
+
+# --- Flow --------------------------------------------------------------------------------------
+# rx_logic through the stock OpenROAD flow on sky130hd (flow/config.mk), from scratch in
+# build/flow/orfs on two cores, then its worst setup and hold slack over the slow and fast corners
+# and the router's violations. The flow's log is build/flow/orfs/flow.log.
+.PHONY: flow
+flow: $(B)/bin/flow
+	$(B)/bin/flow

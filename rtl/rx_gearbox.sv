@@ -1,7 +1,7 @@
 // rx_gearbox: the 8:16 stage of the Luavel receiver. rxd[7:0] arrives at ck250 (the analog
 // divider's 250 MHz clock, rising mid-way through each byte's stable 4 ns); word[15:0] leaves at
 // clk125 = ck250 / 2, made here by the flop `ph` (the flow declares clk125 as a generated clock on
-// that flop's output).
+// a kit clock buffer that it places after that flop).
 //
 // Bit order (fixed; the lane's word compare and tb_rx_gearbox check it):
 //   rxd[0] is the earliest bit of a byte and rxd[7] the latest (the lane wires rx_demux4 so);

@@ -51,14 +51,18 @@ module rx_lms (
     // reached the slicer would otherwise make the loop circle its target by several steps.
     assign vote_restart = busy && enable && (stage_done || vote_done);
 
+    // The current target's level is kept in a register of its own, written wherever that level
+    // or the target changes, so that the target's multiplexer stays out of the paths to the codes
+    // and to the fine-stage sum.
     logic [8:0] held;
+    logic [8:0] held_after;
 
     always_comb
         case (target)
-            2'd0:    held = level_11;
-            2'd1:    held = level_10;
-            2'd2:    held = level_01;
-            default: held = level_00;
+            2'd0:    held_after = level_10;
+            2'd1:    held_after = level_01;
+            2'd2:    held_after = level_00;
+            default: held_after = level_11;
         endcase
 
     // next level, both ways, ahead of the vote
@@ -66,8 +70,11 @@ module rx_lms (
     logic [9:0]  step;
     logic [9:0]  up;
     logic [9:0]  down;
+    logic [10:0] base;
     logic [10:0] code_up;
     logic [10:0] code_down;
+    logic        up_beyond;
+    logic        down_beyond;
     logic        up_out;
     logic        down_out;
 
@@ -76,11 +83,25 @@ module rx_lms (
         step      = {6'd0, fine ? fine_step : coarse_step};
         up        = {held[8], held} + step;
         down      = {held[8], held} - step;
-        code_up   = {{2{trim[8]}}, trim} + {{2{held[8]}}, held} + {1'b0, step};
-        code_down = {{2{trim[8]}}, trim} + {{2{held[8]}}, held} - {1'b0, step};
-        up_out    = $signed(code_up) > 11'sd255 || $signed(code_up) < -11'sd256;
-        down_out  = $signed(code_down) > 11'sd255 || $signed(code_down) < -11'sd256;
+        code_up   = base + {1'b0, step};
+        code_down = base - {1'b0, step};
+        up_beyond   = $signed(code_up) > 11'sd255 || $signed(code_up) < -11'sd256;
+        down_beyond = $signed(code_down) > 11'sd255 || $signed(code_down) < -11'sd256;
     end
+
+    // The range checks take two registered stages, trim + level and then the step and the
+    // compare. Their inputs change only on an update or at the end of a stage, and the restarted
+    // vote takes at least three cycles to its next result.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            base     <= 11'd0;
+            up_out   <= 1'b0;
+            down_out <= 1'b0;
+        end else begin
+            base     <= {{2{trim[8]}}, trim} + {{2{held[8]}}, held};
+            up_out   <= up_beyond;
+            down_out <= down_beyond;
+        end
 
     function automatic logic [8:0] saturate(input logic [9:0] value);
         case (value[9:8])
@@ -138,6 +159,7 @@ module rx_lms (
             level_10  <= 9'd0;
             level_01  <= 9'd0;
             level_00  <= 9'd0;
+            held      <= 9'd0;
         end else if (clear || begin_train) begin
             busy      <= begin_train;
             range_end <= 1'b0;
@@ -153,6 +175,7 @@ module rx_lms (
             level_10  <= 9'd0;
             level_01  <= 9'd0;
             level_00  <= 9'd0;
+            held      <= 9'd0;
         end else if (!enable) begin
             busy <= 1'b0;
         end else if (busy) begin
@@ -169,6 +192,7 @@ module rx_lms (
                 approach <= 3'd0;
                 if (fine) begin
                     target <= target + 2'd1;
+                    held   <= held_after;
                     busy   <= target != 2'd3;
                     case (target)
                         2'd0:    level_11 <= mean;
@@ -192,13 +216,15 @@ module rx_lms (
                     arrived  <= !move || (approach != 3'd0 && more_ones != rising)
                                 || approach == 3'd6;
                 end
-                if (move)
+                if (move) begin
+                    held <= moved;
                     case (target)
                         2'd0:    level_11 <= moved;
                         2'd1:    level_10 <= moved;
                         2'd2:    level_01 <= moved;
                         default: level_00 <= moved;
                     endcase
+                end
                 if (more_ones ? up_out : more_zeros && down_out) begin
                     range_end <= 1'b1;
                     busy      <= 1'b0;

@@ -247,18 +247,22 @@ module rx_logic (
     logic        data_clip;
     logic [8:0]  data_code;
 
-    assign turn_first  = level_first[turn];
-    assign turn_second = level_second[turn];
     assign midpoint    = {turn_first[8], turn_first[8:1]} + {turn_second[8], turn_second[8:1]}
                        + {8'd0, turn_first[0] & turn_second[0]};
 
+    // The levels of a turn are taken a cycle ahead, to keep the slicer multiplexer out of the
+    // path to the midpoint. Levels do not change in data mode.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
+            turn_first     <= 9'd0;
+            turn_second    <= 9'd0;
             turn           <= 2'd0;
             data_slicer    <= 2'd0;
             data_trim      <= 9'd0;
             data_threshold <= 9'd0;
         end else begin
+            turn_first     <= level_first[turn + 2'd1];
+            turn_second    <= level_second[turn + 2'd1];
             turn           <= turn + 2'd1;
             data_slicer    <= turn;
             data_trim      <= trim_used[turn];

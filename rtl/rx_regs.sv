@@ -74,17 +74,26 @@ module rx_regs (
     logic [31:0] value;
     logic [8:0]  first;
     logic [8:0]  second;
-    logic [8:0]  midpoint;
     logic [7:0]  fine_field;
 
-    // Fine updates are 2^LMS[31:24], at most 128.
-    assign fine_log2 = fine_field > 8'd7 ? 3'd7 : fine_field[2:0];
+    // A threshold in use is the midpoint of its slicer's two levels unless overridden. It is
+    // read from a register a cycle behind the levels, to keep the adder out of the path to
+    // prdata. An APB read comes two edges after a write, so it never sees the lag.
+    function automatic logic [8:0] midpoint(input logic [8:0] a, input logic [8:0] b);
+        return {a[8], a[8:1]} + {b[8], b[8:1]} + {8'd0, a[0] & b[0]};
+    endfunction
 
-    // A threshold in use is the midpoint of its slicer's two levels unless overridden.
-    assign first    = level_first[slicer];
-    assign second   = level_second[slicer];
-    assign midpoint = {first[8], first[8:1]} + {second[8], second[8:1]}
-                    + {8'd0, first[0] & second[0]};
+    logic [3:0][8:0] threshold;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            threshold <= '0;
+        else
+            for (int s = 0; s < 4; s++)
+                threshold[s] <= th_ovr ? th_set[s] : midpoint(level_first[s], level_second[s]);
+
+    assign first  = level_first[slicer];
+    assign second = level_second[slicer];
 
     assign index  = paddr[7:2];
     assign slicer = paddr[3:2];
@@ -112,7 +121,7 @@ module rx_regs (
             default:
                 case (index[5:2])
                     TRIM0[5:2]:  value = {23'd0, trim_used[slicer]};
-                    TH0[5:2]:    value = {23'd0, th_ovr ? th_set[slicer] : midpoint};
+                    TH0[5:2]:    value = {23'd0, threshold[slicer]};
                     LEVEL0[5:2]: value = {7'd0, second, 7'd0, first};
                     default:     value = 32'd0;
                 endcase
@@ -149,6 +158,7 @@ module rx_regs (
             holdoff        <= 4'd10;
             coarse_updates <= 8'd22;
             fine_field     <= 8'd4;
+            fine_log2      <= 3'd4;
             votes_log2     <= 4'd8;
             force_bits     <= 5'd0;
         end else begin
@@ -166,6 +176,11 @@ module rx_regs (
                     LMS: begin
                         {fine_field, coarse_updates} <= pwdata[31:16];
                         {holdoff, matches_log2, fine_step, coarse_step} <= pwdata[15:0];
+
+                        // Fine updates are 2^LMS[31:24], at most 128. The limit is taken here
+                        // rather than on every read of fine_field, to keep the compare out of
+                        // the path to the mean.
+                        fine_log2 <= pwdata[31:24] > 8'd7 ? 3'd7 : pwdata[26:24];
                     end
                     CAL:           votes_log2    <= pwdata[3:0];
                     FORCE:         force_bits    <= pwdata[4:0];

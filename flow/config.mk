@@ -1,0 +1,46 @@
+# ==========================================================================================
+# config.mk               rx_logic through the stock flow on sky130hd
+# ==========================================================================================
+LUAVEL_FLOW := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+LUAVEL_ROOT := $(patsubst %/,%,$(dir $(LUAVEL_FLOW)))
+LUAVEL_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME        = rx_logic
+export DESIGN_NICKNAME    = rx_logic
+export PLATFORM           = sky130hd
+
+export VERILOG_FILES      = $(sort $(wildcard $(LUAVEL_ROOT)/rtl/*.sv))
+export SDC_FILE           = $(LUAVEL_FLOW)/rx_logic.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# --- synthesis
+# The divider flop's output gets a clock buffer of its own, where the SDC creates clk125.
+export SYNTH_CANONICALIZE_TCL = $(LUAVEL_FLOW)/clock_root.tcl
+
+# ABC maps at tt: half the clk125 period stands in for the slow corner.
+export ABC_CLOCK_PERIOD_IN_PS = 4000
+
+# No mapping of adders to the kit's full-adder cells. Their ripple chains took 9 to 14 ns at
+# the slow corner (note flow-adder-cells).
+export ADDER_MAP_FILE         =
+
+# --- corners
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(LUAVEL_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES     = $(LUAVEL_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+
+# --- floorplan and placement
+export CORE_UTILIZATION   = 40
+export CORE_ASPECT_RATIO  = 1
+export CORE_MARGIN        = 2
+export PLACE_DENSITY      = 0.55
+
+# --- clock tree
+# Port delays follow the built tree, so timing is repaired after the SDC is read again.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(LUAVEL_FLOW)/post_cts.tcl
+export LUAVEL_SDC             = $(SDC_FILE)
+
+export NUM_CORES          = 2

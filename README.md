@@ -15,8 +15,9 @@ and the slicer quad drawn in Magic Tcl (layout/) and extracted: every bench that
 lane, the slicer, offset and dfe benches and the block benches that feed the model) simulates its
 extracted netlist (Magic's, each transistor's fingers merged into one instance), and the other
 blocks stay schematic with estimated wire loads. The transistor
-lane runs on the codes that the logic finds on the model at the same corner. The logic's flow and
-the C driver are release 4. Everything not met or not built yet is listed in `signoff/pending`,
+lane runs on the CTLE code that the C bring-up driver (fw/) chooses on the model at the same corner
+and on the codes that the logic trains there. The driver and the logic's OpenROAD flow (flow/) are
+release 4's first parts. Everything not met or not built yet is listed in `signoff/pending`,
 which CI prints. The datasheet (doc/datasheet.md) has every block's figures.
 
 ## Block diagram
@@ -57,7 +58,7 @@ DCD and noise that the model assumes.
 
 | row (bench) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| PRBS7 errors / bits, channel and pads, codes from the logic on the model (lane) | 0 / >= 254 | 0 / 277 | 0 / 277 | 0 / 277 | extracted | met |
+| PRBS7 errors / bits, channel and pads, codes from the driver and the logic on the model (lane) | 0 / >= 254 | 0 / 277 | 0 / 277 | 0 / 277 | extracted | met |
 | vertical opening at the selected slicer, mVppd (lane) | >= 80 at ss | 406.4 | 506.7 | 333.8 | extracted | met |
 | decision time, 20 mV past threshold, ps (slicer) | <= 440 at ss | | 435.6 | | extracted | met |
 | model against lane, eye height / width, % (lane) | <= 20 | 3.5 / 2.5 | 4.5 / 2.8 | 14.3 / 2.5 | model, extracted | met |
@@ -158,4 +159,6 @@ The folders are described in the next table.
 | tools/ | C++: measurements (lib), bench drivers and post programs (bin, the lane bench included), doctest tests (tests) |
 | signoff/ | the locked limits, the two configurations (luavel.toml of kind models, rx_slicer_quad.toml of kind analog for the drawn quad), the pending list |
 | doc/ | datasheet, design review table, interfaces, notes of design failures, plots |
+| fw/ | the C bring-up driver (luavel.h, luavel.c) over a register hook; its tests are in model/tests/test_driver.cpp |
+| flow/ | the logic's OpenROAD flow on sky130hd: config.mk, the SDC and the flow's Tcl hooks (`make flow`) |
 | tests/ | cases written here (the logic bench's cases, the typical block data) and planted faults (patches) |

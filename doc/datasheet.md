@@ -94,9 +94,10 @@ keeps the order, so word[0] is the earliest bit of a word.
 
 The board's AC caps charge from 0 V through the termination's vcm divider. The pads' common mode
 settles with a time constant of 869 / 1014 / 742 us and comes within 1 mV of its final value after
-6.10 / 7.06 / 5.24 ms at tt / ss / ff (bench cmstart, schematic). The driver must wait 8 ms after
-power-up, or after a common-mode step at the far end, before it starts the sequence (row cm_settle
-holds the design to that wait). The driver is release 4.
+6.10 / 7.06 / 5.24 ms at tt / ss / ff (bench cmstart, schematic). The driver (fw/luavel.c) waits
+8 ms after power-up before its first register write (LUAVEL_CM_SETTLE_US), and the same wait is
+needed after a common-mode step at the far end before the sequence is started again (row cm_settle
+holds the design to that wait).
 
 ## 3 Results against the specification
 
@@ -890,14 +891,28 @@ white from one bit to the next.
 
 ## 9 Training and bring-up
 
-The sequence runs on the model in the model bench (build/bin/lane --model) and in the first steps of
-the lane bench, with the reset registers and the block data of the corner. Rj of 0.01 UI rms, DCD of
-0.02 UI, the clock's duty error and skew and the block data's noise are applied. At each CTLE code
-the Verilated logic is started, calibrates the offsets with the CTLE in cal and the far end sending,
-locks, trains and enters data mode. The eye of each code is then collected over 200,000 UI with the
-tap trained, and again with both thresholds of each phase at their mean (the tap off). The code with
-the widest margin with the tap is kept, the logic is brought up again on it and 1e6 UI run through
-its checker.
+The bring-up is run by the C driver (fw/luavel.c) through the logic's registers. The driver reads
+and writes registers only, through a hook of three calls (read32, write32 and wait_us), and
+reports every failure by name. Its steps are listed below.
+
+1. Wait 8 ms for the pad common mode (section 2.1), check the ID register, and write the logic's
+   three time-outs, each read back.
+2. At each CTLE code, start the sequence (offset calibration with the CTLE in cal, lock, training)
+   and poll STATUS until done, a failure cause or the driver's own 5 ms time-out.
+3. In data mode, sweep the MARGIN register, which offsets every threshold, up and down from 0 until
+   the checker counts errors over 20,000 bits. The open range is that code's checker margin.
+4. Keep the code with the widest margin, bring the logic up again on it and leave it running.
+
+In the model and lane benches the driver runs on the model (build/bin/lane), with the Verilated
+logic's register port as its hook (1 us is 250 ck250 periods) and the reset registers and the block
+data of the corner. Rj of 0.01 UI rms, DCD of 0.02 UI, the clock's duty error and skew and the block
+data's noise are applied. The model has no pad common mode, so the 8 ms wait is counted but only its
+first 20 us are simulated. The transistor lane then runs on the driver's CTLE code and the codes
+that the logic holds. The model bench also collects the eye of each code over 200,000 UI with the
+tap trained and with both thresholds of each phase at their mean (the tap off), which no longer
+chooses the code. The driver's tests (model/tests/test_driver.cpp) run a bring-up that succeeds,
+calibration that can't succeed (trim at range end), a lock time-out and a register that reads back
+wrong.
 
 The pulse at the slicer input for each code at ss and ff is given in the next table as cursor / h1
 in mV. At tt it equals that of the typical block data in section 8.1, because both come from the

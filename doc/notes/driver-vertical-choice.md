@@ -1,0 +1,31 @@
+# Driver: the checker margin keeps the highest CTLE code, not the widest horizontal eye
+
+What changed: with the driver choosing the code, the model bench at tt keeps code 7 where the
+margin scan had kept code 4, and hmargin at the chosen code falls from 0.780 to 0.698 UI (row
+hmargin, at least 0.3 UI, still met). Run: `signoff sim signoff/luavel.toml model --corner tt`,
+2026-12-20, on the driver's sources before their commit.
+
+The driver's margin (MARGIN offsets without checker errors over 20,000 bits a step) and the scan's
+hmargin with the tap at each code are given in the next table.
+
+| code | driver margin (codes) | hmargin with the tap (UI) |
+|---|---|---|
+| 0 | 46 | 0.502 |
+| 1 | 75 | 0.629 |
+| 2 | 102 | 0.696 |
+| 3 | 130 | 0.753 |
+| 4 | 148 | 0.780 |
+| 5 | 161 | 0.756 |
+| 6 | 166 | 0.732 |
+| 7 | 167 | 0.712 |
+
+Cause: the MARGIN register moves the thresholds, so the driver measures the vertical opening at
+the sampling instant. That grows with the cursor (235 mV at code 4, 287 mV at code 7) while the
+DAC step stays the same, because the step follows the CTLE's load and not its boost. The
+horizontal opening peaks where h1 and h2 are smallest (code 4), and the larger h2 of the high
+codes (-24 mV at code 7) narrows it without closing the eye at its centre. Codes 5 to 7 lie within
+6 codes (17 mV) of each other, about the resolution of one sweep.
+
+Open: the driver follows the criterion as specified (widest checker margin). A tie-break towards
+the lower code within a few codes, or a sweep of the sampling phase, would bring the choice back
+to code 4; neither is built. The ss and ff corners were not run with the driver.

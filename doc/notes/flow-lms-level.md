@@ -1,0 +1,31 @@
+# Flow: the LMS engine's level paths missed setup by 1 ns after the tree
+
+What failed: the third run of `make flow` (adders and APB read fixed) held at -1.02 ns after the
+repair that follows clock tree synthesis, on th3_code and clip, with 353 endpoints failing at the
+slow corner. The same paths failed by 1.1 to 1.4 ns after placement: from the LMS engine's target
+to the training codes and to the fine-stage sum, and from regs.fine_field to the level registers.
+
+Cause: the target selected the current level through a 4:1 multiplexer of nine bits (1.4 ns with
+its buffer at the slow corner) ahead of the dither sum, the saturation, the trim sum and the clip.
+The limit on LMS[31:24] (at most 7) was a compare on every cycle ahead of the rounding shift of
+the fine-stage mean.
+
+Fix: two changes that keep every cycle of the logic as it was.
+- rx_lms keeps the current target's level in a register (`held`), written where the level or the
+  target is written: with the moved level on an update, with the next target's level at the end
+  of a fine stage, and 0 on clear. The multiplexer now only prepares the next target's level.
+- rx_regs keeps fine_log2 in a register, limited when LMS is written instead of on every read.
+
+The fifth and sixth runs then held at -0.43 and -0.33 ns after the tree at the slow corner, on the
+LMS range checks (target through the trim multiplexer, trim + level + step and the compare into
+busy and range_end) and on the data-mode midpoint (the slicer multiplexer by turn, the midpoint sum
+and th_ovr into data_threshold). Two more changes followed.
+- rx_lms registers its range checks in two stages: trim + level, then the step and the compare.
+  Their inputs change only on an update or at the end of a stage, and the restarted vote takes at
+  least three cycles to its next result, so the checks are current when the vote ends.
+- rx_logic takes the two levels of each turn a cycle ahead. Levels do not change in data mode,
+  and a register write still reaches all four codes within five cycles.
+
+The cost of all four is 63 flip-flops: `make rtl-lint` gives 917, from 854 with the thresholds of
+note flow-apb-read and 818 before either (6,451 cells from 6,169). `make logic-units` printed the same cycle counts and levels, line for line,
+before and after each change, and `make check`, `make logic-reset` and `make rtl-lint` pass.
