@@ -122,7 +122,8 @@ not built yet, and the case stands on the pending list (signoff/pending) until t
      - The driver waits for vcm to settle (at least five time constants) after power-up or a
        far-end common-mode step, before lock; the datasheet states the time.
      - Built: bench ``cmstart`` starts from discharged caps and prints vcm_tau_us and
-       vcm_settle_ms (row cm_settle: within the driver's 8 ms wait). With its part: the driver's wait (release 4).
+       vcm_settle_ms (row cm_settle: within the driver's 8 ms wait). The driver (fw/luavel.c) waits
+       8 ms before its first register write; its tests check the wait (model/tests/test_driver.cpp).
 
 Review of release 1
 -------------------

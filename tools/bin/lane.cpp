@@ -5,10 +5,9 @@
 // usage: lane [--model] | lane --plot DIR PNG | lane --plot-model DIR FOLDER | lane --pulse [--ctle N]
 //        debugging only: --stand-in CELLS, --analyse
 //
-// Both benches simulate the blocks at the corner and run the C driver (fw/) on the link model
-// with the Verilated logic: it brings the logic up at each CTLE code, sweeps the checker margin
-// and keeps the widest code. `lane` then runs the transistor lane once, on the codes that the
-// logic trained at that code. signoff runs it from the project's root with SIGNOFF_DIR,
+// Both benches simulate the blocks at the corner, train the Verilated logic on the link model at
+// each CTLE code and keep the code with the widest margin. `lane` then runs the transistor lane
+// on the codes that the logic found. signoff runs it from the project's root with SIGNOFF_DIR,
 // SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD set.
 
 #include <sys/stat.h>
@@ -28,9 +27,7 @@
 #include <string>
 #include <vector>
 
-#include "driver_hook.hpp"
 #include "logic_link.hpp"
-#include "luavel.h"
 #include "luavel/blocks.hpp"
 #include "luavel/channel_pulse.hpp"
 #include "luavel/energy.hpp"
@@ -153,12 +150,6 @@ std::string lower(std::string s) {
 
 void print(const std::string& name, double v) { std::cout << figure_line(name, v + 0.0) << std::endl; }
 
-std::string hex(std::uint32_t v) {
-    char b[16];
-    std::snprintf(b, sizeof b, "0x%02X", v);
-    return b;
-}
-
 double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC; }
 
 // Removes the .subckt NAME ... .ends blocks of the given cells from a netlist.
@@ -212,7 +203,7 @@ std::vector<double> diff(const std::vector<double>& a, const std::vector<double>
 }
 
 // ==========================================================================================
-// Model: block benches, the driver's CTLE sweep, the margin scan
+// Model: block benches, the logic's bring-up at each CTLE code, the margin scan
 // ==========================================================================================
 
 struct CodeScan {
@@ -228,8 +219,6 @@ struct ModelOutcome {
     lm::PulseSet pulses;
     std::vector<CodeScan> scan;
     int best = -1;
-    luavel_sweep_result sweep{};
-    double driver_cpu_s = 0;
     lm::BringUp bring;      // the chosen code's bring-up
     lm::EyeStats eye;       // its 1e6-UI eye
     lm::Pins pins;          // its data-mode pins
@@ -292,17 +281,6 @@ void print_closures(const lm::EyeStats& e, const lm::Figures& fig) {
     print("closure_noise_ui", std::max(0.0, e.width_isi.width - e.width.width));
 }
 
-// The driver's choice: its code and the checker margin there.
-void print_driver(const ModelOutcome& m, const lm::Figures& fig) {
-    const auto& g = m.sweep.margin[m.best];
-    print("driver_code", m.best);
-    print("driver_margin_low", g.low);
-    print("driver_margin_high", g.high);
-    print("driver_margin_codes", g.width);
-    print("driver_margin_mv", g.width * fig.lsb_mv);
-    print("driver_cpu_s", m.driver_cpu_s);
-}
-
 // The model's plot data: training trace, margin scan, bathtub and histogram eye of the chosen code.
 void write_model_data(const ModelOutcome& m, const std::string& dir) {
     std::ostringstream trace, scan, tub, eye;
@@ -363,54 +341,26 @@ ModelOutcome run_model(const std::string& root, const std::string& dir, bool pri
                   << pf.h1 * 1e3 << " mV, h2 " << pf.h2 * 1e3 << " mV\n";
     }
 
-    // the driver's CTLE sweep, the chosen code left running
-    lm::Link link(m.pulses, fig, noisy_options(kModelSeed + 100));
-    lm::LogicLink ll(link);
-    lm::DriverHook hook(ll);
-    hook.trace_every_ui = kTraceEveryUi;
-    const luavel_hook h = hook.hook();
-    luavel_dev dev{};
-    const double cpu_driver = cpu_seconds();
-    const luavel_result init = luavel_init(&dev, &h);
-    if (init != LUAVEL_OK) die(std::string("driver init: ") + luavel_result_name(init));
-    const luavel_result swept = luavel_sweep(&dev, &m.sweep);
-    m.driver_cpu_s = cpu_seconds() - cpu_driver;
+    // margin scan
     for (int c = 0; c < lm::kCodes; ++c) {
-        const auto& b = m.sweep.bring_up[c];
-        const auto& g = m.sweep.margin[c];
-        std::cerr << "lane: driver code " << c << ": " << luavel_result_name(b.result);
-        if (b.result == LUAVEL_OK)
-            std::cerr << ", margin " << (g.open ? "" : "closed, ") << g.low << " .. " << g.high << " codes ("
-                      << g.width * fig.lsb_mv << " mV)";
-        std::cerr << "\n";
+        m.scan.push_back(scan_code(m.pulses, fig, c));
+        const auto& s = m.scan.back();
+        std::cerr << "lane: scan code " << c << ": "
+                  << (s.trained ? "trained" : std::string("not trained, ") + lm::cause_name(s.bring.status.cause))
+                  << " in " << s.bring.train_ui() << " UI, hmargin " << s.hmargin_tap << " UI with the tap, "
+                  << s.hmargin_notap << " UI without\n";
+        if (s.trained && (m.best < 0 || s.hmargin_tap > m.scan[m.best].hmargin_tap)) m.best = c;
     }
-    if (swept == LUAVEL_OK) m.best = m.sweep.best;
-    else if (swept != LUAVEL_NO_OPEN_CODE || !print_all)
-        die(std::string("driver sweep: ") + luavel_result_name(swept) + " at register " + hex(dev.address));
-
-    // the eye and margin of each code, tap trained and off (design review L1)
-    if (print_all)
-        for (int c = 0; c < lm::kCodes; ++c) {
-            m.scan.push_back(scan_code(m.pulses, fig, c));
-            const auto& s = m.scan.back();
-            std::cerr << "lane: scan code " << c << ": "
-                      << (s.trained ? "trained" : std::string("not trained, ") + lm::cause_name(s.bring.status.cause))
-                      << " in " << s.bring.train_ui() << " UI, hmargin " << s.hmargin_tap << " UI with the tap, "
-                      << s.hmargin_notap << " UI without\n";
-        }
-
     if (m.best < 0) {
-        // no code opens: the link has no eye to sample, which is the model bench's finding
+        if (!print_all) die("the logic trained at no CTLE code on the model");
+
+        // no code trains: the link has no eye to sample, which is the model bench's finding
         long longest = 0;
         for (const auto& s : m.scan) longest = std::max(longest, s.bring.train_ui());
-        std::cerr << "lane: the driver found no open CTLE code on the model: hmargin is 0 UI\n";
+        std::cerr << "lane: the logic trained at no CTLE code on the model: hmargin is 0 UI\n";
         print("hmargin_ui", 0);
         print("train_ui", static_cast<double>(longest));
-        int trained = 0;
-        for (const auto& s : m.sweep.bring_up) trained += s.result == LUAVEL_OK ? 1 : 0;
-        print("trained_codes", trained);
-        print("driver_code", -1);
-        print("driver_margin_codes", 0);
+        print("trained_codes", 0);
         int worst = 0;
         for (int s = 0; s < lm::kSlicers; ++s)
             for (int j = 0; j < 2; ++j)
@@ -419,19 +369,17 @@ ModelOutcome run_model(const std::string& root, const std::string& dir, bool pri
         return m;
     }
 
-    // the chosen code as the driver left it, 1e6 UI
-    ll.run_ui(256);
-    m.bring.status = lm::decode_status(m.sweep.final.status);
-    m.bring.start_ui = hook.start_ui;
-    m.bring.end_ui = hook.end_ui;
-    m.bring.trace = hook.trace;
-    ll.read_codes(m.bring);
+    // the chosen code, 1e6 UI
+    lm::Link link(m.pulses, fig, noisy_options(kModelSeed + 100));
+    lm::LogicLink ll(link);
+    m.bring = ll.bring_up(m.best, kTrainMaxUi, {}, kTraceEveryUi);
+    if (!m.bring.status.done)
+        die(std::string("the logic did not train at the chosen code: ") + lm::cause_name(m.bring.status.cause));
     ll.logic().write(lm::reg::errors, 0);
     m.eye = eye_over(ll, kMarginUi);
     const std::uint32_t errors = ll.errors(), checked = ll.bits_checked();
     m.pins = ll.logic().pins();
     m.t_sample = lm::pulse_figures(m.pulses.slicer[m.best]).t_peak;
-    const auto& chosen = m.sweep.margin[m.best];
 
     if (print_all) {
         print("hmargin_ui", m.eye.hmargin);
@@ -445,7 +393,7 @@ ModelOutcome run_model(const std::string& root, const std::string& dir, bool pri
         print("checker_bits", checked);
         print("ctle_code", m.best);
         int trained = 0;
-        for (const auto& s : m.sweep.bring_up) trained += s.result == LUAVEL_OK ? 1 : 0;
+        for (const auto& s : m.scan) trained += s.trained ? 1 : 0;
         print("trained_codes", trained);
         for (int s = 0; s < lm::kSlicers; ++s) {
             const std::string n = std::to_string(s);
@@ -454,13 +402,6 @@ ModelOutcome run_model(const std::string& root, const std::string& dir, bool pri
             print("level_a_" + n, m.bring.level[s][0]);
             print("level_b_" + n, m.bring.level[s][1]);
             print("code_" + n, m.pins.code[s]);
-        }
-        print_driver(m, fig);
-        for (int c = 0; c < lm::kCodes; ++c) {
-            const auto& g = m.sweep.margin[c];
-            const std::string n = std::to_string(c);
-            print("driver_trained_c" + n, m.sweep.bring_up[c].result == LUAVEL_OK ? 1 : 0);
-            print("driver_margin_codes_c" + n, g.open ? g.width : 0);
         }
         for (const auto& s : m.scan) {
             const std::string n = std::to_string(s.code);
@@ -479,13 +420,10 @@ ModelOutcome run_model(const std::string& root, const std::string& dir, bool pri
         print("model_cpu_s", cpu_seconds() - cpu0);
         write_model_data(m, dir);
     }
-    std::cerr << "lane: model: driver's code " << m.best << ", checker margin " << chosen.low << " .. " << chosen.high
-              << " codes (" << chosen.width * fig.lsb_mv << " mV over " << LUAVEL_MARGIN_BITS
-              << " bits a step), trained in " << m.bring.train_ui() << " UI, hmargin " << m.eye.hmargin
-              << " UI (an estimate at 1e-12 with Rj " << kRj << " UI rms, DCD " << kDcd
-              << " UI, the clock's duty error and skew, and the noise of the block data), checker " << errors
-              << " errors in " << checked << " bits, driver " << m.driver_cpu_s << " CPU s, model "
-              << cpu_seconds() - cpu0 << " CPU s\n";
+    std::cerr << "lane: model: code " << m.best << ", trained in " << m.bring.train_ui() << " UI, hmargin "
+              << m.eye.hmargin << " UI (an estimate at 1e-12 with Rj " << kRj << " UI rms, DCD " << kDcd
+              << " UI, the clock's duty error and skew, and the noise of the block data), checker "
+              << errors << " errors in " << checked << " bits, " << cpu_seconds() - cpu0 << " CPU s\n";
     return m;
 }
 
@@ -868,7 +806,7 @@ int lane(const Options& o, const std::string& root, const std::string& dir, cons
         p = make_plan(false, offset);
         p.ctle = m.best;
         for (int s = 0; s < 4; ++s) p.code[s] = m.pins.code[s];
-        std::cerr << "lane: codes from the driver on the model: CTLE " << p.ctle << ", slicers " << p.code[0] << " "
+        std::cerr << "lane: codes from the logic on the model: CTLE " << p.ctle << ", slicers " << p.code[0] << " "
                   << p.code[1] << " " << p.code[2] << " " << p.code[3] << "; sampling " << m.t_sample * 1e12
                   << " ps after a bit's start, clock delay " << m.blocks.figures.clk_delay_ps << " ps\n";
     }
@@ -983,7 +921,6 @@ int lane(const Options& o, const std::string& root, const std::string& dir, cons
     print("power_mw", total * 1e3);
     print("energy_pj_per_bit", energy_per_bit(total, 1 / kUi) * 1e12);
     print("ctle_code", p.ctle);
-    print_driver(m, m.blocks.figures);
     for (int s = 0; s < 4; ++s) print("code_" + std::to_string(s), p.code[s]);
     print("sample_ps", m.t_sample * 1e12);
     print("ngspice_analysis_s", cost.analysis_s);

@@ -9,15 +9,15 @@ kit's devices. The logic is SystemVerilog, and the link model, the measurements 
 drivers are C++. The channel is the project's own model of a board trace and connector, and no
 compliance with a standard is claimed.
 
-This tree is **release 3**: the receiver at transistor level, the logic (rtl/) and the bit-by-bit
+This tree is **release 3** with the first parts of release 4: the receiver at transistor level, the logic (rtl/) and the bit-by-bit
 link model built around the Verilated logic (model/), with every bench at the three locked corners,
 and the slicer quad drawn in Magic Tcl (layout/) and extracted: every bench that uses the quad (the
 lane, the slicer, offset and dfe benches and the block benches that feed the model) simulates its
 extracted netlist (Magic's, each transistor's fingers merged into one instance), and the other
 blocks stay schematic with estimated wire loads. The transistor
-lane runs on the CTLE code that the C bring-up driver (fw/) chooses on the model at the same corner
-and on the codes that the logic trains there. The driver and the logic's OpenROAD flow (flow/) are
-release 4's first parts. Everything not met or not built yet is listed in `signoff/pending`,
+lane runs on the codes that the logic finds on the model at the same corner. Of release 4, the C
+bring-up driver (fw/) is built and tested on the model but does not choose the lane's CTLE code
+yet, and the logic's OpenROAD flow (flow/) runs but is not closed. Everything not met or not built yet is listed in `signoff/pending`,
 which CI prints. The datasheet (doc/datasheet.md) has every block's figures.
 
 ## Block diagram
@@ -58,7 +58,7 @@ DCD and noise that the model assumes.
 
 | row (bench) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| PRBS7 errors / bits, channel and pads, codes from the driver and the logic on the model (lane) | 0 / >= 254 | 0 / 277 | 0 / 277 | 0 / 277 | extracted | met |
+| PRBS7 errors / bits, channel and pads, codes from the logic on the model (lane) | 0 / >= 254 | 0 / 277 | 0 / 277 | 0 / 277 | extracted | met |
 | vertical opening at the selected slicer, mVppd (lane) | >= 80 at ss | 406.4 | 506.7 | 333.8 | extracted | met |
 | decision time, 20 mV past threshold, ps (slicer) | <= 440 at ss | | 435.6 | | extracted | met |
 | model against lane, eye height / width, % (lane) | <= 20 | 3.5 / 2.5 | 4.5 / 2.8 | 14.3 / 2.5 | model, extracted | met |
@@ -69,7 +69,7 @@ DCD and noise that the model assumes.
 | differential return loss 50 MHz to 1 GHz, dB (rl) | >= 12 | 26.5 | 19.2 | 21.2 | schematic | met |
 | CTLE peaking span, dB / codes (ctle) | >= 6 / >= 4 at ss | | 7.03 / 8 | | schematic | met |
 | logic bench and reset test, failed / run cases (logic) | 0 / >= 3 | 0 / 11 | | | model (Verilated logic), Icarus | met, 1 listed miss |
-| flow slack and route violations (flow) | >= 0 ns, 0 | | | | | pending: release 4 |
+| flow slack and route violations (flow) | >= 0 ns, 0 | | | | flow (make flow, last run) | **missed**: setup -0.374 ns at slow after global routing; not yet a bench |
 
 Of the project's own rows, only the pad capacitance at ss and ff is missed; every other row holds,
 dfe_errors included (0 errors with the +-h1 codes at every corner). The drawn quad's own
@@ -129,6 +129,7 @@ The other make targets are listed below. None of them is part of CI.
 |---|---|
 | `make layout` | draws the slicer quad in Magic in batch into build/layout/rx_slicer_quad.gds (CI builds it) |
 | `make extracted` | extracts that GDS with `signoff extract` and merges each transistor's fingers into one instance, build/layout/rx_slicer_quad.sim.spice, the netlist that luavel.toml's benches simulate (CI builds it) |
+| `make flow` | runs rx_logic through the stock OpenROAD flow on sky130hd (flow/) and prints its worst setup and hold slack and route violations; not closed yet, and over 30 minutes on two cores |
 | `make layout-png` | draws doc/plots/layout_quad.png from that GDS with KLayout |
 | `make plots-ss` | runs `signoff sim signoff/luavel.toml model --corner ss` and draws the model's eye, bathtub, training trace and margin scan into doc/plots/ |
 | `make crossed` | each block's shortest bench once at eight crossed corners, from a scratch configuration in build/crossed/ (about 57 CPU minutes) |
@@ -159,6 +160,6 @@ The folders are described in the next table.
 | tools/ | C++: measurements (lib), bench drivers and post programs (bin, the lane bench included), doctest tests (tests) |
 | signoff/ | the locked limits, the two configurations (luavel.toml of kind models, rx_slicer_quad.toml of kind analog for the drawn quad), the pending list |
 | doc/ | datasheet, design review table, interfaces, notes of design failures, plots |
-| fw/ | the C bring-up driver (luavel.h, luavel.c) over a register hook; its tests are in model/tests/test_driver.cpp |
+| fw/ | the C bring-up driver (luavel.h, luavel.c) over a register hook; its tests on the model are in model/tests/test_driver.cpp |
 | flow/ | the logic's OpenROAD flow on sky130hd: config.mk, the SDC and the flow's Tcl hooks (`make flow`) |
 | tests/ | cases written here (the logic bench's cases, the typical block data) and planted faults (patches) |

@@ -1,4 +1,4 @@
-# Luavel receiver slice: datasheet (release 3)
+# Luavel receiver slice: datasheet (release 3, with the release 4 driver)
 
 Luavel is a 2 Gb/s NRZ receiver slice on SKY130 at 1.8 V. It takes the differential input at the
 pads through a termination and a CTLE to four StrongARM slicers clocked at half rate, and leaves as
@@ -9,7 +9,8 @@ trains the thresholds and is configured by firmware through APB3 registers.
 Release 2 added the logic (rtl/) and the link model (model/), and every bench runs at the three
 locked corners. Release 3 draws the slicer quad in Magic Tcl (section 6.5) and puts its extracted
 netlist into every bench that uses it. The other analog blocks are transistor schematics with
-junction areas and estimated wire loads. The logic's OpenROAD flow and the C driver are release 4.
+junction areas and estimated wire loads. Of release 4, the C bring-up driver is built and tested on
+the model (section 9), and the logic's OpenROAD flow runs but is not closed (section 7.5).
 
 Sections 3, 6.4 and 6.5 give the figures of the clean-clone CI run of commit f5fea3c, in which every
 bench that uses the quad simulated its extracted netlist. Unless a line says otherwise, the other
@@ -121,7 +122,7 @@ extracted netlist, the other blocks as schematics), schematic or model.
 | horizontal margin at an estimated 1e-12, Rj 0.01 UI rms, DCD 0.02 UI (model) | >= 0.3 UI | 0.781 | 0.795 | 0.774 | model | met (estimate) |
 | offset calibration and tap training from reset to done (model, stretch) | <= 100,000 UI | 56,640 | 58,768 | 56,640 | model | met (stretch) |
 | failed / run cases of the logic bench and its reset test (logic) | 0 / >= 3 | 0 / 11 | | | model (Verilated logic), Icarus | met, 1 listed miss (section 7.6) |
-| setup slack, hold slack, route violations of the logic (flow) | >= 0 ns, >= 0 ns, 0 | | | | | not built (release 4) |
+| setup slack, hold slack, route violations of the logic (flow) | >= 0 ns, >= 0 ns, 0 | | | | flow (make flow, last run) | missed: setup -0.374 ns at slow after global routing; not yet a bench (section 7.5) |
 
 The next table sets the rows that depend on the quad side by side on the schematic quad of release 2
 (with estimated wire loads, the 16 um tail and the kickback dummies; run on d01aeec), on the first
@@ -631,15 +632,25 @@ weighed on the mean, and these levels were up to 5 LSB off. Without the hold-off
 reached the counted decisions two to three updates late, and the levels circled their targets by up
 to 4 LSB.
 
-### 7.5 Size
+### 7.5 Size and the flow
 
-`make rtl-lint` synthesises rx_logic with Yosys (generic cells, no latch) to 6,169 cells, 818 of
-them flip-flops (the sources of commit b051452 with the data-entry hold-off of section 7.3). The fine stage's mean, dither, arrival test and
-LFSR take 932 cells and 60 flip-flops of these. The register file is about 1,100 cells, the checker
-about 700 and each phase's vote about 560, because about 350 readable bits each take a gate pair in
-the read multiplexer and the votes count up to 2^15 decisions (note logic-size). An earlier netlist
-mapped to the kit's sky130_fd_sc_hd cells at tt in 4,170 cells and 41,100 um2, and that mapping has
-not been run again. Timing is judged by the flow, which is not built.
+`make rtl-lint` synthesises rx_logic with Yosys (generic cells, no latch) to 6,451 cells, 917 of
+them flip-flops (commit 195974c). The pipeline registers that the flow's timing needed add 99
+flip-flops to the 818 of release 2: the thresholds that the registers read back, the LMS engine's
+held level and its two-stage range checks (notes flow-apb-read, flow-lms-level). The register file
+is about 1,100 cells, the checker about 700 and each phase's vote about 560, because about 350
+readable bits each take a gate pair in the read multiplexer and the votes count up to 2^15
+decisions (note logic-size).
+
+`make flow` runs rx_logic through the stock OpenROAD flow on sky130hd (flow/config.mk, the SDC
+flow/rx_logic.sdc and three Tcl hooks) from scratch in build/flow/orfs on two cores, and
+build/bin/flow reads the worst setup and hold slack over the slow and fast corners, each corner timed
+in its own session with a 5% derate, and the router's violations. The flow is not closed yet. On
+its last run synthesis gave 6,020 cells (57,297 um2), the core was 50% full after global routing,
+and setup missed by 0.374 ns at the slow corner on the sequencer's time-out counter (note
+flow-seq-timeout). The run took 24 minutes to reach detailed routing, so the flow is not a bench of
+the sign-off run yet (section 11). The other failures met on the way are in notes flow-adder-cells,
+flow-apb-read, flow-lms-level, flow-reset-removal and flow-clk125-crossing.
 
 ### 7.6 Verification
 
@@ -903,16 +914,25 @@ reports every failure by name. Its steps are listed below.
    the checker counts errors over 20,000 bits. The open range is that code's checker margin.
 4. Keep the code with the widest margin, bring the logic up again on it and leave it running.
 
-In the model and lane benches the driver runs on the model (build/bin/lane), with the Verilated
-logic's register port as its hook (1 us is 250 ck250 periods) and the reset registers and the block
-data of the corner. Rj of 0.01 UI rms, DCD of 0.02 UI, the clock's duty error and skew and the block
-data's noise are applied. The model has no pad common mode, so the 8 ms wait is counted but only its
-first 20 us are simulated. The transistor lane then runs on the driver's CTLE code and the codes
-that the logic holds. The model bench also collects the eye of each code over 200,000 UI with the
-tap trained and with both thresholds of each phase at their mean (the tap off), which no longer
-chooses the code. The driver's tests (model/tests/test_driver.cpp) run a bring-up that succeeds,
+The driver's tests (model/tests/test_driver.cpp, in `make check`) run it on the model with the
+Verilated logic's register port as its hook (1 us is 250 ck250 periods): a bring-up that succeeds,
 calibration that can't succeed (trim at range end), a lock time-out and a register that reads back
-wrong.
+wrong, each checked for its failure's name. The model has no pad common mode, so the 8 ms wait is
+counted but only its first 20 us are simulated.
+
+The model and lane benches do not take the driver's code yet. In a clean-clone CI run of 195974c
+the lane took it: the driver kept code 7 at every corner, because its vertical margin grows with the
+CTLE's gain (note driver-vertical-choice), and the lane at ff then counted 132 errors in 274 bits
+(eye -25.4 mV) while the model gave 87 codes of margin either side. The run was stopped, and the
+benches keep their own choice below (pending driver).
+
+The model and lane benches bring the logic up on the model at each CTLE code, with the reset
+registers and the block data of the corner. Rj of 0.01 UI rms, DCD of 0.02 UI, the clock's duty
+error and skew and the block data's noise are applied. At each code the Verilated logic is started,
+calibrates the offsets with the CTLE in cal and the far end sending, locks, trains and enters data
+mode. The eye of each code is then collected over 200,000 UI with the tap trained, and again with
+both thresholds of each phase at their mean (the tap off). The code with the widest margin with the
+tap is kept, the logic is brought up again on it and 1e6 UI run through its checker.
 
 The pulse at the slicer input for each code at ss and ff is given in the next table as cursor / h1
 in mV. At tt it equals that of the typical block data in section 8.1, because both come from the
@@ -1039,15 +1059,15 @@ settles in 52.7 ns against 50 ns, and the CTLE's and the DAC's output common mod
 Every row and part that is not met or not built stands in signoff/pending with its reason, its best
 figure and the run that made it, and CI prints that list. The groups are summarised below.
 
-- Rows of the specification. The logic's flow is not built (release 4), so flow_setup, flow_hold and
-  flow_violations stand open. An unbuffered estimate outside the flow gives negative setup slack at
-  the slow corner (note logic-timing-depth).
+- Rows of the specification. flow_setup, flow_hold and flow_violations stand open. The flow runs
+  (`make flow`) but missed setup by 0.374 ns at the slow corner on its last run, and one run takes
+  longer than CI's 30 minutes, so it is not a bench of the sign-off run yet (section 7.5).
 - The project's own rows. The pad capacitance misses 200 fF +-10 % at ss and ff (section 6.1).
 - The drawn quad. The stretch row on energy misses at ff (8.14 pJ/bit). The StrongARM's pairs are
   side by side, not common-centroid (layout:strongarm_matching).
-- Parts not built. The flow and the C driver are release 4, and the lane's CTLE code comes from the model bench's own scan until the driver
-  exists. The model trained on one temperature end's block data and run on the other's (design
-  review R8) is not run, so the temperature step after which the driver retrains is not stated yet.
+- Parts not built. The flow is not closed (above). The model trained on one temperature end's block
+  data and run on the other's (design review R8) is not run, so the temperature step after which
+  the driver retrains is not stated yet.
 - Budgets of the plan. The CTLE's second pole, its code-7 peaking at ss, its code-0 peaking and its
   output common mode at ff, the clock buffer's power, the slicers' kickback and noise, the DAC's
   common mode at ss, the residual offset against the designed 5 mV, the logic's calibration time and

@@ -29,3 +29,10 @@ codes (-24 mV at code 7) narrows it without closing the eye at its centre. Codes
 Open: the driver follows the criterion as specified (widest checker margin). A tie-break towards
 the lower code within a few codes, or a sweep of the sampling phase, would bring the choice back
 to code 4; neither is built. The ss and ff corners were not run with the driver.
+
+**In the lane.** The clean-clone CI run of 195974c ran the transistor lane on the driver's code,
+which was 7 at tt, ss and ff. At tt and ss the lane had no error (eye 462.9 and 556.5 mV), but at ff
+it counted 132 errors in 274 bits with the eye at -25.4 mV, while the model on the same bits gave
+430.6 mV and the driver 87 codes of margin either side. The cause was not traced before the run
+was stopped. The lane and model benches went back to their own choice (the widest horizontal margin
+with the tap), and the driver stays tested on the model only (pending driver).
