@@ -48,7 +48,7 @@ which CI prints. The datasheet (doc/datasheet.md) has every block's figures.
 ## Results
 
 Every figure here comes from the whole sign-off run of the clean-clone CI run of commit f5fea3c
-(`.ci/run`, both configurations), at the locked corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff
+(`.ci/run`, both configurations), and the run of 06deace gave the same figures, at the locked corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff
 (1.89 V, -40 C). The source column says where each figure comes from: **extracted** (the drawn
 quad's extracted netlist with the other blocks as schematics), **schematic** (transistor schematics
 with estimated wire loads) or **model** (the link model on block data made at the same corner from
@@ -119,7 +119,10 @@ decision time at ss on the extracted quad, and the layout's planted fault. CI pr
 time and the CPU time of the whole run. On a clean clone of commit f5fea3c with an empty HOME it
 took 1619 s on the 8 cores of this machine (173.0 CPU minutes), inside its 30-minute aim, and ended
 `SIGNOFF OPEN` on luavel.toml and `SIGNOFF PASS` on rx_slicer_quad.toml, with the four planted
-faults caught.
+faults caught. On commit 06deace, which adds the driver, the flow's scripts and the logic's pipeline
+registers, the same run ended the same way with the same figures but took 1860 s (200.0 CPU
+minutes): the lane's ngspice analysis took 10 to 16% longer for the same time points, and the
+pending row budget:ci:time holds both runs.
 
 ## Other targets
 
