@@ -289,7 +289,6 @@ TEST_OBJ += $(LOGIC_OBJ)
 $(B)/bin/luavel_tests: $(LOGIC_OBJ) $(VL_LIBS)
 $(B)/bin/luavel_tests: LDLIBS += $(VL_LIBS) -pthread -latomic
 
-$(B)/bin/lane: fw/luavel.h model/logic/driver_hook.hpp
 
 # --- Flow --------------------------------------------------------------------------------------
 # rx_logic through the stock OpenROAD flow on sky130hd (flow/config.mk), from scratch in
