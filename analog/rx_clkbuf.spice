@@ -10,18 +10,18 @@ Xa2 a1 a2 vdd vss rx_dig_inv wn=4.5 wp=13       ; taper x3
 Xa3 a2 a3 vdd vss rx_dig_inv wn=12 wp=36          ; taper x3, drives 145 um of final-driver gate
 
 * --- chain from ck180_in
-Xb1 ck180_in b1 vdd vss rx_dig_inv wn=1.5 wp=4.5
-Xb2 b1 b2 vdd vss rx_dig_inv wn=4.5 wp=13
-Xb3 b2 b3 vdd vss rx_dig_inv wn=12 wp=36
+Xb1 ck180_in b1 vdd vss rx_dig_inv wn=1.5 wp=4.5  ; matched to Xa1
+Xb2 b1 b2 vdd vss rx_dig_inv wn=4.5 wp=13         ; matched to Xa2
+Xb3 b2 b3 vdd vss rx_dig_inv wn=12 wp=36          ; matched to Xa3
 
 * --- cross-coupled pairs between the chains
 * a(k) and b(k) are complements, so each pair pulls the two chains' edges together and averages
 * out the 0/180 skew and the duty error. None sits on the first stage, where it would fight the
 * 50 ohm inputs' own edges.
-Xx2a a2 b2 vdd vss rx_dig_inv wn=0.6 wp=1.8
-Xx2b b2 a2 vdd vss rx_dig_inv wn=0.6 wp=1.8
-Xx3a a3 b3 vdd vss rx_dig_inv wn=1.6 wp=4.8
-Xx3b b3 a3 vdd vss rx_dig_inv wn=1.6 wp=4.8
+Xx2a a2 b2 vdd vss rx_dig_inv wn=0.6 wp=1.8       ; about 1/7 of Xa2: weak, ties the chains mid-way
+Xx2b b2 a2 vdd vss rx_dig_inv wn=0.6 wp=1.8       ; matched to Xx2a
+Xx3a a3 b3 vdd vss rx_dig_inv wn=1.6 wp=4.8       ; about 1/7 of Xa3: weak, ties the chains before the drivers
+Xx3b b3 a3 vdd vss rx_dig_inv wn=1.6 wp=4.8       ; matched to Xx3a
 
 * --- final drivers
 * Each is scaled to its load so that the four outputs see about the same delay and edge. The
@@ -34,9 +34,9 @@ Xo180b a3 ck180b vdd vss rx_dig_inv wn=6 wp=17    ; ck180b ~36 fF: quad 6, trunk
 
 * --- output cross-coupled pairs
 Xy0a ck0 ck0b vdd vss rx_dig_inv wn=1 wp=3        ; 1/24 of the driver: keeps true and complement together
-Xy0b ck0b ck0 vdd vss rx_dig_inv wn=1 wp=3
-Xy1a ck180 ck180b vdd vss rx_dig_inv wn=0.6 wp=1.8
-Xy1b ck180b ck180 vdd vss rx_dig_inv wn=0.6 wp=1.8
+Xy0b ck0b ck0 vdd vss rx_dig_inv wn=1 wp=3        ; matched to Xy0a
+Xy1a ck180 ck180b vdd vss rx_dig_inv wn=0.6 wp=1.8 ; about 1/38 of Xo180: weak, keeps ck180 and ck180b together
+Xy1b ck180b ck180 vdd vss rx_dig_inv wn=0.6 wp=1.8 ; matched to Xy1a
 
 * --- estimated wires
 Cwa1 a1 vss 2f           ; 10 um between stages
