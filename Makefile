@@ -83,22 +83,33 @@ rtl-test:
 	iverilog -g2012 -o $(B)/rtl/tb_rx_gearbox.vvp rtl/rx_gearbox.sv tb/tb_rx_gearbox.sv
 	vvp -n $(B)/rtl/tb_rx_gearbox.vvp
 
-# The transistor lane at tt through signoff, then doc/plots/eye_tt.png from that run's wrdata. The
-# eye is drawn whenever the lane ran, and the target fails only if signoff found a row missed.
+# The transistor lane at tt through signoff, then its eye in build/lane-tt/eye_tt.png (the path is
+# printed). The eye is drawn whenever the lane ran, and the target fails only if signoff found a
+# row missed. The committed doc/plots/eye_tt.png is redrawn only by eye-plot, from a named run.
 LANE_TT := $(B)/signoff/luavel.sim.lane/spec/lane/tt
-.PHONY: lane-tt
+.PHONY: lane-tt eye-plot
 lane-tt:
 	$(MAKE) -j$$(nproc) tools layout
 	$(MAKE) extracted
 	rm -f $(LANE_TT)/lane.info $(LANE_TT)/command.log
-	@# signoff keeps the command's own messages in command.log: its last progress line is shown
-	@# every 30 s while the lane runs
-	signoff sim signoff/luavel.toml lane --corner tt & pid=$$!; \
+	@mkdir -p $(B)/lane-tt
+	@# signoff keeps the command's own messages in command.log: a new progress line is shown once,
+	@# at most every 30 s, while the lane runs
+	signoff sim signoff/luavel.toml lane --corner tt & pid=$$!; last=""; \
 	while kill -0 $$pid 2>/dev/null; do sleep 30; \
-	  grep -a "^lane" $(LANE_TT)/command.log 2>/dev/null | tail -n 1; done; \
+	  line=$$(grep -a "^lane" $(LANE_TT)/command.log 2>/dev/null | tail -n 1); \
+	  if [ -n "$$line" ] && [ "$$line" != "$$last" ]; then echo "$$line"; last="$$line"; fi; done; \
 	wait $$pid; status=$$?; \
-	if [ -f $(LANE_TT)/lane.info ]; then $(B)/bin/lane --plot $(LANE_TT) doc/plots/eye_tt.png || status=1; fi; \
+	if [ -f $(LANE_TT)/lane.info ]; then \
+	  $(B)/bin/lane --plot $(LANE_TT) $(B)/lane-tt/eye_tt.png || status=1; \
+	  echo "lane-tt: the eye at the selected slicer is $(B)/lane-tt/eye_tt.png"; fi; \
 	exit $$status
+
+# The datasheet's eye, doc/plots/eye_tt.png, from a lane run's folder (RUN=...; for example
+# build/signoff/luavel/spec/lane/tt after signoff run, or $(LANE_TT)); its title names that run.
+eye-plot: $(B)/bin/lane
+	@test -n "$(RUN)" || { echo "eye-plot: give RUN=FOLDER of a lane run (holding lane.info)" >&2; exit 1; }
+	$(B)/bin/lane --plot $(RUN) doc/plots/eye_tt.png
 
 # The model at ss through signoff, then its eye, bathtub, training trace and margin scan in doc/plots.
 MODEL_SS := $(B)/signoff/luavel.sim.model/spec/model/ss
@@ -297,3 +308,28 @@ $(B)/bin/luavel_tests: LDLIBS += $(VL_LIBS) -pthread -latomic
 .PHONY: flow
 flow: $(B)/bin/flow
 	$(B)/bin/flow
+
+# --- Temperature (design review R8) ------------------------------------------------------------
+# The model trained on one temperature's block data and run on another's with the codes held,
+# then retrained. Block data at five temperatures at each process corner (its own supply, resistors
+# and capacitors) come from a scratch configuration in build/temperature/ (the project's own with a
+# bench that writes block data only); one table a process in build/temperature/PROCESS.md. Not part
+# of CI.
+TEMP_DIR  := $(B)/temperature
+TEMP_SETS := tt:-40,0,27,75,125 ss:-40,0,27,75,125 ff:-40,0,27,75,125
+
+$(B)/bin/model_temperature: model/bin/model_temperature.cpp $(LOGIC_OBJ) $(VL_LIBS) $(B)/lib/libluavel.a $(HDRS) $(MODEL_HDRS)
+	@mkdir -p $(@D)
+	$(CXX) $(CPPFLAGS) -Imodel/logic $(CXXFLAGS) $< $(LOGIC_OBJ) -o $@ -L$(B)/lib -lluavel $(VL_LIBS) $(LDLIBS) -pthread -latomic
+
+.PHONY: model-temperature
+model-temperature: $(B)/bin/model_temperature $(B)/bin/blocks extracted
+	$(B)/bin/model_temperature config $(TEMP_DIR)
+	@for set in $(TEMP_SETS); do process=$${set%%:*}; temps=$${set#*:}; \
+	  echo "model-temperature: block data at $$process, $$temps C"; \
+	  signoff sim $(TEMP_DIR)/temperature.toml blocks --corner $$process --at temp=$$temps -j 1 \
+	    --out $(TEMP_DIR)/$$process > $(TEMP_DIR)/$$process.blocks.log 2>&1 \
+	    || { cat $(TEMP_DIR)/$$process.blocks.log; exit 1; }; \
+	  $(B)/bin/model_temperature run --process $$process channel/channel.spice \
+	    $(TEMP_DIR)/$$process/spec/blocks/$${process}_temp_*/blocks > $(TEMP_DIR)/$$process.md || exit 1; \
+	  cat $(TEMP_DIR)/$$process.md; done

@@ -8,18 +8,12 @@
 #include <map>
 #include <sstream>
 
+#include "luavel/blocks.hpp"
 #include "luavel/wrdata.hpp"
 
 namespace luavel::model {
 
 namespace {
-
-std::string trim(const std::string& s) {
-    const auto a = s.find_first_not_of(" \t\r");
-    if (a == std::string::npos) return "";
-    const auto b = s.find_last_not_of(" \t\r");
-    return s.substr(a, b - a + 1);
-}
 
 // name -> field
 std::map<std::string, double*> fields(Figures& g) {
@@ -34,6 +28,11 @@ std::map<std::string, double*> fields(Figures& g) {
         {"clk_delay_ps", &g.clk_delay_ps},
         {"clk_duty_err_ps", &g.clk_duty_err_ps},
         {"clk_skew_ps", &g.clk_skew_ps},
+        {"term_rdiff_ohm", &g.term_rdiff_ohm},
+        {"input_cap_ff", &g.input_cap_ff},
+        {"pad_cap_ff", &g.pad_cap_ff},
+        {"kick_gain", &g.kick_gain},
+        {"kick_offset_mv", &g.kick_offset_mv},
     };
     for (int i = 0; i < kSlicers; ++i)
         m["slicer_offset_mv_" + std::to_string(i)] = &g.slicer_offset_mv[i];
@@ -48,40 +47,9 @@ void require(bool ok, const std::string& origin, const std::string& what) {
 }  // namespace
 
 Figures parse_figures(const std::string& text, const std::string& origin) {
+    const blocks::Figures read = blocks::parse_figures(text, origin);
     Figures g;
-    auto m = fields(g);
-    std::map<std::string, int> seen;
-    std::istringstream in(text);
-    std::string raw;
-    int line_no = 0;
-    while (std::getline(in, raw)) {
-        ++line_no;
-        const std::string line = trim(raw);
-        const std::string where = origin + ":" + std::to_string(line_no);
-        if (line.empty() || line[0] == '#') continue;
-        const auto eq = line.find('=');
-        if (eq == std::string::npos) throw InputError(where + ": not 'name = value': " + line);
-        const std::string name = trim(line.substr(0, eq));
-        const std::string value = trim(line.substr(eq + 1));
-        auto it = m.find(name);
-        if (it == m.end()) throw InputError(where + ": unknown figure '" + name + "'");
-        if (seen.count(name))
-            throw InputError(where + ": figure '" + name + "' repeated (first on line " +
-                             std::to_string(seen[name]) + ")");
-        std::size_t used = 0;
-        double v = 0;
-        try {
-            v = std::stod(value, &used);
-        } catch (const std::exception&) {
-            used = 0;
-        }
-        if (used == 0 || used != value.size() || !std::isfinite(v))
-            throw InputError(where + ": figure '" + name + "' is not a number: '" + value + "'");
-        *it->second = v;
-        seen[name] = line_no;
-    }
-    for (const auto& [name, ptr] : m)
-        if (!seen.count(name)) throw InputError(origin + ": figure '" + name + "' missing");
+    for (const auto& [name, field] : fields(g)) *field = read.value.at(name);
 
     require(g.vdd_v > 0, origin, "vdd_v must be positive");
     require(g.lsb_mv > 0, origin, "lsb_mv must be positive");
@@ -92,6 +60,10 @@ Figures parse_figures(const std::string& text, const std::string& origin) {
     require(g.slicer_tdec_ps > 0, origin, "slicer_tdec_ps must be positive");
     require(g.clk_duty_err_ps >= 0 && g.clk_skew_ps >= 0, origin,
             "clk_duty_err_ps and clk_skew_ps are magnitudes and must not be negative");
+    require(g.term_rdiff_ohm > 0, origin, "term_rdiff_ohm must be positive");
+    require(g.pad_cap_ff > 0 && g.input_cap_ff >= g.pad_cap_ff, origin,
+            "pad_cap_ff must be positive and input_cap_ff, which holds it, no smaller");
+    require(std::fabs(g.kick_gain) < 0.5, origin, "kick_gain must lie within +-0.5");
     return g;
 }
 

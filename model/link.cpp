@@ -208,9 +208,10 @@ BitStep Link::step() {
     if (eye_ && !pins_.cal && r.sent != 0 && long(k_) >= kern.lead + kern.taps) {
         const bool true_plus = sent_before == 1;
         const double th = threshold(true_plus ? s_plus : s_minus);
+        // each phase of the grid is a clock crossing that the jitter may bring, so each carries the kickback
         double e[EyeCollector::kGrid];
         grid(kern, t_nominal, e);
-        for (double& x : e) x += v_os - th;
+        for (double& x : e) x = at_pins(figures_, x + v_os) - th;
         eye_->add(r.sent == 1 ? 1 : 0, e, n_ctle + (true_plus ? n_plus : n_minus), jitter / kUi);
     }
     ++k_;
@@ -253,10 +254,12 @@ CleanRun clean_run(const PulseSet& pulses, const Figures& figures, const Pins& p
         const double t = double(k) * kUi + t_sample;
         const int s_plus = (k % 2 == 0) ? 2 : 0;
         const bool plus = k > 0 && bits[k - 1] == 1;
-        r.v.push_back(v_at(t));
+        // at the pins, as the lane reads them: the kickback sits on every clock crossing, 1 UI apart
+        r.v.push_back(at_pins(figures, v_at(t)));
         r.threshold.push_back(th(plus ? s_plus : s_plus + 1));
         std::vector<double> tr;
-        for (int j = -EyeCollector::kHalf; j <= EyeCollector::kHalf; ++j) tr.push_back(v_at(t + j * kDt));
+        for (int j = -EyeCollector::kHalf; j <= EyeCollector::kHalf; ++j)
+            tr.push_back(j % kOs == 0 ? at_pins(figures, v_at(t + j * kDt)) : v_at(t + j * kDt));
         r.traces.push_back(std::move(tr));
         if (k < first_compared) continue;
         const double e = r.v.back() - r.threshold.back();

@@ -57,8 +57,14 @@ Pulse make_pulse(const std::vector<double>& y, double trim) {
     return p;
 }
 
-Pulse channel_pulse(const channel::Params& p, const std::function<cd(double)>& after, const Launch& launch,
-                    double trim) {
+channel::PadLoad pad_load(const Figures& f) {
+    if (!(f.term_rdiff_ohm > 0) || !(f.input_cap_ff > 0))
+        throw InputError("pad_load: the block data have no termination resistance or pad capacitance");
+    return {f.term_rdiff_ohm / 2, f.input_cap_ff * 1e-15};
+}
+
+Pulse channel_pulse(const channel::Params& p, const channel::PadLoad& load, const std::function<cd(double)>& after,
+                    const Launch& launch, double trim) {
     // A 512 ns window: the channel's slow skin and dielectric tail wraps back onto the bit's
     // start at under 0.01 mV (0.055 mV in 128 ns). The bit starts 4 UI into it.
     constexpr int n = 32768;
@@ -70,7 +76,7 @@ Pulse channel_pulse(const channel::Params& p, const std::function<cd(double)>& a
     const channel::Parts no_caps{false, true};
     auto h = [&](double f) {
         return launch.v * 2.0 * channel::v_ratio(channel::channel_abcd(p, channel::Mode::odd, f, no_caps), 50.0,
-                                                 channel::pad_load(f)) *
+                                                 channel::pad_load(f, load)) *
                after(f);
     };
     const channel::Waveform w = channel::ifft_pulse(h, spec, kDt, n);
@@ -80,13 +86,27 @@ Pulse channel_pulse(const channel::Params& p, const std::function<cd(double)>& a
 
 PulseSet build_pulses(const channel::Params& p, const BlockData& blocks, const Launch& launch) {
     PulseSet s;
-    s.pad = channel_pulse(p, [](double) { return cd(1.0); }, launch);
+    const channel::PadLoad load = pad_load(blocks.figures);
+    s.pad = channel_pulse(p, load, [](double) { return cd(1.0); }, launch);
     for (int c = 0; c < kCodes; ++c) {
         s.fit[c] = fit_ctle(blocks.ctle[c]);
         const CtleFit& fit = s.fit[c];
-        s.slicer[c] = channel_pulse(p, [&fit](double f) { return fit.at(f); }, launch);
+        s.slicer[c] = channel_pulse(p, load, [&fit](double f) { return fit.at(f); }, launch);
     }
     return s;
+}
+
+double at_pins(const Figures& f, double v) { return v + 1e-3 * f.kick_offset_mv + f.kick_gain * v; }
+
+IsiFit sampled_taps(const Pulse& p, const Figures& f, double t_sample, int pre, int post) {
+    if (pre < 0 || post < 0) throw InputError("sampled_taps: pre and post must not be negative");
+    if (p.h.empty()) throw InputError("sampled_taps: empty pulse");
+    IsiFit r;
+    r.pre = pre;
+    r.post = post;
+    for (int j = -pre; j <= post; ++j) r.h.push_back((1 + f.kick_gain) * p.at(t_sample + j * kUi));
+    r.c = at_pins(f, 1e-3 * f.ctle_offset_mv);
+    return r;
 }
 
 }  // namespace luavel::model

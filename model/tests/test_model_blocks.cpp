@@ -9,6 +9,7 @@
 #include <string>
 #include <sys/stat.h>
 
+#include "luavel/blocks.hpp"
 #include "luavel/model/block_data.hpp"
 #include "luavel/wrdata.hpp"
 
@@ -25,6 +26,8 @@ std::string figures_text() {
         "slicer_noise_mv = 1.5\nslicer_tdec_ps = 279.9\n";
     for (int c = 0; c < 8; ++c) t += "ctle_noise_mv_c" + std::to_string(c) + " = " + std::to_string(0.4 + 0.05 * c) + "\n";
     t += "ctle_offset_mv = 0\nctle_cal_leak_db = -63.7\nclk_delay_ps = 120\nclk_duty_err_ps = 0.98\nclk_skew_ps = 0.05\n";
+    t += "term_rdiff_ohm = 101.6\ninput_cap_ff = 262.5\npad_cap_ff = 195.25\nkick_gain = -0.0125\n"
+         "kick_offset_mv = 0.03\n";
     return t;
 }
 
@@ -70,22 +73,45 @@ TEST_CASE("block data: a whole figures file is read into its fields") {
     CHECK(g.ctle_cal_leak_db == doctest::Approx(-63.7));
     CHECK(g.clk_duty_err_ps == doctest::Approx(0.98));
     CHECK(g.clk_skew_ps == doctest::Approx(0.05));
+    CHECK(g.term_rdiff_ohm == doctest::Approx(101.6));
+    CHECK(g.input_cap_ff == doctest::Approx(262.5));
+    CHECK(g.pad_cap_ff == doctest::Approx(195.25));
+    CHECK(g.kick_gain == doctest::Approx(-0.0125));
+    CHECK(g.kick_offset_mv == doctest::Approx(0.03));
+}
+
+TEST_CASE("block data: the model reads every figure that the block benches write, and each is needed") {
+    const std::string t = figures_text();
+    CHECK_NOTHROW(parse_figures(t));
+    for (const auto& n : luavel::blocks::figure_names()) {
+        const auto at = t.find(n + " = ");
+        REQUIRE(at != std::string::npos);
+        std::string dropped = t;
+        dropped.erase(at, t.find('\n', at) - at + 1);
+        CHECK_THROWS_AS(parse_figures(dropped), InputError);
+    }
 }
 
 TEST_CASE("block data: missing, repeated, unknown and garbled figures fail") {
     const std::string t = figures_text();
     CHECK_THROWS_WITH_AS(parse_figures(replace(t, "slicer_noise_mv = 1.5\n", "")),
-                         doctest::Contains("'slicer_noise_mv' missing"), InputError);
-    CHECK_THROWS_WITH_AS(parse_figures(t + "lsb_mv = 2.5\n"), doctest::Contains("repeated"), InputError);
+                         doctest::Contains("'slicer_noise_mv' is missing"), InputError);
+    CHECK_THROWS_WITH_AS(parse_figures(replace(t, "kick_gain = -0.0125\n", "")),
+                         doctest::Contains("'kick_gain' is missing"), InputError);
+    CHECK_THROWS_WITH_AS(parse_figures(t + "lsb_mv = 2.5\n"), doctest::Contains("twice"), InputError);
     CHECK_THROWS_WITH_AS(parse_figures(t + "ctle_noise_mv_c8 = 1\n"), doctest::Contains("unknown figure"), InputError);
     CHECK_THROWS_WITH_AS(parse_figures(replace(t, "lsb_mv = 2.462", "lsb_mv = 2.46x")),
-                         doctest::Contains("not a number"), InputError);
+                         doctest::Contains("no finite number"), InputError);
     CHECK_THROWS_AS(parse_figures(replace(t, "lsb_mv = 2.462", "lsb_mv = nan")), InputError);
     CHECK_THROWS_AS(parse_figures(replace(t, "lsb_mv = 2.462", "lsb_mv =")), InputError);
     CHECK_THROWS_WITH_AS(parse_figures(replace(t, "temp_c = 27", "temp_c 27")), doctest::Contains("not 'name = value'"),
                          InputError);
     CHECK_THROWS_AS(parse_figures(replace(t, "lsb_mv = 2.462", "lsb_mv = 0")), InputError);
     CHECK_THROWS_AS(parse_figures(replace(t, "ctle_cal_leak_db = -63.7", "ctle_cal_leak_db = 63.7")), InputError);
+    CHECK_THROWS_AS(parse_figures(replace(t, "term_rdiff_ohm = 101.6", "term_rdiff_ohm = -101.6")), InputError);
+    CHECK_THROWS_WITH_AS(parse_figures(replace(t, "pad_cap_ff = 195.25", "pad_cap_ff = 300")),
+                         doctest::Contains("no smaller"), InputError);
+    CHECK_THROWS_AS(parse_figures(replace(t, "kick_gain = -0.0125", "kick_gain = -1.25")), InputError);
     CHECK_THROWS_AS(parse_figures(""), InputError);
 }
 

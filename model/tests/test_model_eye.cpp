@@ -291,3 +291,34 @@ TEST_CASE("model eye: bits before first_compared shape the ISI but are not count
     CHECK_THROWS_AS(clean_run(p, quiet_figures(), tap_pins(), bits, 2 * kUi, 0, 0), std::invalid_argument);
     CHECK_THROWS_AS(clean_run(p, quiet_figures(), tap_pins(), bits, 2 * kUi, 0, bits.size()), std::invalid_argument);
 }
+
+TEST_CASE("model eye: the kickback scales the eye at the pins and leaves the decisions alone") {
+    // thresholds at 0: the eye at the pins is (1 + kick_gain) times the undisturbed one, at every phase
+    Figures kicked = quiet_figures();
+    kicked.kick_gain = -0.05;
+    kicked.kick_offset_mv = 30;  // large enough to flip decisions if they took it
+    std::vector<int> bits_plain, bits_kicked;
+    EyeStats eyes[2];
+    for (int pass = 0; pass < 2; ++pass) {
+        LinkOptions o;
+        o.noise = false;
+        Link link(same_pulse(corner_pulse(kShape)), pass ? kicked : quiet_figures(), o);
+        for (int k = 0; k < 16; ++k) link.step();
+        EyeCollector eye;
+        link.collect(&eye);
+        for (int k = 0; k < 4 * 127; ++k) (pass ? bits_kicked : bits_plain).push_back(link.step().bit);
+        eyes[pass] = eye.stats();
+    }
+    CHECK(bits_kicked == bits_plain);
+    CHECK(eyes[1].height_isi == doctest::Approx(0.95 * eyes[0].height_isi).epsilon(1e-9));
+
+    // in the noise-free run the samples at the pins carry it too
+    Figures gain_only = quiet_figures();
+    gain_only.kick_gain = -0.05;
+    const std::vector<int> bits = {0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1};
+    const CleanRun plain = clean_run(same_pulse(corner_pulse(kShape)), quiet_figures(), Pins{}, bits, 2 * kUi);
+    const CleanRun pins = clean_run(same_pulse(corner_pulse(kShape)), gain_only, Pins{}, bits, 2 * kUi);
+    for (std::size_t k = 0; k < bits.size(); ++k) CHECK(pins.v[k] == doctest::Approx(0.95 * plain.v[k]));
+    CHECK(pins.height == doctest::Approx(0.95 * plain.height));
+    CHECK(pins.width.width == doctest::Approx(plain.width.width).epsilon(1e-9));
+}

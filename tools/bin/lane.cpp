@@ -2,12 +2,13 @@
 // lane.cpp                benches model and lane: blocks, model, logic, transistors
 // ==========================================================================================
 //
-// usage: lane [--model] | lane --plot DIR PNG | lane --plot-model DIR FOLDER | lane --pulse [--ctle N]
-//        debugging only: --stand-in CELLS, --analyse
+// usage: lane [--model] [--ctle N] | lane --plot DIR PNG | lane --plot-model DIR FOLDER
+//        lane --pulse [--ctle N]; debugging only: --stand-in CELLS, --analyse
 //
-// Both benches simulate the blocks at the corner, train the Verilated logic on the link model at
-// each CTLE code and keep the code with the widest margin. `lane` then runs the transistor lane
-// on the codes that the logic found. signoff runs it from the project's root with SIGNOFF_DIR,
+// Both benches simulate the blocks at the corner and run the C driver (fw/) on the link model
+// with the Verilated logic: it brings the logic up at each CTLE code, sweeps the checker margin
+// and keeps the widest code. `lane` then runs the transistor lane once, on the codes that the
+// logic trained at that code. signoff runs it from the project's root with SIGNOFF_DIR,
 // SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD set.
 
 #include <sys/stat.h>
@@ -27,11 +28,14 @@
 #include <string>
 #include <vector>
 
+#include "driver_hook.hpp"
 #include "logic_link.hpp"
+#include "luavel.h"
 #include "luavel/blocks.hpp"
 #include "luavel/channel_pulse.hpp"
 #include "luavel/energy.hpp"
 #include "luavel/eye.hpp"
+#include "luavel/isi_fit.hpp"
 #include "luavel/model/block_data.hpp"
 #include "luavel/model/eye_stats.hpp"
 #include "luavel/model/eye_width.hpp"
@@ -60,11 +64,13 @@ constexpr double kTxCm       = 0.0;      // ground-referenced transmitter; the A
 constexpr unsigned kSeed     = 0x7F;
 constexpr std::size_t kSettleBits  = 40;
 constexpr std::size_t kComparedMin = 254;  // two PRBS7 periods
-constexpr std::size_t kLatencyBits = 48;   // channel, slicers, demux and word framing
+constexpr std::size_t kLatencyBits = 32;   // words lag the bits sent by 19 bits at ff; 32 leaves 261 compared
 constexpr double kCk0Rise    = 200e-12;    // ck0_in ramp starts here (50 % at +25 ps), 1 ns period
 constexpr double kClkEdge    = 50e-12;
 constexpr double kResetRelease     = 3e-9;
 constexpr double kFirstBitNotBefore = 6e-9;
+constexpr double kVcmRatio   = 0.62;       // the termination's common mode over vdd
+constexpr double kCmBits     = 16;         // pad common mode over the first and the last 16 compared bits
 
 // Step ceiling and tolerance of the lane's own deck (note lane-step-and-tolerance): against 5 ps
 // and reltol 1e-4, 20 ps and reltol 1e-3 moved the CTLE output by at most 4.2 mV of 697 mVpp and
@@ -84,7 +90,7 @@ constexpr std::uint64_t kModelSeed = 20261220;
 struct Options {
     bool model_only = false;
     bool pulse = false;
-    int ctle = -1;                 // --ctle N: pulse runs only
+    int ctle = -1;                 // --ctle N: a designer's run at that code, never a bench
     std::string plot_dir, plot_png;
     std::string plot_model_dir, plot_model_out;
     std::set<std::string> stand_in;
@@ -150,6 +156,29 @@ std::string lower(std::string s) {
 
 void print(const std::string& name, double v) { std::cout << figure_line(name, v + 0.0) << std::endl; }
 
+std::string hex(std::uint32_t v) {
+    char b[16];
+    std::snprintf(b, sizeof b, "0x%02X", v);
+    return b;
+}
+
+// The checkout's commit, "+" when tracked files differ from it, for the plots' titles.
+std::string commit_of(const std::string& root) {
+    auto first_line = [](const std::string& cmd) {
+        std::string out;
+        if (FILE* f = ::popen(cmd.c_str(), "r")) {
+            char buf[256];
+            while (std::fgets(buf, sizeof buf, f)) out += buf;
+            ::pclose(f);
+        }
+        return out.substr(0, out.find('\n'));
+    };
+    const std::string c = first_line("git -C '" + root + "' rev-parse --short HEAD 2>/dev/null");
+    if (c.empty()) return "no git commit";
+    const std::string dirty = first_line("git -C '" + root + "' status --porcelain --untracked-files=no 2>/dev/null");
+    return "commit " + c + (dirty.empty() ? "" : "+");
+}
+
 double cpu_seconds() { return static_cast<double>(std::clock()) / CLOCKS_PER_SEC; }
 
 // Removes the .subckt NAME ... .ends blocks of the given cells from a netlist.
@@ -203,7 +232,7 @@ std::vector<double> diff(const std::vector<double>& a, const std::vector<double>
 }
 
 // ==========================================================================================
-// Model: block benches, the logic's bring-up at each CTLE code, the margin scan
+// Model: block benches, the driver's CTLE sweep, the margin scan
 // ==========================================================================================
 
 struct CodeScan {
@@ -219,11 +248,14 @@ struct ModelOutcome {
     lm::PulseSet pulses;
     std::vector<CodeScan> scan;
     int best = -1;
+    luavel_sweep_result sweep{};
+    double driver_cpu_s = 0;
     lm::BringUp bring;      // the chosen code's bring-up
     lm::EyeStats eye;       // its 1e6-UI eye
     lm::Pins pins;          // its data-mode pins
     double t_sample = 0;    // s after a bit's start at the transmitter
     double lsb = 0;         // V
+    IsiFit taps;            // the chosen code's symbol response at the quad's pins
 };
 
 lm::LinkOptions noisy_options(std::uint64_t seed) {
@@ -281,6 +313,25 @@ void print_closures(const lm::EyeStats& e, const lm::Figures& fig) {
     print("closure_noise_ui", std::max(0.0, e.width_isi.width - e.width.width));
 }
 
+// Cursor, precursor and the first two post-cursors, mV.
+void print_taps(const std::string& prefix, const IsiFit& f) {
+    print(prefix + "cursor_mv", f.cursor() * 1e3);
+    print(prefix + "hm1_mv", f.tap(-1) * 1e3);
+    print(prefix + "h1_mv", f.tap(1) * 1e3);
+    print(prefix + "h2_mv", f.tap(2) * 1e3);
+}
+
+// The driver's choice: its code and the checker margin there.
+void print_driver(const ModelOutcome& m, const lm::Figures& fig) {
+    const auto& g = m.sweep.margin[m.best];
+    print("driver_code", m.best);
+    print("driver_margin_low", g.low);
+    print("driver_margin_high", g.high);
+    print("driver_margin_codes", g.width);
+    print("driver_margin_mv", g.width * fig.lsb_mv);
+    print("driver_cpu_s", m.driver_cpu_s);
+}
+
 // The model's plot data: training trace, margin scan, bathtub and histogram eye of the chosen code.
 void write_model_data(const ModelOutcome& m, const std::string& dir) {
     std::ostringstream trace, scan, tub, eye;
@@ -318,7 +369,7 @@ void write_model_data(const ModelOutcome& m, const std::string& dir) {
     spit(dir + "/model.info", info.str());
 }
 
-ModelOutcome run_model(const std::string& root, const std::string& dir, bool print_all) {
+ModelOutcome run_model(const std::string& root, const std::string& dir, bool print_all, int forced_code = -1) {
     ModelOutcome m;
     const double cpu0 = cpu_seconds();
 
@@ -341,26 +392,61 @@ ModelOutcome run_model(const std::string& root, const std::string& dir, bool pri
                   << pf.h1 * 1e3 << " mV, h2 " << pf.h2 * 1e3 << " mV\n";
     }
 
-    // margin scan
+    // the driver's CTLE sweep, the chosen code left running
+    lm::Link link(m.pulses, fig, noisy_options(kModelSeed + 100));
+    lm::LogicLink ll(link);
+    lm::DriverHook hook(ll);
+    hook.trace_every_ui = kTraceEveryUi;
+    const luavel_hook h = hook.hook();
+    luavel_dev dev{};
+    const double cpu_driver = cpu_seconds();
+    const luavel_result init = luavel_init(&dev, &h);
+    if (init != LUAVEL_OK) die(std::string("driver init: ") + luavel_result_name(init));
+    const luavel_result swept = luavel_sweep(&dev, &m.sweep);
+    m.driver_cpu_s = cpu_seconds() - cpu_driver;
     for (int c = 0; c < lm::kCodes; ++c) {
-        m.scan.push_back(scan_code(m.pulses, fig, c));
-        const auto& s = m.scan.back();
-        std::cerr << "lane: scan code " << c << ": "
-                  << (s.trained ? "trained" : std::string("not trained, ") + lm::cause_name(s.bring.status.cause))
-                  << " in " << s.bring.train_ui() << " UI, hmargin " << s.hmargin_tap << " UI with the tap, "
-                  << s.hmargin_notap << " UI without\n";
-        if (s.trained && (m.best < 0 || s.hmargin_tap > m.scan[m.best].hmargin_tap)) m.best = c;
+        const auto& b = m.sweep.bring_up[c];
+        const auto& g = m.sweep.margin[c];
+        std::cerr << "lane: driver code " << c << ": " << luavel_result_name(b.result);
+        if (b.result == LUAVEL_OK)
+            std::cerr << ", margin " << (g.open ? "" : "closed, ") << g.low << " .. " << g.high << " codes ("
+                      << g.width * fig.lsb_mv << " mV)";
+        std::cerr << "\n";
     }
-    if (m.best < 0) {
-        if (!print_all) die("the logic trained at no CTLE code on the model");
+    if (swept == LUAVEL_OK) m.best = m.sweep.best;
+    else if (swept != LUAVEL_NO_OPEN_CODE || !print_all)
+        die(std::string("driver sweep: ") + luavel_result_name(swept) + " at register " + hex(dev.address));
+    if (forced_code >= 0) {
+        std::cerr << "lane: WARNING: --ctle " << forced_code << " in place of the driver's code " << m.sweep.best
+                  << " (a designer's run)\n";
+        const luavel_result r = luavel_bring_up(&dev, forced_code, &m.sweep.final);
+        if (r != LUAVEL_OK) die(std::string("driver bring-up at --ctle code: ") + luavel_result_name(r));
+        m.best = forced_code;
+    }
 
-        // no code trains: the link has no eye to sample, which is the model bench's finding
+    // the eye and margin of each code, tap trained and off (design review L1)
+    if (print_all)
+        for (int c = 0; c < lm::kCodes; ++c) {
+            m.scan.push_back(scan_code(m.pulses, fig, c));
+            const auto& s = m.scan.back();
+            std::cerr << "lane: scan code " << c << ": "
+                      << (s.trained ? "trained" : std::string("not trained, ") + lm::cause_name(s.bring.status.cause))
+                      << " in " << s.bring.train_ui() << " UI, hmargin " << s.hmargin_tap << " UI with the tap, "
+                      << s.hmargin_notap << " UI without\n";
+        }
+
+    if (m.best < 0) {
+        // no code opens: the link has no eye to sample, which is the model bench's finding
         long longest = 0;
         for (const auto& s : m.scan) longest = std::max(longest, s.bring.train_ui());
-        std::cerr << "lane: the logic trained at no CTLE code on the model: hmargin is 0 UI\n";
+        std::cerr << "lane: the driver found no open CTLE code on the model: hmargin is 0 UI\n";
         print("hmargin_ui", 0);
         print("train_ui", static_cast<double>(longest));
-        print("trained_codes", 0);
+        int trained = 0;
+        for (const auto& s : m.sweep.bring_up) trained += s.result == LUAVEL_OK ? 1 : 0;
+        print("trained_codes", trained);
+        print("driver_code", -1);
+        print("driver_margin_codes", 0);
         int worst = 0;
         for (int s = 0; s < lm::kSlicers; ++s)
             for (int j = 0; j < 2; ++j)
@@ -369,17 +455,20 @@ ModelOutcome run_model(const std::string& root, const std::string& dir, bool pri
         return m;
     }
 
-    // the chosen code, 1e6 UI
-    lm::Link link(m.pulses, fig, noisy_options(kModelSeed + 100));
-    lm::LogicLink ll(link);
-    m.bring = ll.bring_up(m.best, kTrainMaxUi, {}, kTraceEveryUi);
-    if (!m.bring.status.done)
-        die(std::string("the logic did not train at the chosen code: ") + lm::cause_name(m.bring.status.cause));
+    // the chosen code as the driver left it, 1e6 UI
+    ll.run_ui(256);
+    m.bring.status = lm::decode_status(m.sweep.final.status);
+    m.bring.start_ui = hook.start_ui;
+    m.bring.end_ui = hook.end_ui;
+    m.bring.trace = hook.trace;
+    ll.read_codes(m.bring);
     ll.logic().write(lm::reg::errors, 0);
     m.eye = eye_over(ll, kMarginUi);
     const std::uint32_t errors = ll.errors(), checked = ll.bits_checked();
     m.pins = ll.logic().pins();
     m.t_sample = lm::pulse_figures(m.pulses.slicer[m.best]).t_peak;
+    m.taps = lm::sampled_taps(m.pulses.slicer[m.best], fig, m.t_sample, 1, 3);
+    const auto& chosen = m.sweep.margin[m.best];
 
     if (print_all) {
         print("hmargin_ui", m.eye.hmargin);
@@ -392,8 +481,12 @@ ModelOutcome run_model(const std::string& root, const std::string& dir, bool pri
         print("checker_errors", errors);
         print("checker_bits", checked);
         print("ctle_code", m.best);
+        print_taps("model_", m.taps);
+        print("term_rdiff_ohm", fig.term_rdiff_ohm);
+        print("input_cap_ff", fig.input_cap_ff);
+        print("kick_gain", fig.kick_gain);
         int trained = 0;
-        for (const auto& s : m.scan) trained += s.trained ? 1 : 0;
+        for (const auto& s : m.sweep.bring_up) trained += s.result == LUAVEL_OK ? 1 : 0;
         print("trained_codes", trained);
         for (int s = 0; s < lm::kSlicers; ++s) {
             const std::string n = std::to_string(s);
@@ -402,6 +495,13 @@ ModelOutcome run_model(const std::string& root, const std::string& dir, bool pri
             print("level_a_" + n, m.bring.level[s][0]);
             print("level_b_" + n, m.bring.level[s][1]);
             print("code_" + n, m.pins.code[s]);
+        }
+        print_driver(m, fig);
+        for (int c = 0; c < lm::kCodes; ++c) {
+            const auto& g = m.sweep.margin[c];
+            const std::string n = std::to_string(c);
+            print("driver_trained_c" + n, m.sweep.bring_up[c].result == LUAVEL_OK ? 1 : 0);
+            print("driver_margin_codes_c" + n, g.open ? g.width : 0);
         }
         for (const auto& s : m.scan) {
             const std::string n = std::to_string(s.code);
@@ -420,10 +520,13 @@ ModelOutcome run_model(const std::string& root, const std::string& dir, bool pri
         print("model_cpu_s", cpu_seconds() - cpu0);
         write_model_data(m, dir);
     }
-    std::cerr << "lane: model: code " << m.best << ", trained in " << m.bring.train_ui() << " UI, hmargin "
-              << m.eye.hmargin << " UI (an estimate at 1e-12 with Rj " << kRj << " UI rms, DCD " << kDcd
-              << " UI, the clock's duty error and skew, and the noise of the block data), checker "
-              << errors << " errors in " << checked << " bits, " << cpu_seconds() - cpu0 << " CPU s\n";
+    std::cerr << "lane: model: driver's code " << m.best << ", checker margin " << chosen.low << " .. " << chosen.high
+              << " codes (" << chosen.width * fig.lsb_mv << " mV over " << LUAVEL_MARGIN_BITS
+              << " bits a step), trained in " << m.bring.train_ui() << " UI, hmargin " << m.eye.hmargin
+              << " UI (an estimate at 1e-12 with Rj " << kRj << " UI rms, DCD " << kDcd
+              << " UI, the clock's duty error and skew, and the noise of the block data), checker " << errors
+              << " errors in " << checked << " bits, driver " << m.driver_cpu_s << " CPU s, model "
+              << cpu_seconds() - cpu0 << " CPU s\n";
     return m;
 }
 
@@ -437,7 +540,35 @@ struct Plan {
     std::vector<int> sent;
     int ctle = 0;
     int code[4] = {0, 0, 0, 0};  // A0+ A0- A1+ A1-, trim and threshold summed by the logic
+    std::vector<std::pair<std::string, double>> nodeset;  // initial guesses, V
 };
+
+// The block benches' operating point as the lane's initial guesses (design review L6): the CTLE
+// bench's pads, vcm and CTLE nodes, and the DAC bench's bias nodes for each of the four DACs.
+std::vector<std::pair<std::string, double>> lane_nodeset(const std::string& op_nodes_path) {
+    const auto op = blocks::parse_named_values(slurp(op_nodes_path), op_nodes_path).value;
+    auto at = [&](const std::string& n) {
+        const auto it = op.find(n);
+        if (it == op.end()) die(op_nodes_path + " has no '" + n + "'");
+        return it->second;
+    };
+    // no dc current flows through the termination's legs, so the pads sit at vcm
+    if (std::fabs(at("ctle_vcm") - at("ctle_inp")) > 0.02 || std::fabs(at("ctle_vcm") - at("ctle_inn")) > 0.02)
+        die(op_nodes_path + ": vcm and the pads differ by more than 20 mV");
+    std::vector<std::pair<std::string, double>> v = {
+        {"padp", at("ctle_inp")},           {"padn", at("ctle_inn")},
+        {"xlane.rxp", at("ctle_inp")},      {"xlane.rxn", at("ctle_inn")},
+        {"xlane.vcm", at("ctle_vcm")},      {"xlane.ctlep", at("ctle_vop")},
+        {"xlane.ctlen", at("ctle_von")},    {"ib_ctle", at("ctle_ibias")},
+    };
+    for (const char* n : {"t", "s1", "s2", "nbm"}) v.push_back({std::string("xlane.xctle.") + n, at(std::string("ctle_xctle.") + n)});
+    for (int k = 0; k < 4; ++k) {
+        const std::string dac = "xlane.xbank.xdac" + std::to_string(k) + ".";
+        v.push_back({"ib_dac" + std::to_string(k), at("dac_ib")});
+        for (const char* n : {"nb1", "vbn", "vbc", "ncd", "vtop"}) v.push_back({dac + n, at(std::string("dac_xdut.") + n)});
+    }
+    return v;
+}
 
 // Slicer clock edges at the quad fall at kCk0Rise + kClkEdge/2 + delay + m UI; the bit whose start
 // is t_b is sampled at t_b + t_sample, so t_b = base - (t_sample - delay) + m UI.
@@ -454,12 +585,20 @@ Plan make_plan(bool pulse, double sample_offset) {
 
 const std::vector<std::string> kBlocks = {"pad", "term", "ctle", "clk", "div", "dac", "slicer", "demux"};
 
-std::string write_deck(const Options& o, const Plan& p, const std::string& root, const std::string& dir) {
+// The deck of the transient, or of its operating point alone (op_only), which prints every node.
+std::string write_deck(const Options& o, const Plan& p, const std::string& root, const std::string& dir,
+                       bool op_only = false) {
     std::ostringstream d;
     d << "* Luavel lane" << (o.pulse ? " (pulse)" : "") << ", corner " << env("SIGNOFF_CORNER", false)
       << ", written by build/bin/lane\n";
     d << ".include " << env("SIGNOFF_HEADER") << "\n";
     d << "* after the header, so that it overrides the block benches' reltol\n" << kLaneOptions << "\n";
+    if (!p.nodeset.empty()) {
+        d << "* initial guesses from the block benches' operating point at this corner\n.nodeset";
+        int k = 0;
+        for (const auto& [node, volts] : p.nodeset) d << (k++ % 4 ? " " : "\n+ ") << "v(" << node << ")=" << volts;
+        d << "\n";
+    }
 
     // cells, less any stand-ins (debugging only)
     std::string netlist;
@@ -539,7 +678,7 @@ std::string write_deck(const Options& o, const Plan& p, const std::string& root,
     d << "Xch txp txn padp padn luavel_channel\n\n";
 
     // the lane on the logic's codes
-    d << "* codes from the logic: CTLE " << p.ctle << ", slicers " << p.code[0] << " " << p.code[1] << " "
+    d << "* codes from the driver: CTLE " << p.ctle << ", slicers " << p.code[0] << " " << p.code[1] << " "
       << p.code[2] << " " << p.code[3] << "; cal 0, no forcing\n";
     d << "Xlane padp padn ck0_in ck180_in rstb 0";
     for (int k = 2; k >= 0; --k) d << ((p.ctle >> k) & 1 ? " tie_hi" : " 0");
@@ -555,6 +694,11 @@ std::string write_deck(const Options& o, const Plan& p, const std::string& root,
     d << "* the logic's inputs: a flip-flop's D pin on each bit, the gearbox's clock pin on ck250\n";
     for (int k = 7; k >= 0; --k) d << "Cl_rxd" << k << " rxd" << k << " 0 3f\n";
     d << "Cl_ck250 ck250 0 5f\n\n";
+
+    if (op_only) {
+        d << ".control\nset num_threads=1\nop\nprint all > " << dir << "/lane_op.txt\nrusage all\nquit\n.endc\n.end\n";
+        return d.str();
+    }
 
     // only what is measured: ngspice otherwise keeps every node of the lane
     std::string vecs = "v(padp) v(padn) v(xlane.ctlep) v(xlane.ctlen) v(ck0_in) v(xlane.ck0) v(xlane.ck180) v(ck250)";
@@ -574,15 +718,6 @@ std::string write_deck(const Options& o, const Plan& p, const std::string& root,
     d << "rusage all\nset wr_singlescale\nset wr_vecnames\n";
     d << "wrdata " << dir << "/lane.wrdata " << vecs << "\nquit\n.endc\n.end\n";
     return d.str();
-}
-
-void check_log(const std::string& log_path) {
-    const std::string log = lower(slurp(log_path));
-    for (const char* bad : {"timestep too small", "simulation(s) aborted", "error:", "fatal", "no such vector",
-                            "could not find", "unknown subckt"}) {
-        if (log.find(bad) != std::string::npos)
-            die(std::string("the simulation failed ('") + bad + "' in " + log_path + ")");
-    }
 }
 
 // ==========================================================================================
@@ -790,6 +925,59 @@ int plot_model(const std::string& dir, const std::string& out) {
 // The lane run
 // ==========================================================================================
 
+// The first pass (design review L6): the operating point alone, from the block benches' initial
+// guesses, with whatever convergence aid ngspice needs to finish it, checked and returned as the
+// transient's initial guesses for every node of the chip (the channel's are left out: its ideal
+// lines make their internal currents arbitrary at dc). The transient then starts from Newton
+// alone, where its own operating point took source stepping at ff and could end in the transient
+// op with the pads near 0 V (note lane-operating-point).
+int g_op_first_stepping = -1;
+
+std::vector<std::pair<std::string, double>> operating_point(const Options& o, const Plan& p, const std::string& root,
+                                                            const std::string& dir, const std::string& corner,
+                                                            double vdd) {
+    const std::string deck = dir + "/lane_op.sp", log = dir + "/lane_op.log", out = dir + "/lane_op.txt";
+    std::remove(out.c_str());
+    spit(deck, write_deck(o, p, root, dir, true));
+    const int rc = run_ngspice_progress(deck, dir, log, 0, "lane " + corner + " operating point");
+    if (rc != 0) die("ngspice exited " + std::to_string(rc) + " on the operating point (see " + log + ")");
+    const std::string text = slurp(log);
+    blocks::check_log(text, log);
+    g_op_first_stepping = blocks::op_stepping(text);
+
+    std::vector<std::pair<std::string, double>> nodes;
+    std::istringstream in(slurp(out));
+    std::size_t lineno = 0;
+    for (std::string line; std::getline(in, line);) {
+        ++lineno;
+        const auto eq = line.find(" = ");
+        if (eq == std::string::npos) die(out + ":" + std::to_string(lineno) + ": not 'name = value'");
+        const std::string name = line.substr(0, eq);
+        char* end = nullptr;
+        const double v = std::strtod(line.c_str() + eq + 3, &end);
+        if (end == line.c_str() + eq + 3 || !std::isfinite(v))
+            die(out + ":" + std::to_string(lineno) + ": '" + line + "' has no value");
+        const bool branch = name.find('#') != std::string::npos;
+        const bool channel = name.rfind("xch.", 0) == 0 || name == "txp" || name == "txn" || name == "txp_s" ||
+                             name == "txn_s";
+        if (!branch && !channel) nodes.push_back({name, v});
+    }
+    auto node = [&](const std::string& n) {
+        for (const auto& [k, v] : nodes)
+            if (k == n) return v;
+        die(out + " has no node " + n);
+    };
+    const double pad = node("padp"), vcm = node("xlane.vcm");
+    std::cerr << "lane: operating point with " << g_op_first_stepping << " convergence aids: pads "
+              << pad << " / " << node("padn") << " V, vcm " << vcm << " V (0.62 vdd " << kVcmRatio * vdd
+              << " V), CTLE outputs " << node("xlane.ctlep") << " / " << node("xlane.ctlen") << " V; " << nodes.size()
+              << " nodes as the transient's initial guesses\n";
+    if (std::fabs(pad - kVcmRatio * vdd) > 0.05 || std::fabs(vcm - kVcmRatio * vdd) > 0.05)
+        die("the operating point puts the pads at " + std::to_string(pad) + " V and vcm at " + std::to_string(vcm) +
+            " V, not near 0.62 vdd (see " + log + ")");
+    return nodes;
+}
+
 int lane(const Options& o, const std::string& root, const std::string& dir, const std::string& vdd_s,
          const std::string& corner) {
     const double vdd = std::stod(vdd_s);
@@ -801,12 +989,13 @@ int lane(const Options& o, const std::string& root, const std::string& dir, cons
         p = make_plan(true, 3000e-12);
         p.ctle = o.ctle < 0 ? 7 : o.ctle;
     } else {
-        m = run_model(root, dir, false);
+        m = run_model(root, dir, false, o.ctle);
         const double offset = m.t_sample - m.blocks.figures.clk_delay_ps * 1e-12;
         p = make_plan(false, offset);
         p.ctle = m.best;
         for (int s = 0; s < 4; ++s) p.code[s] = m.pins.code[s];
-        std::cerr << "lane: codes from the logic on the model: CTLE " << p.ctle << ", slicers " << p.code[0] << " "
+        p.nodeset = lane_nodeset(dir + "/blocks/op_nodes.txt");
+        std::cerr << "lane: codes from the driver on the model: CTLE " << p.ctle << ", slicers " << p.code[0] << " "
                   << p.code[1] << " " << p.code[2] << " " << p.code[3] << "; sampling " << m.t_sample * 1e12
                   << " ps after a bit's start, clock delay " << m.blocks.figures.clk_delay_ps << " ps\n";
     }
@@ -815,12 +1004,15 @@ int lane(const Options& o, const std::string& root, const std::string& dir, cons
     if (o.analyse_only) {
         std::cerr << "lane: WARNING: --analyse measures the earlier run in " << dir << " (debugging)\n";
     } else {
+        if (!p.nodeset.empty()) p.nodeset = operating_point(o, p, root, dir, corner, vdd);
         const std::string deck = dir + "/lane.sp";
         spit(deck, write_deck(o, p, root, dir));
         const int rc = run_ngspice_progress(deck, dir, dir + "/lane.log", p.t_stop, "lane " + corner);
         if (rc != 0) die("ngspice exited " + std::to_string(rc) + " (see " + dir + "/lane.log)");
     }
-    check_log(dir + "/lane.log");
+    const std::string log_text = slurp(dir + "/lane.log");
+    blocks::check_log(log_text, dir + "/lane.log");
+    const int stepping = blocks::op_stepping(log_text);
     const auto cost = parse_rusage(slurp(dir + "/lane.log"));
     const Table tab = read_wrdata(dir + "/lane.wrdata");
     const auto& t = tab.col("time");
@@ -884,6 +1076,9 @@ int lane(const Options& o, const std::string& root, const std::string& dir, cons
     const auto traces = lm::traces_at(t, vd, times);
     const auto width = lm::eye_width(traces, lm::EyeCollector::kHalf, eb, thr);
 
+    // the lane's symbol response at the sampling instant against the model's (design review L7)
+    const IsiFit lane_taps = isi_fit(ev, eb, 1, 3);
+
     // the model on the same bits and sampling phase, noise- and jitter-free (design review R5)
     std::vector<int> model_bits(p.sent.begin(), p.sent.end());
     const auto clean = lm::clean_run(m.pulses, m.blocks.figures, m.pins, model_bits, m.t_sample, 0, kSettleBits);
@@ -897,6 +1092,21 @@ int lane(const Options& o, const std::string& root, const std::string& dir, cons
     const double t0 = inst[k0] - kUi / 2, t1 = t0 + static_cast<double>(kComparedMin) * kUi;
     if (t1 > t.back()) die("the run ends before two PRBS7 periods of compared bits");
     const auto vpad = diff(tab.col("v(padp)"), tab.col("v(padn)"));
+
+    // common modes: the pads at the start and end of the compared bits against 0.62 vdd, the
+    // CTLE's output against the CTLE bench's operating point (design review L6)
+    std::vector<double> pad_cm(t.size()), ctle_cm(t.size());
+    for (std::size_t i = 0; i < t.size(); ++i) {
+        pad_cm[i] = 0.5 * (tab.col("v(padp)")[i] + tab.col("v(padn)")[i]);
+        ctle_cm[i] = 0.5 * (tab.col("v(xlane.ctlep)")[i] + tab.col("v(xlane.ctlen)")[i]);
+    }
+    const double cm_span = kCmBits * kUi;
+    const double pad_cm_start = time_average(t, pad_cm, t0, t0 + cm_span);
+    const double pad_cm_end = time_average(t, pad_cm, t1 - cm_span, t1);
+    const double ctle_cm_mean = time_average(t, ctle_cm, t0, t1);
+    const auto op = blocks::parse_named_values(slurp(dir + "/blocks/op_nodes.txt"), dir + "/blocks/op_nodes.txt").value;
+    if (!op.count("ctle_vop") || !op.count("ctle_von")) die(dir + "/blocks/op_nodes.txt has no CTLE output");
+    const double ctle_cm_bench = 0.5 * (op.at("ctle_vop") + op.at("ctle_von"));
     double total = 0;
     std::vector<std::pair<std::string, double>> pw;
     for (const auto& b : kBlocks) {
@@ -911,16 +1121,29 @@ int lane(const Options& o, const std::string& root, const std::string& dir, cons
     print("checker_bits", static_cast<double>(chk.bits));
     print("checker_agrees", agree ? 1 : 0);
     print("mean_pad_mvd", time_average(t, vpad, t0, t1) * 1e3);
+    print("op_stepping", stepping);
+    print("op_stepping_first", g_op_first_stepping);
+    print("pad_cm_start_v", pad_cm_start);
+    print("pad_cm_end_v", pad_cm_end);
+    print("pad_cm_start_err_mv", (pad_cm_start - kVcmRatio * vdd) * 1e3);
+    print("pad_cm_end_err_mv", (pad_cm_end - kVcmRatio * vdd) * 1e3);
+    print("ctle_cm_v", ctle_cm_mean);
+    print("ctle_cm_bench_v", ctle_cm_bench);
+    print("ctle_cm_err_mv", (ctle_cm_mean - ctle_cm_bench) * 1e3);
     print("eye_height_mv", height * 1e3);
     print("eye_width_ui", width.width);
     print("model_eye_height_mv", clean.height * 1e3);
     print("model_eye_width_ui", clean.width.width);
     print("height_error_pct", h_err);
+    print_taps("lane_", lane_taps);
+    print_taps("model_", m.taps);
+    print("cursor_ratio", lane_taps.cursor() / m.taps.cursor());
     print("width_error_pct", w_err);
     for (const auto& [b, w] : pw) print("p_" + b + "_mw", w * 1e3);
     print("power_mw", total * 1e3);
     print("energy_pj_per_bit", energy_per_bit(total, 1 / kUi) * 1e12);
     print("ctle_code", p.ctle);
+    print_driver(m, m.blocks.figures);
     for (int s = 0; s < 4; ++s) print("code_" + std::to_string(s), p.code[s]);
     print("sample_ps", m.t_sample * 1e12);
     print("ngspice_analysis_s", cost.analysis_s);
@@ -936,6 +1159,7 @@ int lane(const Options& o, const std::string& root, const std::string& dir, cons
                  ? "signoff run signoff/luavel.toml, bench lane at " + corner
                  : dir.find("/build/signoff/") != std::string::npos ? "signoff sim signoff/luavel.toml lane --corner " + corner
                                                                    : "build/bin/lane in " + dir)
+         << ", " << commit_of(root)
          << "\\nerrors " << a.errors << " of " << a.compared << " bits, eye " << std::lround(height * 1e3)
          << " mV, CTLE " << p.ctle << "\n";
     spit(dir + "/lane.info", info.str());
@@ -972,7 +1196,7 @@ int main(int argc, char** argv) {
             die("unknown argument '" + a + "' (see the header of tools/bin/lane.cpp)");
         }
     }
-    if (o.ctle >= 0 && !o.pulse) die("--ctle is for pulse runs; the lane takes its code from the logic");
+    if (o.ctle >= 0 && o.model_only) die("--ctle is for lane runs; the model bench keeps the driver's code");
     try {
         if (!o.plot_dir.empty()) return plot(o.plot_dir, o.plot_png);
         if (!o.plot_model_dir.empty()) return plot_model(o.plot_model_dir, o.plot_model_out);

@@ -3,10 +3,16 @@
 // ==========================================================================================
 #include "luavel/blocks.hpp"
 
+#include <sys/resource.h>
+#include <sys/stat.h>
+
 #include <algorithm>
+#include <cerrno>
 #include <chrono>
 #include <cmath>
+#include <complex>
 #include <cstdio>
+#include <cstring>
 #include <fstream>
 #include <future>
 #include <set>
@@ -68,7 +74,8 @@ const std::vector<std::string>& figure_names() {
         "slicer_tdec_ps",  "ctle_noise_mv_c0", "ctle_noise_mv_c1", "ctle_noise_mv_c2",
         "ctle_noise_mv_c3", "ctle_noise_mv_c4", "ctle_noise_mv_c5", "ctle_noise_mv_c6",
         "ctle_noise_mv_c7", "ctle_offset_mv",  "ctle_cal_leak_db", "clk_delay_ps",
-        "clk_duty_err_ps", "clk_skew_ps"};
+        "clk_duty_err_ps", "clk_skew_ps",     "term_rdiff_ohm",  "input_cap_ff",
+        "pad_cap_ff",      "kick_gain",       "kick_offset_mv"};
     return names;
 }
 
@@ -224,10 +231,16 @@ double peak_to_peak(const std::vector<double>& t, const std::vector<double>& v, 
 void check_log(const std::string& log_text, const std::string& origin) {
     std::istringstream in(lower(log_text));
     std::string line;
-    std::size_t lineno = 0;
+    std::size_t lineno = 0, unfinished = 0;
     while (std::getline(in, line)) {
         ++lineno;
-        // a convergence aid that fails hands over to the next one; only their end matters
+        // a convergence aid that fails hands over to the next one, and one that starts must say
+        // that it completed; ngspice can run a transient from an operating point that never did
+        const bool stepping = line.find("stepping") != std::string::npos || line.find("transient op") != std::string::npos;
+        // the transient op, ngspice's last resort, reports success from unsettled capacitors
+        if (stepping && line.find("completed") != std::string::npos) unfinished = 0;
+        else if (stepping && (line.find("start") != std::string::npos || line.find("failed") != std::string::npos))
+            unfinished = unfinished ? unfinished : lineno;
         if (line.rfind("warning:", 0) == 0 && line.find("stepping failed") != std::string::npos)
             continue;
         for (const char* bad : {"timestep too small", "error", "aborted", "failed", "fatal",
@@ -244,6 +257,20 @@ void check_log(const std::string& log_text, const std::string& origin) {
                              bad + "' in its log)");
         }
     }
+    if (unfinished)
+        throw InputError(origin + ":" + std::to_string(unfinished) +
+                         ": the operating point did not converge (a convergence aid started or failed "
+                         "there and none completed after it)");
+}
+
+int op_stepping(const std::string& log_text) {
+    std::istringstream in(lower(log_text));
+    int n = 0;
+    for (std::string line; std::getline(in, line);)
+        if ((line.find("starting") != std::string::npos && line.find("stepping") != std::string::npos) ||
+            line.find("transient op started") != std::string::npos)
+            ++n;
+    return n;
 }
 
 ClockFigures clock_figures(const Table& tab, double vdd, double t_from, double t_to) {
@@ -283,6 +310,68 @@ double slowest_decision(const std::vector<double>& t, const std::vector<double>&
                              num(c.t_from * 1e9) + " .. " + num(c.t_to * 1e9) + " ns, expected 1");
     }
     return worst;
+}
+
+PadLoadFit pad_load_fit(const std::vector<double>& f, const std::vector<std::complex<double>>& zd,
+                        double f_c) {
+    if (f.size() != zd.size() || f.size() < 2) throw InputError("pad_load_fit: fewer than two points or sizes differ");
+    for (std::size_t i = 0; i < f.size(); ++i) {
+        if (!std::isfinite(f[i]) || !std::isfinite(zd[i].real()) || !std::isfinite(zd[i].imag()) || std::abs(zd[i]) == 0)
+            throw InputError("pad_load_fit: a point is not finite or zero (row " + std::to_string(i + 1) + ")");
+        if (i && !(f[i] > f[i - 1])) throw InputError("pad_load_fit: frequencies do not rise");
+    }
+    if (f.front() > 1.001e6) throw InputError("pad_load_fit: the sweep starts above 1 MHz");
+    if (f_c < f.front() || f_c > f.back()) throw InputError("pad_load_fit: " + num(f_c) + " Hz lies outside the sweep");
+
+    PadLoadFit r;
+    r.r_diff = zd.front().real();
+    if (!(r.r_diff > 0)) throw InputError("pad_load_fit: no positive resistance at " + num(f.front()) + " Hz");
+    const auto hi = std::lower_bound(f.begin(), f.end(), f_c);
+    const std::size_t j = std::max<std::size_t>(1, static_cast<std::size_t>(hi - f.begin()));
+    const double u = (f_c - f[j - 1]) / (f[j] - f[j - 1]);
+    const std::complex<double> y = (1 - u) / zd[j - 1] + u / zd[j];
+    r.c_side = 2 * y.imag() / (2 * M_PI * f_c);
+    if (!(r.c_side > 0)) throw InputError("pad_load_fit: no capacitance at " + num(f_c) + " Hz");
+    for (std::size_t i = 0; i < f.size(); ++i) {
+        const std::complex<double> z = 1.0 / (1.0 / r.r_diff + std::complex<double>(0, M_PI * f[i] * r.c_side));
+        r.worst_dev = std::max(r.worst_dev, std::abs(z - zd[i]) / std::abs(zd[i]));
+    }
+    return r;
+}
+
+KickFit kick_fit(const std::vector<double>& v_source, const std::vector<double>& v_pins) {
+    if (v_source.size() != v_pins.size()) throw InputError("kick_fit: sizes differ");
+    const std::size_t n = v_source.size();
+    if (n < 3) throw InputError("kick_fit: fewer than three clock edges");
+    KickFit r;
+    r.edges = n;
+    double sx = 0, sd = 0;
+    r.v_min = r.v_max = v_source.front();
+    for (std::size_t i = 0; i < n; ++i) {
+        if (!std::isfinite(v_source[i]) || !std::isfinite(v_pins[i]))
+            throw InputError("kick_fit: a value at edge " + std::to_string(i) + " is not finite");
+        sx += v_source[i];
+        sd += v_pins[i] - v_source[i];
+        r.v_min = std::min(r.v_min, v_source[i]);
+        r.v_max = std::max(r.v_max, v_source[i]);
+    }
+    if (r.v_max - r.v_min < 1e-3) throw InputError("kick_fit: the source spans under 1 mV over the edges");
+    const double mx = sx / static_cast<double>(n), md = sd / static_cast<double>(n);
+    double sxx = 0, sxd = 0;
+    for (std::size_t i = 0; i < n; ++i) {
+        const double x = v_source[i] - mx, d = v_pins[i] - v_source[i] - md;
+        sxx += x * x;
+        sxd += x * d;
+    }
+    r.gain = sxd / sxx;
+    r.offset = md - r.gain * mx;
+    double se = 0;
+    for (std::size_t i = 0; i < n; ++i) {
+        const double e = v_pins[i] - v_source[i] - r.offset - r.gain * v_source[i];
+        se += e * e;
+    }
+    r.rms = std::sqrt(se / static_cast<double>(n));
+    return r;
 }
 
 // ==========================================================================================
@@ -346,16 +435,15 @@ Figures run_values(const std::string& deck, const std::string& dir, const std::s
     return parse_named_values(slurp(dir + "/" + values_file), dir + "/" + values_file);
 }
 
-// --- CTLE: op, ac and .noise of each code, output impedance, cal transient
-// The circuit is that of the ctle bench: rx_term, the transmitter's 50 ohm and the AC caps, the
-// bias reference, the code pins behind 1 kohm and the quad's 150 fF a side.
+// --- CTLE: op and output impedance in one deck; ac and .noise of each code and the cal transient
+// in another. The circuit is that of the ctle bench: rx_term, the transmitter's 50 ohm and the AC
+// caps, the bias reference, the code pins behind 1 kohm and the quad's 150 fF a side.
 struct CalPlan {
     double t_stop = 0, t_from = 3e-9;
 };
 
-std::string ctle_deck(const Corner& c, CalPlan& cal) {
+std::string ctle_circuit(CalPlan& cal) {
     std::ostringstream d;
-    d << preamble("Luavel block benches: rx_ctle ac, noise, offset and cal leak", c);
     d << "* abstol as in the ctle bench: the ss transient stalls on picoamp residues\n"
          ".option abstol=1e-11\n\n";
     d << "Xterm inp inn vcm vdd 0 rx_term\n"
@@ -398,13 +486,36 @@ std::string ctle_deck(const Corner& c, CalPlan& cal) {
          "Rsn sna bn 50\n"
          "Cacp bp inp 100n\n"
          "Cacn bn inn 100n\n\n";
+    return d.str();
+}
 
-    d << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
+// The op and the output impedance, which the slicer decks need first.
+std::string ctle_op_deck(const Corner& c) {
+    CalPlan cal;
+    std::ostringstream d;
+    d << preamble("Luavel block benches: rx_ctle operating point and output impedance", c) << ctle_circuit(cal);
+    d << ".control\nset num_threads=1\n";
     d << "op\n"
-         "let vcm = (v(vop) + v(von)) / 2\n"
+         "let outcm = (v(vop) + v(von)) / 2\n"
          "let voff = (v(vop) - v(von)) * 1000\n"
-         "echo \"ctle_vcm_v = $&vcm\" > ctle_op.txt\n"
+         "echo \"ctle_vcm_v = $&outcm\" > ctle_op.txt\n"
          "echo \"ctle_offset_mv = $&voff\" >> ctle_op.txt\n";
+    // bias nodes for the lane's initial guesses (op_nodes.txt)
+    for (const char* n : {"inp", "inn", "vcm", "vop", "von", "ibias", "xctle.t", "xctle.s1", "xctle.s2", "xctle.nbm"})
+        d << "let nv = v(" << n << ")\necho \"op_ctle_" << n << " = $&nv\" >> ctle_op.txt\n";
+    d << "* output impedance at 1 MHz, code 0\n"
+         "alterparam acin = 0\nalterparam acout = 1\nreset\n"
+         "ac lin 1 1e6 1e6\n"
+         "let zo = mag(v(vop) - v(von))\n"
+         "echo \"ctle_zout_ohm = $&zo\" >> ctle_op.txt\n";
+    d << ".endc\n.end\n";
+    return d.str();
+}
+
+std::string ctle_deck(const Corner& c, CalPlan& cal) {
+    std::ostringstream d;
+    d << preamble("Luavel block benches: rx_ctle ac, noise and cal leak", c) << ctle_circuit(cal);
+    d << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
     for (int k = 0; k < 8; ++k) {
         d << "* code " << k << "\n"
           << "alterparam code = " << k << "\nreset\n"
@@ -415,13 +526,8 @@ std::string ctle_deck(const Corner& c, CalPlan& cal) {
           << "setplot noise" << 2 * k + 1 << "\n"
           << "wrdata ctle_noise_c" << k << ".txt onoise_spectrum\n";
     }
-    d << "* output impedance at 1 MHz, code 0\n"
-         "alterparam code = 0\nalterparam acin = 0\nalterparam acout = 1\nreset\n"
-         "ac lin 1 1e6 1e6\n"
-         "let zo = mag(v(vop) - v(von))\n"
-         "echo \"ctle_zout_ohm = $&zo\" >> ctle_op.txt\n";
-    d << "* cal\n"
-         "alterparam acin = 1\nalterparam acout = 0\nalterparam cal = 1\nreset\n"
+    d << "* cal, code 0\n"
+         "alterparam code = 0\nalterparam cal = 1\nreset\n"
          "tran 5p " << num(cal.t_stop * 1e9) << "n\n"
          "let vid = v(inp) - v(inn)\n"
          "let vod = v(vop) - v(von)\n"
@@ -456,6 +562,9 @@ std::string dac_deck(const Corner& c) {
         d << "reset\nop\nlet vp = v(thp)\nlet vn = v(thn)\n"
           << "echo \"dac_thp_v_" << tag << " = $&vp\" " << (first ? ">" : ">>") << " dac_op.txt\n"
           << "echo \"dac_thn_v_" << tag << " = $&vn\" >> dac_op.txt\n";
+        if (code == 0)
+            for (const char* n : {"ib", "xdut.nb1", "xdut.vbn", "xdut.vbc", "xdut.ncd", "xdut.vtop"})
+                d << "let nv = v(" << n << ")\necho \"op_dac_" << n << " = $&nv\" >> dac_op.txt\n";
         first = false;
     }
     d << "* impedances at code 0: differential and common mode at 1 MHz, thp's capacitance at 300 MHz\n"
@@ -512,6 +621,77 @@ std::string clock_deck(const Corner& c) {
     return d.str();
 }
 
+// --- the pad load: pads, termination and the CTLE's input as the lane wires them, ac at the pads
+// The circuit is that of the rl bench with the lane's wire from the pad straps; the CTLE's input
+// capacitance moves a little with its code, so codes 0 and 7 are both run.
+constexpr double kLoadFc = 1e9;
+
+std::string input_deck(const Corner& c) {
+    std::ostringstream d;
+    d << preamble("Luavel block benches: pad load of rx_pad, rx_term and the CTLE input", c);
+    d << "Xpadp padp corep vdd 0 rx_pad\n"
+         "Xpadn padn coren vdd 0 rx_pad\n"
+         "Xterm corep coren vcm vdd 0 rx_term\n"
+         "Xctle corep coren vop von cal c2 c1 c0 ibias vdd 0 rx_ctle\n"
+         "Cwrxp corep 0 8f   $ 40 um from the pad strap to the termination and the CTLE gates\n"
+         "Cwrxn coren 0 8f   $ 40 um, matched\n"
+         "Vdd vdd 0 {vdd}\n\n"
+         "* --- bias reference (Norton)\n"
+         "Ib vdd ibias 100u\n"
+         "Rib vdd ibias 1Meg\n\n"
+         "* --- CTLE pins behind 1 kohm: code 0, then code 7\n"
+         ".param code7 = 0\n"
+         "Vcal cald 0 0\n"
+         "Rcal cald cal 1k\n"
+         "Vc2 c2d 0 {code7*vdd}\n"
+         "Rc2 c2d c2 1k\n"
+         "Vc1 c1d 0 {code7*vdd}\n"
+         "Rc1 c1d c1 1k\n"
+         "Vc0 c0d 0 {code7*vdd}\n"
+         "Rc0 c0d c0 1k\n\n"
+         "* --- CTLE load: the quad's input pairs and bus\n"
+         "Clp vop 0 150f\n"
+         "Cln von 0 150f\n\n"
+         "* --- port: 50 ohm a side through the AC caps, current sensed at the pad\n"
+         "Vsp sp 0 dc 0 ac 0.5\n"
+         "Vsn sn 0 dc 0 ac -0.5\n"
+         "Rsp sp bp 50\n"
+         "Rsn sn bn 50\n"
+         "Cacp bp xp 100n\n"
+         "Cacn bn xn 100n\n"
+         "Vip xp padp 0\n"
+         "Vin xn padn 0\n\n";
+    d << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+         "ac dec 50 1e6 2e9\n"
+         "let zd = (v(padp) - v(padn)) / i(vip)\n"
+         "wrdata input_c0.txt zd\n"
+         "alterparam code7 = 1\nreset\n"
+         "ac dec 50 1e6 2e9\n"
+         "let zd = (v(padp) - v(padn)) / i(vip)\n"
+         "wrdata input_c7.txt zd\n"
+         ".endc\n.end\n";
+    return d.str();
+}
+
+// --- rx_pad alone at the termination's common mode (13/21 vdd), C = Im(Y) / w at 1 GHz
+// The pad bench's second copy: the core end is left open.
+std::string pad_deck(const Corner& c) {
+    std::ostringstream d;
+    d << preamble("Luavel block benches: capacitance of rx_pad at the termination's common mode", c);
+    d << "Xpad pad core vdd 0 rx_pad\n"
+         "Vdd vdd 0 {vdd}\n"
+         "Vs s 0 dc {13/21*vdd} ac 1\n"
+         "Rs s a 50\n"
+         "Vip a pad 0\n\n";
+    d << ".control\nset num_threads=1\n"
+         "ac lin 1 1e9 1e9\n"
+         "let y = i(vip) / v(pad)\n"
+         "let cff = imag(y) / (2 * pi * frequency) * 1e15\n"
+         "echo \"pad_cap_ff = $&cff\" > pad_op.txt\n"
+         ".endc\n.end\n";
+    return d.str();
+}
+
 // --- the quad on a staircase
 // The input is a Thevenin source of the CTLE's output (its op common mode and half its
 // differential output impedance a side, 80 fF at each pin); each threshold pin is a Thevenin
@@ -528,6 +708,7 @@ struct SlicerPlan {
     std::vector<PwlPoint> src;  // differential source, V
     std::vector<Segment> stairs;
     double tdec_t0 = 0;         // four levels from here: -150, +20, +150, -20 mV (0 when none)
+    std::vector<Segment> settled;  // the second nanosecond of each kickback level
     double t_stop = 0;
 };
 
@@ -573,6 +754,23 @@ SlicerPlan gain_plan(double centre) {
     s.sweep(centre, true, kGainHalf, kGainStep);
     s.sweep(centre, false, kGainHalf, kGainStep);
     s.p.t_stop = s.t + 1e-9;
+    return s.p;
+}
+
+// Kickback: +-150 and +-300 mV, the span of the lane's samples, each level held 2 ns and read in
+// its second nanosecond only. The source is still settling 250 ps after a step of a few hundred
+// millivolts (its time constant reaches 47 ps at ss), which the staircases' large levels show.
+SlicerPlan kick_plan() {
+    StairBuilder s(0.3);
+    for (double v : {0.3, -0.3, -0.3, 0.3, 0.15, -0.15, -0.15, 0.15}) {
+        s.hold(v);
+        Segment g;
+        g.t0 = s.t;
+        s.hold(v);
+        g.t1 = s.t;
+        s.p.settled.push_back(g);
+    }
+    s.p.t_stop = s.t + 0.5e-9;
     return s.p;
 }
 
@@ -642,14 +840,15 @@ std::string slicer_deck(const Corner& c, const SlicerPlan& p, const Threshold th
          "* --- decision loads: rx_demux4's input latch and 20 um of wire\n"
          "Cd0   d0   0 9f\n"
          "Cd180 d180 0 9f\n\n";
-    d << ".save v(ck0) v(ck180) v(d0) v(d180) v(srcp) v(srcn) v(xq.a0) v(xq.a1) v(xq.a2) v(xq.a3)";
+    d << ".save v(ck0) v(ck180) v(d0) v(d180) v(srcp) v(srcn) v(inp) v(inn) v(xq.a0) v(xq.a1) v(xq.a2) v(xq.a3)";
     for (int k = 0; k < 4; ++k) d << " v(t" << k << "p) v(t" << k << "n)";
     d << "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
       << "tran 2p " << num(p.t_stop * 1e9) << "n 0 " << num(kSlicerTmax * 1e12) << "p\n"
-      << "let vin = v(srcp) - v(srcn)\n";
+      << "let vin = v(srcp) - v(srcn)\n"
+      << "let vpin = v(inp) - v(inn)\n";
     for (int k = 0; k < 4; ++k)
         d << "let th" << k << " = v(t" << k << "p) - v(t" << k << "n)\nlet a" << k << " = v(xq.a" << k << ")\n";
-    d << "wrdata " << out << " v(ck0) v(ck180) v(d0) v(d180) vin th0 th1 th2 th3 a0 a1 a2 a3\n";
+    d << "wrdata " << out << " v(ck0) v(ck180) v(d0) v(d180) vin th0 th1 th2 th3 a0 a1 a2 a3 vpin\n";
     d << ".endc\n.end\n";
     return d.str();
 }
@@ -696,6 +895,28 @@ Trips read_trips(const Table& tab, const SlicerPlan& p, double vdd, const std::s
     return r;
 }
 
+// The source and the pins at every clock crossing of both phases in the settled spans.
+KickFit read_kick(const Table& tab, const SlicerPlan& p, double vdd, const std::string& origin) {
+    const auto& t = tab.col("time");
+    if (t.back() < p.t_stop - 1e-12) throw InputError(origin + ": the run stopped early");
+    std::vector<double> source, pins;
+    for (const char* ck : {"v(ck0)", "v(ck180)"})
+        for (double e : crossings(t, tab.col(ck), vdd / 2, Edge::Rise))
+            for (const auto& g : p.settled)
+                if (e >= g.t0 && e < g.t1) {
+                    source.push_back(value_at(t, tab.col("vin"), e));
+                    pins.push_back(value_at(t, tab.col("vpin"), e));
+                }
+    if (source.size() != 2 * p.settled.size())
+        throw InputError(origin + ": " + std::to_string(source.size()) + " clock crossings in the settled spans, expected " +
+                         std::to_string(2 * p.settled.size()));
+    try {
+        return kick_fit(source, pins);
+    } catch (const InputError& e) {
+        throw InputError(origin + ": " + e.what());
+    }
+}
+
 std::string str(const char* fmt, double a, double b = 0, double c = 0, double d = 0) {
     char buf[300];
     std::snprintf(buf, sizeof buf, fmt, a, b, c, d);
@@ -727,6 +948,58 @@ double header_number(const std::string& text, const std::string& key, const std:
     throw InputError(origin + ": no " + (key == "temp" ? std::string(".temp") : ".param " + key) + " line");
 }
 
+double children_cpu_s() {
+    rusage ru{};
+    getrusage(RUSAGE_CHILDREN, &ru);
+    return ru.ru_utime.tv_sec + ru.ru_stime.tv_sec + 1e-6 * (ru.ru_utime.tv_usec + ru.ru_stime.tv_usec);
+}
+
+std::string make_folder(const std::string& path) {
+    if (::mkdir(path.c_str(), 0755) != 0 && errno != EEXIST)
+        throw InputError(path + ": cannot make the folder: " + std::strerror(errno));
+    return path;
+}
+
+// A job's result, or its error kept as the first one seen.
+template <class T>
+T take(std::future<T>& job, std::string& first_error) {
+    try {
+        return job.get();
+    } catch (const std::exception& e) {
+        if (first_error.empty()) first_error = e.what();
+        return T{};
+    }
+}
+
+void copy_file(const std::string& from, const std::string& to) {
+    const std::string text = slurp(from);
+    std::ofstream f(to, std::ios::binary);
+    f << text;
+    if (!f) throw InputError(to + ": cannot write");
+}
+
+// The operating point of the CTLE bench (rx_term in front of it) and of the DAC at code 0, for
+// the lane's initial guesses: every "op_" value of both, as "name = value" lines.
+void write_op_nodes(const std::string& path, const Figures& ctle_op, const Figures& dac,
+                    const std::string& ctle_origin, const std::string& dac_origin) {
+    std::ostringstream out;
+    int n = 0;
+    for (const Figures* f : {&ctle_op, &dac})
+        for (const auto& kv : f->value)
+            if (kv.first.rfind("op_", 0) == 0) {
+                if (!std::isfinite(kv.second) || std::fabs(kv.second) > 10)
+                    throw InputError((f == &dac ? dac_origin : ctle_origin) + ": " + kv.first + " = " +
+                                     num(kv.second) + " is not a node voltage");
+                out << figure_line(kv.first.substr(3), kv.second) << "\n";
+                ++n;
+            }
+    if (n != 16) throw InputError(ctle_origin + ", " + dac_origin + ": " + std::to_string(n) +
+                                  " operating-point nodes, expected 16");
+    std::ofstream f(path);
+    f << out.str();
+    if (!f) throw InputError("cannot write " + path);
+}
+
 }  // namespace
 
 // ==========================================================================================
@@ -740,7 +1013,7 @@ void run_block_benches(const std::string& header, const std::string& netlist,
     c.vdd = header_number(head, "vdd", header);
     const double temp = header_number(head, "temp", header);
     const std::string cells = slurp(netlist);
-    for (const char* cell : {"rx_term", "rx_ctle", "rx_thdac", "rx_slicer_quad", "rx_clkbuf",
+    for (const char* cell : {"rx_pad", "rx_term", "rx_ctle", "rx_thdac", "rx_slicer_quad", "rx_clkbuf",
                              "rx_div2", "rx_ldgen"})
         if (lower(cells).find(".subckt " + std::string(cell) + " ") == std::string::npos)
             throw InputError(netlist + ": no subckt " + cell);
@@ -749,7 +1022,11 @@ void run_block_benches(const std::string& header, const std::string& netlist,
     fig.value["vdd_v"] = c.vdd;
     fig.value["temp_c"] = temp;
 
-    // 1. CTLE, alongside the DAC's op and the clock buffer
+    // Every deck at once, one ngspice thread and one sub-folder each. The slicer decks need the
+    // CTLE's output common mode and impedance and the DAC's outputs, whose decks take seconds.
+    const auto wall0 = std::chrono::steady_clock::now();
+    const double cpu0 = children_cpu_s();
+    auto sub = [&](const std::string& stem) { return make_folder(dir + "/" + stem); };
     CalPlan cal;
     const std::string ctle = ctle_deck(c, cal);
     std::vector<std::string> ctle_out;
@@ -758,61 +1035,37 @@ void run_block_benches(const std::string& header, const std::string& netlist,
         ctle_out.push_back("ctle_noise_c" + std::to_string(k) + ".txt");
     }
     ctle_out.push_back("ctle_cal.txt");
-    std::vector<Table> ctle_tabs, clk_tabs;
-    auto ctle_job = std::async(std::launch::async, [&] {
-        return run_values(ctle, dir, "ctle", "ctle_op.txt", ctle_out, &ctle_tabs);
+    const std::string ctle_dir = sub("ctle"), ctle_op_dir = sub("ctle_op"), dac_dir = sub("dac"),
+                      clk_dir = sub("clk"), input_dir = sub("input"), pad_dir = sub("pad"),
+                      offset_dir = sub("slicer_offset"), gain_dir = sub("slicer_gain"),
+                      kick_dir = sub("slicer_kick");
+    auto ctle_op_job = std::async(std::launch::async, [&] {
+        return run_values(ctle_op_deck(c), ctle_op_dir, "ctle_op", "ctle_op.txt", {}, nullptr);
     });
-    Figures dac, ctle_op;
+    auto dac_job = std::async(std::launch::async, [&] {
+        return run_values(dac_deck(c), dac_dir, "dac", "dac_op.txt", {}, nullptr);
+    });
+    auto ctle_job = std::async(std::launch::async, [&] { return run(ctle, ctle_dir, "ctle", ctle_out); });
+    auto clk_job = std::async(std::launch::async, [&] { return run(clock_deck(c), clk_dir, "clk", {"clk.txt"}); });
+    auto input_job = std::async(std::launch::async, [&] {
+        return run(input_deck(c), input_dir, "input", {"input_c0.txt", "input_c7.txt"});
+    });
+    auto pad_job = std::async(std::launch::async, [&] {
+        return run_values(pad_deck(c), pad_dir, "pad", "pad_op.txt", {}, nullptr);
+    });
     std::string first_error;
-    try {
-        dac = run_values(dac_deck(c), dir, "dac", "dac_op.txt", {}, nullptr);
-        clk_tabs = run(clock_deck(c), dir, "clk", {"clk.txt"});
-    } catch (const std::exception& e) {
-        first_error = e.what();
-    }
-    try {
-        ctle_op = ctle_job.get();
-    } catch (const std::exception& e) {
-        if (first_error.empty()) first_error = e.what();
-    }
-    if (!first_error.empty()) throw InputError(first_error);
+    const Figures ctle_op = take(ctle_op_job, first_error);
+    const Figures dac = take(dac_job, first_error);
+    if (!first_error.empty()) throw InputError(first_error);  // the futures wait for their decks
 
-    // CTLE figures
-    const std::string co = dir + "/ctle_op.txt";
+    // the slicer decks' sources
+    const std::string co = ctle_op_dir + "/ctle_op.txt";
     const double vcm = need(ctle_op, "ctle_vcm_v", co);
     const double zout = need(ctle_op, "ctle_zout_ohm", co);
     if (!(vcm > 0.5 && vcm < c.vdd) || !(zout > 10 && zout < 1e5))
         throw InputError(co + ": output common mode " + num(vcm) + " V or impedance " + num(zout) +
                          " ohm out of reason");
-    fig.value["ctle_offset_mv"] = need(ctle_op, "ctle_offset_mv", co);
-    fig.source["ctle_offset_mv"] = "ctle.sp op, code 0, inputs quiet: vop - von (schematic)";
-    for (int k = 0; k < 8; ++k) {
-        const Table& ac = ctle_tabs[2 * k];
-        const auto& f = ac.col("frequency");
-        ac.complex_col("h");
-        const double decades = std::log10(f.back() / f.front());
-        if (f.front() > 1.0001e6 || f.back() < 0.9999e10 || f.size() < 50 * decades)
-            throw InputError(dir + "/ctle_c" + std::to_string(k) + ".txt: not 1 MHz .. 10 GHz at 50 a decade");
-        const Table& nz = ctle_tabs[2 * k + 1];
-        const std::string n = "ctle_noise_mv_c" + std::to_string(k);
-        fig.value[n] = 1e3 * noise_rms(nz.col("frequency"), nz.col("onoise_spectrum"), kNoiseFlo, kNoiseFhi);
-        fig.source[n] = ".noise v(vop,von) with rx_term and the 50 ohm source, 1 MHz .. 10 GHz, code " +
-                        std::to_string(k);
-    }
-    {
-        const Table& tr = ctle_tabs[16];
-        const auto& t = tr.col("time");
-        const double in = peak_to_peak(t, tr.col("vid"), cal.t_from, cal.t_stop);
-        const double out = peak_to_peak(t, tr.col("vod"), cal.t_from, cal.t_stop);
-        if (!(out > 0) || !(in > 0.4)) throw InputError(dir + "/ctle_cal.txt: no signal to compare");
-        fig.value["ctle_cal_leak_db"] = 20 * std::log10(out / in);
-        fig.source["ctle_cal_leak_db"] =
-            str("cal = 1, 44 bits of PRBS7 at 800 mVppd: %.4g mVpp out for %.4g mVpp in at the pins",
-                out * 1e3, in * 1e3);
-    }
-
-    // DAC
-    const std::string dop = dir + "/dac_op.txt";
+    const std::string dop = dac_dir + "/dac_op.txt";
     auto diff = [&](const std::string& tag) {
         return need(dac, "dac_thp_v_" + tag, dop) - need(dac, "dac_thn_v_" + tag, dop);
     };
@@ -828,6 +1081,69 @@ void run_block_benches(const std::string& header, const std::string& netlist,
         throw InputError(dop + ": DAC output network " + num(dsrc.ro) + " ohm, " + num(dsrc.rc) +
                          " ohm, " + num(dsrc.c) + " F out of reason");
 
+    // the quad: offsets with every threshold at code 0, the gain at code +16
+    const double rs = zout / 2;
+    Threshold th0[4], th16[4];
+    for (int k = 0; k < 4; ++k) {
+        th0[k] = {need(dac, "dac_thp_v_0", dop), need(dac, "dac_thn_v_0", dop)};
+        th16[k] = {need(dac, "dac_thp_v_p16", dop), need(dac, "dac_thn_v_p16", dop)};
+    }
+    // the gain run is centred on the DAC's output times 1.05, between the corners' gains
+    const SlicerPlan pa = offset_plan();
+    const SlicerPlan pb = gain_plan(1.05 * diff("p16"));
+    auto offset_job = std::async(std::launch::async, [&] {
+        return run(slicer_deck(c, pa, th0, dsrc, vcm, rs, "slicer_offset.txt"), offset_dir, "slicer_offset",
+                   {"slicer_offset.txt"});
+    });
+    auto gain_job = std::async(std::launch::async, [&] {
+        return run(slicer_deck(c, pb, th16, dsrc, vcm, rs, "slicer_gain.txt"), gain_dir, "slicer_gain",
+                   {"slicer_gain.txt"});
+    });
+    const SlicerPlan pk = kick_plan();
+    auto kick_job = std::async(std::launch::async, [&] {
+        return run(slicer_deck(c, pk, th0, dsrc, vcm, rs, "slicer_kick.txt"), kick_dir, "slicer_kick",
+                   {"slicer_kick.txt"});
+    });
+    const auto ctle_tabs = take(ctle_job, first_error);
+    const auto clk_tabs = take(clk_job, first_error);
+    const auto input_tabs = take(input_job, first_error);
+    const Figures pad = take(pad_job, first_error);
+    const auto ta = take(offset_job, first_error);
+    const auto tb = take(gain_job, first_error);
+    const auto tk = take(kick_job, first_error);
+    if (!first_error.empty()) throw InputError(first_error);
+    const std::chrono::duration<double> wall = std::chrono::steady_clock::now() - wall0;
+    std::fprintf(stderr, "blocks: 9 decks side by side, %.1f s of wall time, %.1f s of ngspice CPU\n",
+                 wall.count(), children_cpu_s() - cpu0);
+
+    // CTLE figures
+    fig.value["ctle_offset_mv"] = need(ctle_op, "ctle_offset_mv", co);
+    fig.source["ctle_offset_mv"] = "ctle.sp op, code 0, inputs quiet: vop - von (schematic)";
+    for (int k = 0; k < 8; ++k) {
+        const Table& ac = ctle_tabs[2 * k];
+        const auto& f = ac.col("frequency");
+        ac.complex_col("h");
+        const double decades = std::log10(f.back() / f.front());
+        if (f.front() > 1.0001e6 || f.back() < 0.9999e10 || f.size() < 50 * decades)
+            throw InputError(ctle_dir + "/ctle_c" + std::to_string(k) + ".txt: not 1 MHz .. 10 GHz at 50 a decade");
+        const Table& nz = ctle_tabs[2 * k + 1];
+        const std::string n = "ctle_noise_mv_c" + std::to_string(k);
+        fig.value[n] = 1e3 * noise_rms(nz.col("frequency"), nz.col("onoise_spectrum"), kNoiseFlo, kNoiseFhi);
+        fig.source[n] = ".noise v(vop,von) with rx_term and the 50 ohm source, 1 MHz .. 10 GHz, code " +
+                        std::to_string(k);
+    }
+    {
+        const Table& tr = ctle_tabs[16];
+        const auto& t = tr.col("time");
+        const double in = peak_to_peak(t, tr.col("vid"), cal.t_from, cal.t_stop);
+        const double out = peak_to_peak(t, tr.col("vod"), cal.t_from, cal.t_stop);
+        if (!(out > 0) || !(in > 0.4)) throw InputError(ctle_dir + "/ctle_cal.txt: no signal to compare");
+        fig.value["ctle_cal_leak_db"] = 20 * std::log10(out / in);
+        fig.source["ctle_cal_leak_db"] =
+            str("cal = 1, 44 bits of PRBS7 at 800 mVppd: %.4g mVpp out for %.4g mVpp in at the pins",
+                out * 1e3, in * 1e3);
+    }
+
     // clock
     {
         const ClockFigures ck = clock_figures(clk_tabs[0], c.vdd, kClkFrom, kClkStop);
@@ -839,36 +1155,9 @@ void run_block_benches(const std::string& header, const std::string& netlist,
         fig.source["clk_skew_ps"] = "worst |ck180 rise - ck0 rise - 500 ps|, 4 .. 10 ns";
     }
 
-    // 2. the quad: offsets with every threshold at code 0, then the gain at code +16
-    const double rs = zout / 2;
-    Threshold th0[4], th16[4];
-    for (int k = 0; k < 4; ++k) {
-        th0[k] = {need(dac, "dac_thp_v_0", dop), need(dac, "dac_thn_v_0", dop)};
-        th16[k] = {need(dac, "dac_thp_v_p16", dop), need(dac, "dac_thn_v_p16", dop)};
-    }
-    // the gain run is centred on the DAC's output times 1.05, between the corners' gains
-    const SlicerPlan pa = offset_plan();
-    const SlicerPlan pb = gain_plan(1.05 * diff("p16"));
-    auto job_b = std::async(std::launch::async, [&] {
-        return run(slicer_deck(c, pb, th16, dsrc, vcm, rs, "slicer_gain.txt"), dir, "slicer_gain",
-                   {"slicer_gain.txt"});
-    });
-    std::vector<Table> ta, tb;
-    first_error.clear();
-    try {
-        ta = run(slicer_deck(c, pa, th0, dsrc, vcm, rs, "slicer_offset.txt"), dir, "slicer_offset",
-                 {"slicer_offset.txt"});
-    } catch (const std::exception& e) {
-        first_error = e.what();
-    }
-    try {
-        tb = job_b.get();
-    } catch (const std::exception& e) {
-        if (first_error.empty()) first_error = e.what();
-    }
-    if (!first_error.empty()) throw InputError(first_error);
-    const Trips a = read_trips(ta[0], pa, c.vdd, dir + "/slicer_offset.txt");
-    const Trips b = read_trips(tb[0], pb, c.vdd, dir + "/slicer_gain.txt");
+    // the quad
+    const Trips a = read_trips(ta[0], pa, c.vdd, offset_dir + "/slicer_offset.txt");
+    const Trips b = read_trips(tb[0], pb, c.vdd, gain_dir + "/slicer_gain.txt");
     if (!a.has_down || !b.has_down) throw InputError("a slicer run has no downward staircase");
 
     // the trip is the midpoint of the upward and the downward staircase: the quad's input has
@@ -903,7 +1192,58 @@ void run_block_benches(const std::string& header, const std::string& netlist,
         "estimate: from the input pair's gm at tt, the same at every corner; ngspice has no "
         "transient noise and the clocked comparator no .noise set-up";
 
+    // pad load: the same resistance at both codes, the CTLE's input capacitance a little higher at 7
+    {
+        PadLoadFit fit[2];
+        for (int i = 0; i < 2; ++i) {
+            const std::string path = input_dir + "/input_c" + std::to_string(7 * i) + ".txt";
+            try {
+                fit[i] = pad_load_fit(input_tabs[i].col("frequency"), input_tabs[i].complex_col("zd"), kLoadFc);
+            } catch (const InputError& e) {
+                throw InputError(path + ": " + e.what());
+            }
+            if (!(fit[i].r_diff > 20 && fit[i].r_diff < 1000) || !(fit[i].c_side > 10e-15 && fit[i].c_side < 5e-12))
+                throw InputError(path + ": " + num(fit[i].r_diff) + " ohm and " + num(fit[i].c_side * 1e15) +
+                                 " fF a side out of reason");
+        }
+        fig.value["term_rdiff_ohm"] = 0.5 * (fit[0].r_diff + fit[1].r_diff);
+        fig.source["term_rdiff_ohm"] =
+            str("ac at the pads with rx_pad, rx_term, the CTLE and 8 fF of wire a side: Re(Zd) at 1 MHz, "
+                "%.4g ohm at code 0 and %.4g at code 7", fit[0].r_diff, fit[1].r_diff);
+        fig.value["input_cap_ff"] = 0.5e15 * (fit[0].c_side + fit[1].c_side);
+        fig.source["input_cap_ff"] =
+            str("the same run: capacitance a side at 1 GHz, %.4g fF at code 0 and %.4g at code 7; "
+                "R || C within %.2g %% of Zd up to 2 GHz",
+                fit[0].c_side * 1e15, fit[1].c_side * 1e15, 100 * std::max(fit[0].worst_dev, fit[1].worst_dev));
+        const double cpad = need(pad, "pad_cap_ff", pad_dir + "/pad_op.txt");
+        if (!(cpad > 10 && cpad <= fig.value["input_cap_ff"]))
+            throw InputError(pad_dir + "/pad_op.txt: pad capacitance " + num(cpad) + " fF out of reason against " +
+                             num(fig.value["input_cap_ff"]) + " fF at the pad");
+        fig.value["pad_cap_ff"] = cpad;
+        fig.source["pad_cap_ff"] = "rx_pad alone at 13/21 vdd (the termination's common mode), 1 GHz; part of input_cap_ff";
+    }
+
+    // kickback: the quad's input at its clock crossings less the source behind it
+    {
+        const KickFit k = read_kick(tk[0], pk, c.vdd, kick_dir + "/slicer_kick.txt");
+        if (!(std::fabs(k.gain) < 0.5))
+            throw InputError(kick_dir + "/slicer_kick.txt: kickback gain " + num(k.gain) + " out of reason");
+        fig.value["kick_gain"] = k.gain;
+        fig.source["kick_gain"] =
+            str("slicer_kick run, thresholds at code 0, %.0f clock crossings of both phases with the source "
+                "settled at %.4g .. %.4g mV: pins less source = offset + gain x source, residual %.2g mV rms",
+                static_cast<double>(k.edges), k.v_min * 1e3, k.v_max * 1e3, k.rms * 1e3);
+        fig.value["kick_offset_mv"] = k.offset * 1e3;
+        fig.source["kick_offset_mv"] = "the same fit's offset";
+    }
+
+    // the model reads the CTLE's sweeps beside figures.txt
+    for (int k = 0; k < 8; ++k) {
+        const std::string name = "/ctle_c" + std::to_string(k) + ".txt";
+        copy_file(ctle_dir + name, dir + name);
+    }
     write_figures(dir + "/figures.txt", fig);
+    write_op_nodes(dir + "/op_nodes.txt", ctle_op, dac, co, dop);
 }
 
 }  // namespace luavel::blocks

@@ -138,10 +138,13 @@ Params params_from_netlist(const std::string& text, const std::string& origin) {
     return parse_params(params, origin);
 }
 
-cd pad_load(double f) {
-    const cd y = 1.0 / 50.0 + cd(0, 2 * kPi * f * 200e-15);
+cd pad_load(double f, const PadLoad& load) {
+    if (!(load.r > 0) || !(load.c >= 0)) throw InputError("pad_load: r must be positive and c not negative");
+    const cd y = 1.0 / load.r + cd(0, 2 * kPi * f * load.c);
     return 1.0 / y;
 }
+
+cd pad_load(double f) { return pad_load(f, PadLoad{}); }
 
 cd echo_at_pad(const Params& p, double f) {
     const double w = 2 * kPi * f;

@@ -6,6 +6,7 @@
 #include "luavel/blocks.hpp"
 
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <fstream>
 #include <sstream>
@@ -247,8 +248,8 @@ TEST_CASE("blocks: clock delay, duty error and skew of known clocks, worst in ei
 TEST_CASE("blocks: a failed simulation's log is an error, a recovered op is not") {
     CHECK_NOTHROW(check_log("Note: Starting dynamic gmin stepping\n"
                             "Warning: Dynamic gmin stepping failed\n"
-                            "Note: Starting true gmin stepping\nNo. of Data Rows : 1\n"
-                            "financial = 3\n",
+                            "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+                            "No. of Data Rows : 1\nfinancial = 3\n",
                             "ok"));
     CHECK_THROWS_AS(check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", "tstep"), InputError);
     CHECK_THROWS_AS(check_log("Error: no such vector v(xq.a4)\n", "vector"), InputError);
@@ -281,4 +282,77 @@ TEST_CASE("blocks: the benches refuse a missing header, a header without vdd and
     CHECK_THROWS_AS(run_block_benches(head, cells, dir), InputError);  // garbled .temp
     std::remove(head.c_str());
     std::remove(cells.c_str());
+}
+
+TEST_CASE("blocks: pad load of a known R || C, with the capacitance counted a side") {
+    // 101.6 ohm differential, 280 fF a side (140 fF across the pair)
+    const double rd = 101.6, cs = 280e-15;
+    std::vector<double> f;
+    std::vector<std::complex<double>> z;
+    for (int i = 0; i <= 165; ++i) {
+        f.push_back(1e6 * std::pow(10.0, i / 50.0));
+        z.push_back(1.0 / (1.0 / rd + std::complex<double>(0, M_PI * f.back() * cs)));
+    }
+    const PadLoadFit a = pad_load_fit(f, z, 1e9);
+    CHECK(a.r_diff == doctest::Approx(rd).epsilon(1e-6));
+    CHECK(a.c_side == doctest::Approx(cs).epsilon(1e-9));
+    CHECK(a.worst_dev < 1e-7);  // Re(Zd) at 1 MHz lies 8e-9 under R
+
+    // 2 ohm in series a side, as a strap would add: the fit keeps R, and its deviation shows at 2 GHz
+    std::vector<std::complex<double>> zs = z;
+    for (auto& x : zs) x += 4.0;
+    const PadLoadFit b = pad_load_fit(f, zs, 1e9);
+    CHECK(b.r_diff == doctest::Approx(rd + 4).epsilon(1e-6));
+    CHECK(b.worst_dev > 1e-4);
+    CHECK(b.worst_dev < 0.02);
+}
+
+TEST_CASE("blocks: a pad load sweep that is garbled, short or off its band is an error") {
+    std::vector<double> f = {1e6, 1e8, 1e9, 2e9};
+    std::vector<std::complex<double>> z(4, std::complex<double>(100, -1));
+    CHECK_NOTHROW(pad_load_fit(f, z, 1e9));
+    CHECK_THROWS_AS(pad_load_fit(f, {z.begin(), z.end() - 1}, 1e9), InputError);
+    CHECK_THROWS_AS(pad_load_fit({1e7, 1e8, 1e9, 2e9}, z, 1e9), InputError);   // starts above 1 MHz
+    CHECK_THROWS_AS(pad_load_fit(f, z, 3e9), InputError);                      // 1 GHz point missing
+    CHECK_THROWS_AS(pad_load_fit({1e6, 1e9, 1e8, 2e9}, z, 1e9), InputError);   // not rising
+    auto bad = z;
+    bad[2] = std::complex<double>(NAN, 0);
+    CHECK_THROWS_AS(pad_load_fit(f, bad, 1e9), InputError);
+    bad = z;
+    bad[0] = std::complex<double>(-100, 0);
+    CHECK_THROWS_AS(pad_load_fit(f, bad, 1e9), InputError);                    // no positive R
+    CHECK_THROWS_AS(pad_load_fit(f, std::vector<std::complex<double>>(4, std::complex<double>(100, 1)), 1e9),
+                    InputError);                                               // inductive: no C
+}
+
+TEST_CASE("blocks: kickback of a known gain and offset, its sign kept, in either order") {
+    std::vector<double> src, pins;
+    for (int i = -10; i <= 10; ++i) {
+        const double v = 0.015 * i;
+        src.push_back(v);
+        pins.push_back(v + 0.3e-3 - 0.014 * v);
+    }
+    const KickFit a = kick_fit(src, pins);
+    CHECK(a.gain == doctest::Approx(-0.014).epsilon(1e-9));
+    CHECK(a.offset == doctest::Approx(0.3e-3).epsilon(1e-9));
+    CHECK(a.rms < 1e-12);
+    CHECK(a.edges == 21);
+    CHECK(a.v_min == doctest::Approx(-0.15));
+    CHECK(a.v_max == doctest::Approx(0.15));
+    const KickFit r = kick_fit({src.rbegin(), src.rend()}, {pins.rbegin(), pins.rend()});
+    CHECK(r.gain == doctest::Approx(a.gain).epsilon(1e-12));
+    // source and pins swapped: the input is pushed away from zero
+    CHECK(kick_fit(pins, src).gain > 0.013);
+    // a disturbance that alternates by +-0.1 mV shows as the residual
+    auto wobble = pins;
+    for (std::size_t i = 0; i < wobble.size(); ++i) wobble[i] += (i % 2 ? 0.1e-3 : -0.1e-3);
+    CHECK(kick_fit(src, wobble).rms == doctest::Approx(0.1e-3).epsilon(0.01));
+}
+
+TEST_CASE("blocks: kickback from too few edges, no spread, sizes that differ or NaN is an error") {
+    CHECK_THROWS_AS(kick_fit({0.1, -0.1}, {0.099, -0.099}), InputError);
+    CHECK_THROWS_AS(kick_fit({0.1, 0.1, 0.1005}, {0.099, 0.099, 0.099}), InputError);
+    CHECK_THROWS_AS(kick_fit({0.1, -0.1, 0.0}, {0.099, -0.099}), InputError);
+    CHECK_THROWS_AS(kick_fit({0.1, NAN, 0.0}, {0.099, -0.099, 0.0}), InputError);
+    CHECK_NOTHROW(kick_fit({0.1, -0.1, 0.0}, {0.099, -0.099, 0.0}));
 }

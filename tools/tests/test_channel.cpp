@@ -404,3 +404,18 @@ TEST_CASE("channel check: a missing ngspice, netlist or output fails") {
                                 dir, "bad", {"bad_out.txt"}),
                     InputError);
 }
+
+TEST_CASE("channel: the pad load is r in parallel with c, and the specification's is 50 ohm and 200 fF") {
+    using luavel::channel::PadLoad;
+    using luavel::channel::pad_load;
+    // 1 GHz: w c r = 2 pi 1e9 * 268 fF * 42.65 ohm = 0.0718
+    const double r = 42.65, c = 268e-15, x = 2 * M_PI * 1e9 * c * r;
+    const std::complex<double> z = pad_load(1e9, PadLoad{r, c});
+    CHECK(z.real() == doctest::Approx(r / (1 + x * x)).epsilon(1e-12));
+    CHECK(z.imag() == doctest::Approx(-r * x / (1 + x * x)).epsilon(1e-12));
+    CHECK(std::abs(pad_load(1e3, PadLoad{r, c})) == doctest::Approx(r).epsilon(1e-9));
+    CHECK(pad_load(2e9) == pad_load(2e9, PadLoad{50, 200e-15}));
+    CHECK(pad_load(2e9, PadLoad{100, 0}).real() == doctest::Approx(100));
+    CHECK_THROWS_AS(pad_load(1e9, PadLoad{0, c}), luavel::InputError);
+    CHECK_THROWS_AS(pad_load(1e9, PadLoad{r, -1e-15}), luavel::InputError);
+}

@@ -3,6 +3,7 @@
 // ==========================================================================================
 #pragma once
 
+#include <complex>
 #include <map>
 #include <string>
 #include <vector>
@@ -72,15 +73,49 @@ double slowest_decision(const std::vector<double>& t, const std::vector<double>&
                         const std::vector<double>& edges, double level,
                         const std::vector<DecisionCase>& cases);
 
+// The pad load from an ac sweep of the differential impedance zd at the pads: the termination's
+// differential resistance Re(zd) at the first point (at or below 1 MHz), the capacitance a side
+// 2 Im(1 / zd) / w at f_c (admittance linear between points), and the largest |z - zd| / |zd|
+// over the sweep, z being that resistance in parallel with half that capacitance. Throws
+// InputError for sizes that differ, a point that is not finite, frequencies that do not rise, a
+// sweep that starts above 1 MHz or misses f_c, or a resistance or capacitance that is not positive.
+struct PadLoadFit {
+    double r_diff = 0;     // ohm
+    double c_side = 0;     // F
+    double worst_dev = 0;  // fraction
+};
+PadLoadFit pad_load_fit(const std::vector<double>& f, const std::vector<std::complex<double>>& zd,
+                        double f_c);
+
+// The disturbance that the slicers leave on their input at their clock edges: at each edge the
+// pins less the Thevenin source behind them, d = v_pins - v_source, fitted as
+// offset + gain x v_source by least squares (a negative gain pulls the input towards zero). Throws
+// InputError for sizes that differ, fewer than three edges, a value that is not finite, or a
+// source that spans under 1 mV.
+struct KickFit {
+    double gain = 0, offset = 0;  // 1, V
+    double rms = 0;               // V, residual
+    double v_min = 0, v_max = 0;  // V, the source's span
+    std::size_t edges = 0;
+};
+KickFit kick_fit(const std::vector<double>& v_source, const std::vector<double>& v_pins);
+
 // Every check of an ngspice log for a failed run (a timestep too small, an error, a failed
-// measure, an aborted analysis); throws InputError naming the first one and the log.
+// measure, an aborted analysis, an operating point whose last convergence aid started or failed
+// without completing); throws InputError naming the first one and the log.
 void check_log(const std::string& log_text, const std::string& origin);
 
+// Convergence aids (gmin or source stepping, the transient op) that the log shows started.
+int op_stepping(const std::string& log_text);
+
 // The benches
-// Writes the decks into dir (which must exist), runs ngspice on them at most two at a time and
-// writes dir/figures.txt and dir/ctle_c0.txt .. ctle_c7.txt. header is the path of the corner's
-// models, .temp and .param vdd; netlist the path of the cells. Throws InputError when a
-// simulation or a measurement fails.
+// Writes each deck into its own sub-folder of dir (which must exist) and runs them side by side,
+// one ngspice thread each: the slicer decks start once the CTLE's operating point and the DAC
+// are known, the others at once. Writes dir/figures.txt, dir/ctle_c0.txt .. ctle_c7.txt and
+// dir/op_nodes.txt (the CTLE's and the DAC's bias nodes, for the lane's initial guesses), and
+// prints the wall and ngspice CPU time to stderr. header is the path of the corner's models,
+// .temp and .param vdd; netlist the path of the cells. Throws InputError when a simulation or a
+// measurement fails.
 void run_block_benches(const std::string& header, const std::string& netlist,
                        const std::string& dir);
 

@@ -95,7 +95,14 @@ CheckResult check_channel(const std::string& netlist_path, const std::string& wo
 // reflections taken on the line's own impedance, so the line's loss adds no echo of its own.
 cd echo_at_pad(const Params& p, double f);
 
-// The pad load a side: 50 ohm to the common mode in parallel with 200 fF (odd-mode half circuit).
+// A pad load a side (odd-mode half circuit): r to the common mode in parallel with c.
+struct PadLoad {
+    double r = 50;        // ohm
+    double c = 200e-15;   // F
+};
+cd pad_load(double f, const PadLoad& load);
+
+// The specification's pad load, 50 ohm and 200 fF a side, which the channel's check uses.
 cd pad_load(double f);
 
 }  // namespace luavel::channel

@@ -32,6 +32,11 @@ struct Figures {
     double clk_delay_ps = 0;
     double clk_duty_err_ps = 0;
     double clk_skew_ps = 0;
+    double term_rdiff_ohm = 0;
+    double input_cap_ff = 0;
+    double pad_cap_ff = 0;
+    double kick_gain = 0;
+    double kick_offset_mv = 0;
 };
 
 struct BlockData {
@@ -40,8 +45,8 @@ struct BlockData {
     std::string origin;  // folder it was read from
 };
 
-// figures.txt: "name = value" lines, '#' comment lines. Every name once; a missing, repeated,
-// unknown or non-numeric figure, or one out of its physical range, throws InputError.
+// figures.txt as luavel::blocks writes and reads it, with each figure's physical range checked;
+// a missing, repeated, unknown or non-numeric figure, or one out of range, throws InputError.
 Figures parse_figures(const std::string& text, const std::string& origin = "<figures>");
 
 // One ctle_cN.txt (wrdata of frequency and complex h). Throws InputError when the sweep does not

@@ -129,7 +129,7 @@ private:
 // Bits before first_compared only shape the ISI (the transmitter starts from 0 mVd, as on the
 // lane); the height and width count bits first_compared onward.
 struct CleanRun {
-    std::vector<double> v;          // V, slicer input at each edge
+    std::vector<double> v;          // V, slicer input at the pins at each edge (at_pins)
     std::vector<double> threshold;  // V, of the slicer selected by the true previous bit
     std::vector<std::vector<double>> traces;  // +-1 UI around each edge, 1/32 UI steps
     SpanWidth width;                // eye width at the selected threshold

@@ -9,6 +9,8 @@
 #include <vector>
 
 #include "luavel/channel.hpp"
+#include "luavel/channel_pulse.hpp"
+#include "luavel/isi_fit.hpp"
 #include "luavel/model/block_data.hpp"
 #include "luavel/model/ctle_fit.hpp"
 
@@ -47,11 +49,16 @@ struct Launch {
     double edge = 80e-12;    // s, 0 to 100 %
 };
 
+// The pad load of the block data: half the termination's differential resistance in parallel
+// with the capacitance a side at the pad (pad, strap, termination, CTLE input and their wires).
+channel::PadLoad pad_load(const Figures& f);
+
 // The channel from its RLGC(f) model with the 50 ohm a side transmitter and the pad load, times
 // `after` (the CTLE), as a symbol response. The AC caps are left out, and the tail after the
 // last sample over trim x peak (about 0.3 mV, 45 UI after the cursor) is cut.
-Pulse channel_pulse(const channel::Params& p, const std::function<std::complex<double>(double)>& after,
-                    const Launch& launch = {}, double trim = 1e-3);
+Pulse channel_pulse(const channel::Params& p, const channel::PadLoad& load,
+                    const std::function<std::complex<double>(double)>& after, const Launch& launch = {},
+                    double trim = 1e-3);
 
 struct PulseSet {
     std::array<CtleFit, kCodes> fit;
@@ -59,5 +66,17 @@ struct PulseSet {
     Pulse pad;                         // at the CTLE's input (the cal leak acts on it)
 };
 PulseSet build_pulses(const channel::Params& p, const BlockData& blocks, const Launch& launch = {});
+
+// The slicer input at the quad's pins at a clock crossing, from the undisturbed input v:
+// v + kick_offset + kick_gain v. The slicers decide on the undisturbed input, because the block
+// benches refer their trips, offsets and LSB to the source behind the pins, which already holds
+// the kickback's effect on the decision.
+double at_pins(const Figures& f, double v);
+
+// The symbol response at the pins, sampled t_sample + j UI after a bit's start: h[j] =
+// (1 + kick_gain) p(t_sample + j UI) for j = -pre .. post, and the constant
+// (1 + kick_gain) ctle_offset + kick_offset. A least-squares fit of the pins' samples against the
+// bits sent (luavel::isi_fit) gives the same taps from a long enough run.
+IsiFit sampled_taps(const Pulse& p, const Figures& f, double t_sample, int pre, int post);
 
 }  // namespace luavel::model
