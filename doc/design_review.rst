@@ -184,6 +184,58 @@ the test or run that now covers it.
      - Built: Makefile target lane-tt; both README commands are run on a clean clone with an empty
        HOME before the release is resolved.
 
+Review of releases 2 and 3
+--------------------------
+
+The lane on the logic's codes and the drawn quad were read from the netlists, the logic, the driver,
+the flow's scripts and the waveforms of a whole sign-off run on a clean clone. The findings on the
+lane and the model are below; those on the logic's clocks, reset, checker and flow (L8 to L12) are
+left for the logic's own change and stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - L6
+     - serious
+     - The lane's operating point at ff needed source stepping after both gmin methods failed, and
+       a longer copy of the deck converged at none: ngspice's transient op then started the run
+       with the pads at 0.49 V, held there by the AC caps, and the run did not fail.
+     - Initial guesses from the block benches, and the log check of the block benches for the
+       lane too, which now fails a convergence aid that started or failed without completing (the
+       transient op included). The guesses alone did not avoid stepping (note
+       lane-operating-point): the lane finds its operating point in a deck of its own first and
+       gives every chip node of it to the transient as an initial guess.
+     - Built: rows lane_op_direct (aids of the transient's operating point, 0), pad_cm_start and
+       pad_cm_end (pads within 10 mV of 0.62 vdd at the start and end of the compared bits) and
+       ctle_out_cm (CTLE output within 30 mV of the ctle deck's operating point) at tt, ss, ff;
+       tools/tests/test_check_log.cpp; the lane at every corner on the C driver's codes.
+   * - L7
+     - moderate
+     - The model ended the channel in an ideal 50 ohm and 200 fF a side at every corner, against
+       101.6 / 120.6 / 85.3 ohm differential at tt / ss / ff, and left out a dip of about 10 mV
+       at the CTLE output before the clock crossing: a 14% eye-height error at ff.
+     - The block benches measure the termination's resistance and the input capacitance at the
+       pads, and the kickback at the clock crossing, at the corner; the model ends the channel in
+       them and applies the kickback at the sampling instant (notes model-pad-load,
+       model-kickback).
+     - Built: the lane prints its cursor, precursor and first two post-cursors, fitted to its
+       samples, beside the model's (lane_* and model_* figures, cursor_ratio); rows agree_height
+       and agree_width at tt, ss, ff on the driver's code.
+   * - L13
+     - moderate
+     - CI took 2107 s on a clean clone, over its 30 minutes; the ff lane was the long pole with
+       3.5 minutes of block benches, 4 minutes of operating point and 28 of transient.
+     - The block benches' decks run side by side, the operating point takes no stepping in the
+       transient, and the lane simulates 16 bits fewer after the compared ones (the words lag the
+       bits sent by 19 bits), with no simulator option changed.
+     - .ci/run prints each stage's time; see pending budget:ci:time for the run's figure.
+
 Crossed corners
 ---------------
 

@@ -11,14 +11,17 @@
 // logic trained at that code. signoff runs it from the project's root with SIGNOFF_DIR,
 // SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD set.
 
+#include <sys/resource.h>
 #include <sys/stat.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
 #include <algorithm>
+#include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
 #include <ctime>
 #include <fstream>
 #include <iostream>
@@ -71,6 +74,7 @@ constexpr double kResetRelease     = 3e-9;
 constexpr double kFirstBitNotBefore = 6e-9;
 constexpr double kVcmRatio   = 0.62;       // the termination's common mode over vdd
 constexpr double kCmBits     = 16;         // pad common mode over the first and the last 16 compared bits
+constexpr int    kLanePriority = -5;       // nice value of the lane and its simulations
 
 // Step ceiling and tolerance of the lane's own deck (note lane-step-and-tolerance): against 5 ps
 // and reltol 1e-4, 20 ps and reltol 1e-3 moved the CTLE output by at most 4.2 mV of 697 mVpp and
@@ -1211,6 +1215,11 @@ int main(int argc, char** argv) {
             run_model(root, dir, true);
             return 0;
         }
+        // The transistor lane is the longest run of a sign-off, and every other bench runs beside
+        // it: it asks for a higher scheduling priority, which only root is given.
+        if (::setpriority(PRIO_PROCESS, 0, kLanePriority) != 0)
+            std::cerr << "lane: note: scheduling priority " << kLanePriority << " not given (" << std::strerror(errno)
+                      << "); the lane runs at the default priority\n";
         return lane(o, root, dir, env("SIGNOFF_VDD"), corner);
     } catch (const std::exception& e) {
         die(e.what());

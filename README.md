@@ -9,16 +9,18 @@ kit's devices. The logic is SystemVerilog, and the link model, the measurements 
 drivers are C++. The channel is the project's own model of a board trace and connector, and no
 compliance with a standard is claimed.
 
-This tree is **release 3** with the first parts of release 4: the receiver at transistor level, the logic (rtl/) and the bit-by-bit
-link model built around the Verilated logic (model/), with every bench at the three locked corners,
-and the slicer quad drawn in Magic Tcl (layout/) and extracted: every bench that uses the quad (the
-lane, the slicer, offset and dfe benches and the block benches that feed the model) simulates its
-extracted netlist (Magic's, each transistor's fingers merged into one instance), and the other
-blocks stay schematic with estimated wire loads. The transistor
-lane runs on the codes that the logic finds on the model at the same corner. Of release 4, the C
-bring-up driver (fw/) is built and tested on the model but does not choose the lane's CTLE code
-yet, and the logic's OpenROAD flow (flow/) runs but is not closed. Everything not met or not built yet is listed in `signoff/pending`,
-which CI prints. The datasheet (doc/datasheet.md) has every block's figures.
+This tree is **release 3** with most of release 4: the receiver at transistor level, the logic
+(rtl/) and the bit-by-bit link model built around the Verilated logic (model/), with every bench at
+the three locked corners, and the slicer quad drawn in Magic Tcl (layout/) and extracted. Every bench
+that uses the quad (the lane, the slicer, offset and dfe benches and the block benches that feed the
+model) simulates its extracted netlist (Magic's, each transistor's fingers merged into one
+instance), and the other blocks stay schematic with estimated wire loads. The C bring-up driver
+(fw/) brings the Verilated logic up on the model at each corner and chooses the CTLE code, and the
+transistor lane runs on the codes that it leaves in the logic (CTLE code, trims and +-h1 levels).
+The model ends the channel in the termination and pad load and applies the slicers' kickback, both
+measured by the block benches at the corner. The logic's OpenROAD flow (flow/) runs but is not
+closed. Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The
+datasheet (doc/datasheet.md) has every block's figures.
 
 ## Block diagram
 

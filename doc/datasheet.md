@@ -147,18 +147,29 @@ The run ended `SIGNOFF OPEN` on luavel.toml and `SIGNOFF PASS` on the quad's con
 ## 4 The lane (bench lane)
 
 The lane bench (build/bin/lane, from tools/bin/lane.cpp) runs the whole transistor receiver on the
-codes that the logic finds on the model at the same corner. At each corner it does the following:
+codes that the C driver leaves in the logic on the model at the same corner. At each corner it does
+the following:
 
-1. It runs the block benches for the model at the corner (section 8.6) and builds the model's symbol
-   responses from the channel and the CTLE's ac at that corner.
-2. It brings the Verilated logic up on the model at each CTLE code (offset calibration, lock,
-   training) and keeps the code whose trained eye has the widest horizontal margin (section 9).
-3. It brings the logic up once more at that code, runs 1e6 UI of PRBS7 through it and reads the four
-   slicer codes from its lane pins in data mode.
-4. It writes the corner's lane deck with those codes on the code pins, cal at 0 and no forcing, and
-   runs it in ngspice.
-5. It compares the received bits with those sent and passes the words through the logic's PRBS7
+1. It runs the block benches for the model at the corner (section 8.6), all decks side by side, and
+   builds the model's symbol responses from the channel, the pad load and the CTLE's ac at that
+   corner.
+2. It runs the C driver (section 9) on the model through the Verilated logic's registers: the
+   driver brings the logic up at each CTLE code, sweeps the checker margin and keeps the widest
+   code, which it brings up again and leaves running.
+3. It runs 1e6 UI of PRBS7 through the logic at that code and reads the four slicer codes from its
+   lane pins in data mode.
+4. It finds the lane's operating point on those codes in a deck of its own (`op` alone), from the
+   block benches' operating point as initial guesses. Every chip node of that solution becomes an
+   initial guess of the transient, whose own operating point then converges by Newton alone
+   (design review L6, note lane-operating-point).
+5. It writes the corner's lane deck with the codes on the code pins, cal at 0 and no forcing, and
+   runs it in ngspice. A log that shows a convergence aid started or failed without completing
+   fails the run, as does an operating point whose pads lie more than 50 mV from 0.62 vdd.
+6. It compares the received bits with those sent and passes the words through the logic's PRBS7
    checker in Icarus (row lane_checker_agree).
+
+`build/bin/lane --ctle N` runs the same lane with the logic brought up at CTLE code N in place of
+the driver's choice. It is a designer's tool, and no bench uses it.
 
 The transmitter sends PRBS7 (x^7 + x^6 + 1, seed 0x7F) at 800 mVppd into 100 ohm with 80 ps edges
 and sits at 0 mVd until its first bit, because the AC caps start uncharged (design review R3). The
@@ -172,8 +183,10 @@ the selected slicer's threshold, worst 1 less worst 0. The threshold is the slic
 block benches' lsb_mv, which is the DAC's step times the slicer's measured threshold gain. The eye
 width is the span around the sampling instant in which every compared bit stays on its side of its
 selected threshold, each crossing interpolated on a 1/32 UI grid. The model's eye is taken on the
-same bits and sampling instant with neither noise nor jitter (design review R5). At ff the model's
-eye is markedly taller than the lane's (section 3), and the cause has not been traced.
+same bits and sampling instant with neither noise nor jitter (design review R5). The lane's symbol
+response at the sampling instant (cursor, precursor and the first two post-cursors) is fitted to
+its samples by least squares against the bits sent (tools/lib/isi_fit.cpp) and printed beside the
+model's, at the quad's pins (design review L7).
 
 The lane's codes and its eye at each corner are given in the next table.
 
