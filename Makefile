@@ -313,8 +313,8 @@ flow: $(B)/bin/flow
 # The model trained on one temperature's block data and run on another's with the codes held,
 # then retrained. Block data at five temperatures at each process corner (its own supply, resistors
 # and capacitors) come from a scratch configuration in build/temperature/ (the project's own with a
-# bench that writes block data only); one table a process in build/temperature/PROCESS.md. Not part
-# of CI.
+# bench that writes block data only); one table a process in build/temperature/PROCESS.md. About
+# 32 CPU minutes of ngspice and 7.5 of model, 22 minutes on three cores. Not part of CI.
 TEMP_DIR  := $(B)/temperature
 TEMP_SETS := tt:-40,0,27,75,125 ss:-40,0,27,75,125 ff:-40,0,27,75,125
 
