@@ -88,9 +88,11 @@ not built yet, and the case stands on the pending list (signoff/pending) until t
        a plain IREF x R LSB rises 9%.
      - The DAC's full scale follows the CTLE's load; the rest is budgeted in the model and the
        datasheet states the temperature step after which the driver retrains.
-     - Built in part: the DAC replicates the CTLE's load (bench ``dac`` at tt, ss, ff). Not built:
-       the model trained on one temperature end's block data and run on the other's (the model can
-       swap its block data; the benches make block data at the bench's own corner only). Pending.
+     - Built: the DAC replicates the CTLE's load (bench ``dac`` at tt, ss, ff); ``make
+       model-temperature`` makes block data at -40, 0, 27, 75 and 125 C at each process, brings the
+       model up with the C driver at one temperature, runs it at the others with the codes held and
+       retrains it. No held case counted an error; at ss a step over 98 C loses more than the
+       budget's drift allowance, and the datasheet states that retrain step (note review-r8).
    * - R9
      - minor
      - The CTLE's own offset (about 3 mV sigma) lies outside the offset trim.
@@ -234,7 +236,9 @@ left for the logic's own change and stand on the pending list.
      - The block benches' decks run side by side, the operating point takes no stepping in the
        transient, and the lane simulates 16 bits fewer after the compared ones (the words lag the
        bits sent by 19 bits), with no simulator option changed.
-     - .ci/run prints each stage's time; see pending budget:ci:time for the run's figure.
+     - .ci/run prints each stage's time: the clean-clone run of b28a287 took 1566 s (171.7 CPU
+       minutes), with the lane at ff the long pole; the lane asks for a higher scheduling
+       priority, since every other bench runs beside it.
 
 Crossed corners
 ---------------

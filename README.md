@@ -49,39 +49,46 @@ datasheet (doc/datasheet.md) has every block's figures.
 
 ## Results
 
-Every figure here comes from the whole sign-off run of the clean-clone CI run of commit f5fea3c
-(`.ci/run`, both configurations), and the run of 06deace gave the same figures, at the locked corners tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff
-(1.89 V, -40 C). The source column says where each figure comes from: **extracted** (the drawn
-quad's extracted netlist with the other blocks as schematics), **schematic** (transistor schematics
-with estimated wire loads) or **model** (the link model on block data made at the same corner from
-the extracted quad). The lane compares 277 bits a corner. A short transistor run proves no low error
-rate, and ngspice's devices are silent in transient. The margin at 1e-12 is an estimate for the Rj,
-DCD and noise that the model assumes.
+Every figure here comes from the whole sign-off run of the clean-clone CI run of commit b28a287
+(`.ci/run`, both configurations, with an empty HOME) at the locked corners tt (1.8 V, 27 C), ss
+(1.71 V, 125 C) and ff (1.89 V, -40 C). The source column says where each figure comes from:
+**extracted** (the drawn quad's extracted netlist with the other blocks as schematics),
+**schematic** (transistor schematics with estimated wire loads) or **model** (the link model on
+block data made at the same corner from the extracted quad). The lane runs on the codes that the C
+driver left in the logic on the model at the same corner (CTLE code 7 at every corner) and compares
+261 bits a corner. A short transistor run proves no low error rate, and ngspice's devices are
+silent in transient. The margin at 1e-12 is an estimate for the Rj, DCD and noise that the model
+assumes.
 
 | row (bench) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| PRBS7 errors / bits, channel and pads, codes from the logic on the model (lane) | 0 / >= 254 | 0 / 277 | 0 / 277 | 0 / 277 | extracted | met |
-| vertical opening at the selected slicer, mVppd (lane) | >= 80 at ss | 406.4 | 506.7 | 333.8 | extracted | met |
+| PRBS7 errors / bits, channel and pads, codes from the C driver on the model (lane) | 0 / >= 254 | 0 / 261 | 0 / 261 | 0 / 261 | extracted | met |
+| vertical opening at the selected slicer, mVppd (lane) | >= 80 at ss | 459.7 | 546.0 | 374.0 | extracted | met |
+| model against lane, eye height / width, % (lane) | <= 20 | 5.4 / 1.7 | 6.6 / 0.6 | 3.8 / 1.9 | model, extracted | met |
 | decision time, 20 mV past threshold, ps (slicer) | <= 440 at ss | | 435.6 | | extracted | met |
-| model against lane, eye height / width, % (lane) | <= 20 | 3.5 / 2.5 | 4.5 / 2.8 | 14.3 / 2.5 | model, extracted | met |
 | residual offset after trim, worst of 10 mismatch samples, mV (offset) | <= 15 | 7.44 | 7.30 | 5.55 | extracted | met |
-| energy per bit, block by block, pJ/bit (lane, stretch) | <= 8 | 7.44 | 6.70 | 8.14 | extracted | missed at ff (stretch) |
-| horizontal margin at an estimated 1e-12, UI (model) | >= 0.3 | 0.781 | 0.795 | 0.774 | model | met (estimate) |
-| offset calibration and training, UI (model, stretch) | <= 100,000 | 56,640 | 58,768 | 56,640 | model | met (stretch) |
-| differential return loss 50 MHz to 1 GHz, dB (rl) | >= 12 | 26.5 | 19.2 | 21.2 | schematic | met |
+| energy per bit, block by block, pJ/bit (lane, stretch) | <= 8 | 7.44 | 6.71 | 8.13 | extracted | missed at ff (stretch) |
+| horizontal margin at an estimated 1e-12, UI (model) | >= 0.3 | 0.701 | 0.729 | 0.749 | model | met (estimate) |
+| offset calibration and training, UI (model, stretch) | <= 100,000 | 57,600 | 55,808 | 56,992 | model | met (stretch) |
+| differential return loss 50 MHz to 1 GHz, dB (rl) | >= 12 | 26.4 | 19.2 | 21.2 | schematic | met |
 | CTLE peaking span, dB / codes (ctle) | >= 6 / >= 4 at ss | | 7.03 / 8 | | schematic | met |
+| pad capacitance at 1 GHz and 0.9 V, fF (pad) | 180 to 220 | 200.1 | 217.3 | 182.8 | schematic | met |
+| lane operating point: aids in the transient / pads and CTLE output against their references, mV (lane) | 0 / +-10, +-30 | 0 / -1.7, 1.0 | 0 / -1.6, 3.3 | 0 / -1.8, 0.1 | extracted | met |
 | logic bench and reset test, failed / run cases (logic) | 0 / >= 3 | 0 / 11 | | | model (Verilated logic), Icarus | met, 1 listed miss |
 | flow slack and route violations (flow) | >= 0 ns, 0 | | | | flow (make flow, last run) | **missed**: setup -0.374 ns at slow after global routing; not yet a bench |
 
-Of the project's own rows, only the pad capacitance at ss and ff is missed; every other row holds,
-dfe_errors included (0 errors with the +-h1 codes at every corner). The drawn quad's own
-configuration (`signoff/rx_slicer_quad.toml`) shows DRC 0 with the kit's KLayout deck and Magic's
-full rules, an LVS match, the decision time above on Magic's unmerged extraction (435.6 ps, equal
-to the merged one's) and its planted fault caught (datasheet, section 6.5). The eye at the selected
-slicer at tt is doc/plots/eye_tt.png, the layout doc/plots/layout_quad.png, and the model's eye,
-bathtub, training trace and margin scan at ss doc/plots/model_*_ss.png (the datasheet names the run
-of each). The channel's loss plot, doc/plots/channel_loss.png, comes from `make channel`. What stays
-open, with reasons and best figures, is in `signoff/pending`.
+The C driver's checker margin at its code is -87 .. +82, -107 .. +108 and -79 .. +79 DAC codes at
+tt, ss and ff (470, 564 and 385 mV). Every other row of the project holds, dfe_errors included (0
+errors with the +-h1 codes at every corner). The drawn quad's own configuration
+(`signoff/rx_slicer_quad.toml`) shows DRC 0 with the kit's KLayout deck and Magic's full rules, an
+LVS match, the decision time above on Magic's unmerged extraction and its planted fault caught
+(datasheet, section 6.5). The eye at the selected slicer at tt is doc/plots/eye_tt.png, the layout
+doc/plots/layout_quad.png, and the model's eye, bathtub, training trace and margin scan at ss
+doc/plots/model_*_ss.png, all drawn from that run (the datasheet names each). The channel's loss
+plot, doc/plots/channel_loss.png, comes from `make channel`. The model trained at one temperature
+and run at another (design review R8, `make model-temperature`) is in datasheet section 9.1: the
+driver must retrain after a step of more than 98 C. What stays open, with reasons and best figures,
+is in `signoff/pending`.
 
 ## Set-up and the two commands
 
@@ -93,14 +100,16 @@ and the SKY130 kit under `PDK_ROOT`), from the project's root:
 
 `make setup` installs the Debian packages that the build uses (g++, make, doctest, FFTW3, gnuplot,
 time) and stops with an error if a tool that comes with the machine is missing. `make lane-tt`
-builds the tools, the Verilated logic and the drawn quad and its extracted netlist, runs `signoff sim signoff/luavel.toml
-lane --corner tt` (block benches, the logic trained on the model, then the transistor lane on its
-codes with the quad extracted, about 30 minutes of one core) and draws doc/plots/eye_tt.png whenever the lane ran. While it runs, the
-latest line of the bench's own log is shown every 30 s (the model's scan of the CTLE codes, then
-the simulated time of the transistor lane against the run's length). It fails only if a row of the
-lane is missed. `make check` is the test command: the gearbox's self-checking Icarus bench, the
-logic's reset test in Icarus, then the C++ measurement and model tests, whose runner ends on a line
-`N passed, N failed`.
+builds the tools, the Verilated logic and the drawn quad and its extracted netlist in parallel,
+runs `signoff sim signoff/luavel.toml lane --corner tt` (block benches, the C driver on the model,
+the lane's operating point, then the transistor lane on the driver's codes with the quad extracted,
+about 20 minutes of one core) and draws the eye at the selected slicer into build/lane-tt/eye_tt.png
+whenever the lane ran, printing that path. While it runs, each new line of the bench's own log is
+shown once, at most every 30 s (the driver's sweep of the CTLE codes, then the simulated time of the
+transistor lane against the run's length). It fails only if a row of the lane is missed, and it
+leaves the checkout as it was. `make check` is the test command: the gearbox's self-checking Icarus
+bench, the logic's reset test in Icarus, then the C++ measurement, model and driver tests, whose
+runner ends on a line `N passed, N failed`.
 
 ## Sign-off
 
@@ -118,13 +127,12 @@ prints `signoff/pending`, then runs `signoff run` whole on both configurations i
 side and fails on FAIL or ERROR of either. `signoff/rx_slicer_quad.toml` (kind analog) holds the
 drawn quad alone: DRC with the kit's KLayout deck and Magic's full rules, LVS, extraction, the
 decision time at ss on the extracted quad, and the layout's planted fault. CI prints each stage's
-time and the CPU time of the whole run. On a clean clone of commit f5fea3c with an empty HOME it
-took 1619 s on the 8 cores of this machine (173.0 CPU minutes), inside its 30-minute aim, and ended
-`SIGNOFF OPEN` on luavel.toml and `SIGNOFF PASS` on rx_slicer_quad.toml, with the four planted
-faults caught. On commit 06deace, which adds the driver, the flow's scripts and the logic's pipeline
-registers, the same run ended the same way with the same figures but took 1860 s (200.0 CPU
-minutes): the lane's ngspice analysis took 10 to 16% longer for the same time points, and the
-pending row budget:ci:time holds both runs.
+time and the CPU time of the whole run. On a clean clone of commit b28a287 with an empty HOME it
+took 1566 s on the 8 cores of this machine (171.7 CPU minutes: build 56 s, tests 26 s, sign-off
+1484 s), inside its 30-minute aim, and ended `SIGNOFF OPEN` on luavel.toml (only the three flow rows
+open) and `SIGNOFF PASS` on rx_slicer_quad.toml, with the four planted faults caught. The transistor
+lane at ff is the long pole: it asks for a higher scheduling priority (nice -5, which root is
+given), and its ngspice analysis took 870, 804 and 1101 s at tt, ss and ff.
 
 ## Other targets
 
@@ -136,6 +144,8 @@ The other make targets are listed below. None of them is part of CI.
 | `make extracted` | extracts that GDS with `signoff extract` and merges each transistor's fingers into one instance, build/layout/rx_slicer_quad.sim.spice, the netlist that luavel.toml's benches simulate (CI builds it) |
 | `make flow` | runs rx_logic through the stock OpenROAD flow on sky130hd (flow/) and prints its worst setup and hold slack and route violations; not closed yet, and over 30 minutes on two cores |
 | `make layout-png` | draws doc/plots/layout_quad.png from that GDS with KLayout |
+| `make eye-plot RUN=FOLDER` | redraws the datasheet's doc/plots/eye_tt.png from a lane run's folder; the plot's title names that run and its commit |
+| `make model-temperature` | design review R8: block data at -40, 0, 27, 75 and 125 C at each process from a scratch configuration in build/temperature/, then the model brought up by the C driver at one temperature and run at the others with its codes held, and retrained (about 40 CPU minutes; tables in build/temperature/PROCESS.md) |
 | `make plots-ss` | runs `signoff sim signoff/luavel.toml model --corner ss` and draws the model's eye, bathtub, training trace and margin scan into doc/plots/ |
 | `make crossed` | each block's shortest bench once at eight crossed corners, from a scratch configuration in build/crossed/ (about 57 CPU minutes) |
 | `make logic-speed` | the same link model with the Verilated logic inside, on the logic bench's typical link: 1e6 UI in data mode and its UI per CPU second |

@@ -1,4 +1,4 @@
-# Luavel receiver slice: datasheet (release 3, with the release 4 driver)
+# Luavel receiver slice: datasheet (release 3, with the release 4 driver in the lane)
 
 Luavel is a 2 Gb/s NRZ receiver slice on SKY130 at 1.8 V. It takes the differential input at the
 pads through a termination and a CTLE to four StrongARM slicers clocked at half rate, and leaves as
@@ -9,18 +9,21 @@ trains the thresholds and is configured by firmware through APB3 registers.
 Release 2 added the logic (rtl/) and the link model (model/), and every bench runs at the three
 locked corners. Release 3 draws the slicer quad in Magic Tcl (section 6.5) and puts its extracted
 netlist into every bench that uses it. The other analog blocks are transistor schematics with
-junction areas and estimated wire loads. Of release 4, the C bring-up driver is built and tested on
-the model (section 9), and the logic's OpenROAD flow runs but is not closed (section 7.5).
+junction areas and estimated wire loads. Of release 4, the C bring-up driver brings the logic up on
+the model and chooses the codes that the transistor lane runs on (sections 4 and 9), and the
+logic's OpenROAD flow runs but is not closed (section 7.5).
 
-Sections 3, 6.4 and 6.5 give the figures of the clean-clone CI run of commit f5fea3c, in which every
-bench that uses the quad simulated its extracted netlist. Unless a line says otherwise, the other
-sections' figures come from the whole sign-off run `signoff run signoff/luavel.toml` on commit
-d01aeec (release 2, schematic quad). Both runs are at the locked corners tt (1.8 V, 27 C), ss
+Sections 3, 4, 6.1 and 9 give the figures of the clean-clone CI run of commit b28a287, and sections
+6.4 and 6.5 those of the clean-clone CI run of commit f5fea3c, whose quad and benches are the same
+(the later run repeats their figures, section 3); in both every bench that uses the quad simulated
+its extracted netlist. Unless a line says otherwise, the other sections' figures come from the
+whole sign-off run `signoff run signoff/luavel.toml` on commit d01aeec (release 2, schematic quad).
+The runs are at the locked corners tt (1.8 V, 27 C), ss
 (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low). Its per-bench logs are
 in `build/signoff/luavel/spec/BENCH/CORNER/`. The source of each figure is named as extracted (the drawn
 quad's extracted netlist), schematic (transistor benches and lane) or model (the link model with the Verilated logic, on block data that
 the block benches make at the same corner). A short transistor run proves no low error rate. The
-lane compares 277 bits a corner and ngspice's devices are silent in transient (no noise, no jitter),
+lane compares 261 bits a corner and ngspice's devices are silent in transient (no noise, no jitter),
 and an error rate from the model is an estimate for the noise and jitter that it assumes.
 
 ## 1 The design
@@ -103,24 +106,24 @@ holds the design to that wait).
 ## 3 Results against the specification
 
 The next table holds each row of the specification with its limit and its figure at each corner,
-from the clean-clone CI run of commit f5fea3c. A blank cell is a corner at which the row is not
+from the clean-clone CI run of commit b28a287. A blank cell is a corner at which the row is not
 judged and no bench of the run makes the figure. The source is extracted (the drawn quad's
 extracted netlist, the other blocks as schematics), schematic or model.
 
 | row (bench) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| PRBS7 errors / bits compared through channel and pads (lane) | 0 / >= 254 | 0 / 277 | 0 / 277 | 0 / 277 | extracted, codes from the logic on the model | met |
-| vertical opening at the selected slicer (lane) | >= 80 mVppd at ss | 406.4 | 506.7 | 333.8 | extracted | met |
-| eye height, model against lane (lane) | <= 20 % | 3.5 | 4.5 | 14.3 | model and extracted | met |
-| eye width, model against lane (lane) | <= 20 % | 2.5 | 2.8 | 2.5 | model and extracted | met |
-| energy per bit, block by block with clock buffers (lane, stretch) | <= 8 pJ/bit | 7.44 | 6.70 | 8.14 | extracted | missed at ff (stretch) |
-| differential return loss, 50 MHz to 1 GHz (rl) | >= 12 dB | 26.5 | 19.2 | 21.2 | schematic | met |
+| PRBS7 errors / bits compared through channel and pads (lane) | 0 / >= 254 | 0 / 261 | 0 / 261 | 0 / 261 | extracted, codes from the C driver on the model | met |
+| vertical opening at the selected slicer (lane) | >= 80 mVppd at ss | 459.7 | 546.0 | 374.0 | extracted | met |
+| eye height, model against lane (lane) | <= 20 % | 5.4 | 6.6 | 3.8 | model and extracted | met |
+| eye width, model against lane (lane) | <= 20 % | 1.7 | 0.6 | 1.9 | model and extracted | met |
+| energy per bit, block by block with clock buffers (lane, stretch) | <= 8 pJ/bit | 7.44 | 6.71 | 8.13 | extracted | missed at ff (stretch) |
+| differential return loss, 50 MHz to 1 GHz (rl) | >= 12 dB | 26.4 | 19.2 | 21.2 | schematic | met |
 | residual offset after trim, worst of 4 slicers, 10 mismatch samples (offset) | <= 15 mV | 7.44 | 7.30 | 5.55 | extracted | met |
 | offset before trim, worst of 4, 10 samples (offset) | reported | 18.0 | 17.3 | 25.0 | extracted | reported |
 | decision time, 20 mV past threshold, worst sign (slicer) | <= 440 ps at ss | | 435.6 | | extracted | met |
 | CTLE peaking span at 1 GHz / codes in it (ctle) | >= 6 dB / >= 4 at ss | | 7.03 / 8 | | schematic | met |
-| horizontal margin at an estimated 1e-12, Rj 0.01 UI rms, DCD 0.02 UI (model) | >= 0.3 UI | 0.781 | 0.795 | 0.774 | model | met (estimate) |
-| offset calibration and tap training from reset to done (model, stretch) | <= 100,000 UI | 56,640 | 58,768 | 56,640 | model | met (stretch) |
+| horizontal margin at an estimated 1e-12, Rj 0.01 UI rms, DCD 0.02 UI (model) | >= 0.3 UI | 0.701 | 0.729 | 0.749 | model | met (estimate) |
+| offset calibration and tap training from reset to done (model, stretch) | <= 100,000 UI | 57,600 | 55,808 | 56,992 | model | met (stretch) |
 | failed / run cases of the logic bench and its reset test (logic) | 0 / >= 3 | 0 / 11 | | | model (Verilated logic), Icarus | met, 1 listed miss (section 7.6) |
 | setup slack, hold slack, route violations of the logic (flow) | >= 0 ns, >= 0 ns, 0 | | | | flow (make flow, last run) | missed: setup -0.374 ns at slow after global routing; not yet a bench (section 7.5) |
 
@@ -129,6 +132,9 @@ The next table sets the rows that depend on the quad side by side on the schemat
 drawn quad (clean-clone CI run of 6f22f46) and on the drawn quad as it stands (CI run of f5fea3c),
 which has high-Vt SR latch pull-ups (note slicer-srlatch-memory), faster select latch enables (note
 slicer-select-speed) and the CTLE's larger dummy pair (section 6.2).
+
+The lane's rows on the drawn quad below are those of the model scan's own code choice (4, 4 and 6
+at tt, ss and ff in the run of f5fea3c); on the driver's code 7 they are those of the table above.
 
 | row | schematic quad, tt / ss / ff | first drawn quad, tt / ss / ff | drawn quad, tt / ss / ff |
 |---|---|---|---|
@@ -141,8 +147,8 @@ slicer-select-speed) and the CTLE's larger dummy pair (section 6.2).
 | kickback at the input at ss, mVd (slicer) | 12.0 | 17.6 | 17.6 |
 
 The design review's cases are held by the project's own rows, which are given with their blocks in
-sections 4, 6 and 9. Of these, pad_cap_high at ss and pad_cap_low at ff are missed (section 6.1).
-The run ended `SIGNOFF OPEN` on luavel.toml and `SIGNOFF PASS` on the quad's configuration.
+sections 4, 6 and 9, and every one of them is met. The run of b28a287 ended `SIGNOFF OPEN` on
+luavel.toml, with only the three flow rows open, and `SIGNOFF PASS` on the quad's configuration.
 
 ## 4 The lane (bench lane)
 
@@ -188,40 +194,53 @@ response at the sampling instant (cursor, precursor and the first two post-curso
 its samples by least squares against the bits sent (tools/lib/isi_fit.cpp) and printed beside the
 model's, at the quad's pins (design review L7).
 
-The lane's codes and its eye at each corner are given in the next table.
+The lane's codes and its eye at each corner are given in the next table, from the clean-clone CI
+run of commit b28a287. The taps are those at the sampling instant at the quad's pins, the lane's
+fitted to its 261 or more samples and the model's from its symbol response with the kickback.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| CTLE code | 4 | 4 | 6 |
-| slicer codes A0+ A0- A1+ A1- | 0 1 0 0 | 8 -9 11 -8 | -3 3 -1 3 |
-| sampling instant after a bit's start (ps) | 3250.0 | 3265.6 | 3234.4 |
-| eye width at the selected slicer (UI) | 0.923 | 0.934 | 0.917 |
-| model on the same bits, height (mV) / width (UI) | 423 / 0.938 | 483 / 0.949 | 411 / 0.930 |
-| mean pad differential over the compared bits (mVd, rows pad_baseline_low/high, within +-10) | 2.06 | 2.33 | 1.81 |
-| logic's checker on the lane's words: errors / bits (row lane_checker_agree) | 0 / 256 | 0 / 256 | 0 / 256 |
+| CTLE code (the C driver's) | 7 | 7 | 7 |
+| slicer codes A0+ A0- A1+ A1- | 0 5 2 4 | 12 -10 13 -9 | -3 5 -3 5 |
+| sampling instant after a bit's start (ps) | 3250.0 | 3281.3 | 3234.4 |
+| eye width at the selected slicer (UI) | 0.845 | 0.894 | 0.893 |
+| model on the same bits, height (mV) / width (UI) | 484.7 / 0.859 | 581.8 / 0.899 | 388.3 / 0.910 |
+| lane: cursor / precursor / h1 / h2 (mV) | 278.0 / 4.9 / -6.7 / -22.6 | 333.4 / 11.4 / 21.8 / -18.8 | 211.6 / 2.9 / -10.3 / -9.9 |
+| model: cursor / precursor / h1 / h2 (mV) | 290.2 / 2.4 / -2.2 / -24.2 | 346.3 / 7.3 / 31.8 / -20.8 | 218.7 / 1.2 / -8.0 / -11.3 |
+| lane's cursor over the model's | 0.958 | 0.963 | 0.968 |
+| convergence aids: operating-point pass / transient (row lane_op_direct, 0) | 1 / 0 | 1 / 0 | 3 / 0 |
+| pad common mode at the start / end of the compared bits less 0.62 vdd (mV, rows pad_cm_start/end, within +-10) | -1.72 / -1.72 | -1.62 / -1.63 | -1.80 / -1.80 |
+| CTLE output common mode, lane / ctle deck (V, row ctle_out_cm, within 30 mV) | 1.2051 / 1.2041 | 1.0699 / 1.0665 | 1.3739 / 1.3737 |
+| mean pad differential over the compared bits (mVd, rows pad_baseline_low/high, within +-10) | 2.06 | 2.34 | 1.81 |
+| logic's checker on the lane's words: errors / bits (row lane_checker_agree) | 0 / 240 | 0 / 240 | 0 / 240 |
+
+The model's height error against the lane was 14.3 % at ff when the model ended the channel in an
+ideal 50 ohm and 200 fF (design review L7); with the block benches' pad load and kickback it is
+3.8 %. What remains is mostly the cursor, about 4 % lower in the lane at every corner. A scratch
+copy of the front end read the CTLE output at the crossing about 3 % differently with a 2 ps step
+than with the lane's 20 ps ceiling (note model-kickback, pending find:lane:sample_step).
 
 The power of each block is read from its own supply over the compared bits. The next table gives it
 block by block, with the clock buffers counted.
 
 | block (mW) | tt | ss | ff |
 |---|---|---|---|
-| rx_ctle | 5.19 | 4.45 | 5.65 |
-| rx_clkbuf | 4.70 | 4.38 | 5.13 |
-| rx_slicer_quad | 2.29 | 2.14 | 2.48 |
+| rx_ctle | 5.19 | 4.46 | 5.65 |
+| rx_clkbuf | 5.31 | 4.92 | 5.81 |
+| rx_slicer_quad | 2.40 | 2.19 | 2.66 |
 | 4 x rx_thdac | 1.16 | 1.10 | 1.22 |
 | rx_div2 x2 and rx_ldgen | 0.28 | 0.26 | 0.30 |
 | rx_demux4 x2 and rx_retime | 0.36 | 0.36 | 0.39 |
 | rx_term | 0.18 | 0.14 | 0.23 |
-| total | 14.16 | 12.82 | 15.41 |
+| total | 14.88 | 13.42 | 16.27 |
 
-The pads draw no measurable power. The lane is costly to simulate, and at tt ngspice spent 899 s of
-analysis on 7,716 equations and 13,327 time points (about 2.6 CPU s a bit against the plan's 1,
-pending budget:lane:cost).
+The pads draw no measurable power. The lane is costly to simulate: ngspice spent 870, 804 and
+1101 s of analysis at tt, ss and ff on 7,642 equations and 12,521 to 13,596 time points (2.5 to
+3.4 CPU s a bit sent against the plan's 1, pending budget:lane:cost), and the operating-point pass about
+a minute more.
 
-Figure 4.1 (doc/plots/eye_tt.png) is the eye at the selected slicer at tt. The plot in the tree is
-still that of release 1: it was drawn by `build/bin/lane --plot` from
-`signoff sim signoff/luavel.toml lane --corner tt` on the sources of commit 4ac8995, with release
-1's hand-set codes, and its eye is 478 mV. `make lane-tt` redraws it on the logic's codes.
+Figure 4.1 (doc/plots/eye_tt.png) is the eye at the selected slicer at tt, drawn by
+`make eye-plot` from the lane at tt of the clean-clone CI run of commit b28a287.
 
 ![eye at the selected slicer, tt](plots/eye_tt.png)
 
@@ -246,22 +265,25 @@ The row figures of section 3 are not repeated here.
 
 ### 6.1 rx_pad and rx_term (benches rl, pad)
 
-rx_pad is a bond pad with the kit's ESD diodes to both rails, sized for the specification's 200 fF.
-rx_term is 50 ohm a side as four res_high_po legs, with vcm = 13/21 vdd from a res_high_po divider
-and 4.3 pF of MIM on vcm. Their figures are given in the next table.
+rx_pad is a bond pad with the kit's ESD diodes to both rails, the `_esd_v5` forms on 11 V
+junctions, drawn as 0.42 um stripes: one 50.6 um N+ stripe to vss and four 50.3 um P+ stripes to
+vdd. The discharge is carried along the junction edge (102 um to vss, 406 um to vdd), and the P+
+edge, whose capacitance moves least over the corners, makes up most of the specification's 200 fF
+(note pad-cap-corners). rx_term is 50 ohm a side as four res_high_po legs, with vcm = 13/21 vdd
+from a res_high_po divider and 4.3 pF of MIM on vcm. Their figures are given in the next table, from
+the clean-clone CI run of commit b28a287 (benches pad, rl and cmstart).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| return loss at 1 GHz (dB) | 26.51 | 19.22 | 21.23 |
+| return loss at 1 GHz (dB) | 26.41 | 19.23 | 21.17 |
 | pad common mode (V) | 1.114 | 1.059 | 1.170 |
-| pad capacitance at 1 GHz and 0.9 V (fF, rows pad_cap_low/high, 180 to 220) | 201.0 | 222.7 | 178.7 |
-| pad capacitance at 0.62 vdd (fF) | 200.5 | 222.4 | 178.3 |
+| pad capacitance at 1 GHz and 0.9 V (fF, rows pad_cap_low/high, 180 to 220) | 200.1 | 217.3 | 182.8 |
+| pad capacitance at 0.62 vdd (fF) | 204.3 | 221.2 | 187.0 |
 
-The pad capacitance is missed at ss and ff. The ESD diodes are 141 of the 201 fF at tt, and their
-junction capacitance follows the kit's corners and the temperature by about 15 %, while the bond pad
-and strap (60 fF) do not move (note pad-cap-corners). No sizing of the diodes alone meets +-10 % at
-both ends. Smaller diodes with more fixed capacitance, or a stated spread that the model carries,
-remain open.
+The rows are judged at 0.9 V, where the plan gives the budget. At the lane's common mode the P+
+junction's reverse bias is lower, and the pad is about 4 fF larger, 221.2 fF at ss. The bond pad
+and strap (60 fF) are fixed estimates with no corner of their own. The model takes the pads'
+capacitance at the lane's common mode from the block benches (section 8.1).
 
 ### 6.2 rx_ctle (bench ctle)
 
@@ -718,8 +740,14 @@ under model/include/luavel/model/, and the tests are in model/tests/.
 
 The pad voltage per volt of transmitter EMF is taken from the channel, with the parameters read from
 the header of channel/channel.spice (the same RLGC per unit length as the ngspice ladder), the
-50 ohm source a side and a pad load of 50 ohm in parallel with 200 fF a side:
+50 ohm source a side and the pad load that the block benches measure at the corner (design review
+L7, note model-pad-load): half the termination's differential resistance R_t (term_rdiff_ohm, the
+real part of the differential impedance at the pads at 1 MHz) in parallel with the capacitance a
+side at the pads C_in (input_cap_ff, from the imaginary part at 1 GHz, the mean of CTLE codes 0
+and 7, with the pads, rx_term, the CTLE's input and 8 fF of wire a side). R in parallel with C stays
+within 0.8 % of the measured impedance up to 2 GHz.
 
+    Z_pad(f) = (R_t / 2) || 1 / (j 2 pi f C_in)
     H_pad(f) = 2 v_ratio(ABCD_odd(f), 50 ohm, Z_pad(f))
 
 The CTLE between the pad and the slicer is fitted to the ctle bench's ac at the corner, one fit for
@@ -746,8 +774,27 @@ and the post-cursors are
 
 and the data levels at the slicer are a + h1, a - h1, -a + h1 and -a - h1 plus the rest of the tail.
 
+At each clock crossing the slicers' kickback moves the input at the quad's pins in proportion to
+the input (note model-kickback). From a deck of the quad driven at +-150 and +-300 mV, the block
+benches fit
+
+    v_pins = v + kick_offset + kick_gain v
+
+and the model reports its eye and taps at the pins. Its decisions stay on v, because the block
+benches refer the trips, offsets and LSB to the source behind the pins, which already holds the
+kickback's effect on the decision.
+
+The pad load and the kickback at each corner are given in the next table, from the model bench of
+the clean-clone CI run of commit b28a287, with the cursor at the pins at CTLE code 7.
+
+| corner | R_t (ohm) | C_in a side (fF) | kick_gain | cursor at the pins (mV) |
+|---|---|---|---|---|
+| tt | 101.6 | 295.4 | +0.0040 | 290.2 |
+| ss | 120.6 | 313.9 | +0.0054 | 346.3 |
+| ff | 85.3 | 276.3 | -0.0123 | 218.7 |
+
 The fits and symbol responses for the typical block data in tests/cases/blocks_typ (the ctle bench's
-ac at tt) are given in the next table, from the command of `make model-speed` (build/bin/model_run
+ac at tt) are given in the next table, with the earlier ideal pad load of 50 ohm and 200 fF a side, from the command of `make model-speed` (build/bin/model_run
 on that folder and channel/channel.spice) on the sources of commit d01aeec. The cursor is that of
 one symbol. A pulse from 0 to 800 mVd and back, as the lane's pulse runs and the channel check use,
 is twice these figures.
@@ -894,6 +941,9 @@ more. The figures and their use in the model are given in the next table.
 | ctle_cal_leak_db | rx_ctle in cal with 800 mVppd PRBS7 in | the leak L in cal |
 | clk_duty_err_ps, clk_skew_ps | rx_clkbuf into its loads | added to the DCD in delta |
 | clk_delay_ps | rx_clkbuf | the lane's bit placement |
+| term_rdiff_ohm, input_cap_ff | ac of pads, rx_term and the CTLE's input at the pads | the pad load Z_pad |
+| pad_cap_ff | ac of rx_pad alone at 13/21 vdd | read and checked, part of input_cap_ff |
+| kick_gain, kick_offset_mv | the quad at +-150 and +-300 mV, 16 clock crossings | v_pins at the sampling instant |
 | vdd_v, temp_c, slicer_tdec_ps | header, forced slicers | read and checked, not used by the bit-by-bit run |
 
 A missing, repeated, unknown or non-numeric figure, a figure outside its physical range, a ctle file
@@ -908,8 +958,8 @@ find no slicer or CTLE offset, because the quad and the CTLE carry no mismatch t
 The model leaves out the AC caps, whose 10 us constant moves the response by about 1e-4 of the
 launch over the pulse. It leaves out the tail of the response under 1e-3 of its peak, which moves
 the ISI-only eye height by 1.5 mV at code 7 (482.1 against 483.5 mV with the whole 512 ns response).
-A new CTLE code takes effect at once, and the DAC's settling, the slicers' decision time, kickback
-and hysteresis are not modelled. Thresholds in the eye follow the true previous bit, while the
+A new CTLE code takes effect at once, and the DAC's settling, the slicers' decision time and
+hysteresis are not modelled. Thresholds in the eye follow the true previous bit, while the
 decisions themselves follow the selected one, so the eye shows no error propagation. The noise is
 white from one bit to the next.
 
@@ -933,81 +983,94 @@ calibration that can't succeed (trim at range end), a lock time-out and a regist
 wrong, each checked for its failure's name. The model has no pad common mode, so the 8 ms wait is
 counted but only its first 20 us are simulated.
 
-The model and lane benches do not take the driver's code yet. In a clean-clone CI run of 195974c
-the lane took it: the driver kept code 7 at every corner, because its vertical margin grows with the
-CTLE's gain (note driver-vertical-choice), and the lane at ff then counted 132 errors in 274 bits
-(eye -25.4 mV) while the model gave 87 codes of margin either side. The run was stopped, and the
-benches keep their own choice below (pending driver).
+The model and lane benches run the driver on the model at their corner, with the reset registers
+and the block data of the corner, and take its code. Rj of 0.01 UI rms, DCD of 0.02 UI, the clock's
+duty error and skew and the block data's noise are applied. The driver's checker margin at each
+code is given in the next table as the width of the open range in DAC codes, as the model bench
+prints it (driver_margin_codes_cN), with the low .. high range of the code it keeps, from the
+clean-clone CI run of commit b28a287. Every code trains at every corner.
 
-The model and lane benches bring the logic up on the model at each CTLE code, with the reset
-registers and the block data of the corner. Rj of 0.01 UI rms, DCD of 0.02 UI, the clock's duty
-error and skew and the block data's noise are applied. At each code the Verilated logic is started,
-calibrates the offsets with the CTLE in cal and the far end sending, locks, trains and enters data
-mode. The eye of each code is then collected over 200,000 UI with the tap trained, and again with
-both thresholds of each phase at their mean (the tap off). The code with the widest margin with the
-tap is kept, the logic is brought up again on it and 1e6 UI run through its checker.
+| code | tt | ss | ff |
+|---|---|---|---|
+| 0 | 46 | 62 | 44 |
+| 1 | 75 | 99 | 62 |
+| 2 | 104 | 138 | 82 |
+| 3 | 131 | 167 | 104 |
+| 4 | 151 | 194 | 124 |
+| 5 | 160 | 207 | 143 |
+| 6 | 167 | 211 | 152 |
+| 7 | 169 (-87 .. +82, kept) | 215 (-107 .. +108, kept) | 158 (-79 .. +79, kept) |
 
-The pulse at the slicer input for each code at ss and ff is given in the next table as cursor / h1
-in mV. At tt it equals that of the typical block data in section 8.1, because both come from the
-same ac of the ctle bench at tt.
+The margin grows with the CTLE's gain, because the MARGIN register moves the thresholds and the DAC
+step follows the CTLE's load and not its boost (note driver-vertical-choice). The driver therefore
+keeps the highest code at every corner, where the margin scan below keeps a lower code for the
+widest horizontal eye. On the driver's code the lane has no error at any corner, and model and lane
+agree within the rows' 20 % (section 3). Ranking the codes by the smaller side of the margin, and a
+tie-break towards the lower code, are left to the driver's next change.
 
-| code | ss | ff |
-|---|---|---|
-| 0 | 164 / 55.7 | 120 / 42.3 |
-| 1 | 195 / 41.1 | 139 / 31.8 |
-| 2 | 222 / 30.6 | 159 / 20.9 |
-| 3 | 246 / 24.9 | 178 / 10.8 |
-| 4 | 266 / 22.9 | 196 / 2.9 |
-| 5 | 284 / 20.1 | 213 / -2.8 |
-| 6 | 300 / 22.3 | 228 / -6.4 |
-| 7 | 313 / 25.8 | 242 / -8.3 |
+The model bench also scans every code with the logic's own bring-up (design review L1): the eye of
+each code is collected over 200,000 UI with the tap trained, and again with both thresholds of each
+phase at their mean (the tap off).
+
+The symbol response at the slicer input for each code is given in the next table as cursor / h1 in
+mV, from the same run (with the pad load of section 8.1 and before the kickback).
+
+| code | tt | ss | ff |
+|---|---|---|---|
+| 0 | 136 / 45.3 | 180 / 62.7 | 110 / 38.4 |
+| 1 | 164 / 29.8 | 214 / 46.9 | 127 / 28.7 |
+| 2 | 190 / 16.2 | 244 / 35.6 | 145 / 18.7 |
+| 3 | 215 / 6.4 | 270 / 26.8 | 163 / 9.4 |
+| 4 | 237 / 0.3 | 293 / 24.4 | 180 / 2.2 |
+| 5 | 256 / -2.7 | 313 / 25.0 | 195 / -3.1 |
+| 6 | 274 / -3.4 | 330 / 27.6 | 209 / -6.4 |
+| 7 | 289 / -2.2 | 344 / 31.6 | 221 / -8.1 |
 
 The margin scan is given in the next table as the horizontal margin at an estimated 1e-12 in UI,
-with the tap trained and with it off (design review L1).
+with the tap trained and with it off (design review L1), from the same run.
 
 | code | tt, tap / off | ss, tap / off | ff, tap / off |
 |---|---|---|---|
-| 0 | 0.495 / 0.217 | 0.456 / 0.164 | 0.478 / 0.160 |
-| 1 | 0.623 / 0.505 | 0.609 / 0.469 | 0.625 / 0.443 |
-| 2 | 0.689 / 0.669 | 0.684 / 0.636 | 0.669 / 0.609 |
-| 3 | 0.747 / 0.762 | 0.725 / 0.715 | 0.685 / 0.679 |
-| 4 | 0.775 / 0.779 | 0.800 / 0.789 | 0.756 / 0.762 |
-| 5 | 0.761 / 0.756 | 0.769 / 0.769 | 0.769 / 0.768 |
-| 6 | 0.739 / 0.728 | 0.750 / 0.730 | 0.771 / 0.768 |
-| 7 | 0.706 / 0.684 | 0.725 / 0.700 | 0.746 / 0.742 |
+| 0 | 0.494 / 0.211 | 0.414 / 0.116 | 0.450 / 0.165 |
+| 1 | 0.621 / 0.521 | 0.603 / 0.465 | 0.605 / 0.443 |
+| 2 | 0.689 / 0.668 | 0.677 / 0.619 | 0.667 / 0.612 |
+| 3 | 0.748 / 0.759 | 0.723 / 0.710 | 0.705 / 0.686 |
+| 4 | 0.778 / 0.779 | 0.793 / 0.775 | 0.763 / 0.765 |
+| 5 | 0.760 / 0.755 | 0.778 / 0.776 | 0.771 / 0.774 |
+| 6 | 0.740 / 0.732 | 0.759 / 0.739 | 0.767 / 0.765 |
+| 7 | 0.706 / 0.686 | 0.738 / 0.707 | 0.748 / 0.735 |
 
 The tap widens the margin most at the low codes, where h1 is largest. From code 3 up the margins
-with and without it differ by 0.025 UI or less, because the CTLE leaves h1 small against the cursor
-there. At ss h1 stays near a tenth of the cursor at every code, and the eye without the tap is still
-wide enough for the margin to change little.
+with and without it differ by 0.035 UI or less, because the CTLE leaves h1 small against the cursor
+there. At ss h1 stays near a tenth of the cursor from code 3 up, and the eye without the tap is
+still wide enough for the margin to change little.
 
-The chosen code's bring-up and its 1e6-UI run are given in the next table. Its margin is the row
-figure of section 3. Trims and levels are in DAC codes, and the levels are those of (1,1) and (1,0)
-for the "+" slicers and of (0,1) and (0,0) for the "-" slicers.
+The driver's code, its bring-up and its 1e6-UI run are given in the next table. Its margin is the
+row figure of section 3. Trims and levels are in DAC codes, and the levels are those of (1,1) and
+(1,0) for the "+" slicers and of (0,1) and (0,0) for the "-" slicers.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| chosen CTLE code | 4 | 4 | 6 |
-| trims A0+ A0- A1+ A1- | 0 0 0 0 | -1 -1 0 0 | 0 0 0 0 |
-| levels A0+ | 86, -86 | 113, -95 | 91, -96 |
-| levels A0- | 87, -84 | 96, -111 | 97, -91 |
-| levels A1+ | 86, -86 | 114, -92 | 93, -95 |
-| levels A1- | 85, -84 | 96, -111 | 97, -91 |
-| thresholds A0+ A0- A1+ A1- | 0 1 0 0 | 9 -8 11 -8 | -3 3 -1 3 |
-| largest trim + level at code 7 (codes, row model_levels_in_range, at most 200) | 106 | 134 | 104 |
-| ISI-only eye height (mV) / width (UI) | 423 / 0.938 | 483 / 0.949 | 411 / 0.930 |
-| histogram eye with noise, height (mV) / width (UI) | 418 / 0.930 | 478 / 0.943 | 407 / 0.924 |
-| closures: Rj / DCD / clock / noise (UI) | 0.141 / 0.020 / 0.0022 / 0.0072 | 0.141 / 0.020 / 0.0065 / 0.0068 | 0.141 / 0.020 / 0.0063 / 0.0058 |
+| CTLE code (the driver's) | 7 | 7 | 7 |
+| trims A0+ A0- A1+ A1- | 0 1 0 1 | -1 0 -1 0 | -1 1 -1 1 |
+| levels A0+ | 104, -103 | 147, -120 | 89, -93 |
+| levels A0- | 110, -101 | 121, -140 | 96, -87 |
+| levels A1+ | 104, -99 | 145, -117 | 89, -92 |
+| levels A1- | 108, -102 | 123, -141 | 94, -85 |
+| thresholds A0+ A0- A1+ A1- | 0 5 2 4 | 12 -10 13 -9 | -3 5 -3 5 |
+| largest trim + level at code 7 (codes, row model_levels_in_range, at most 200) | 110 | 146 | 98 |
+| ISI-only eye height (mV) / width (UI) | 484.7 / 0.858 | 582.1 / 0.899 | 388.3 / 0.913 |
+| histogram eye with noise, height (mV) / width (UI) | 479.5 / 0.853 | 576.8 / 0.894 | 383.6 / 0.906 |
+| closures: Rj / DCD / clock / noise (UI) | 0.141 / 0.020 / 0.0022 / 0.0058 | 0.141 / 0.020 / 0.0065 / 0.0057 | 0.141 / 0.020 / 0.0063 / 0.0068 |
 | checker errors / bits over 1e6 UI | 0 / 1,000,050 | 0 / 1,000,050 | 0 / 1,000,050 |
-| CPU time of the model bench after its block benches (s) | 20 | 20 | 20 |
+| CPU time of the model bench after its block benches (s) | 31 | 27 | 27 |
 
-The bring-up finishes within the stretch row at every corner. The trims are 0 or -1, because the
-schematic block benches see no mismatch (section 8.6). The thresholds follow h1 of the chosen code:
-near zero at tt, where h1 of code 4 is under 1 mV, about +-h1 at ss, and of reversed sign at ff,
-where h1 of code 6 is negative.
+The bring-up finishes within the stretch row at every corner. The trims are 0 or +-1, because the
+block benches see no mismatch (section 8.6). The thresholds follow h1 of code 7: about +-h1 at ss,
+where h1 is 31.6 mV, and small at tt and ff, where h1 is a few mV and negative.
 
 The four figures below were drawn by `build/bin/lane --plot-model` (the plot step of
-`make plots-ss`) from the model bench at ss of the sign-off run named at the top. Their titles carry
+`make plots-ss`) from the model bench at ss of the clean-clone CI run of commit b28a287. Their titles carry
 the command that `make plots-ss` runs. Figure 9.1 (doc/plots/model_training_ss.png) traces the four
 slicer codes through the bring-up at the chosen code. Figure 9.2
 (doc/plots/model_margin_scan_ss.png) is the margin scan. Figure 9.3 (doc/plots/model_eye_ss.png) is
@@ -1018,6 +1081,39 @@ its bathtub with the fitted tails.
 ![margin scan, ss](plots/model_margin_scan_ss.png)
 ![histogram eye, ss](plots/model_eye_ss.png)
 ![bathtub, ss](plots/model_bathtub_ss.png)
+
+### 9.1 Temperature and retraining (design review R8)
+
+The threshold codes are held in data mode. Their DAC step follows the CTLE's load resistor (+10 %
+from -40 to 125 C), while the slicer's threshold gain falls with temperature and h1 of the chosen
+CTLE code rises as the CTLE's bandwidth falls. The model was brought up by the driver on the block
+data of one temperature, run on that of another with the codes held, and retrained, at tt, ss and
+ff and at -40, 0, 27, 75 and 125 C (`make model-temperature`, on commit 8425abd with the program of
+commit 3ae38a0; note review-r8 has every case). The two ends are given in the next table, with Rj
+of 0.01 UI, DCD of 0.02 UI and the block data's noise over 1e6 UI a case. The drift is the larger
+loss of the two sides of the driver's checker margin against a bring-up at the running temperature.
+
+| process | trained (C) | run at (C) | thresholds | hmargin (UI) | eye height (mV) | drift (mV) | checker errors |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 125 | held | 0.706 | 424.9 | 24.7 | 0 |
+| tt | -40 | 125 | retrained | 0.713 | 459.4 | | 0 |
+| tt | 125 | -40 | held | 0.708 | 455.1 | 23.0 | 0 |
+| tt | 125 | -40 | retrained | 0.700 | 499.4 | | 0 |
+| ss | -40 | 125 | held | 0.718 | 508.5 | 39.3 | 0 |
+| ss | -40 | 125 | retrained | 0.728 | 577.0 | | 0 |
+| ss | 125 | -40 | held | 0.687 | 539.2 | 49.4 | 0 |
+| ss | 125 | -40 | retrained | 0.690 | 616.3 | | 0 |
+| ff | -40 | 125 | held | 0.755 | 332.0 | 9.9 | 0 |
+| ff | -40 | 125 | retrained | 0.747 | 354.1 | | 0 |
+| ff | 125 | -40 | held | 0.753 | 354.2 | 12.2 | 0 |
+| ff | 125 | -40 | retrained | 0.753 | 379.8 | | 0 |
+
+With the codes held over the whole range the checker counted no error and hmargin stayed above
+0.68 UI, but at ss the margin lost up to 49 mV a side, more than the 34.5 mV that the vertical
+budget leaves for drift after 15 mV of residual offset, 20 mV of overdrive and 7 sigma of noise.
+Every step of 98 C or less kept the loss within it at every process. The driver must therefore be
+run again (`luavel_sweep`, 3 to 5 ms of link time without data) after the die temperature has
+changed by more than 98 C since its last bring-up. A bring-up at 27 C holds over the whole range.
 
 ## 10 Crossed corners
 
@@ -1075,18 +1171,16 @@ figure and the run that made it, and CI prints that list. The groups are summari
 - Rows of the specification. flow_setup, flow_hold and flow_violations stand open. The flow runs
   (`make flow`) but missed setup by 0.374 ns at the slow corner on its last run, and one run takes
   longer than CI's 30 minutes, so it is not a bench of the sign-off run yet (section 7.5).
-- The project's own rows. The pad capacitance misses 200 fF +-10 % at ss and ff (section 6.1).
-- The drawn quad. The stretch row on energy misses at ff (8.14 pJ/bit). The StrongARM's pairs are
-  side by side, not common-centroid (layout:strongarm_matching).
-- Parts not built. The flow is not closed (above). The model trained on one temperature end's block
-  data and run on the other's (design review R8) is not run, so the temperature step after which
-  the driver retrains is not stated yet.
+- The drawn quad. The stretch row on energy misses at ff (8.13 pJ/bit). The StrongARM's pairs
+  are side by side, not common-centroid (layout:strongarm_matching).
+- Parts not built. The flow is not closed (above).
 - Budgets of the plan. The CTLE's second pole, its code-7 peaking at ss, its code-0 peaking and its
   output common mode at ff, the clock buffer's power, the slicers' kickback and noise, the DAC's
   common mode at ss, the residual offset against the designed 5 mV, the logic's calibration time and
-  cell count, and the lane's CPU time a bit (993 to 1197 s of ngspice analysis a corner on the
-  extracted quad, about 4 CPU s a bit).
-- Findings in benches. The CTLE's load in its benches against the final quad's input, the slicer
-  bench's stop at ff, the quad's hysteresis and its threshold gain on the DAC's output network.
+  cell count, and the lane's CPU time a bit.
+- Findings in benches and the model. The CTLE's load in its benches against the final quad's input,
+  the slicer bench's stop at ff, the quad's hysteresis, its threshold gain on the DAC's output
+  network and over temperature (section 9.1), the lane's time step at the clock crossing, the
+  standalone block benches' ngspice settings, and the slicer decks' clock edges.
 - Crossed corners. The two missed rows and the three budgets of section 10, and the slicer bench's
   stop at ss, 1.71 V, -40 C with the resistors low.

@@ -36,3 +36,11 @@ it counted 132 errors in 274 bits with the eye at -25.4 mV, while the model on t
 430.6 mV and the driver 87 codes of margin either side. The cause was not traced before the run
 was stopped. The lane and model benches went back to their own choice (the widest horizontal margin
 with the tap), and the driver stays tested on the model only (pending driver).
+
+**Traced.** The failure at ff was not the driver's code. That run's transient started from
+ngspice's transient op after every convergence aid had failed, with the pads near 0.5 V (design
+review L6, note lane-operating-point). With the operating point found in a pass of its own and
+every failed or unfinished one now failing the run, the lane on the driver's code 7 has no error
+at any corner: 0 of 261 bits, eye 459.7 / 546.0 / 374.0 mV at tt / ss / ff, model against lane
+5.4 / 6.6 / 3.8 % in height (clean-clone CI of b28a287). The lane and model benches take the
+driver's code.

@@ -39,3 +39,15 @@ Fix (two parts, each with its own note): the DAC's code path was redesigned from
 a DAC (dac-lane-cost), which the 45-minute run above already had; and the lane's own deck now
 runs with a 20 ps step ceiling and reltol 1e-3 (lane-step-and-tolerance, where a 20 ns copy of
 the deck bounds what that moves). The whole run with both is in lane-log.md.
+
+## Fewer bits after the compared ones (design review L13)
+
+The deck sent 48 bits after the last compared one for the channel, slicers, demux and word
+framing, but the words lag the bits sent by 19 bits (received bit j is sent bit j-19 at ff), and
+the compare keeps whole 16-bit words. 32 bits leave 261 compared bits, over the two PRBS7 periods
+that row prbs_bits asks. The run is 169 instead of 177 ns. Measured at ff on the driver's code 7
+against the deck with 48 bits (`signoff sim signoff/luavel.toml lane --corner ff --out
+build/lead/lane_ff2`, working tree of 2026-12-20, and the lane at ff of the clean-clone CI run of
+b28a287): eye height 374.02 mV, width 0.8931 UI, model errors 3.83 / 1.92 %, mean pad
+differential 1.81 mVd and 8.133 pJ/bit in both, bits compared 277 and 261, time points 14,247 and
+13,596. A transient does not look ahead, so the earlier 169 ns are the same run.
