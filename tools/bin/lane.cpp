@@ -7,9 +7,9 @@
 //
 // Both benches simulate the blocks at the corner and run the C driver (fw/) on the link model
 // with the Verilated logic: it brings the logic up at each CTLE code, sweeps the checker margin
-// and keeps the widest code. `lane` then runs the transistor lane once, on the codes that the
-// logic trained at that code. signoff runs it from the project's root with SIGNOFF_DIR,
-// SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD set.
+// and keeps the widest code. `lane` then finds the transistor lane's operating point and runs it
+// once, on the codes that the logic trained at that code. signoff runs it from the project's root
+// with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_VDD set.
 
 #include <sys/resource.h>
 #include <sys/stat.h>
@@ -935,11 +935,13 @@ int plot_model(const std::string& dir, const std::string& out) {
 // lines make their internal currents arbitrary at dc). The transient then starts from Newton
 // alone, where its own operating point took source stepping at ff and could end in the transient
 // op with the pads near 0 V (note lane-operating-point).
-int g_op_first_stepping = -1;
+struct OperatingPoint {
+    std::vector<std::pair<std::string, double>> nodes;  // V
+    int stepping = 0;                                    // convergence aids that it took
+};
 
-std::vector<std::pair<std::string, double>> operating_point(const Options& o, const Plan& p, const std::string& root,
-                                                            const std::string& dir, const std::string& corner,
-                                                            double vdd) {
+OperatingPoint operating_point(const Options& o, const Plan& p, const std::string& root, const std::string& dir,
+                               const std::string& corner, double vdd) {
     const std::string deck = dir + "/lane_op.sp", log = dir + "/lane_op.log", out = dir + "/lane_op.txt";
     std::remove(out.c_str());
     spit(deck, write_deck(o, p, root, dir, true));
@@ -947,9 +949,9 @@ std::vector<std::pair<std::string, double>> operating_point(const Options& o, co
     if (rc != 0) die("ngspice exited " + std::to_string(rc) + " on the operating point (see " + log + ")");
     const std::string text = slurp(log);
     blocks::check_log(text, log);
-    g_op_first_stepping = blocks::op_stepping(text);
-
-    std::vector<std::pair<std::string, double>> nodes;
+    OperatingPoint op;
+    op.stepping = blocks::op_stepping(text);
+    auto& nodes = op.nodes;
     std::istringstream in(slurp(out));
     std::size_t lineno = 0;
     for (std::string line; std::getline(in, line);) {
@@ -972,14 +974,14 @@ std::vector<std::pair<std::string, double>> operating_point(const Options& o, co
         die(out + " has no node " + n);
     };
     const double pad = node("padp"), vcm = node("xlane.vcm");
-    std::cerr << "lane: operating point with " << g_op_first_stepping << " convergence aids: pads "
+    std::cerr << "lane: operating point with " << op.stepping << " convergence aids: pads "
               << pad << " / " << node("padn") << " V, vcm " << vcm << " V (0.62 vdd " << kVcmRatio * vdd
               << " V), CTLE outputs " << node("xlane.ctlep") << " / " << node("xlane.ctlen") << " V; " << nodes.size()
               << " nodes as the transient's initial guesses\n";
     if (std::fabs(pad - kVcmRatio * vdd) > 0.05 || std::fabs(vcm - kVcmRatio * vdd) > 0.05)
         die("the operating point puts the pads at " + std::to_string(pad) + " V and vcm at " + std::to_string(vcm) +
             " V, not near 0.62 vdd (see " + log + ")");
-    return nodes;
+    return op;
 }
 
 int lane(const Options& o, const std::string& root, const std::string& dir, const std::string& vdd_s,
@@ -1004,11 +1006,16 @@ int lane(const Options& o, const std::string& root, const std::string& dir, cons
                   << " ps after a bit's start, clock delay " << m.blocks.figures.clk_delay_ps << " ps\n";
     }
 
-    // ngspice
+    // ngspice: the operating point alone, then the transient from it
+    int op_first_stepping = -1;
     if (o.analyse_only) {
         std::cerr << "lane: WARNING: --analyse measures the earlier run in " << dir << " (debugging)\n";
     } else {
-        if (!p.nodeset.empty()) p.nodeset = operating_point(o, p, root, dir, corner, vdd);
+        if (!p.nodeset.empty()) {
+            const OperatingPoint op = operating_point(o, p, root, dir, corner, vdd);
+            p.nodeset = op.nodes;
+            op_first_stepping = op.stepping;
+        }
         const std::string deck = dir + "/lane.sp";
         spit(deck, write_deck(o, p, root, dir));
         const int rc = run_ngspice_progress(deck, dir, dir + "/lane.log", p.t_stop, "lane " + corner);
@@ -1126,7 +1133,7 @@ int lane(const Options& o, const std::string& root, const std::string& dir, cons
     print("checker_agrees", agree ? 1 : 0);
     print("mean_pad_mvd", time_average(t, vpad, t0, t1) * 1e3);
     print("op_stepping", stepping);
-    print("op_stepping_first", g_op_first_stepping);
+    print("op_stepping_first", op_first_stepping);
     print("pad_cm_start_v", pad_cm_start);
     print("pad_cm_end_v", pad_cm_end);
     print("pad_cm_start_err_mv", (pad_cm_start - kVcmRatio * vdd) * 1e3);
