@@ -93,12 +93,14 @@ lane-tt:
 	$(MAKE) extracted
 	rm -f $(LANE_TT)/lane.info $(LANE_TT)/command.log
 	@mkdir -p $(B)/lane-tt
-	@# signoff keeps the command's own messages in command.log: a new progress line is shown once,
-	@# at most every 30 s, while the lane runs
-	signoff sim signoff/luavel.toml lane --corner tt & pid=$$!; last=""; \
+	@# signoff keeps the command's own messages in command.log: the lines that are new since the
+	@# last look are shown every 30 s while the lane runs, each line once
+	signoff sim signoff/luavel.toml lane --corner tt & pid=$$!; shown=0; \
 	while kill -0 $$pid 2>/dev/null; do sleep 30; \
-	  line=$$(grep -a "^lane" $(LANE_TT)/command.log 2>/dev/null | tail -n 1); \
-	  if [ -n "$$line" ] && [ "$$line" != "$$last" ]; then echo "$$line"; last="$$line"; fi; done; \
+	  total=$$(grep -ac "^lane" $(LANE_TT)/command.log 2>/dev/null); \
+	  if [ "$${total:-0}" -gt "$$shown" ]; then \
+	    grep -a "^lane" $(LANE_TT)/command.log | tail -n +$$((shown + 1)) | head -n $$((total - shown)); \
+	    shown=$$total; fi; done; \
 	wait $$pid; status=$$?; \
 	if [ -f $(LANE_TT)/lane.info ]; then \
 	  $(B)/bin/lane --plot $(LANE_TT) $(B)/lane-tt/eye_tt.png || status=1; \

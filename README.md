@@ -104,9 +104,9 @@ builds the tools, the Verilated logic and the drawn quad and its extracted netli
 runs `signoff sim signoff/luavel.toml lane --corner tt` (block benches, the C driver on the model,
 the lane's operating point, then the transistor lane on the driver's codes with the quad extracted,
 about 20 minutes of one core) and draws the eye at the selected slicer into build/lane-tt/eye_tt.png
-whenever the lane ran, printing that path. While it runs, each new line of the bench's own log is
-shown once, at most every 30 s (the driver's sweep of the CTLE codes, then the simulated time of the
-transistor lane against the run's length). It fails only if a row of the lane is missed, and it
+whenever the lane ran, printing that path. While it runs, the lines that the bench has added to its
+own log are shown every 30 s, each line once (the driver's sweep of the CTLE codes, then the
+simulated time of the transistor lane against the run's length). It fails only if a row of the lane is missed, and it
 leaves the checkout as it was. `make check` is the test command: the gearbox's self-checking Icarus
 bench, the logic's reset test in Icarus, then the C++ measurement, model and driver tests, whose
 runner ends on a line `N passed, N failed`.
