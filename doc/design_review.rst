@@ -236,8 +236,8 @@ left for the logic's own change and stand on the pending list.
      - The block benches' decks run side by side, the operating point takes no stepping in the
        transient, and the lane simulates 16 bits fewer after the compared ones (the words lag the
        bits sent by 19 bits), with no simulator option changed.
-     - .ci/run prints each stage's time: the clean-clone run of b28a287 took 1566 s (171.7 CPU
-       minutes), with the lane at ff the long pole; the lane asks for a higher scheduling
+     - .ci/run prints each stage's time: the clean-clone runs of b28a287 and 7aaa423 took 1566
+       and 1406 s (171.7 and 157.3 CPU minutes), with the lane at ff the long pole; the lane asks for a higher scheduling
        priority, since every other bench runs beside it.
 
 Crossed corners

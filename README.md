@@ -130,7 +130,9 @@ decision time at ss on the extracted quad, and the layout's planted fault. CI pr
 time and the CPU time of the whole run. On a clean clone of commit b28a287 with an empty HOME it
 took 1566 s on the 8 cores of this machine (171.7 CPU minutes: build 56 s, tests 26 s, sign-off
 1484 s), inside its 30-minute aim, and ended `SIGNOFF OPEN` on luavel.toml (only the three flow rows
-open) and `SIGNOFF PASS` on rx_slicer_quad.toml, with the four planted faults caught. The transistor
+open) and `SIGNOFF PASS` on rx_slicer_quad.toml, with the four planted faults caught. The same run
+on commit 7aaa423, which adds the temperature study and changes no bench, took 1406 s (157.3 CPU
+minutes) with the same figures. The transistor
 lane at ff is the long pole: it asks for a higher scheduling priority (nice -5, which root is
 given), and its ngspice analysis took 870, 804 and 1101 s at tt, ss and ff.
 
