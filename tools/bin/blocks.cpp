@@ -1,7 +1,6 @@
 // ==========================================================================================
 // blocks.cpp              block benches of one corner, standalone or under signoff
 // ==========================================================================================
-#include <sys/resource.h>
 #include <sys/stat.h>
 
 #include <cerrno>
@@ -20,12 +19,6 @@ std::string env(const char* name) {
         throw luavel::InputError(std::string("$") + name +
                                  " is not set (run under signoff, or give --header, --netlist and --dir)");
     return v;
-}
-
-double child_cpu_s() {
-    rusage ru{};
-    getrusage(RUSAGE_CHILDREN, &ru);
-    return ru.ru_utime.tv_sec + ru.ru_stime.tv_sec + 1e-6 * (ru.ru_utime.tv_usec + ru.ru_stime.tv_usec);
 }
 
 }  // namespace
@@ -57,7 +50,7 @@ int main(int argc, char** argv) {
         const auto f = luavel::blocks::read_figures(dir + "/figures.txt");
         for (const auto& n : luavel::blocks::figure_names())
             std::cout << luavel::figure_line(n, f.value.at(n)) << "\n";
-        std::cerr << "blocks: " << dir << "/figures.txt written; ngspice CPU " << child_cpu_s()
+        std::cerr << "blocks: " << dir << "/figures.txt written; ngspice CPU " << luavel::blocks::children_cpu_s()
                   << " s\n";
         return 0;
     } catch (const std::exception& e) {

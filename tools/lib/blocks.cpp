@@ -948,12 +948,6 @@ double header_number(const std::string& text, const std::string& key, const std:
     throw InputError(origin + ": no " + (key == "temp" ? std::string(".temp") : ".param " + key) + " line");
 }
 
-double children_cpu_s() {
-    rusage ru{};
-    getrusage(RUSAGE_CHILDREN, &ru);
-    return ru.ru_utime.tv_sec + ru.ru_stime.tv_sec + 1e-6 * (ru.ru_utime.tv_usec + ru.ru_stime.tv_usec);
-}
-
 std::string make_folder(const std::string& path) {
     if (::mkdir(path.c_str(), 0755) != 0 && errno != EEXIST)
         throw InputError(path + ": cannot make the folder: " + std::strerror(errno));
@@ -1005,6 +999,12 @@ void write_op_nodes(const std::string& path, const Figures& ctle_op, const Figur
 // ==========================================================================================
 // The benches
 // ==========================================================================================
+
+double children_cpu_s() {
+    rusage ru{};
+    getrusage(RUSAGE_CHILDREN, &ru);
+    return ru.ru_utime.tv_sec + ru.ru_stime.tv_sec + 1e-6 * (ru.ru_utime.tv_usec + ru.ru_stime.tv_usec);
+}
 
 void run_block_benches(const std::string& header, const std::string& netlist,
                        const std::string& dir) {

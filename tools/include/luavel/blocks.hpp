@@ -109,6 +109,9 @@ void check_log(const std::string& log_text, const std::string& origin);
 int op_stepping(const std::string& log_text);
 
 // The benches
+// CPU seconds of the process's waited-for children (the ngspice runs), user and system.
+double children_cpu_s();
+
 // Writes each deck into its own sub-folder of dir (which must exist) and runs them side by side,
 // one ngspice thread each: the slicer decks start once the CTLE's operating point and the DAC
 // are known, the others at once. Writes dir/figures.txt, dir/ctle_c0.txt .. ctle_c7.txt and
