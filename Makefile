@@ -80,7 +80,7 @@ clean:
 # The gearbox's self-checking Icarus bench (rtl/rx_gearbox.sv, tb/tb_rx_gearbox.sv): N passed, N failed.
 rtl-test:
 	@mkdir -p $(B)/rtl
-	iverilog -g2012 -o $(B)/rtl/tb_rx_gearbox.vvp rtl/rx_gearbox.sv tb/tb_rx_gearbox.sv
+	iverilog -g2012 -o $(B)/rtl/tb_rx_gearbox.vvp rtl/rx_gearbox.sv rtl/rx_clock_gate.sv tb/tb_rx_gearbox.sv
 	vvp -n $(B)/rtl/tb_rx_gearbox.vvp
 
 # The transistor lane at tt through signoff, then its eye in build/lane-tt/eye_tt.png (the path is
@@ -229,12 +229,17 @@ define icarus
 	  grep -v 'constant selects in always_' $(1).log >&2; exit $$status
 endef
 
+# Synthesis sees the kit's clock-gate cell in rx_clock_gate, read here as a black box. Any
+# latch or SR flop that synthesis infers fails.
+HD_BLACKBOX := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd__blackbox.v
+
 .PHONY: rtl-lint logic-reset logic-units
 rtl-lint:
 	@mkdir -p $(B)/rtl
 	verilator --lint-only -Wall --top-module rx_logic $(LOGIC_RTL)
 	verilator --cc --Mdir $(B)/rtl/verilated --top-module rx_logic $(LOGIC_RTL) > $(B)/rtl/verilate.log
-	yosys -q -l $(B)/rtl/synth.log -p "read_slang $(LOGIC_RTL); synth -top rx_logic; \
+	yosys -q -l $(B)/rtl/synth.log -p "read_verilog -lib $(HD_BLACKBOX); read_slang $(LOGIC_RTL); \
+	  synth -top rx_logic; \
 	  select -assert-none t:\$$dlatch* t:\$$_DLATCH* t:\$$_SR_*; tee -q -o $(B)/rtl/synth_stat.txt stat"
 	@awk '/ cells$$/ { print "cells = " $$1 } /_DFF/ { n += $$1 } END { print "flip-flops = " n }' \
 	  $(B)/rtl/synth_stat.txt

@@ -14,11 +14,8 @@ export SDC_FILE           = $(LUAVEL_FLOW)/rx_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # --- synthesis
-# The divider flop's output gets a clock buffer of its own, where the SDC creates clk125.
-export SYNTH_CANONICALIZE_TCL = $(LUAVEL_FLOW)/clock_root.tcl
-
-# ABC maps at tt: half the clk125 period stands in for the slow corner.
-export ABC_CLOCK_PERIOD_IN_PS = 4000
+# ABC maps at tt, where a path is about half as long as at the slow corner.
+export ABC_CLOCK_PERIOD_IN_PS = 3200
 
 # No mapping of adders to the kit's full-adder cells. Their ripple chains took 9 to 14 ns at
 # the slow corner (note flow-adder-cells).
@@ -38,9 +35,14 @@ export CORE_MARGIN        = 2
 export PLACE_DENSITY      = 0.55
 
 # --- clock tree
+# One tree from ck250: the levels behind the clk125 gate are balanced against the gearbox's
+# ck250 flops.
+export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -balance_levels
+
 # Port delays follow the built tree, so timing is repaired after the SDC is read again.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(LUAVEL_FLOW)/post_cts.tcl
 export LUAVEL_SDC             = $(SDC_FILE)
 
-export NUM_CORES          = 2
+# CI runs the flow beside the three lanes, which take one core each once the block benches end.
+export NUM_CORES          = 5

@@ -6,9 +6,11 @@ source /opt/signoff/sdc.tcl
 # --- clocks
 create_clock -name ck250 -period 4.0 [get_ports ck250]
 
-# clk125 is ph divided down, taken after the kit buffer that flow/clock_root.tcl places.
-create_generated_clock -name clk125 -source [get_ports ck250] -divide_by 2 \
-    [get_pins gearbox.clock_root/X]
+# clk125 is ck250 through the kit's clock gates, one for each block and one for the clk125 port,
+# all open on every other rising edge: high for the first 2 ns of each 8 ns. Both clocks come
+# from the ck250 port through one tree.
+create_generated_clock -name clk125 -source [get_ports ck250] -edges {1 2 5} \
+    [get_pins {*clock_gate*/GCLK}]
 
 set_clock_uncertainty -setup 0.10 [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]
@@ -35,9 +37,10 @@ set ck250_ports [at_mean_arrival ck250]
 set_input_delay  {*}$ck250_ports -max 2.5 [get_ports {rxd[*]}]
 set_input_delay  {*}$ck250_ports -min 1.5 [get_ports {rxd[*]}]
 
-# The gearbox loads word only on the ck250 edges where clk125 falls, so at the clk125 register w
-# it is stable from half a clk125 period before each rising edge to half a period after. The hold
-# check is moved by one ck250 period to the edge where word changes, from the one where it stays.
+# The gearbox loads word only on the ck250 edges where clk125 does not rise, so at the clk125
+# register w it is stable from half a clk125 period before each rising edge to half a period
+# after. The hold check is moved by one ck250 period to the edge where word changes, from the
+# one where it stays.
 set_multicycle_path -hold -start 1 -from [get_cells {gearbox.word*}] -to [get_clocks clk125]
 
 # word is taken by the host on the clk125 edge after it changes, 4 ns later.
@@ -45,12 +48,16 @@ set_output_delay {*}$ck250_ports -max 2.0 [get_ports {word[*]}]
 set_output_delay {*}$ck250_ports -min 0.0 [get_ports {word[*]}]
 
 # --- reset
-# rst_n is asynchronous and is not timed against an edge. clk125 stands still while it is low
-# (ph is held at 0) and rises a ck250 period after ph leaves reset at the earliest, so the
-# spread of the release is bounded to that period. The gearbox's ck250 flops take the release
-# unsynchronised.
+# rst_n is asynchronous. It clears the synchroniser at once and the synchronised reset reaches
+# every flop within a ck250 period. Its release is timed from the synchroniser.
 set_max_delay 4.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# The synchronised reset is released on a ck250 edge where the clk125 gate is shut (it held the
+# reset while ck250 was low), so the clk125 flops first see it a ck250 period later. Their removal
+# check is moved to that edge, as for word.
+set_multicycle_path -hold -start 1 -from [get_cells {gearbox.release_chain[1]*}] \
+    -to [get_clocks clk125]
 
 # --- ports on clk125
 # A quarter of the period is given to the host's bus bridge outside each APB port. The lane pins

@@ -59,7 +59,7 @@ extern "C" {
 #define LUAVEL_SEQUENCE_TIMEOUT_US    5000u
 #define LUAVEL_POLL_US                1u
 
-// A MARGIN write reaches the four codes within five clk125 cycles and the DACs settle in 50 ns.
+// A MARGIN write reaches the four codes within six clk125 cycles and the DACs settle in 50 ns.
 #define LUAVEL_MARGIN_SETTLE_US       1u
 
 // 20,000 bits (10 us at 2 Gb/s) hold every PRBS7 pattern about 150 times.

@@ -1,37 +1,49 @@
-// rx_gearbox: the 8:16 stage of the Luavel receiver. rxd[7:0] arrives at ck250 (the analog
-// divider's 250 MHz clock, rising mid-way through each byte's stable 4 ns); word[15:0] leaves at
-// clk125 = ck250 / 2, made here by the flop `ph` (the flow declares clk125 as a generated clock on
-// a kit clock buffer that it places after that flop).
-//
-// Bit order (fixed; the lane's word compare and tb_rx_gearbox check it):
-//   rxd[0] is the earliest bit of a byte and rxd[7] the latest (the lane wires rx_demux4 so);
-//   word[7:0] is the earlier byte and word[15:8] the later, so word[0] is the earliest bit of the
-//   word and word[15] the latest.
-// Framing: after reset the first byte taken (at the first ck250 edge with rst_n high) is the low
-// byte of the first word. A word changes on the ck250 edge where clk125 falls, so it is stable
-// for a whole clk125 period around each rising clk125 edge.
-// Reset (rst_n low, asynchronous): clk125 = 0, word = 0.
+// =============================================================================================
+// rx_gearbox.sv           8:16 gearbox, clk125 gate, reset release
+// =============================================================================================
 module rx_gearbox (
     input  logic        ck250,
     input  logic        rst_n,
     input  logic [7:0]  rxd,
     output logic        clk125,
+    output logic        clk125_open,
+    output logic        rst_sync_n,
     output logic [15:0] word
 );
-    logic       ph;     // clk125: 0 -> 1 on the edge that takes the low byte
-    logic [7:0] early;  // the earlier byte of the word being assembled
+    // reset release
+    // Asserted at once, released two ck250 edges later, so that ph and every clk125 flop leave
+    // reset clear of a ck250 edge.
+    logic [1:0] release_chain;
 
-    always_ff @(posedge ck250 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ck250 or negedge rst_n)
+        if (!rst_n) release_chain <= 2'b00;
+        else        release_chain <= {release_chain[0], 1'b1};
+
+    assign rst_sync_n = release_chain[1];
+
+    // framing
+    // rxd[0] is the earliest bit of a byte, word[7:0] the earlier byte. The first byte after
+    // reset is the low byte of the first word.
+    logic       ph;
+    logic [7:0] early;
+
+    always_ff @(posedge ck250 or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             ph    <= 1'b0;
             early <= 8'h00;
             word  <= 16'h0000;
         end else begin
             ph <= ~ph;
-            if (!ph) early <= rxd;             // clk125 rises: low byte
-            else     word  <= {rxd, early};    // clk125 falls: high byte, word complete
+            if (!ph) early <= rxd;
+            else     word  <= {rxd, early};
         end
     end
 
-    assign clk125 = ph;
+    // clk125
+    // ck250 passes on the edges where ph rises, so word changes half a clk125 period from each
+    // clk125 edge. The gates stay shut in reset. clk125_open opens the logic's own gates, one for
+    // each block, on the same edges.
+    assign clk125_open = !ph && rst_sync_n;
+
+    rx_clock_gate clock_gate (.clk(ck250), .enable(clk125_open), .gated(clk125));
 endmodule

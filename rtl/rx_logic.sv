@@ -34,18 +34,43 @@ module rx_logic (
     // =========================================================================================
     // gearbox and word register
     // =========================================================================================
-    logic        clk;
+    logic        clk125_open;
+    logic        rst_sync_n;
     logic [15:0] w;
 
-    rx_gearbox gearbox (.ck250(ck250), .rst_n(rst_n), .rxd(rxd), .clk125(clk125), .word(word));
+    rx_gearbox gearbox (
+        .ck250(ck250), .rst_n(rst_n), .rxd(rxd), .clk125(clk125), .clk125_open(clk125_open),
+        .rst_sync_n(rst_sync_n), .word(word)
+    );
 
-    assign clk = clk125;
+    // clk125 gates
+    // Each block has a gate of its own beside its flops. With one gate at the root, the tree
+    // behind it left the gate's enable under 1 ns at the slow corner once the gearbox's ck250
+    // flops were balanced against it (note flow-clock-gate).
+    logic       clk;
+    logic       clk_regs;
+    logic       clk_seq;
+    logic       clk_check;
+    logic [1:0] clk_vote;
+    logic [1:0] clk_cal;
+    logic [1:0] clk_lms;
 
-    // The gearbox changes word on the falling clk125 edge. It is registered here first so that
-    // the checker and the engines get a whole clk125 period.
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) w <= 16'h0000;
-        else        w <= word;
+    rx_clock_gate clock_gate_top   (.clk(ck250), .enable(clk125_open), .gated(clk));
+    rx_clock_gate clock_gate_regs  (.clk(ck250), .enable(clk125_open), .gated(clk_regs));
+    rx_clock_gate clock_gate_seq   (.clk(ck250), .enable(clk125_open), .gated(clk_seq));
+    rx_clock_gate clock_gate_check (.clk(ck250), .enable(clk125_open), .gated(clk_check));
+
+    for (genvar p = 0; p < 2; p++) begin : phase_clocks
+        rx_clock_gate clock_gate_vote (.clk(ck250), .enable(clk125_open), .gated(clk_vote[p]));
+        rx_clock_gate clock_gate_cal  (.clk(ck250), .enable(clk125_open), .gated(clk_cal[p]));
+        rx_clock_gate clock_gate_lms  (.clk(ck250), .enable(clk125_open), .gated(clk_lms[p]));
+    end
+
+    // The gearbox changes word half a clk125 period after each clk125 edge. It is registered
+    // here first so that the checker and the engines get a whole clk125 period.
+    always_ff @(posedge clk or negedge rst_sync_n)
+        if (!rst_sync_n) w <= 16'h0000;
+        else             w <= word;
 
     // Odd bits are phase 0, even bits phase 180.
     logic [1:0][7:0] decisions;
@@ -101,7 +126,7 @@ module rx_logic (
     logic [31:0]      bits;
 
     rx_regs regs (
-        .clk, .rst_n,
+        .clk(clk_regs), .rst_n(rst_sync_n),
         .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
         .start, .trim_ovr, .th_ovr, .force_ovr, .cal_ovr, .ctle, .margin, .trim_set, .th_set,
         .counters_clear, .cal_timeout, .lock_timeout, .train_timeout, .coarse_step, .fine_step,
@@ -122,7 +147,8 @@ module rx_logic (
     logic            transitions_seen;
 
     rx_seq seq (
-        .clk, .rst_n, .start, .trim_ovr, .th_ovr, .cal_timeout, .lock_timeout, .train_timeout,
+        .clk(clk_seq), .rst_n(rst_sync_n), .start, .trim_ovr, .th_ovr, .cal_timeout,
+        .lock_timeout, .train_timeout,
         .cal_busy(|cal_busy), .cal_range_end(trim_range_end), .locked, .transitions_seen,
         .lms_busy(|lms_busy), .lms_range_end(|lms_range_end),
         .state, .cause, .cal_begin, .lms_begin
@@ -133,8 +159,8 @@ module rx_logic (
     logic [3:0] data_settle;
     logic       data_settled;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
             data_settle <= 4'd0;
         else if (state != DATA)
             data_settle <= 4'd0;
@@ -145,7 +171,8 @@ module rx_logic (
     assign data_settled = data_settle >= holdoff;
 
     rx_prbs7_chk prbs_checker (
-        .clk, .rst_n, .clear(start), .acquire(state == LOCK), .count(state == DATA && data_settled),
+        .clk(clk_check), .rst_n(rst_sync_n), .clear(start), .acquire(state == LOCK),
+        .count(state == DATA && data_settled),
         .count_clear(counters_clear), .w, .locked, .transitions_seen, .reference,
         .reference_prev, .errors, .bits
     );
@@ -173,7 +200,7 @@ module rx_logic (
 
     for (genvar p = 0; p < 2; p++) begin : phase
         rx_vote vote (
-            .clk, .rst_n,
+            .clk(clk_vote[p]), .rst_n(rst_sync_n),
             .restart(start || cal_begin || lms_begin || cal_vote_restart[p] || lms_vote_restart[p]),
             .enable(cal_counting[p] || lms_counting[p]), .single(state == CAL),
             .log2_count(state == CAL ? votes_log2 : matches_log2),
@@ -182,7 +209,8 @@ module rx_logic (
         );
 
         rx_offset_cal offset_cal (
-            .clk, .rst_n, .clear(start), .begin_cal(cal_begin), .enable(state == CAL),
+            .clk(clk_cal[p]), .rst_n(rst_sync_n), .clear(start), .begin_cal(cal_begin),
+            .enable(state == CAL),
             .vote_done(vote_done[p]), .more_ones(more_ones[p]), .counting(cal_counting[p]),
             .vote_restart(cal_vote_restart[p]),
             .busy(cal_busy[p]), .force_plus(cal_force_plus[p]), .trim_plus(cal_trim_plus[p]),
@@ -190,7 +218,8 @@ module rx_logic (
         );
 
         rx_lms lms_engine (
-            .clk, .rst_n, .clear(start), .begin_train(lms_begin), .enable(state == TRAIN),
+            .clk(clk_lms[p]), .rst_n(rst_sync_n), .clear(start), .begin_train(lms_begin),
+            .enable(state == TRAIN),
             .coarse_step, .fine_step, .coarse_updates, .fine_log2, .holdoff,
             .trim_plus(trim_used[2 * p]), .trim_minus(trim_used[2 * p + 1]),
             .current(current[p]), .previous(previous[p]), .vote_done(vote_done[p]),
@@ -246,14 +275,17 @@ module rx_logic (
     logic [10:0] data_sum;
     logic        data_clip;
     logic [8:0]  data_code;
+    logic [1:0]  code_slicer;
+    logic        code_clip;
+    logic [8:0]  code_next;
 
     assign midpoint    = {turn_first[8], turn_first[8:1]} + {turn_second[8], turn_second[8:1]}
                        + {8'd0, turn_first[0] & turn_second[0]};
 
     // The levels of a turn are taken a cycle ahead, to keep the slicer multiplexer out of the
     // path to the midpoint. Levels do not change in data mode.
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n)
+        if (!rst_sync_n) begin
             turn_first     <= 9'd0;
             turn_second    <= 9'd0;
             turn           <= 2'd0;
@@ -276,6 +308,19 @@ module rx_logic (
         data_code = !data_clip ? data_sum[8:0] : data_sum[10] ? 9'h100 : 9'h0FF;
     end
 
+    // The sum and its clip are registered once more before the pins, to keep the three-way sum
+    // out of the code multiplexer. A register write reaches all four codes within six cycles.
+    always_ff @(posedge clk or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            code_slicer <= 2'd0;
+            code_clip   <= 1'b0;
+            code_next   <= 9'd0;
+        end else begin
+            code_slicer <= data_slicer;
+            code_clip   <= data_clip;
+            code_next   <= data_code;
+        end
+
     // =========================================================================================
     // lane pins
     // =========================================================================================
@@ -283,8 +328,8 @@ module rx_logic (
 
     assign {th3_code, th2_code, th1_code, th0_code} = code;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             code     <= '0;
             f0en     <= 1'b0;
             f0val    <= 1'b0;
@@ -298,7 +343,7 @@ module rx_logic (
                     CAL, LOCK: code[s] <= trim_used[s];
                     TRAIN:     code[s] <= (lms_force_plus[s / 2] == (s % 2 == 0))
                                           ? train_code[s / 2] : trim_used[s];
-                    default:   if (data_slicer == 2'(s)) code[s] <= data_code;
+                    default:   if (code_slicer == 2'(s)) code[s] <= code_next;
                 endcase
 
             // A level step that would take its code out of range counts as a clip, although
@@ -307,7 +352,7 @@ module rx_logic (
                 clip <= 1'b0;
             else if (state == TRAIN && (train_clip != 2'b00 || lms_range_end != 2'b00))
                 clip <= 1'b1;
-            else if (state != CAL && state != LOCK && state != TRAIN && data_clip)
+            else if (state != CAL && state != LOCK && state != TRAIN && code_clip)
                 clip <= 1'b1;
 
             if (force_ovr)

@@ -36,10 +36,20 @@ module rx_seq (
     localparam logic [3:0] LEVEL_RANGE_END = 4'd6;
 
     // A state's time-out is loaded on entry, so a new limit applies from the next entry.
+    // Expiry is kept in a flop, set as remaining steps from 1 to 0, so that the 24-bit compare
+    // stays out of the decrement and the state multiplexers. A load clears it, unless the limit
+    // loaded is 0.
     logic [23:0] remaining;
     logic        timed_out;
+    logic        cal_zero;
+    logic        lock_zero;
+    logic        train_zero;
+    logic        last_count;
 
-    assign timed_out = remaining == 24'd0;
+    assign cal_zero   = cal_timeout == 24'd0;
+    assign lock_zero  = lock_timeout == 24'd0;
+    assign train_zero = train_timeout == 24'd0;
+    assign last_count = remaining == 24'd1;
 
     // The engines raise busy one cycle after their begin pulse, which is why a begin cycle
     // never counts as finished.
@@ -55,16 +65,21 @@ module rx_seq (
             state     <= IDLE;
             cause     <= 4'd0;
             remaining <= 24'd0;
+            timed_out <= 1'b1;
             cal_begin <= 1'b0;
             lms_begin <= 1'b0;
         end else begin
             cal_begin <= 1'b0;
             lms_begin <= 1'b0;
-            if (!timed_out) remaining <= remaining - 24'd1;
+            if (!timed_out) begin
+                remaining <= remaining - 24'd1;
+                timed_out <= last_count;
+            end
 
             if (start) begin
                 cause     <= 4'd0;
                 remaining <= trim_ovr ? lock_timeout : cal_timeout;
+                timed_out <= trim_ovr ? lock_zero : cal_zero;
                 if (trim_ovr) begin
                     state <= LOCK;
                 end else begin
@@ -76,6 +91,7 @@ module rx_seq (
                     CAL:
                         if (cal_finished) begin
                             remaining <= lock_timeout;
+                            timed_out <= lock_zero;
                             if (cal_range_end != 4'b0000) begin
                                 state <= FAILED;
                                 cause <= TRIM_RANGE_END;
@@ -90,6 +106,7 @@ module rx_seq (
                     LOCK:
                         if (locked) begin
                             remaining <= train_timeout;
+                            timed_out <= train_zero;
                             if (th_ovr) begin
                                 state <= DATA;
                             end else begin

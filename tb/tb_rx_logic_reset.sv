@@ -75,8 +75,8 @@ module tb_rx_logic_reset;
     // =========================================================================================
     // APB
     // =========================================================================================
-    // Signals change on the falling clk125 edge; read data is taken 1 ns before the rising edge
-    // of the access phase.
+    // Signals change on the falling clk125 edge, 2 ns after the rising one. Read data is taken
+    // 1 ns before the rising edge that ends the access phase.
     task automatic apb_read(input logic [7:0] address, output logic [31:0] data,
                             output logic error);
         @(negedge clk125);
@@ -86,7 +86,7 @@ module tb_rx_logic_reset;
         paddr   = address;
         @(negedge clk125);
         penable = 1'b1;
-        #3;
+        #5;
         data  = prdata;
         error = pslverr;
         @(negedge clk125);
@@ -188,6 +188,30 @@ module tb_rx_logic_reset;
     endtask
 
     // =========================================================================================
+    // reset release
+    // =========================================================================================
+    // ck250 rises at 2 ns + 4k ns. The release leaves the synchroniser two ck250 edges later,
+    // and clk125 first rises on the edge after that.
+    realtime released_at = 0.0;
+    realtime first_rise  = -1.0;
+
+    always @(posedge clk125)
+        if (rst_n === 1'b1 && first_rise < 0.0) first_rise = $realtime;
+
+    function automatic int edges_to_first_rise();
+        return $rtoi(($rtoi(first_rise) - 2) / 4) - $rtoi($floor((released_at - 2.0) / 4.0));
+    endfunction
+
+    task automatic release_at(input realtime after_edge);
+        @(posedge ck250);
+        #1 rst_n = 1'b0;
+        repeat (4) @(posedge ck250);
+        #(after_edge) rst_n = 1'b1;
+        released_at = $realtime;
+        first_rise  = -1.0;
+    endtask
+
+    // =========================================================================================
     // cases
     // =========================================================================================
     initial begin
@@ -237,6 +261,21 @@ module tb_rx_logic_reset;
         repeat (20) @(posedge clk125);
         check_reset_values("after a reset during calibration");
         check_idle_pins("idle pins after a reset during calibration");
+
+        // Release swept across a ck250 period, from on the rising edge to 3.5 ns after it
+        for (int step = 0; step < 8; step++) begin
+            realtime at;
+            at = 0.5 * step;
+            apb_write(8'h00, 32'h1);
+            repeat (50) @(posedge clk125);
+            release_at(at);
+            repeat (20) @(posedge clk125);
+            result($sformatf("release %0.1f ns after ck250 rises: first clk125 edge", at),
+                   edges_to_first_rise() == 3 || (step == 0 && edges_to_first_rise() == 2),
+                   $sformatf("%0d ck250 edges from release to the first clk125 edge",
+                             edges_to_first_rise()));
+            check_reset_values($sformatf("after a release %0.1f ns after ck250 rises", at));
+        end
 
         repeat (200) @(posedge clk125);
         result("no unknown output after reset", unknowns == 0,

@@ -10,13 +10,17 @@ module tb_rx_words;
     logic        rst_n = 1'b1;
     logic [7:0]  rxd = 8'h00;
     logic        clk125;
+    logic        rst_sync_n;
     logic [15:0] word;
     logic        locked, transitions_seen;
     logic [15:0] reference, reference_prev;
     logic [31:0] errors, bits;
     logic        acquire, count;
 
-    rx_gearbox gearbox (.ck250(ck250), .rst_n(rst_n), .rxd(rxd), .clk125(clk125), .word(word));
+    rx_gearbox gearbox (
+        .ck250(ck250), .rst_n(rst_n), .rxd(rxd), .clk125(clk125), .rst_sync_n(rst_sync_n),
+        .word(word)
+    );
 
     // a word with an unknown bit goes in as 0; its unknown bits are counted apart
     logic [15:0] checked;
@@ -26,7 +30,7 @@ module tb_rx_words;
     assign count   = locked;
 
     rx_prbs7_chk prbs_check (
-        .clk(clk125), .rst_n(rst_n), .clear(1'b0), .acquire(acquire), .count(count),
+        .clk(clk125), .rst_n(rst_sync_n), .clear(1'b0), .acquire(acquire), .count(count),
         .count_clear(1'b0), .w(checked), .locked(locked),
         .transitions_seen(transitions_seen), .reference(reference), .reference_prev(reference_prev),
         .errors(errors), .bits(bits)
@@ -81,6 +85,9 @@ module tb_rx_words;
         rst_n = 1'b0;
         repeat (3) @(negedge ck250);
         rst_n = 1'b1;
+        wait (rst_sync_n === 1'b1);
+        @(negedge ck250);
+        seen.delete();
         rxd = mem[0];
         for (int k = 1; k < n_in; k++) begin
             @(negedge ck250);

@@ -87,15 +87,20 @@ void RxLogicPort::period() {
     top_->rxd = source_(pins());
     top_->ck250 = 1;
     top_->eval();
+    clk125_rose_ = top_->clk125;
     top_->ck250 = 0;
     top_->eval();
     ++periods_;
 }
 
-// A falling rst_n edge: clk125 is held by the reset, so the clk125 flops reset only on the edge.
+// The flops reset on a falling edge of the synchronised reset, and Verilator starts every flop
+// at 0. Two ck250 periods with rst_n high first raise the synchroniser, so that rst_n falling
+// gives that edge. The release leaves the synchroniser two ck250 periods after rst_n rises.
 void RxLogicPort::reset(int periods) {
     top_->rst_n = 1;
     top_->eval();
+    period();
+    period();
     top_->rst_n = 0;
     top_->eval();
     for (int i = 0; i < periods; ++i) period();
@@ -107,14 +112,14 @@ void RxLogicPort::run(long periods) {
     for (long i = 0; i < periods; ++i) period();
 }
 
-// APB signals change just after a rising clk125 edge and are taken on the next one.
+// APB signals change just after a rising clk125 edge and are taken on the next one. clk125 is
+// ck250 gated on every other edge, so it is high only inside a period.
 void RxLogicPort::to_clk125_rise() {
     for (int i = 0; i < 4; ++i) {
-        const bool before = top_->clk125;
         period();
-        if (!before && top_->clk125) return;
+        if (clk125_rose_) return;
     }
-    throw std::runtime_error("rx_logic: clk125 does not toggle (is rst_n high?)");
+    throw std::runtime_error("rx_logic: clk125 does not rise (is rst_n high?)");
 }
 
 void RxLogicPort::write(std::uint32_t addr, std::uint32_t data) {

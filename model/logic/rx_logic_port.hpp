@@ -60,6 +60,7 @@ private:
     std::unique_ptr<Vrx_logic> top_;
     ByteSource source_;
     long periods_ = 0;
+    bool clk125_rose_ = false;  // clk125 rose with ck250 in the last period
 };
 
 int signed9(std::uint32_t v);

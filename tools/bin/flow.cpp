@@ -2,10 +2,11 @@
 // flow.cpp                rx_logic through the stock OpenROAD flow
 // ==========================================================================================
 //
-// usage: flow                 the flow from scratch in build/flow/orfs, then its figures
+// usage: flow                 the flow from scratch, then its figures
 //        flow --results DIR   the same figures of a finished run whose work folder is DIR
 //
-// Run from the project's root. The slack of each corner comes from a session of its own
+// Run from the project's root. The work folder is orfs/ in $SIGNOFF_DIR under signoff, else
+// build/flow/orfs. The slack of each corner comes from a session of its own
 // (flow/corner_slack.tcl through the flow's `make run`). The output of the flow and of those
 // sessions goes to flow.log in the work folder.
 
@@ -160,11 +161,17 @@ flow::Figures read_figures(const fs::path& work) {
     return flow::flow_figures(slacks, kCorners, metrics);
 }
 
+fs::path work_folder() {
+    const char* dir = std::getenv("SIGNOFF_DIR");
+    if (dir && *dir) return fs::path(dir) / "orfs";
+    return kWork;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     try {
-        fs::path work = kWork;
+        fs::path work = work_folder();
         if (argc == 3 && std::string(argv[1]) == "--results") {
             work = argv[2];
         } else if (argc != 1) {

@@ -737,8 +737,8 @@ struct CheckerCount {
 CheckerCount logic_on_bytes(const std::string& root, const std::string& dir, const std::vector<Word>& bytes) {
     spit(dir + "/rxd8.hex", hex_words(bytes, 8));
     const std::string vvp = dir + "/tb_rx_words.vvp";
-    if (run("iverilog -g2012 -o " + vvp + " " + root + "/rtl/rx_gearbox.sv " + root + "/rtl/rx_prbs7_chk.sv " + root +
-            "/tb/tb_rx_words.sv > " + dir + "/iverilog.log 2>&1") != 0)
+    if (run("iverilog -g2012 -o " + vvp + " " + root + "/rtl/rx_gearbox.sv " + root + "/rtl/rx_clock_gate.sv " +
+            root + "/rtl/rx_prbs7_chk.sv " + root + "/tb/tb_rx_words.sv > " + dir + "/iverilog.log 2>&1") != 0)
         die("iverilog failed on the gearbox and checker (see " + dir + "/iverilog.log)");
     if (run("vvp -n " + vvp + " +in=" + dir + "/rxd8.hex +n=" + std::to_string(bytes.size()) + " +out=" + dir +
             "/word16.hex > " + dir + "/words.log 2>&1") != 0)

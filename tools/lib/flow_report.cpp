@@ -51,8 +51,9 @@ public:
                 } else if (c == 't' || c == 'f' || c == 'n') {
                     word();
                 } else if (c == '-' || std::isdigit(static_cast<unsigned char>(c))) {
-                    const double v = number_value();
-                    if (!out.emplace(name, v).second) fail("'" + name + "' is given twice");
+                    // The detailed router writes its figures again after the antenna repair
+                    // has rerouted, so a name given twice takes its later value.
+                    out[name] = number_value();
                 } else {
                     fail("'" + name + "' has a value that is not a number, string or word");
                 }

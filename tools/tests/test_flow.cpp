@@ -76,6 +76,19 @@ TEST_CASE("flow: route violations add DRC errors and antenna nets") {
     CHECK_THROWS_AS(flow_figures(slacks, {"slow", "fast"}, fraction), InputError);
 }
 
+TEST_CASE("flow: a metric written twice counts by its later value, in either order") {
+    const auto slacks = parse_corner_slacks("slow 0.1 0.2\nfast 0.3 0.4\n", "table");
+    const auto rerouted = parse_metrics("{\"detailedroute__route__drc_errors\": 7, "
+                                        "\"detailedroute__antenna__violating__nets\": 0, "
+                                        "\"detailedroute__route__drc_errors\": 0}", "rerouted");
+    CHECK(flow_figures(slacks, {"slow", "fast"}, rerouted).route_violations == 0);
+
+    const auto worse = parse_metrics("{\"detailedroute__route__drc_errors\": 0, "
+                                     "\"detailedroute__antenna__violating__nets\": 0, "
+                                     "\"detailedroute__route__drc_errors\": 7}", "worse");
+    CHECK(flow_figures(slacks, {"slow", "fast"}, worse).route_violations == 7);
+}
+
 TEST_CASE("flow: a missing corner or metric fails") {
     const auto metrics = parse_metrics(kRouteMetrics, "known");
     const auto slow_only = parse_corner_slacks("slow 0.4 0.2\n", "slow only");
@@ -106,7 +119,6 @@ TEST_CASE("flow: garbled or swapped reports fail") {
     CHECK_THROWS_AS(parse_metrics("{\"a\": {\"b\": 1}}", "nested"), InputError);
     CHECK_THROWS_AS(parse_metrics("{\"a\": [1]}", "array"), InputError);
     CHECK_THROWS_AS(parse_metrics("{\"a\": 1..2}", "number"), InputError);
-    CHECK_THROWS_AS(parse_metrics("{\"a\": 1, \"a\": 2}", "twice"), InputError);
     CHECK_THROWS_AS(parse_metrics("{\"a: 1}", "string"), InputError);
     CHECK_THROWS_AS(parse_metrics("{\"a\": yes}", "word"), InputError);
 }

@@ -23,9 +23,10 @@ struct CornerSlack {
 // a table with no corner.
 std::vector<CornerSlack> parse_corner_slacks(const std::string& text, const std::string& origin);
 
-// A flat JSON object of metrics as the flow's steps write them. Numbers are kept; strings, true,
-// false and null are read and left out. Throws InputError for anything else: a nested value, a
-// broken string or number, a name given twice, or text after the object.
+// A flat JSON object of metrics as the flow's steps write them. Numbers are kept, a name given
+// twice with its later value; strings, true, false and null are read and left out. Throws
+// InputError for anything else: a nested value, a broken string or number, or text after the
+// object.
 std::map<std::string, double> parse_metrics(const std::string& text, const std::string& origin);
 
 struct Figures {

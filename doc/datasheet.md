@@ -496,9 +496,14 @@ measured 110 fF a phase need wide PMOS (budget:clkbuf:power).
 The logic takes the slicers' decisions as 16-bit words, finds each slicer's offset trim, locks a
 PRBS7 checker to the incoming data, trains the four data levels of each phase and then runs the lane
 with thresholds at the level midpoints while it counts checker errors. Firmware reaches it through
-an APB3 register port. Everything runs on clk125 except the gearbox, which makes clk125 from ck250
-with its flop `ph`. The gearbox's word changes on the falling clk125 edge and is registered on the
-rising edge before any other use, so that every path inside has a whole 8 ns period.
+an APB3 register port. Everything runs on clk125 except the gearbox and its reset synchroniser,
+which run on ck250. clk125 is ck250 passed by the library's integrated clock gates on every other
+rising edge (2 ns high in each 8 ns), with one gate for each block and one for the clk125 port, all
+opened by the gearbox's flop `ph`. The reset is asserted at once and released two ck250 edges
+later through a two-flop synchroniser, so that no flop leaves reset close to a clock edge and clk125
+starts with a whole pulse. The gearbox's word changes half a clk125 period after each clk125 edge
+and is registered on that edge before any other use, so that every path inside has a whole 8 ns
+period (notes flow-clock-gate, logic-reset-sync).
 
 In a word, odd bits are phase-0 decisions and even bits phase-180 decisions, and the bit before bit
 k is bit k-1 (bit 15 of the previous word for bit 0). The modules, one a file, are listed in the
@@ -507,7 +512,8 @@ next table.
 | module | function |
 |---|---|
 | rx_logic | top: gearbox, word register, codes and lane pins |
-| rx_gearbox | 8:16 stage and clk125 |
+| rx_gearbox | 8:16 stage, reset synchroniser and the clk125 gate enable |
+| rx_clock_gate | the library's latch-based clock gate (a latch and an AND gate in simulation) |
 | rx_regs | APB3 register file |
 | rx_seq | state machine with time-outs and failure cause |
 | rx_prbs7_chk | self-seeding PRBS7 checker, free-running reference, error and bit counts |
@@ -522,9 +528,9 @@ The ports of rx_logic are given in the next table.
 | port | dir | width | function |
 |---|---|---|---|
 | ck250 | in | 1 | 250 MHz from rx_lane, rising mid-way through each byte |
-| rst_n | in | 1 | asynchronous reset, active low |
+| rst_n | in | 1 | reset, active low, asserted asynchronously and released two ck250 edges later |
 | rxd | in | 8 | decisions, rxd[0] earliest |
-| clk125 | out | 1 | ck250 / 2, the clock of the APB port |
+| clk125 | out | 1 | ck250 gated on every other rising edge (2 ns high in 8 ns), the clock of the APB port |
 | psel, penable, pwrite | in | 1 | APB3 control |
 | paddr | in | 8 | byte address, word aligned |
 | pwdata | in | 32 | write data |
@@ -537,9 +543,11 @@ The ports of rx_logic are given in the next table.
 | f0en, f0val, f1en, f1val | out | 1 | rx_lane force pins |
 | word | out | 16 | the gearbox's word |
 
-Every output to the lane is a flop output. Note that a simulation must give rst_n a falling edge
-(start it high or unknown), because clk125 does not run during reset and the clk125 flops reset on
-that edge (note logic-reset-edge).
+Every output to the lane is a flop output. The first byte after reset is taken on the third ck250
+edge after rst_n rises, where clk125 first rises. Note that a simulation must give the synchronised
+reset a falling edge, because clk125 does not run during reset and the flops reset on that edge. A
+simulator that starts every flop at 0 must therefore hold rst_n high for two ck250 periods before
+it drops it (notes logic-reset-edge, logic-reset-sync).
 
 ### 7.2 Registers
 
@@ -642,8 +650,8 @@ clip. The failure causes are given in the next table.
 | 6 | a level step would take its code out of range |
 
 A code is the sum saturated to -256..255, and a saturation sets the sticky clip bit. Codes in data
-mode are formed one slicer a clk125 cycle in two stages, so a register write reaches all four within
-five cycles. The vote behind both engines is a three-stage pipeline, and its result comes three
+mode are formed one slicer a clk125 cycle in three stages, so a register write reaches all four
+within six cycles. The vote behind both engines is a three-stage pipeline, and its result comes three
 words after its last word (note logic-timing-depth).
 
 ### 7.4 Timing of the sequence

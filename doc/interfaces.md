@@ -83,9 +83,9 @@ force pins. Every output to the lane is a flop output on clk125. Its ports, in o
 | port | dir | width | connects to |
 |---|---|---|---|
 | ck250 | in | 1 | rx_lane ck250 |
-| rst_n | in | 1 | asynchronous reset, active low |
+| rst_n | in | 1 | reset, active low, asserted asynchronously, released two ck250 edges later |
 | rxd | in | 8 | rx_lane rxd7..rxd0 |
-| clk125 | out | 1 | ck250 / 2, the clock of the APB port |
+| clk125 | out | 1 | ck250 gated on every other rising edge (2 ns high in 8 ns), the clock of the APB port |
 | psel, penable, pwrite | in | 1 | APB3 |
 | paddr | in | 8 | APB3 byte address |
 | pwdata | in | 32 | APB3 |
@@ -103,10 +103,12 @@ force pins. Every output to the lane is a flop output on clk125. Its ports, in o
   decisions, and the bit before word[0] is word[15] of the previous word.
 - Slicer k of the logic (th{k}_code, TRIM{k}, TH{k}, LEVEL{k}) is slicer k of the quad: 0 = A0+,
   1 = A0-, 2 = A1+, 3 = A1-.
-- The gearbox changes word on the falling clk125 edge, and rx_logic registers it on the rising
-  edge before any other use.
-- A simulation of rx_logic must give rst_n a falling edge (start it high or unknown), because
-  clk125 does not run during reset and the clk125 flops reset on that edge.
+- The gearbox changes word half a clk125 period after each clk125 edge, and rx_logic registers it
+  on the clk125 edge before any other use. The first byte after reset is taken on the third ck250
+  edge after rst_n rises, where clk125 first rises.
+- A simulation of rx_logic must give the synchronised reset a falling edge, because clk125 does not
+  run during reset and the flops reset on that edge. A simulator that starts every flop at 0 must
+  hold rst_n high for two ck250 periods before it drops it.
 
 ## Channel
 `channel/channel.spice` (generated, with its generator under tools/) holds
