@@ -249,6 +249,7 @@ enum luavel_result luavel_margin(struct luavel_dev *dev, struct luavel_margin_re
     out->low = 0;
     out->high = 0;
     out->width = 0;
+    out->side = 0;
 
     r = luavel_count_errors(dev, 0, &errors);
     if (r == LUAVEL_OK && errors == 0) {
@@ -257,6 +258,7 @@ enum luavel_result luavel_margin(struct luavel_dev *dev, struct luavel_margin_re
         if (r == LUAVEL_OK)
             r = edge(dev, -1, &out->low);
         out->width = out->high - out->low;
+        out->side = out->high < -out->low ? out->high : -out->low;
     }
     if (r == LUAVEL_OK)
         r = write_checked(dev, LUAVEL_REG_MARGIN, 0, 0x1FFu);
@@ -288,6 +290,7 @@ enum luavel_result luavel_sweep(struct luavel_dev *dev, struct luavel_sweep_resu
         out->margin[code].low = 0;
         out->margin[code].high = 0;
         out->margin[code].width = 0;
+        out->margin[code].side = 0;
     }
     out->final.result = LUAVEL_BAD_ARGUMENT;
 
@@ -301,8 +304,9 @@ enum luavel_result luavel_sweep(struct luavel_dev *dev, struct luavel_sweep_resu
         r = luavel_margin(dev, &out->margin[code]);
         if (r != LUAVEL_OK)
             return out->result = r;
+        // codes rise, so a tie keeps the lower one
         if (out->margin[code].open &&
-            (out->best < 0 || out->margin[code].width > out->margin[out->best].width))
+            (out->best < 0 || out->margin[code].side > out->margin[out->best].side))
             out->best = code;
     }
     if (out->best < 0)

@@ -82,7 +82,7 @@ struct luavel_hook {
 };
 
 // The failures from "cal time-out" to "level at range end" are the logic's causes 1 to 6, by
-// the logic's names.
+// the logic's names. A failed STATUS with any other cause (0 or 7 to 15) reads as unknown cause.
 enum luavel_result {
     LUAVEL_OK = 0,
     LUAVEL_CAL_TIMEOUT,
@@ -127,6 +127,7 @@ struct luavel_margin_result {
     int open;                  // 0 when offset 0 already counts errors
     int low, high;
     int width;                 // high - low
+    int side;                  // min(high, -low), the sweep's rank
 };
 
 struct luavel_sweep_result {
@@ -154,8 +155,10 @@ enum luavel_result luavel_count_errors(struct luavel_dev *dev, int offset, uint3
 // MARGIN swept up and down from 0 until errors; leaves MARGIN at 0.
 enum luavel_result luavel_margin(struct luavel_dev *dev, struct luavel_margin_result *out);
 
-// Every CTLE code brought up and its margin swept; the widest is brought up again and left
-// running.
+// Every CTLE code brought up and its margin swept; the open code with the largest smaller side,
+// min(high, -low), is brought up again and left running. The smaller side ranks the codes because
+// a lopsided range with a wide total can still sit close to errors on one side. A tie goes to the
+// lower code, which reaches the same margin with less peaking.
 enum luavel_result luavel_sweep(struct luavel_dev *dev, struct luavel_sweep_result *out);
 
 #ifdef __cplusplus

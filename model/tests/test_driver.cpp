@@ -3,6 +3,7 @@
 // ==========================================================================================
 #include <doctest/doctest.h>
 
+#include <algorithm>
 #include <array>
 #include <cstdlib>
 #include <fstream>
@@ -30,6 +31,7 @@ std::string name(luavel_result r) { return luavel_result_name(r); }
 struct Fake {
     std::array<int, LUAVEL_CODES> low{}, high{};
     std::array<std::uint32_t, LUAVEL_CODES> cause{};
+    std::array<bool, LUAVEL_CODES> fails{};  // failed even with cause 0
     bool stuck = false;      // the sequence never ends
     bool counting = true;    // BITS counts in data mode
 
@@ -70,7 +72,7 @@ struct Fake {
                 if (!(v & LUAVEL_CTRL_START)) break;
                 bits = errors = 0;
                 if (stuck) status = 2;
-                else if (cause[ctle]) status = 7u | LUAVEL_FAILED | (cause[ctle] << 8);
+                else if (cause[ctle] || fails[ctle]) status = 7u | LUAVEL_FAILED | ((cause[ctle] & 0xFu) << 8);
                 else status = 4u | LUAVEL_DONE;
                 break;
             default: break;
@@ -90,7 +92,40 @@ struct Fake {
                 [](void* c, std::uint32_t a, std::uint32_t v) { static_cast<Fake*>(c)->write(a, v); },
                 [](void* c, std::uint32_t us) { static_cast<Fake*>(c)->wait(us); }, this};
     }
+
+    // offset 0 already counts errors
+    void close_all() {
+        low.fill(1);
+        high.fill(5);
+    }
 };
+
+// A sweep on the fake from init.
+luavel_sweep_result sweep(Fake& fake, luavel_result* result = nullptr) {
+    const luavel_hook h = fake.hook();
+    luavel_dev dev{};
+    REQUIRE(luavel_init(&dev, &h) == LUAVEL_OK);
+    luavel_sweep_result s{};
+    const luavel_result r = luavel_sweep(&dev, &s);
+    if (result) *result = r;
+    return s;
+}
+
+// A failed bring-up as the driver and the logic report it: the result's value and name, and
+// the cause in STATUS.
+void check_failure(const luavel_dev& dev, const luavel_bring_up_result& b, luavel_result r, luavel_result want,
+                   int value, const std::string& want_name, std::uint32_t cause) {
+    CHECK(r == want);
+    CHECK(static_cast<int>(r) == value);
+    CHECK(name(r) == want_name);
+    CHECK(b.result == r);
+    CHECK((b.status & LUAVEL_FAILED) != 0);
+    CHECK(LUAVEL_STATE(b.status) == 7u);
+    CHECK(LUAVEL_CAUSE(b.status) == cause);
+    CHECK(dev.result == r);
+    CHECK(dev.address == LUAVEL_REG_STATUS);
+    CHECK(dev.read == b.status);
+}
 
 // ==========================================================================================
 // The model on the typical block data
@@ -145,36 +180,202 @@ TEST_CASE("driver: init waits 8 ms before its first write, then checks the ID an
     CHECK(name(luavel_init(&dev, &bad)) == "bad argument");
 }
 
-TEST_CASE("driver: the sweep keeps the widest code, skips failed and closed codes, and leaves it running") {
+TEST_CASE("driver: every result keeps its value and name") {
+    struct Named {
+        luavel_result result;
+        int value;
+        const char* name;
+    };
+    const Named all[] = {
+        {LUAVEL_OK, 0, "done"},
+        {LUAVEL_CAL_TIMEOUT, 1, "cal time-out"},
+        {LUAVEL_TRIM_RANGE_END, 2, "trim at range end"},
+        {LUAVEL_NO_TRANSITIONS, 3, "no transitions"},
+        {LUAVEL_LOCK_TIMEOUT, 4, "lock time-out"},
+        {LUAVEL_TRAIN_TIMEOUT, 5, "train time-out"},
+        {LUAVEL_LEVEL_RANGE_END, 6, "level at range end"},
+        {LUAVEL_UNKNOWN_CAUSE, 7, "unknown cause"},
+        {LUAVEL_SEQUENCE_TIMEOUT, 8, "sequence time-out"},
+        {LUAVEL_COUNT_TIMEOUT, 9, "bit count time-out"},
+        {LUAVEL_BAD_ID, 10, "wrong ID"},
+        {LUAVEL_READBACK, 11, "register reads back wrong"},
+        {LUAVEL_NO_OPEN_CODE, 12, "no open CTLE code"},
+        {LUAVEL_BAD_ARGUMENT, 13, "bad argument"},
+    };
+    for (const auto& n : all) {
+        CAPTURE(n.value);
+        CHECK(static_cast<int>(n.result) == n.value);
+        CHECK(name(n.result) == n.name);
+    }
+
+    // the logic's causes 1 to 6 under the model's names as well
+    for (int c = 1; c <= 6; ++c) {
+        CAPTURE(c);
+        CHECK(name(static_cast<luavel_result>(c)) == cause_name(c));
+    }
+    CHECK(name(static_cast<luavel_result>(14)) == "unknown result");
+    CHECK(name(static_cast<luavel_result>(-1)) == "unknown result");
+}
+
+TEST_CASE("driver: each cause in a failed STATUS maps to its own result, and any other to unknown cause") {
+    // The fake reports causes that the logic can't, so every 4-bit value is covered here. The
+    // real path of each of the logic's causes 1 to 6 is a test on the model below.
+    const luavel_result want[16] = {
+        LUAVEL_UNKNOWN_CAUSE,   LUAVEL_CAL_TIMEOUT,   LUAVEL_TRIM_RANGE_END, LUAVEL_NO_TRANSITIONS,
+        LUAVEL_LOCK_TIMEOUT,    LUAVEL_TRAIN_TIMEOUT, LUAVEL_LEVEL_RANGE_END, LUAVEL_UNKNOWN_CAUSE,
+        LUAVEL_UNKNOWN_CAUSE,   LUAVEL_UNKNOWN_CAUSE, LUAVEL_UNKNOWN_CAUSE,  LUAVEL_UNKNOWN_CAUSE,
+        LUAVEL_UNKNOWN_CAUSE,   LUAVEL_UNKNOWN_CAUSE, LUAVEL_UNKNOWN_CAUSE,  LUAVEL_UNKNOWN_CAUSE,
+    };
     Fake fake;
-    fake.cause[0] = 4;                      // lock time-out
-    fake.low[1] = 3, fake.high[1] = 10;     // offset 0 counts errors
-    fake.low[2] = -30, fake.high[2] = 25;
-    fake.low[3] = -41, fake.high[3] = 38;   // 79 codes
-    fake.low[4] = -37, fake.high[4] = 42;   // 79 codes, after code 3: not kept
-    fake.low[5] = -50, fake.high[5] = 45;   // 95 codes, the widest
-    fake.low[6] = -3, fake.high[6] = 91;    // 94 codes
-    fake.cause[7] = 6;                      // level at range end
     const luavel_hook h = fake.hook();
     luavel_dev dev{};
     REQUIRE(luavel_init(&dev, &h) == LUAVEL_OK);
-    luavel_sweep_result s{};
-    CHECK(name(luavel_sweep(&dev, &s)) == "done");
+    for (std::uint32_t c = 0; c < 16; ++c) {
+        CAPTURE(c);
+        fake.cause.fill(c);
+        fake.fails.fill(true);
+        luavel_bring_up_result b{};
+        const luavel_result r = luavel_bring_up(&dev, 3, &b);
+        check_failure(dev, b, r, want[c], static_cast<int>(want[c]), name(want[c]), c);
+    }
+}
+
+TEST_CASE("driver: cause 7, cause 15 and a failure without a cause are unknown cause on the fake") {
+    // The logic defines causes 1 to 6 only, so only the fake can report these.
+    Fake fake;
+    const luavel_hook h = fake.hook();
+    luavel_dev dev{};
+    REQUIRE(luavel_init(&dev, &h) == LUAVEL_OK);
+    luavel_bring_up_result b{};
+
+    fake.cause.fill(7);
+    check_failure(dev, b, luavel_bring_up(&dev, 2, &b), LUAVEL_UNKNOWN_CAUSE, 7, "unknown cause", 7);
+    CHECK(cause_name(7) == std::string("unknown cause"));
+
+    fake.cause.fill(15);
+    check_failure(dev, b, luavel_bring_up(&dev, 2, &b), LUAVEL_UNKNOWN_CAUSE, 7, "unknown cause", 15);
+
+    fake.cause.fill(0);
+    fake.fails.fill(true);
+    check_failure(dev, b, luavel_bring_up(&dev, 2, &b), LUAVEL_UNKNOWN_CAUSE, 7, "unknown cause", 0);
+}
+
+TEST_CASE("driver: the sweep skips a code for each cause of the logic, and a stuck sequence ends it") {
+    Fake fake;
+    fake.close_all();
+    for (int c = 0; c < 6; ++c) fake.cause[c] = static_cast<std::uint32_t>(c + 1);
+    fake.cause[6] = 9;                      // not a cause of the logic
+    fake.low[7] = -20, fake.high[7] = 30;
+    luavel_result r = LUAVEL_BAD_ARGUMENT;
+    const luavel_sweep_result s = sweep(fake, &r);
+    CHECK(name(r) == "done");
+    CHECK(s.best == 7);
+    const char* names[7] = {"cal time-out",   "trim at range end",  "no transitions", "lock time-out",
+                            "train time-out", "level at range end", "unknown cause"};
+    for (int c = 0; c < 7; ++c) {
+        CAPTURE(c);
+        CHECK(name(s.bring_up[c].result) == names[c]);
+        CHECK(static_cast<int>(s.bring_up[c].result) == c + 1);
+        CHECK(LUAVEL_CAUSE(s.bring_up[c].status) == fake.cause[c]);
+        CHECK(s.margin[c].open == 0);
+    }
+    CHECK(name(s.final.result) == "done");
+    CHECK(fake.ctle == 7);
+
+    Fake stuck;
+    stuck.stuck = true;
+    const luavel_sweep_result t = sweep(stuck, &r);
+    CHECK(r == LUAVEL_SEQUENCE_TIMEOUT);
+    CHECK(name(r) == "sequence time-out");
+    CHECK(t.best == -1);
+    CHECK(name(t.bring_up[0].result) == "sequence time-out");
+    CHECK(t.bring_up[1].result == LUAVEL_BAD_ARGUMENT);
+}
+
+TEST_CASE("driver: the sweep skips closed codes, measures each open one and leaves its choice running") {
+    Fake fake;
+    fake.cause[0] = 4;
+    fake.low[1] = 3, fake.high[1] = 10;     // offset 0 counts errors
+    fake.low[2] = -30, fake.high[2] = 25;
+    fake.low[3] = -41, fake.high[3] = 38;
+    fake.low[4] = -37, fake.high[4] = 42;
+    fake.low[5] = -50, fake.high[5] = 45;   // the largest smaller side, 45
+    fake.low[6] = -3, fake.high[6] = 91;
+    fake.cause[7] = 6;
+    luavel_result r = LUAVEL_BAD_ARGUMENT;
+    const luavel_sweep_result s = sweep(fake, &r);
+    CHECK(name(r) == "done");
     CHECK(s.best == 5);
-    CHECK(name(s.bring_up[0].result) == "lock time-out");
-    CHECK(name(s.bring_up[7].result) == "level at range end");
     CHECK(s.margin[1].open == 0);
     CHECK(s.margin[1].width == 0);
+    CHECK(s.margin[1].side == 0);
     for (int c = 2; c <= 6; ++c) {
         CAPTURE(c);
         CHECK(s.margin[c].open == 1);
         CHECK(s.margin[c].low == fake.low[c]);
         CHECK(s.margin[c].high == fake.high[c]);
         CHECK(s.margin[c].width == fake.high[c] - fake.low[c]);
+        CHECK(s.margin[c].side == std::min(fake.high[c], -fake.low[c]));
     }
     CHECK(name(s.final.result) == "done");
     CHECK(fake.ctle == 5);
     CHECK(fake.margin == 0);
+}
+
+TEST_CASE("driver: the sweep ranks codes by min(high, -low), not by the width") {
+    // Each lopsided code is wider than the balanced one, one open mostly above 0 and one mostly
+    // below, on either side of it in code.
+    Fake fake;
+    fake.close_all();
+    int balanced = 0;
+    SUBCASE("lopsided codes below the balanced one") {
+        fake.low[1] = -10, fake.high[1] = 120;    // width 130, side 10
+        fake.low[2] = -125, fake.high[2] = 12;    // width 137, side 12
+        fake.low[5] = -50, fake.high[5] = 50;     // width 100, side 50
+        balanced = 5;
+    }
+    SUBCASE("lopsided codes above the balanced one") {
+        fake.low[2] = -50, fake.high[2] = 50;
+        fake.low[5] = -10, fake.high[5] = 120;
+        fake.low[6] = -125, fake.high[6] = 12;
+        balanced = 2;
+    }
+    luavel_result r = LUAVEL_BAD_ARGUMENT;
+    const luavel_sweep_result s = sweep(fake, &r);
+    CHECK(name(r) == "done");
+    CHECK(s.best == balanced);
+    CHECK(s.margin[balanced].side == 50);
+    CHECK(fake.ctle == static_cast<std::uint32_t>(balanced));
+    for (int c = 0; c < LUAVEL_CODES; ++c)
+        if (s.margin[c].open && c != balanced) {
+            CAPTURE(c);
+            CHECK(s.margin[c].width > s.margin[balanced].width);
+            CHECK(s.margin[c].side < s.margin[balanced].side);
+        }
+}
+
+TEST_CASE("driver: a tie on the smaller side goes to the lower code") {
+    Fake fake;
+    fake.close_all();
+    int best = 0;
+    SUBCASE("the higher code is wider") {
+        fake.low[3] = -40, fake.high[3] = 40;
+        fake.low[6] = -70, fake.high[6] = 40;
+        best = 3;
+    }
+    SUBCASE("the lower code is wider") {
+        fake.low[3] = -40, fake.high[3] = 70;
+        fake.low[6] = -40, fake.high[6] = 40;
+        best = 3;
+    }
+    SUBCASE("one code more on the higher code's smaller side") {
+        fake.low[3] = -40, fake.high[3] = 70;
+        fake.low[6] = -41, fake.high[6] = 41;
+        best = 6;
+    }
+    const luavel_sweep_result s = sweep(fake);
+    CHECK(s.best == best);
+    CHECK(fake.ctle == static_cast<std::uint32_t>(best));
 }
 
 TEST_CASE("driver: an eye wider than the MARGIN register ends at the register's range, and no open code fails") {
@@ -190,9 +391,9 @@ TEST_CASE("driver: an eye wider than the MARGIN register ends at the register's 
     CHECK(luavel_margin(&dev, &m) == LUAVEL_OK);
     CHECK(m.high == LUAVEL_MARGIN_LIMIT);
     CHECK(m.low == -LUAVEL_MARGIN_LIMIT);
+    CHECK(m.side == LUAVEL_MARGIN_LIMIT);
 
-    fake.low.fill(1);
-    fake.high.fill(5);
+    fake.close_all();
     luavel_sweep_result s{};
     CHECK(name(luavel_sweep(&dev, &s)) == "no open CTLE code");
     CHECK(s.best == -1);
@@ -253,6 +454,7 @@ TEST_CASE("driver on the model: a bring-up at code 4 on the typical block data r
     CHECK(m.low < -50);
     CHECK(m.width > 120);
     CHECK(m.width < 200);
+    CHECK(m.side == std::min(m.high, -m.low));
     std::uint32_t errors = 0;
     REQUIRE(luavel_count_errors(&dev, m.high + LUAVEL_MARGIN_STEP, &errors) == LUAVEL_OK);
     CHECK(errors > 0);
@@ -260,7 +462,30 @@ TEST_CASE("driver on the model: a bring-up at code 4 on the typical block data r
     CHECK(errors == 0);
 }
 
-TEST_CASE("driver on the model: calibration that can't succeed is reported as trim at range end") {
+// One test a cause of the logic (rx_seq's causes 1 to 6), each on a path that the logic takes.
+
+TEST_CASE("driver on the model: cause 1, a calibration limit shorter than calibration, is cal time-out") {
+    Link link(typical_pulses(), typical_blocks().figures, noisy());
+    LogicLink ll(link);
+    DriverHook hook(ll);
+    const luavel_hook h = hook.hook();
+    luavel_dev dev{};
+    REQUIRE(luavel_init(&dev, &h) == LUAVEL_OK);
+
+    // Written over init's limit through the hook, as another master on the bus would.
+    std::uint32_t limit = 0;
+    SUBCASE("a limit of 0") { limit = 0; }
+    SUBCASE("a limit of 100 cycles (0.8 us) against about 5 us of calibration") { limit = 100; }
+    h.write32(h.ctx, LUAVEL_REG_CAL_TIMEOUT, limit);
+
+    luavel_bring_up_result b{};
+    const luavel_result r = luavel_bring_up(&dev, 4, &b);
+    check_failure(dev, b, r, LUAVEL_CAL_TIMEOUT, 1, "cal time-out", 1);
+    CHECK(name(r) == cause_name(decode_status(b.status).cause));
+    CHECK(LUAVEL_TRIM_ENDS(b.status) == 0u);
+}
+
+TEST_CASE("driver on the model: cause 2, calibration that can't succeed, is trim at range end") {
     SUBCASE("slicer 2 is 250 mV off, beyond the trim's 157 mV") {
         Figures f = typical_blocks().figures;
         f.slicer_offset_mv[2] = 250;
@@ -272,7 +497,7 @@ TEST_CASE("driver on the model: calibration that can't succeed is reported as tr
         REQUIRE(luavel_init(&dev, &h) == LUAVEL_OK);
         luavel_bring_up_result b{};
         const luavel_result r = luavel_bring_up(&dev, 4, &b);
-        CHECK(name(r) == "trim at range end");
+        check_failure(dev, b, r, LUAVEL_TRIM_RANGE_END, 2, "trim at range end", 2);
         CHECK(name(r) == cause_name(decode_status(b.status).cause));
         CHECK(LUAVEL_TRIM_ENDS(b.status) == 4u);
     }
@@ -284,12 +509,27 @@ TEST_CASE("driver on the model: calibration that can't succeed is reported as tr
         luavel_dev dev{};
         REQUIRE(luavel_init(&dev, &h) == LUAVEL_OK);
         luavel_bring_up_result b{};
-        CHECK(name(luavel_bring_up(&dev, 4, &b)) == "trim at range end");
+        const luavel_result r = luavel_bring_up(&dev, 4, &b);
+        check_failure(dev, b, r, LUAVEL_TRIM_RANGE_END, 2, "trim at range end", 2);
         CHECK(LUAVEL_TRIM_ENDS(b.status) == 15u);
     }
 }
 
-TEST_CASE("driver on the model: an idle far end ends in lock time-out") {
+TEST_CASE("driver on the model: cause 3, rxd stuck at 0 after calibration, is no transitions") {
+    Link link(typical_pulses(), typical_blocks().figures, noisy());
+    LogicLink ll(link, [&link](std::uint8_t byte) { return link.pins().cal ? byte : std::uint8_t{0}; });
+    DriverHook hook(ll);
+    const luavel_hook h = hook.hook();
+    luavel_dev dev{};
+    REQUIRE(luavel_init(&dev, &h) == LUAVEL_OK);
+    luavel_bring_up_result b{};
+    const luavel_result r = luavel_bring_up(&dev, 4, &b);
+    check_failure(dev, b, r, LUAVEL_NO_TRANSITIONS, 3, "no transitions", 3);
+    CHECK(name(r) == cause_name(decode_status(b.status).cause));
+    CHECK(LUAVEL_TRIM_ENDS(b.status) == 0u);
+}
+
+TEST_CASE("driver on the model: cause 4, an idle far end whose noise toggles the decisions, is lock time-out") {
     Link link(typical_pulses(), typical_blocks().figures, noisy());
     link.source_idle();
     LogicLink ll(link);
@@ -298,9 +538,44 @@ TEST_CASE("driver on the model: an idle far end ends in lock time-out") {
     luavel_dev dev{};
     REQUIRE(luavel_init(&dev, &h) == LUAVEL_OK);
     luavel_bring_up_result b{};
-    CHECK(name(luavel_bring_up(&dev, 4, &b)) == "lock time-out");
-    CHECK(cause_name(decode_status(b.status).cause) == std::string("lock time-out"));
-    CHECK(dev.address == LUAVEL_REG_STATUS);
+    const luavel_result r = luavel_bring_up(&dev, 4, &b);
+    check_failure(dev, b, r, LUAVEL_LOCK_TIMEOUT, 4, "lock time-out", 4);
+    CHECK(name(r) == cause_name(decode_status(b.status).cause));
+}
+
+TEST_CASE("driver on the model: cause 5, a training limit shorter than training, is train time-out") {
+    Link link(typical_pulses(), typical_blocks().figures, noisy());
+    LogicLink ll(link);
+    DriverHook hook(ll);
+    const luavel_hook h = hook.hook();
+    luavel_dev dev{};
+    REQUIRE(luavel_init(&dev, &h) == LUAVEL_OK);
+
+    // 256 cycles (2 us) against about 25 us of training, written over init's limit
+    h.write32(h.ctx, LUAVEL_REG_TRAIN_TIMEOUT, 256);
+    luavel_bring_up_result b{};
+    const luavel_result r = luavel_bring_up(&dev, 4, &b);
+    check_failure(dev, b, r, LUAVEL_TRAIN_TIMEOUT, 5, "train time-out", 5);
+    CHECK(name(r) == cause_name(decode_status(b.status).cause));
+    CHECK(hook.train_ui() < 20000);
+}
+
+TEST_CASE("driver on the model: cause 6, levels beyond the DAC's full scale, is level at range end") {
+    // A quarter of the typical step puts the levels of code 4 (cursor 235 mV) near 380 codes,
+    // past the DAC's 255, while the trims of the offset-free quad stay inside their range.
+    Figures f = typical_blocks().figures;
+    f.lsb_mv /= 4;
+    Link link(typical_pulses(), f, noisy());
+    LogicLink ll(link);
+    DriverHook hook(ll);
+    const luavel_hook h = hook.hook();
+    luavel_dev dev{};
+    REQUIRE(luavel_init(&dev, &h) == LUAVEL_OK);
+    luavel_bring_up_result b{};
+    const luavel_result r = luavel_bring_up(&dev, 4, &b);
+    check_failure(dev, b, r, LUAVEL_LEVEL_RANGE_END, 6, "level at range end", 6);
+    CHECK(name(r) == cause_name(decode_status(b.status).cause));
+    CHECK(LUAVEL_TRIM_ENDS(b.status) == 0u);
 }
 
 TEST_CASE("driver on the model: a register that reads back wrong is reported with its address and values") {
@@ -315,7 +590,10 @@ TEST_CASE("driver on the model: a register that reads back wrong is reported wit
     luavel_dev dev{};
     REQUIRE(luavel_init(&dev, &h) == LUAVEL_OK);
     luavel_bring_up_result b{};
-    CHECK(name(luavel_bring_up(&dev, 5, &b)) == "register reads back wrong");
+    const luavel_result r = luavel_bring_up(&dev, 5, &b);
+    CHECK(r == LUAVEL_READBACK);
+    CHECK(name(r) == "register reads back wrong");
+    CHECK(b.result == r);
     CHECK(dev.address == LUAVEL_REG_CTLE);
     CHECK(dev.wrote == 5u);
     CHECK(dev.read == 7u);

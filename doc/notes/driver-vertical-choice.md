@@ -44,3 +44,8 @@ every failed or unfinished one now failing the run, the lane on the driver's cod
 at any corner: 0 of 261 bits, eye 459.7 / 546.0 / 374.0 mV at tt / ss / ff, model against lane
 5.4 / 6.6 / 3.8 % in height (clean-clone CI of b28a287). The lane and model benches take the
 driver's code.
+
+**Ranked by the smaller side.** The sweep now ranks the codes by min(high, -low) and keeps the
+lower code on a tie (note driver-ranking-and-causes). At tt the model bench keeps code 6 (-84 .. +83
+codes) in place of code 7 (-87 .. +82), and hmargin there is 0.730 UI. Codes 5 to 7 still lie
+within 4 codes of each other on their smaller side, so the choice stays with the high codes.
