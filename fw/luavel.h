@@ -36,7 +36,9 @@ extern "C" {
 #define LUAVEL_DONE                   (1u << 3)
 #define LUAVEL_FAILED                 (1u << 4)
 #define LUAVEL_CAUSE(s)               (((s) >> 8) & 0xFu)
+#define LUAVEL_INVERTED               (1u << 14)
 #define LUAVEL_TRIM_ENDS(s)           (((s) >> 16) & 0xFu)
+#define LUAVEL_SLIPS(s)               (((s) >> 24) & 0xFFu)
 
 #define LUAVEL_CODES                  8
 #define LUAVEL_SLICERS                4

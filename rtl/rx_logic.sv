@@ -92,6 +92,7 @@ module rx_logic (
     logic [2:0]       state;
     logic [3:0]       cause;
     logic             locked;
+    logic             inverted;
     logic             clip;
     logic [3:0]       trim_range_end;
     logic [3:0][8:0]  trim_used;
@@ -99,6 +100,7 @@ module rx_logic (
     logic [3:0][8:0]  level_second;
     logic [31:0]      errors;
     logic [31:0]      bits;
+    logic [7:0]       slips;
 
     rx_regs regs (
         .clk, .rst_n,
@@ -107,8 +109,8 @@ module rx_logic (
         .counters_clear, .cal_timeout, .lock_timeout, .train_timeout, .coarse_step, .fine_step,
         .matches_log2, .holdoff, .coarse_updates, .fine_log2, .votes_log2,
         .force_bits,
-        .state, .cause, .locked, .clip, .trim_range_end, .trim_used, .level_first,
-        .level_second, .errors, .bits
+        .state, .cause, .locked, .inverted, .clip, .trim_range_end, .trim_used, .level_first,
+        .level_second, .errors, .bits, .slips
     );
 
     // =========================================================================================
@@ -146,8 +148,8 @@ module rx_logic (
 
     rx_prbs7_chk prbs_checker (
         .clk, .rst_n, .clear(start), .acquire(state == LOCK), .count(state == DATA && data_settled),
-        .count_clear(counters_clear), .w, .locked, .transitions_seen, .reference,
-        .reference_prev, .errors, .bits
+        .count_clear(counters_clear), .w, .locked, .inverted, .transitions_seen, .reference,
+        .reference_prev, .errors, .bits, .slips
     );
 
     // =========================================================================================

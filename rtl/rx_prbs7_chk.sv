@@ -10,53 +10,50 @@ module rx_prbs7_chk (
     input  logic        count_clear,
     input  logic [15:0] w,
     output logic        locked,
+    output logic        inverted,
     output logic        transitions_seen,
     output logic [15:0] reference,
     output logic [15:0] reference_prev,
     output logic [31:0] errors,
-    output logic [31:0] bits
+    output logic [31:0] bits,
+    output logic [7:0]  slips
 );
     // Bit 0 of every vector here is the earliest. Bit n = bit n-7 XOR bit n-6.
     logic [6:0]  history;       // last 7 received bits
     logic [6:0]  lfsr;          // last 7 reference bits
-    logic [5:0]  run;           // correctly predicted bits in a row, saturates at 32
+    logic        matched;       // previous word predicted without a miss
+    logic        flipped;       // previous word mispredicted at every bit
     logic [4:0]  last_toggles;  // transitions in the previous word
     logic [1:0]  warmup;
     logic        watching;
 
     // self-synchronous prediction
+    // Inverted PRBS7 misses every prediction, because the complement of a bit is not the XOR
+    // of the complements of the two bits behind it.
     logic [22:0] received;
     logic [15:0] miss;
+    logic        clean;
+    logic        all_missed;
 
     always_comb begin
         received = {w, history};
         for (int k = 0; k < 16; k++)
             miss[k] = w[k] ^ received[k] ^ received[k + 1];
+        clean      = miss == 16'h0000;
+        all_missed = miss == 16'hFFFF;
     end
 
-    // free-running reference
+    // free-running reference, in the received polarity
+    // Inverted PRBS7 obeys bit n = NOT (bit n-7 XOR bit n-6), so the reference runs in the
+    // polarity that it locked on and needs no inverter on its outputs.
     logic [22:0] expected;
 
     always_comb begin
         expected = {16'h0000, lfsr};
         for (int k = 0; k < 16; k++)
-            expected[k + 7] = expected[k] ^ expected[k + 1];
+            expected[k + 7] = expected[k] ^ expected[k + 1] ^ inverted;
         reference      = expected[22:7];
         reference_prev = expected[21:6];
-    end
-
-    // run of good predictions
-    logic [4:0] tail;
-    logic [5:0] run_next;
-
-    always_comb begin
-        tail = 5'd0;
-        for (int k = 0; k < 16; k++)
-            tail = miss[k] ? 5'd0 : tail + 5'd1;
-        if (miss == 16'h0000)
-            run_next = (run >= 6'd16) ? 6'd32 : run + 6'd16;
-        else
-            run_next = {1'b0, tail};
     end
 
     // transitions and mismatches
@@ -80,48 +77,73 @@ module rx_prbs7_chk (
 
     // The first three words of an acquisition were decided before it began (the demux and
     // gearbox pipeline, then the previous word of the window), so they are not looked at.
+    // Outside acquisition the reference re-seeds only while counting in data mode, after a
+    // loss of lock, because training forces slicers and its received bits are not data.
+    logic true_run;
+    logic inverted_run;
     logic lock_now;
 
-    assign watching = acquire && warmup == 2'd3;
-    assign lock_now = watching && !locked && run_next[5] && window_toggles >= 6'd8
-                      && w[15:9] != 7'd0;
+    assign watching     = acquire ? warmup == 2'd3 : count;
+    assign true_run     = matched && clean && w[15:9] != 7'h00;
+    assign inverted_run = flipped && all_missed && w[15:9] != 7'h7F;
+    assign lock_now     = watching && !locked && (true_run || inverted_run)
+                          && window_toggles >= 6'd8;
 
-    // history, run, lock
+    // loss of lock
+    // Lock is dropped when more than 4 of the 16 bits of a word are wrong in 4 words running
+    // while counting in data mode.
+    logic        counting;
+    logic [4:0]  counted;
+    logic        bad_word;
+    logic [1:0]  bad_words;
+    logic        lose;
+
+    assign bad_word = counting && locked && counted > 5'd4;
+    assign lose     = bad_word && bad_words == 2'd3;
+
+    // history, lock, polarity
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             history          <= 7'd0;
             lfsr             <= 7'd0;
-            run              <= 6'd0;
+            matched          <= 1'b0;
+            flipped          <= 1'b0;
             last_toggles     <= 5'd0;
             warmup           <= 2'd0;
+            bad_words        <= 2'd0;
             locked           <= 1'b0;
+            inverted         <= 1'b0;
             transitions_seen <= 1'b0;
         end else begin
             history      <= w[15:9];
-            run          <= run_next;
+            matched      <= clean;
+            flipped      <= all_missed;
             last_toggles <= toggle_count;
-            lfsr         <= lock_now ? w[15:9] : expected[22:16];
             warmup       <= !acquire ? 2'd0 : (warmup == 2'd3) ? warmup : warmup + 2'd1;
+            bad_words    <= bad_word ? bad_words + 2'd1 : 2'd0;
+            lfsr         <= lock_now ? w[15:9] : expected[22:16];
 
-            // After lock the reference never re-seeds: training forces slicers and the received
-            // bits are then not data.
             if (clear) begin
                 locked           <= 1'b0;
+                inverted         <= 1'b0;
                 transitions_seen <= 1'b0;
             end else begin
-                if (lock_now)
-                    locked <= 1'b1;
+                if (lock_now) begin
+                    locked   <= 1'b1;
+                    inverted <= inverted_run;
+                end else if (lose) begin
+                    locked <= 1'b0;
+                end
                 if (watching && window_toggles >= 6'd8)
                     transitions_seen <= 1'b1;
             end
         end
     end
 
-    // error and bit counts
+    // error, bit and slip counts
     // The mismatches of a word are registered before they are added, to keep the 32-bit adders
-    // out of the reference's path.
-    logic        counting;
-    logic [4:0]  counted;
+    // out of the reference's path. A word is added only while the lock holds, so the counts stop
+    // on the cycle after a loss.
     logic [32:0] errors_sum;
     logic [32:0] bits_sum;
 
@@ -134,18 +156,22 @@ module rx_prbs7_chk (
             counted  <= 5'd0;
             errors   <= 32'd0;
             bits     <= 32'd0;
+            slips    <= 8'd0;
         end else if (clear || count_clear) begin
             counting <= 1'b0;
             counted  <= 5'd0;
             errors   <= 32'd0;
             bits     <= 32'd0;
+            slips    <= 8'd0;
         end else begin
             counting <= count && locked && !acquire;
             counted  <= mismatch_count;
-            if (counting) begin
+            if (counting && locked) begin
                 errors <= errors_sum[32] ? 32'hFFFF_FFFF : errors_sum[31:0];
                 bits   <= bits_sum[32]   ? 32'hFFFF_FFFF : bits_sum[31:0];
             end
+            if (lose && slips != 8'hFF)
+                slips <= slips + 8'd1;
         end
     end
 endmodule

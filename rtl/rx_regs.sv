@@ -39,13 +39,15 @@ module rx_regs (
     input  logic [2:0]       state,
     input  logic [3:0]       cause,
     input  logic             locked,
+    input  logic             inverted,
     input  logic             clip,
     input  logic [3:0]       trim_range_end,
     input  logic [3:0][8:0]  trim_used,
     input  logic [3:0][8:0]  level_first,
     input  logic [3:0][8:0]  level_second,
     input  logic [31:0]      errors,
-    input  logic [31:0]      bits
+    input  logic [31:0]      bits,
+    input  logic [7:0]       slips
 );
     // address map
     localparam logic [5:0] CTRL          = 6'h00;
@@ -104,8 +106,8 @@ module rx_regs (
     always_comb begin
         case (index)
             CTRL:          value = {27'd0, cal_ovr, force_ovr, th_ovr, trim_ovr, 1'b0};
-            STATUS:        value = {12'd0, trim_range_end, 2'd0, clip, locked, cause, 3'd0,
-                                    state == 3'd7, state == 3'd4, state};
+            STATUS:        value = {slips, 4'd0, trim_range_end, 1'b0, inverted, clip, locked,
+                                    cause, 3'd0, state == 3'd7, state == 3'd4, state};
             CTLE:          value = {29'd0, ctle};
             MARGIN:        value = {23'd0, margin};
             ERRORS:        value = errors;

@@ -24,8 +24,10 @@
 #include <vector>
 
 #include "logic_link.hpp"
+#include "luavel.h"
 #include "luavel/model/link.hpp"
 #include "luavel/model/pulse.hpp"
+#include "luavel/prbs.hpp"
 #include "luavel/wrdata.hpp"
 
 namespace {
@@ -203,6 +205,107 @@ void mid_run_writes(lm::LogicLink& ll, const lm::BringUp& b, Verdict& v) {
     logic.write(lm::reg::ctle, was);
 }
 
+// ==========================================================================================
+// Data-mode events on rxd: a bit slip and a burst of errors
+// ==========================================================================================
+
+// The lane's bytes, one bit late while delayed (rxd[0] is the earliest bit), and inverted for
+// invert_bytes bytes. Setting delayed repeats a bit, and clearing it drops one.
+struct RxdEvents {
+    bool delayed = false;
+    int invert_bytes = 0;
+    std::uint8_t previous = 0;
+
+    std::uint8_t operator()(std::uint8_t b) {
+        std::uint8_t out = delayed ? static_cast<std::uint8_t>((b << 1) | (previous >> 7)) : b;
+        previous = b;
+        if (invert_bytes > 0) {
+            out = static_cast<std::uint8_t>(~out);
+            --invert_bytes;
+        }
+        return out;
+    }
+};
+
+struct Counts {
+    std::uint32_t status = 0, errors = 0, bits = 0;
+};
+
+// STATUS, ERRORS and BITS as firmware reads them
+Counts read_counts(lm::LogicLink& ll) {
+    auto& logic = ll.logic();
+    return {logic.read(LUAVEL_REG_STATUS), logic.read(LUAVEL_REG_ERRORS), logic.read(LUAVEL_REG_BITS)};
+}
+
+// A slip is seen in STATUS within this many words: 10 in the checker from the slipped word to the
+// word compared with the new reference, 2 of gearbox and word register, 3 of one APB read and 1 of
+// the byte that holds the slip.
+constexpr long kRelockWords = 16;
+
+// Slip by one bit from cleared counters, poll STATUS until SLIPS reads 1 with the lock held
+// again, then check that the error count stops growing while bits are counted.
+void slip_once(lm::LogicLink& ll, RxdEvents& events, const std::string& what, Verdict& v, std::string& figures) {
+    const long at = static_cast<long>(ll.link().bits());
+    events.delayed = !events.delayed;
+    long words = -1;
+    Counts k;
+    while (static_cast<long>(ll.link().bits()) - at < 64 * 16) {
+        k.status = ll.logic().read(LUAVEL_REG_STATUS);
+        if (LUAVEL_SLIPS(k.status) == 1 && lm::decode_status(k.status).locked) {
+            words = (static_cast<long>(ll.link().bits()) - at + 15) / 16;
+            break;
+        }
+    }
+    v.check(words > 0 && words <= kRelockWords,
+            what + ": SLIPS " + std::to_string(LUAVEL_SLIPS(k.status)) + ", locked again after " + std::to_string(words) +
+                " words (-1: not within 64) against at most " + std::to_string(kRelockWords),
+            "slip");
+    ll.run_ui(256);
+    const Counts after = read_counts(ll);
+    ll.run_ui(20000);
+    const Counts later = read_counts(ll);
+    v.check(after.errors > 0, what + ": no error counted for the slip", "slip");
+    v.check(later.errors == after.errors,
+            what + ": errors grew from " + std::to_string(after.errors) + " to " + std::to_string(later.errors), "slip");
+    v.check(later.bits >= after.bits + 19000, what + ": bits grew by " + std::to_string(later.bits - after.bits) +
+                                                  " in 20000 UI", "slip");
+    v.check(LUAVEL_SLIPS(later.status) == 1 && lm::decode_status(later.status).locked,
+            what + ": STATUS " + std::to_string(later.status) + " after the run", "slip");
+    v.check(LUAVEL_STATE(later.status) == 4, what + ": left data mode", "slip");
+    figures += "; " + what + ": locked again within " + std::to_string(words) + " words, " +
+               std::to_string(after.errors) + " errors counted";
+}
+
+// A repeated bit, then a dropped one, each after a clean stretch with the counters cleared.
+void slip_events(lm::LogicLink& ll, RxdEvents& events, Verdict& v) {
+    std::string figures;
+    ll.logic().write(LUAVEL_REG_ERRORS, 0);
+    ll.run_ui(1000);
+    slip_once(ll, events, "repeated bit", v, figures);
+    ll.logic().write(LUAVEL_REG_ERRORS, 0);
+    ll.run_ui(1000);
+    slip_once(ll, events, "dropped bit", v, figures);
+    std::cerr << "logic_bench: slips" << figures << "\n";
+}
+
+// Four bytes inverted touch at most three words, fewer than the four that drop the lock: the
+// lock holds and the 32 errors are counted one for one.
+void burst_event(lm::LogicLink& ll, RxdEvents& events, Verdict& v) {
+    ll.logic().write(LUAVEL_REG_ERRORS, 0);
+    ll.run_ui(1000);
+    events.invert_bytes = 4;
+    ll.run_ui(20000);
+    const Counts k = read_counts(ll);
+    v.check(k.errors == 32, "burst of 32 bits: " + std::to_string(k.errors) + " errors counted", "burst");
+    v.check(LUAVEL_SLIPS(k.status) == 0 && lm::decode_status(k.status).locked,
+            "burst: SLIPS " + std::to_string(LUAVEL_SLIPS(k.status)) + ", locked " +
+                std::to_string(lm::decode_status(k.status).locked),
+            "burst");
+    v.check(k.bits > 20000, "burst: " + std::to_string(k.bits) + " bits counted in 21000 UI", "burst");
+    std::cerr << "logic_bench: burst: " << k.errors << " errors in " << k.bits << " bits, SLIPS "
+              << LUAVEL_SLIPS(k.status) << "\n";
+}
+
 Verdict run_case(const Case& c) {
     Verdict v;
     const CaseLink l = case_link(c);
@@ -210,17 +313,31 @@ Verdict run_case(const Case& c) {
     opt.noise = c.number("noise_mv") > 0;
     opt.seed = 7;
     lm::Link link(l.pulses, l.figures, opt);
+
+    // An inverted source is the far end's pair swapped on the board.
     const std::string source = c.text("source");
-    if (source == "idle") link.source_idle();
-    else if (source != "prbs7") throw InputError(c.name + ": source is prbs7 or idle");
+    if (source == "idle") {
+        link.source_idle();
+    } else if (source == "inverted_prbs7") {
+        std::vector<int> bits = prbs7(127);
+        for (int& b : bits) b = 1 - b;
+        link.source_sequence(bits);
+    } else if (source != "prbs7") {
+        throw InputError(c.name + ": source is prbs7, inverted_prbs7 or idle");
+    }
+    const bool inverted = source == "inverted_prbs7";
+
     const std::string rxd = c.text("rxd");
     lm::LogicLink::RxdFilter filter;
+    RxdEvents events;
     if (rxd == "stuck0") {
         filter = [](std::uint8_t) { return std::uint8_t{0}; };
     } else if (rxd == "stuck0_after_cal") {
         filter = [&link](std::uint8_t b) { return link.pins().cal ? b : std::uint8_t{0}; };
+    } else if (rxd == "slip_in_data" || rxd == "burst_in_data") {
+        filter = [&events](std::uint8_t b) { return events(b); };
     } else if (rxd != "lane") {
-        throw InputError(c.name + ": rxd is lane, stuck0 or stuck0_after_cal");
+        throw InputError(c.name + ": rxd is lane, stuck0, stuck0_after_cal, slip_in_data or burst_in_data");
     }
     lm::LogicLink ll(link, filter);
 
@@ -274,7 +391,14 @@ Verdict run_case(const Case& c) {
     const std::uint32_t errors = ll.errors(), checked = ll.bits_checked();
     v.check(checked > 90000, "checker counted " + std::to_string(checked) + " bits in 100000 UI");
     v.check(errors == 0, std::to_string(errors) + " checker errors in data mode");
+    const std::uint32_t status = ll.logic().read(LUAVEL_REG_STATUS);
+    v.check(((status & LUAVEL_INVERTED) != 0) == inverted,
+            std::string("STATUS inverted flag ") + ((status & LUAVEL_INVERTED) ? "set" : "clear") + " on " + source,
+            "inverted");
+    v.check(LUAVEL_SLIPS(status) == 0, std::to_string(LUAVEL_SLIPS(status)) + " slips in a clean run");
     if (c.number("mid_run") != 0) mid_run_writes(ll, b, v);
+    if (rxd == "slip_in_data") slip_events(ll, events, v);
+    if (rxd == "burst_in_data") burst_event(ll, events, v);
     return v;
 }
 

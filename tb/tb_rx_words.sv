@@ -11,9 +11,10 @@ module tb_rx_words;
     logic [7:0]  rxd = 8'h00;
     logic        clk125;
     logic [15:0] word;
-    logic        locked, transitions_seen;
+    logic        locked, inverted, transitions_seen;
     logic [15:0] reference, reference_prev;
     logic [31:0] errors, bits;
+    logic [7:0]  slips;
     logic        acquire, count;
 
     rx_gearbox gearbox (.ck250(ck250), .rst_n(rst_n), .rxd(rxd), .clk125(clk125), .word(word));
@@ -27,9 +28,9 @@ module tb_rx_words;
 
     rx_prbs7_chk prbs_check (
         .clk(clk125), .rst_n(rst_n), .clear(1'b0), .acquire(acquire), .count(count),
-        .count_clear(1'b0), .w(checked), .locked(locked),
+        .count_clear(1'b0), .w(checked), .locked(locked), .inverted(inverted),
         .transitions_seen(transitions_seen), .reference(reference), .reference_prev(reference_prev),
-        .errors(errors), .bits(bits)
+        .errors(errors), .bits(bits), .slips(slips)
     );
 
     always #2 ck250 = ~ck250;
