@@ -196,6 +196,12 @@ enum luavel_result luavel_count_errors(struct luavel_dev *dev, int offset, uint3
         bits = read_reg(dev, LUAVEL_REG_BITS);
         if (bits >= LUAVEL_MARGIN_BITS)
             break;
+        if (!(read_reg(dev, LUAVEL_REG_STATUS) & LUAVEL_LOCKED)) {
+            *errors = read_reg(dev, LUAVEL_REG_ERRORS);
+            if (*errors == 0)
+                *errors = 1;
+            return LUAVEL_OK;
+        }
         if (waited >= LUAVEL_COUNT_TIMEOUT_US)
             return fail(dev, LUAVEL_COUNT_TIMEOUT, LUAVEL_REG_BITS, LUAVEL_MARGIN_BITS, bits);
         wait_us(dev, LUAVEL_POLL_US);

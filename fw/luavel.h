@@ -36,7 +36,10 @@ extern "C" {
 #define LUAVEL_DONE                   (1u << 3)
 #define LUAVEL_FAILED                 (1u << 4)
 #define LUAVEL_CAUSE(s)               (((s) >> 8) & 0xFu)
+#define LUAVEL_LOCKED                 (1u << 12)
+#define LUAVEL_INVERTED               (1u << 14)
 #define LUAVEL_TRIM_ENDS(s)           (((s) >> 16) & 0xFu)
+#define LUAVEL_SLIPS(s)               (((s) >> 24) & 0xFFu)
 
 #define LUAVEL_CODES                  8
 #define LUAVEL_SLICERS                4
@@ -149,7 +152,9 @@ enum luavel_result luavel_init(struct luavel_dev *dev, const struct luavel_hook 
 // Offset calibration and tap training at one CTLE code, MARGIN at 0.
 enum luavel_result luavel_bring_up(struct luavel_dev *dev, int ctle_code, struct luavel_bring_up_result *out);
 
-// Checker errors over LUAVEL_MARGIN_BITS with MARGIN at offset (data mode).
+// Checker errors over LUAVEL_MARGIN_BITS with MARGIN at offset (data mode). Where the checker
+// drops its lock before that, its count so far (at least 1) is returned: the offset is beyond the
+// eye, and the checker counts nothing until it locks again.
 enum luavel_result luavel_count_errors(struct luavel_dev *dev, int offset, uint32_t *errors);
 
 // MARGIN swept up and down from 0 until errors; leaves MARGIN at 0.

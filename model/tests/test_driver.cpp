@@ -34,6 +34,7 @@ struct Fake {
     std::array<bool, LUAVEL_CODES> fails{};  // failed even with cause 0
     bool stuck = false;      // the sequence never ends
     bool counting = true;    // BITS counts in data mode
+    bool drops_lock = false; // beyond the eye the checker drops its lock and stops counting
 
     std::uint32_t ctle = 4, margin = 0, status = 0, bits = 0, errors = 0;
     std::array<std::uint32_t, 3> timeouts{};
@@ -73,7 +74,7 @@ struct Fake {
                 bits = errors = 0;
                 if (stuck) status = 2;
                 else if (cause[ctle] || fails[ctle]) status = 7u | LUAVEL_FAILED | ((cause[ctle] & 0xFu) << 8);
-                else status = 4u | LUAVEL_DONE;
+                else status = 4u | LUAVEL_DONE | LUAVEL_LOCKED;
                 break;
             default: break;
         }
@@ -81,10 +82,17 @@ struct Fake {
 
     void wait(std::uint32_t us) {
         now_us += us;
-        if (status != (4u | LUAVEL_DONE) || !counting) return;
-        bits += 2000u * us;
         const int m = offset(margin);
-        if (m < low[ctle] || m > high[ctle]) errors += 3u * us;
+        const bool beyond = m < low[ctle] || m > high[ctle];
+        if (status == (4u | LUAVEL_DONE) && !beyond) status |= LUAVEL_LOCKED;  // locks again
+        if (status != (4u | LUAVEL_DONE | LUAVEL_LOCKED) || !counting) return;
+        if (beyond && drops_lock) {
+            errors += 40u;
+            status &= ~LUAVEL_LOCKED;
+            return;
+        }
+        bits += 2000u * us;
+        if (beyond) errors += 3u * us;
     }
 
     luavel_hook hook() {
@@ -399,6 +407,31 @@ TEST_CASE("driver: an eye wider than the MARGIN register ends at the register's 
     CHECK(s.best == -1);
 }
 
+TEST_CASE("driver: a checker that drops its lock beyond the eye counts as errors, not as a time-out") {
+    Fake fake;
+    fake.drops_lock = true;
+    fake.low = {-10, -30, -50, -60, -70, -75, -80, -40};
+    fake.high = {10, 30, 50, 60, 70, 75, 78, 40};
+    const auto s = sweep(fake);
+    REQUIRE(name(s.result) == "done");
+    CHECK(s.best == 6);
+    CHECK(s.margin[6].low == -80);
+    CHECK(s.margin[6].high == 78);
+
+    const luavel_hook h = fake.hook();
+    luavel_dev dev{};
+    REQUIRE(luavel_init(&dev, &h) == LUAVEL_OK);
+    luavel_bring_up_result b{};
+    REQUIRE(luavel_bring_up(&dev, 2, &b) == LUAVEL_OK);
+    std::uint32_t errors = 0;
+    REQUIRE(name(luavel_count_errors(&dev, 80, &errors)) == "done");
+    CHECK(errors > 0);
+    CHECK((fake.status & LUAVEL_LOCKED) == 0);
+    REQUIRE(luavel_bring_up(&dev, 2, &b) == LUAVEL_OK);
+    REQUIRE(name(luavel_count_errors(&dev, 20, &errors)) == "done");
+    CHECK(errors == 0);
+}
+
 TEST_CASE("driver: a sequence that never ends and a checker that never counts are the driver's own time-outs") {
     Fake fake;
     const luavel_hook h = fake.hook();
@@ -458,6 +491,12 @@ TEST_CASE("driver on the model: a bring-up at code 4 on the typical block data r
     std::uint32_t errors = 0;
     REQUIRE(luavel_count_errors(&dev, m.high + LUAVEL_MARGIN_STEP, &errors) == LUAVEL_OK);
     CHECK(errors > 0);
+
+    // far beyond the eye the checker drops its lock, which counts as errors
+    REQUIRE(name(luavel_count_errors(&dev, 200, &errors)) == "done");
+    CHECK(errors > 0);
+    CHECK((ll.logic().read(LUAVEL_REG_STATUS) & LUAVEL_LOCKED) == 0);
+
     REQUIRE(luavel_count_errors(&dev, 0, &errors) == LUAVEL_OK);
     CHECK(errors == 0);
 }
