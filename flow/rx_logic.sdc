@@ -6,11 +6,10 @@ source /opt/signoff/sdc.tcl
 # --- clocks
 create_clock -name ck250 -period 4.0 [get_ports ck250]
 
-# clk125 is ck250 through the kit's clock gates, one for each block and one for the clk125 port,
-# all open on every other rising edge: high for the first 2 ns of each 8 ns. Both clocks come
-# from the ck250 port through one tree.
+# clk125 is ck250 through the kit's clock gate, open on every other rising edge: high for the
+# first 2 ns of each 8 ns. Both clocks come from the ck250 port through one tree.
 create_generated_clock -name clk125 -source [get_ports ck250] -edges {1 2 5} \
-    [get_pins {*clock_gate*/GCLK}]
+    [get_pins gearbox.clock_gate.gate/GCLK]
 
 set_clock_uncertainty -setup 0.10 [all_clocks]
 set_clock_uncertainty -hold  0.05 [all_clocks]

@@ -6,7 +6,6 @@ module rx_gearbox (
     input  logic        rst_n,
     input  logic [7:0]  rxd,
     output logic        clk125,
-    output logic        clk125_open,
     output logic        rst_sync_n,
     output logic [15:0] word
 );
@@ -41,9 +40,22 @@ module rx_gearbox (
 
     // clk125
     // ck250 passes on the edges where ph rises, so word changes half a clk125 period from each
-    // clk125 edge. The gates stay shut in reset. clk125_open opens the logic's own gates, one for
-    // each block, on the same edges.
-    assign clk125_open = !ph && rst_sync_n;
+    // clk125 edge. The gate stays shut in reset. Its enable comes straight from a flop of its
+    // own, gate_open, which toggles against ph once the reset is released: the gearbox's flops are
+    // balanced against the leaves behind the gate, so their clock comes about 3 ns after the
+    // gate's at the slow corner, and the enable has no time for logic. running copies
+    // release_chain[1], so that no signal is both a reset and data (synthesis merges the two).
+    logic running;
+    logic gate_open;
 
-    rx_clock_gate clock_gate (.clk(ck250), .enable(clk125_open), .gated(clk125));
+    always_ff @(posedge ck250 or negedge rst_n)
+        if (!rst_n) begin
+            running   <= 1'b0;
+            gate_open <= 1'b0;
+        end else begin
+            running   <= release_chain[0];
+            gate_open <= running ? !gate_open : release_chain[0];
+        end
+
+    rx_clock_gate clock_gate (.clk(ck250), .enable(gate_open), .gated(clk125));
 endmodule

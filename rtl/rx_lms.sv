@@ -66,11 +66,12 @@ module rx_lms (
         endcase
 
     // next level, both ways, ahead of the vote
-    logic [8:0]  trim;
     logic [9:0]  step;
     logic [9:0]  up;
     logic [9:0]  down;
     logic [10:0] base;
+    logic [10:0] base_plus;
+    logic [10:0] base_minus;
     logic [10:0] code_up;
     logic [10:0] code_down;
     logic        up_beyond;
@@ -78,8 +79,11 @@ module rx_lms (
     logic        up_out;
     logic        down_out;
 
+    // Both trims are added before the target picks one, to keep the multiplexer out of the sum.
+    assign base_plus  = {{2{trim_plus[8]}}, trim_plus} + {{2{held[8]}}, held};
+    assign base_minus = {{2{trim_minus[8]}}, trim_minus} + {{2{held[8]}}, held};
+
     always_comb begin
-        trim      = target[1] ? trim_minus : trim_plus;
         step      = {6'd0, fine ? fine_step : coarse_step};
         up        = {held[8], held} + step;
         down      = {held[8], held} - step;
@@ -98,7 +102,7 @@ module rx_lms (
             up_out   <= 1'b0;
             down_out <= 1'b0;
         end else begin
-            base     <= {{2{trim[8]}}, trim} + {{2{held[8]}}, held};
+            base     <= target[1] ? base_minus : base_plus;
             up_out   <= up_beyond;
             down_out <= down_beyond;
         end

@@ -34,37 +34,16 @@ module rx_logic (
     // =========================================================================================
     // gearbox and word register
     // =========================================================================================
-    logic        clk125_open;
+    logic        clk;
     logic        rst_sync_n;
     logic [15:0] w;
 
     rx_gearbox gearbox (
-        .ck250(ck250), .rst_n(rst_n), .rxd(rxd), .clk125(clk125), .clk125_open(clk125_open),
-        .rst_sync_n(rst_sync_n), .word(word)
+        .ck250(ck250), .rst_n(rst_n), .rxd(rxd), .clk125(clk125), .rst_sync_n(rst_sync_n),
+        .word(word)
     );
 
-    // clk125 gates
-    // Each block has a gate of its own beside its flops. With one gate at the root, the tree
-    // behind it left the gate's enable under 1 ns at the slow corner once the gearbox's ck250
-    // flops were balanced against it (note flow-clock-gate).
-    logic       clk;
-    logic       clk_regs;
-    logic       clk_seq;
-    logic       clk_check;
-    logic [1:0] clk_vote;
-    logic [1:0] clk_cal;
-    logic [1:0] clk_lms;
-
-    rx_clock_gate clock_gate_top   (.clk(ck250), .enable(clk125_open), .gated(clk));
-    rx_clock_gate clock_gate_regs  (.clk(ck250), .enable(clk125_open), .gated(clk_regs));
-    rx_clock_gate clock_gate_seq   (.clk(ck250), .enable(clk125_open), .gated(clk_seq));
-    rx_clock_gate clock_gate_check (.clk(ck250), .enable(clk125_open), .gated(clk_check));
-
-    for (genvar p = 0; p < 2; p++) begin : phase_clocks
-        rx_clock_gate clock_gate_vote (.clk(ck250), .enable(clk125_open), .gated(clk_vote[p]));
-        rx_clock_gate clock_gate_cal  (.clk(ck250), .enable(clk125_open), .gated(clk_cal[p]));
-        rx_clock_gate clock_gate_lms  (.clk(ck250), .enable(clk125_open), .gated(clk_lms[p]));
-    end
+    assign clk = clk125;
 
     // The gearbox changes word half a clk125 period after each clk125 edge. It is registered
     // here first so that the checker and the engines get a whole clk125 period.
@@ -128,7 +107,7 @@ module rx_logic (
     logic [7:0]       slips;
 
     rx_regs regs (
-        .clk(clk_regs), .rst_n(rst_sync_n),
+        .clk, .rst_n(rst_sync_n),
         .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
         .start, .trim_ovr, .th_ovr, .force_ovr, .cal_ovr, .ctle, .margin, .trim_set, .th_set,
         .counters_clear, .cal_timeout, .lock_timeout, .train_timeout, .coarse_step, .fine_step,
@@ -149,7 +128,7 @@ module rx_logic (
     logic            transitions_seen;
 
     rx_seq seq (
-        .clk(clk_seq), .rst_n(rst_sync_n), .start, .trim_ovr, .th_ovr, .cal_timeout,
+        .clk, .rst_n(rst_sync_n), .start, .trim_ovr, .th_ovr, .cal_timeout,
         .lock_timeout, .train_timeout,
         .cal_busy(|cal_busy), .cal_range_end(trim_range_end), .locked, .transitions_seen,
         .lms_busy(|lms_busy), .lms_range_end(|lms_range_end),
@@ -173,7 +152,7 @@ module rx_logic (
     assign data_settled = data_settle >= holdoff;
 
     rx_prbs7_chk prbs_checker (
-        .clk(clk_check), .rst_n(rst_sync_n), .clear(start), .acquire(state == LOCK),
+        .clk, .rst_n(rst_sync_n), .clear(start), .acquire(state == LOCK),
         .count(state == DATA && data_settled), .count_clear(counters_clear), .w, .locked,
         .inverted, .transitions_seen, .reference, .reference_prev, .errors, .bits, .slips
     );
@@ -201,7 +180,7 @@ module rx_logic (
 
     for (genvar p = 0; p < 2; p++) begin : phase
         rx_vote vote (
-            .clk(clk_vote[p]), .rst_n(rst_sync_n),
+            .clk, .rst_n(rst_sync_n),
             .restart(start || cal_begin || lms_begin || cal_vote_restart[p] || lms_vote_restart[p]),
             .enable(cal_counting[p] || lms_counting[p]), .single(state == CAL),
             .log2_count(state == CAL ? votes_log2 : matches_log2),
@@ -210,7 +189,7 @@ module rx_logic (
         );
 
         rx_offset_cal offset_cal (
-            .clk(clk_cal[p]), .rst_n(rst_sync_n), .clear(start), .begin_cal(cal_begin),
+            .clk, .rst_n(rst_sync_n), .clear(start), .begin_cal(cal_begin),
             .enable(state == CAL),
             .vote_done(vote_done[p]), .more_ones(more_ones[p]), .counting(cal_counting[p]),
             .vote_restart(cal_vote_restart[p]),
@@ -219,7 +198,7 @@ module rx_logic (
         );
 
         rx_lms lms_engine (
-            .clk(clk_lms[p]), .rst_n(rst_sync_n), .clear(start), .begin_train(lms_begin),
+            .clk, .rst_n(rst_sync_n), .clear(start), .begin_train(lms_begin),
             .enable(state == TRAIN),
             .coarse_step, .fine_step, .coarse_updates, .fine_log2, .holdoff,
             .trim_plus(trim_used[2 * p]), .trim_minus(trim_used[2 * p + 1]),

@@ -24,6 +24,8 @@ module rx_prbs7_chk (
     logic        matched;       // previous word predicted without a miss
     logic        flipped;       // previous word mispredicted at every bit
     logic [4:0]  last_toggles;  // transitions in the previous word
+    logic [5:0]  window;        // transitions in the previous word and the one before
+    logic        watched;       // the previous word was watched
     logic [1:0]  warmup;
     logic        watching;
 
@@ -79,6 +81,9 @@ module rx_prbs7_chk (
     // gearbox pipeline, then the previous word of the window), so they are not looked at.
     // Outside acquisition the reference re-seeds only while counting in data mode, after a
     // loss of lock, because training forces slicers and its received bits are not data.
+    // The transitions are counted over the two words before the current one, registered, to
+    // keep the count out of the path to the reference's seed. transitions_seen takes the same
+    // window a word late, with the words watched then.
     logic true_run;
     logic inverted_run;
     logic lock_now;
@@ -86,8 +91,7 @@ module rx_prbs7_chk (
     assign watching     = acquire ? warmup == 2'd3 : count;
     assign true_run     = matched && clean && w[15:9] != 7'h00;
     assign inverted_run = flipped && all_missed && w[15:9] != 7'h7F;
-    assign lock_now     = watching && !locked && (true_run || inverted_run)
-                          && window_toggles >= 6'd8;
+    assign lock_now     = watching && !locked && (true_run || inverted_run) && window >= 6'd8;
 
     // loss of lock
     // Lock is dropped when more than 4 of the 16 bits of a word are wrong in 4 words running
@@ -109,6 +113,8 @@ module rx_prbs7_chk (
             matched          <= 1'b0;
             flipped          <= 1'b0;
             last_toggles     <= 5'd0;
+            window           <= 6'd0;
+            watched          <= 1'b0;
             warmup           <= 2'd0;
             bad_words        <= 2'd0;
             locked           <= 1'b0;
@@ -119,6 +125,8 @@ module rx_prbs7_chk (
             matched      <= clean;
             flipped      <= all_missed;
             last_toggles <= toggle_count;
+            window       <= window_toggles;
+            watched      <= watching;
             warmup       <= !acquire ? 2'd0 : (warmup == 2'd3) ? warmup : warmup + 2'd1;
             bad_words    <= bad_word ? bad_words + 2'd1 : 2'd0;
             lfsr         <= lock_now ? w[15:9] : expected[22:16];
@@ -134,7 +142,7 @@ module rx_prbs7_chk (
                 end else if (lose) begin
                     locked <= 1'b0;
                 end
-                if (watching && window_toggles >= 6'd8)
+                if (watched && window >= 6'd8)
                     transitions_seen <= 1'b1;
             end
         end

@@ -12,8 +12,6 @@ module tb_rx_gearbox;
     logic        rst_sync_n;
     logic [15:0] word;
 
-    logic        clk125_open;
-
     rx_gearbox dut (.*);
 
     always #2 ck250 = ~ck250;

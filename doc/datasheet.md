@@ -557,7 +557,7 @@ read 0 and ignore writes, and an unmapped or unaligned address answers with pslv
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
 | 0x00 | CTRL | rw | 0 | [0] start (a write of 1 runs the sequence from its reset state, reads 0), [1] trim_ovr, [2] th_ovr, [3] force_ovr, [4] cal_ovr |
-| 0x04 | STATUS | ro | 0 | [2:0] state, [3] done, [4] failed, [11:8] cause, [12] locked, [13] clip, [19:16] slicers whose trim ended at a range end |
+| 0x04 | STATUS | ro | 0 | [2:0] state, [3] done, [4] failed, [11:8] cause, [12] locked, [13] clip, [14] inverted, [19:16] slicers whose trim ended at a range end, [31:24] slips (saturating) |
 | 0x08 | CTLE | rw | 4 | [2:0] CTLE code |
 | 0x0C | MARGIN | rw | 0 | [8:0] signed offset added to all four codes in data mode |
 | 0x10..0x1C | TRIM0..TRIM3 | rw | 0 | [8:0] signed trim, reads the trim in use, a write is used while trim_ovr is set |
@@ -606,12 +606,26 @@ majority of 2^CAL decisions of its phase (a tie reads 0). A decision of 1 raises
 that ends at -64 or 63 marks its slicer in STATUS[19:16]. All four slicers are calibrated before the
 sequence fails on a mark, so that firmware sees each slicer at the range end.
 
-The checker predicts every bit from the received bits 7 and 6 places before it. It locks after 32
-correct predictions in a row when the last 7 bits are not all zero and the 32-bit window holds at
-least 8 transitions. The first three words of the lock state are not looked at, because they were
-decided before it (note logic-transitions-before-lock). At lock its reference takes the last 7
-received bits and then runs free. It never re-seeds, because training forces slicers and their
-decisions are not data. A single wrong bit in data mode counts as one error.
+The checker predicts every bit from the received bits 7 and 6 places before it. It locks when two
+words running are predicted without a miss, the last 7 bits are not all zero and the 32-bit window
+holds at least 8 transitions. Inverted PRBS7 (a pair swapped on the board) misses every prediction,
+so the checker also locks when two words running miss at every bit and the last 7 bits are not all
+one, and it then sets STATUS[14]. The first three words of the lock state are not looked at,
+because they were decided before it (note logic-transitions-before-lock). At lock the reference
+takes the last 7 received bits and runs free in the polarity of the lock, so clean inverted data
+counts no error. A single wrong bit in data mode counts as one error.
+
+In data mode the lock is dropped when more than 4 of the 16 bits of a word are wrong in 4 words
+running. The checker then re-seeds from the received bits under the same lock rule, and
+STATUS[31:24] counts the loss. ERRORS and BITS count only words compared while the lock holds, and
+the sequence stays in data mode. Outside data-mode counting the lock is not dropped and the
+reference does not re-seed, because training forces slicers and their decisions are not data. A
+write to ERRORS or BITS clears both counters and STATUS[31:24], and so does a start. After a
+one-bit slip, dropped or repeated, at any of the 127 positions of the pattern, the first word
+compared with the new reference comes at most 10 words after the slipped word, and the slip adds
+37.5 errors on average and 65 at most (tb_rx_prbs7_chk). Bursts of up to 3 words, 40 words of 4
+wrong bits and random errors at 1e-3 and 1e-2 keep the lock, and every error is counted (notes
+logic-checker-slip-phases, logic-checker-driver-count).
 
 Training runs each phase on its own. In turn, the "+" slicer trains (1,1) and then (1,0), and the
 "-" slicer (0,1) and then (0,0), with the pattern taken from the checker's reference. A matching
