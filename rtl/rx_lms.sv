@@ -80,8 +80,22 @@ module rx_lms (
     logic        down_out;
 
     // Both trims are added before the target picks one, to keep the multiplexer out of the sum.
-    assign base_plus  = {{2{trim_plus[8]}}, trim_plus} + {{2{held[8]}}, held};
-    assign base_minus = {{2{trim_minus[8]}}, trim_minus} + {{2{held[8]}}, held};
+    // They are registered first: the override and the calibration's results reach them through
+    // multiplexers, and they do not change during training.
+    logic [8:0] plus_trim;
+    logic [8:0] minus_trim;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            plus_trim  <= 9'd0;
+            minus_trim <= 9'd0;
+        end else begin
+            plus_trim  <= trim_plus;
+            minus_trim <= trim_minus;
+        end
+
+    assign base_plus  = {{2{plus_trim[8]}}, plus_trim} + {{2{held[8]}}, held};
+    assign base_minus = {{2{minus_trim[8]}}, minus_trim} + {{2{held[8]}}, held};
 
     always_comb begin
         step      = {6'd0, fine ? fine_step : coarse_step};

@@ -169,8 +169,8 @@ struct Outcome {
     double cpu_s = 0;
 };
 
-// The driver's bring-up as the model bench runs it: every CTLE code, the widest checker margin
-// kept. Returns the code and the time that the driver waited through it.
+// The driver's bring-up as the model bench runs it: every CTLE code, the one with the largest
+// smaller side of its checker margin kept. Returns the code and the time that the driver waited.
 std::pair<int, double> sweep(Running& r, double temp_c) {
     const double waited0 = r.hook.waited_us;
     luavel_sweep_result s{};

@@ -23,7 +23,9 @@ Status decode_status(std::uint32_t s) {
     r.cause = static_cast<int>((s >> 8) & 0xFu);
     r.locked = (s >> 12) & 1u;
     r.clip = (s >> 13) & 1u;
+    r.inverted = (s >> 14) & 1u;
     r.trim_end_mask = static_cast<int>((s >> 16) & 0xFu);
+    r.slips = static_cast<int>((s >> 24) & 0xFFu);
     return r;
 }
 

@@ -25,9 +25,10 @@ constexpr std::uint32_t lms = 0x54, cal = 0x58, force = 0x5C, id = 0x60;
 // STATUS fields
 struct Status {
     int state = 0;
-    bool done = false, failed = false, locked = false, clip = false;
+    bool done = false, failed = false, locked = false, clip = false, inverted = false;
     int cause = 0;
     int trim_end_mask = 0;
+    int slips = 0;
 };
 Status decode_status(std::uint32_t s);
 const char* cause_name(int cause);

@@ -407,6 +407,24 @@ TEST_CASE("driver: an eye wider than the MARGIN register ends at the register's 
     CHECK(s.best == -1);
 }
 
+TEST_CASE("driver: the model's STATUS decoder reads the inversion flag and the slip count") {
+    const auto a = decode_status(0xA5000000u | LUAVEL_INVERTED | LUAVEL_LOCKED | (5u << 16) | LUAVEL_DONE | 4u);
+    CHECK(a.state == 4);
+    CHECK(a.done);
+    CHECK(a.locked);
+    CHECK(a.inverted);
+    CHECK_FALSE(a.clip);
+    CHECK(a.trim_end_mask == 5);
+    CHECK(a.slips == 0xA5);
+    CHECK(a.slips == static_cast<int>(LUAVEL_SLIPS(0xA5000000u)));
+
+    const auto b = decode_status(0x01000000u | (1u << 13));
+    CHECK_FALSE(b.inverted);
+    CHECK(b.clip);
+    CHECK_FALSE(b.locked);
+    CHECK(b.slips == 1);
+}
+
 TEST_CASE("driver: a checker that drops its lock beyond the eye counts as errors, not as a time-out") {
     Fake fake;
     fake.drops_lock = true;

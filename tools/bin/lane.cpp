@@ -332,6 +332,7 @@ void print_driver(const ModelOutcome& m, const lm::Figures& fig) {
     print("driver_margin_low", g.low);
     print("driver_margin_high", g.high);
     print("driver_margin_codes", g.width);
+    print("driver_margin_side_codes", g.side);
     print("driver_margin_mv", g.width * fig.lsb_mv);
     print("driver_cpu_s", m.driver_cpu_s);
 }
@@ -506,6 +507,7 @@ ModelOutcome run_model(const std::string& root, const std::string& dir, bool pri
             const std::string n = std::to_string(c);
             print("driver_trained_c" + n, m.sweep.bring_up[c].result == LUAVEL_OK ? 1 : 0);
             print("driver_margin_codes_c" + n, g.open ? g.width : 0);
+            print("driver_margin_side_c" + n, g.open ? g.side : 0);
         }
         for (const auto& s : m.scan) {
             const std::string n = std::to_string(s.code);

@@ -48,7 +48,8 @@ mostly h1 of the chosen code, and only a little the DAC.
 At each training temperature the link model is built on that temperature's block data with Rj of
 0.01 UI, DCD of 0.02 UI and the block data's noise, and the Verilated logic and the C driver are
 run on it as in the model bench: `luavel_init`, then `luavel_sweep`, which brings the logic up at
-every CTLE code and keeps the code with the widest checker margin. The trained case then runs
+every CTLE code and keeps the code with the widest checker margin (the rule of that run; the
+driver now keeps the code with the largest smaller side, min(high, -low)). The trained case then runs
 1e6 UI for the eye and the checker, and the driver's `luavel_margin` sweeps the MARGIN register.
 The block data are then swapped (`Link::set_blocks`) to every other temperature, nearest first,
 and the same is measured with the codes held. The program stops if a code moves in data mode. From
