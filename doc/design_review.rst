@@ -190,9 +190,8 @@ Review of releases 2 and 3
 --------------------------
 
 The lane on the logic's codes and the drawn quad were read from the netlists, the logic, the driver,
-the flow's scripts and the waveforms of a whole sign-off run on a clean clone. The findings on the
-lane and the model are below; those on the logic's clocks, reset, checker and flow (L8 to L12) are
-left for the logic's own change and stand on the pending list.
+the flow's scripts and the waveforms of a whole sign-off run on a clean clone. The findings are
+below, in the order of their ids.
 
 .. list-table::
    :header-rows: 1
@@ -229,6 +228,60 @@ left for the logic's own change and stand on the pending list.
      - Built: the lane prints its cursor, precursor and first two post-cursors, fitted to its
        samples, beside the model's (lane_* and model_* figures, cursor_ratio); rows agree_height
        and agree_width at tt, ss, ff on the driver's code.
+   * - L8
+     - serious
+     - The PRBS7 checker never lost lock: after one dropped bit it counted about 50% errors for
+       ever, the sequence stayed in data mode, and the driver's sweep would find every CTLE code
+       closed.
+     - In data mode the lock is dropped when more than 4 of the 16 bits of a word are wrong in 4
+       words running, and the checker re-seeds from the received bits; STATUS[31:24] counts the
+       losses, and ERRORS and BITS count only while the lock holds. The driver takes a lock lost
+       during a count as errors at that offset (notes logic-checker-slip-phases,
+       logic-checker-driver-count).
+     - Built: tb_rx_prbs7_chk (a slip at each of the 127 positions re-locks within 10 words,
+       bursts and random errors at 1e-3 and 1e-2 keep the lock); logic-bench cases bit_slip
+       (slips counted, errors stop growing) and short_burst (lock kept, every error counted); the
+       driver's count beyond the eye on the fake and on the Verilated logic.
+   * - L9
+     - minor
+     - Inverted PRBS7 (a swapped pair) never locked and ended as a lock time-out, which cannot be
+       told from a closed eye.
+     - The checker also locks when two words running miss every prediction, sets STATUS[14], and
+       runs its reference in that polarity.
+     - Built: tb_rx_prbs7_chk (inverted lock, reference and counts); logic-bench case inverted
+       (locked, flag set, 0 errors in 100,000 UI).
+   * - L10
+     - serious
+     - The reset was released straight into the clk125 divider, so a release near a ck250 edge
+       could give every clk125 flop a runt clock.
+     - A two-flop synchroniser on ck250 asserts at once and releases two edges later, ahead of
+       the divider and the clock gate, which stays shut in reset (note logic-reset-sync).
+     - Built: tb_rx_gearbox and tb_rx_logic_reset release the reset at 0 to 3.5 ns after a ck250
+       edge in steps of 0.5 ns; each checks the framing or every register's reset value, that
+       clk125 first rises on the third ck250 edge after the release, and (gearbox) that every
+       clk125 pulse is 2 ns wide and 8 ns from the last.
+   * - L11
+     - serious
+     - clk125 came from a flip-flop through its own tree, 4.8 ns after ck250 at the slow corner;
+       the repair left 49 hold endpoints unrepaired, and the sequencer's time-out compare missed
+       setup by 0.374 ns.
+     - clk125 is ck250 through the library's clock gate (a generated clock with -edges {1 2 5}),
+       the gate's enable from a flop of its own, the gearbox's ck250 branch balanced against the
+       gate's leaves by clock buffers as far as that enable allows, the sequencer's expiry in a
+       flop, and one register or multiplexer moved on each path that the slow corner still missed
+       (notes flow-clock-gate, flow-seq-timeout, flow-setup-paths).
+     - Built: bench flow in luavel.toml, the whole flow with each corner timed in its own session;
+       rows flow_setup, flow_hold and flow_violations.
+   * - L12
+     - minor
+     - The driver's tests missed two cause names swapped, a cause mapped to another and the
+       tie-break flipped, and never exercised causes 1, 3 and 5 or an unknown cause; the sweep
+       ranked codes by the width of the scan.
+     - The sweep ranks codes by min(high, -low), a tie keeping the lower code; one test for each
+       cause (note driver-ranking-and-causes).
+     - Built: model/tests/test_driver.cpp: causes 1 to 6 on real paths of the Verilated logic,
+       causes 0, 7 and 15 on the register fake, every result's value and name, and the ranking and
+       tie-break on lopsided scans in both orders; each of the four changes above fails a test.
    * - L13
      - moderate
      - CI took 2107 s on a clean clone, over its 30 minutes; the ff lane was the long pole with

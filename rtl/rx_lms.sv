@@ -145,6 +145,7 @@ module rx_lms (
     // 7 updates. The way from the coarse end point would otherwise weigh on a short mean.
     logic [15:0] sum;
     logic [15:0] sum_next;
+    logic [8:0]  level_voted;
     logic [15:0] rounded;
     logic [8:0]  mean;
     logic [3:0]  dither;
@@ -155,9 +156,16 @@ module rx_lms (
 
     assign dither   = {updates[0], updates[1], updates[2], updates[3]} ^ 4'b1000;
     assign level    = fine && arrived ? saturate({held[8], held} + {{6{dither[3]}}, dither}) : held;
-    assign sum_next = sum + {{7{level[8]}}, level};
+    assign sum_next = sum + {{7{level_voted[8]}}, level_voted};
     assign rounded  = fine_log2 == 3'd0 ? sum : sum + (16'd1 << (fine_log2 - 3'd1));
     assign mean     = 9'($signed(rounded) >>> fine_log2);
+
+    // The sum takes the forced level a cycle late, to keep the dither's sum out of the
+    // accumulator. The level is set by an update and held until the next vote ends, at least
+    // three cycles later, so the level of the vote is the same a cycle on.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) level_voted <= 9'd0;
+        else        level_voted <= level;
 
     // training
     always_ff @(posedge clk or negedge rst_n) begin

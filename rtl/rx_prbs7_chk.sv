@@ -24,6 +24,7 @@ module rx_prbs7_chk (
     logic        matched;       // previous word predicted without a miss
     logic        flipped;       // previous word mispredicted at every bit
     logic [4:0]  last_toggles;  // transitions in the previous word
+    logic [4:0]  older_toggles; // transitions in the word before that
     logic [5:0]  window;        // transitions in the previous word and the one before
     logic        watched;       // the previous word was watched
     logic [1:0]  warmup;
@@ -63,7 +64,6 @@ module rx_prbs7_chk (
     logic [15:0] mismatch;
     logic [4:0]  toggle_count;
     logic [4:0]  mismatch_count;
-    logic [5:0]  window_toggles;
 
     always_comb begin
         toggles        = w ^ {w[14:0], history[6]};
@@ -74,20 +74,20 @@ module rx_prbs7_chk (
             toggle_count   = toggle_count + {4'd0, toggles[k]};
             mismatch_count = mismatch_count + {4'd0, mismatch[k]};
         end
-        window_toggles = {1'b0, toggle_count} + {1'b0, last_toggles};
     end
 
     // The first three words of an acquisition were decided before it began (the demux and
     // gearbox pipeline, then the previous word of the window), so they are not looked at.
     // Outside acquisition the reference re-seeds only while counting in data mode, after a
     // loss of lock, because training forces slicers and its received bits are not data.
-    // The transitions are counted over the two words before the current one, registered, to
-    // keep the count out of the path to the reference's seed. transitions_seen takes the same
-    // window a word late, with the words watched then.
+    // The transitions are counted over the two words before the current one, from registered
+    // counts, to keep the count out of the path to the reference's seed. transitions_seen takes
+    // the same window a word late, with the words watched then.
     logic true_run;
     logic inverted_run;
     logic lock_now;
 
+    assign window       = {1'b0, last_toggles} + {1'b0, older_toggles};
     assign watching     = acquire ? warmup == 2'd3 : count;
     assign true_run     = matched && clean && w[15:9] != 7'h00;
     assign inverted_run = flipped && all_missed && w[15:9] != 7'h7F;
@@ -113,7 +113,7 @@ module rx_prbs7_chk (
             matched          <= 1'b0;
             flipped          <= 1'b0;
             last_toggles     <= 5'd0;
-            window           <= 6'd0;
+            older_toggles    <= 5'd0;
             watched          <= 1'b0;
             warmup           <= 2'd0;
             bad_words        <= 2'd0;
@@ -125,7 +125,7 @@ module rx_prbs7_chk (
             matched      <= clean;
             flipped      <= all_missed;
             last_toggles <= toggle_count;
-            window       <= window_toggles;
+            older_toggles <= last_toggles;
             watched      <= watching;
             warmup       <= !acquire ? 2'd0 : (warmup == 2'd3) ? warmup : warmup + 2'd1;
             bad_words    <= bad_word ? bad_words + 2'd1 : 2'd0;
