@@ -34,6 +34,9 @@ export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
 export PLACE_DENSITY      = 0.55
 
+# --- routing
+export FASTROUTE_TCL          = $(LUAVEL_FLOW)/fastroute.tcl
+
 # --- clock tree
 # One tree from ck250: the levels behind the clk125 gate are balanced against the gearbox's
 # ck250 flops.

@@ -144,7 +144,7 @@ The other make targets are listed below. None of them is part of CI.
 |---|---|
 | `make layout` | draws the slicer quad in Magic in batch into build/layout/rx_slicer_quad.gds (CI builds it) |
 | `make extracted` | extracts that GDS with `signoff extract` and merges each transistor's fingers into one instance, build/layout/rx_slicer_quad.sim.spice, the netlist that luavel.toml's benches simulate (CI builds it) |
-| `make flow` | runs rx_logic through the stock OpenROAD flow on sky130hd (flow/) and prints its worst setup and hold slack and route violations; not closed yet, and over 30 minutes on two cores |
+| `make flow` | runs rx_logic through the stock OpenROAD flow on sky130hd (flow/) from scratch in build/flow/orfs and prints its worst setup and hold slack and route violations, as the bench flow does inside the sign-off run |
 | `make layout-png` | draws doc/plots/layout_quad.png from that GDS with KLayout |
 | `make eye-plot RUN=FOLDER` | redraws the datasheet's doc/plots/eye_tt.png from a lane run's folder; the plot's title names that run and its commit |
 | `make model-temperature` | design review R8: block data at -40, 0, 27, 75 and 125 C at each process from a scratch configuration in build/temperature/, then the model brought up by the C driver at one temperature and run at the others with its codes held, and retrained (about 40 CPU minutes; tables in build/temperature/PROCESS.md) |
@@ -153,7 +153,7 @@ The other make targets are listed below. None of them is part of CI.
 | `make logic-speed` | the same link model with the Verilated logic inside, on the logic bench's typical link: 1e6 UI in data mode and its UI per CPU second |
 | `make model-speed` | 1e6 UI of PRBS7 with noise and jitter on the typical block data (tests/cases/blocks_typ), no logic, and its UI per CPU second |
 | `make model-bathtub` | the bathtub of the same run as build/model/bathtub_typ.png |
-| `make rtl-lint` | Verilator lint of rx_logic and a Yosys synthesis that fails on a latch and prints the cell and flip-flop counts |
+| `make rtl-lint` | Verilator lint of rx_logic and a Yosys synthesis (the library's clock gate read as a black box) that fails on a latch and prints the cell and flip-flop counts |
 | `make logic-reset` | the logic's reset test in Icarus (every register's reset value, no unknown output) |
 | `make logic-units` | the checker's bench and the whole sequence on a behavioural slicer quad in Icarus (about 2 minutes) |
 | `make channel` | regenerates channel/channel.spice, checks its pulse against the RLGC(f) model and redraws doc/plots/channel_loss.png |

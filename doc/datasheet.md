@@ -160,8 +160,8 @@ the following:
    builds the model's symbol responses from the channel, the pad load and the CTLE's ac at that
    corner.
 2. It runs the C driver (section 9) on the model through the Verilated logic's registers: the
-   driver brings the logic up at each CTLE code, sweeps the checker margin and keeps the widest
-   code, which it brings up again and leaves running.
+   driver brings the logic up at each CTLE code, sweeps the checker margin and keeps the code with
+   the largest smaller side of it, which it brings up again and leaves running.
 3. It runs 1e6 UI of PRBS7 through the logic at that code and reads the four slicer codes from its
    lane pins in data mode.
 4. It finds the lane's operating point on those codes in a deck of its own (`op` alone), from the
@@ -997,13 +997,37 @@ reports every failure by name. Its steps are listed below.
    and poll STATUS until done, a failure cause or the driver's own 5 ms time-out.
 3. In data mode, sweep the MARGIN register, which offsets every threshold, up and down from 0 until
    the checker counts errors over 20,000 bits. The open range is that code's checker margin.
-4. Keep the code with the widest margin, bring the logic up again on it and leave it running.
+4. Keep the open code whose smaller side of the margin, min(high, -low), is largest, bring the
+   logic up again on it and leave it running. A tie goes to the lower CTLE code, which reaches the
+   same margin with less peaking.
 
-The driver's tests (model/tests/test_driver.cpp, in `make check`) run it on the model with the
-Verilated logic's register port as its hook (1 us is 250 ck250 periods): a bring-up that succeeds,
-calibration that can't succeed (trim at range end), a lock time-out and a register that reads back
-wrong, each checked for its failure's name. The model has no pad common mode, so the 8 ms wait is
-counted but only its first 20 us are simulated.
+The driver reports a failed sequence by the logic's cause in STATUS, as given in the next table.
+
+| STATUS cause | result (value) | name |
+|---|---|---|
+| 1 | LUAVEL_CAL_TIMEOUT (1) | cal time-out |
+| 2 | LUAVEL_TRIM_RANGE_END (2) | trim at range end |
+| 3 | LUAVEL_NO_TRANSITIONS (3) | no transitions |
+| 4 | LUAVEL_LOCK_TIMEOUT (4) | lock time-out |
+| 5 | LUAVEL_TRAIN_TIMEOUT (5) | train time-out |
+| 6 | LUAVEL_LEVEL_RANGE_END (6) | level at range end |
+| 0 or 7 to 15 | LUAVEL_UNKNOWN_CAUSE (7) | unknown cause |
+
+The driver's own results are sequence time-out (8), bit count time-out (9), wrong ID (10), register
+reads back wrong (11), no open CTLE code (12) and bad argument (13). A failed code is skipped in the
+sweep, and any of the driver's own failures ends it. A margin count during which the checker drops
+its lock (section 7.3) returns the errors counted so far, at least 1, because the offset is beyond
+the eye.
+
+The driver's tests (model/tests/test_driver.cpp, in `make check`) bring up the Verilated logic
+through its register port (1 us is 250 ck250 periods) and reach each of the logic's six causes on a
+real path: a calibration limit shorter than calibration, a slicer beyond the trim range, rxd stuck
+at 0 after calibration, an idle far end whose noise toggles the decisions, a training limit shorter
+than training and levels beyond the DAC's full scale. Each test checks the result's value, its name
+and the cause in STATUS. A register fake reports the causes that the logic does not define, checks
+every result's value and name, and checks the ranking and the tie-break on lopsided margin scans in
+both orders. The model has no pad common mode, so the 8 ms wait is counted but only its first 20 us
+are simulated (note driver-ranking-and-causes).
 
 The model and lane benches run the driver on the model at their corner, with the reset registers
 and the block data of the corner, and take its code. Rj of 0.01 UI rms, DCD of 0.02 UI, the clock's
