@@ -42,7 +42,7 @@ module rx_gearbox (
     // ck250 passes on the edges where ph rises, so word changes half a clk125 period from each
     // clk125 edge. The gate stays shut in reset. Its enable comes straight from a flop of its
     // own, gate_open, which toggles against ph once the reset is released: the gearbox's flops are
-    // balanced against the leaves behind the gate, so their clock comes about 3 ns after the
+    // balanced against the leaves behind the gate, so their clock comes over 2 ns after the
     // gate's at the slow corner, and the enable has no time for logic. running copies
     // release_chain[1], so that no signal is both a reset and data (synthesis merges the two).
     logic running;

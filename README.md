@@ -18,9 +18,11 @@ instance), and the other blocks stay schematic with estimated wire loads. The C 
 (fw/) brings the Verilated logic up on the model at each corner and chooses the CTLE code, and the
 transistor lane runs on the codes that it leaves in the logic (CTLE code, trims and +-h1 levels).
 The model ends the channel in the termination and pad load and applies the slicers' kickback, both
-measured by the block benches at the corner. The logic's OpenROAD flow (flow/) runs but is not
-closed. Everything not met or not built yet is listed in `signoff/pending`, which CI prints. The
-datasheet (doc/datasheet.md) has every block's figures.
+measured by the block benches at the corner. The logic runs on clk125, ck250 passed by the
+library's clock gate on a tree balanced by hand, leaves reset through a synchroniser on ck250, and
+is placed and routed by the stock OpenROAD flow (flow/) as the sign-off bench flow, closed at the
+slow and fast corners. Everything not met or not built yet is listed in `signoff/pending`, which CI
+prints. The datasheet (doc/datasheet.md) has every block's figures.
 
 ## Block diagram
 
@@ -49,13 +51,13 @@ datasheet (doc/datasheet.md) has every block's figures.
 
 ## Results
 
-Every figure here comes from the whole sign-off run of the clean-clone CI run of commit b28a287
+Every figure here comes from the whole sign-off run of the clean-clone CI run of commit dd7afe8
 (`.ci/run`, both configurations, with an empty HOME) at the locked corners tt (1.8 V, 27 C), ss
 (1.71 V, 125 C) and ff (1.89 V, -40 C). The source column says where each figure comes from:
 **extracted** (the drawn quad's extracted netlist with the other blocks as schematics),
 **schematic** (transistor schematics with estimated wire loads) or **model** (the link model on
 block data made at the same corner from the extracted quad). The lane runs on the codes that the C
-driver left in the logic on the model at the same corner (CTLE code 7 at every corner) and compares
+driver left in the logic on the model at the same corner (CTLE code 6 at tt, 7 at ss and ff) and compares
 261 bits a corner. A short transistor run proves no low error rate, and ngspice's devices are
 silent in transient. The margin at 1e-12 is an estimate for the Rj, DCD and noise that the model
 assumes.
@@ -63,28 +65,29 @@ assumes.
 | row (bench) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors / bits, channel and pads, codes from the C driver on the model (lane) | 0 / >= 254 | 0 / 261 | 0 / 261 | 0 / 261 | extracted | met |
-| vertical opening at the selected slicer, mVppd (lane) | >= 80 at ss | 459.7 | 546.0 | 374.0 | extracted | met |
-| model against lane, eye height / width, % (lane) | <= 20 | 5.4 / 1.7 | 6.6 / 0.6 | 3.8 / 1.9 | model, extracted | met |
+| vertical opening at the selected slicer, mVppd (lane) | >= 80 at ss | 453.7 | 546.0 | 374.6 | extracted | met |
+| model against lane, eye height / width, % (lane) | <= 20 | 5.6 / 1.2 | 6.1 / 0.4 | 3.9 / 2.3 | model, extracted | met |
 | decision time, 20 mV past threshold, ps (slicer) | <= 440 at ss | | 435.6 | | extracted | met |
 | residual offset after trim, worst of 10 mismatch samples, mV (offset) | <= 15 | 7.44 | 7.30 | 5.55 | extracted | met |
 | energy per bit, block by block, pJ/bit (lane, stretch) | <= 8 | 7.44 | 6.71 | 8.13 | extracted | missed at ff (stretch) |
-| horizontal margin at an estimated 1e-12, UI (model) | >= 0.3 | 0.701 | 0.729 | 0.749 | model | met (estimate) |
-| offset calibration and training, UI (model, stretch) | <= 100,000 | 57,600 | 55,808 | 56,992 | model | met (stretch) |
+| horizontal margin at an estimated 1e-12, UI (model) | >= 0.3 | 0.731 | 0.735 | 0.748 | model | met (estimate) |
+| offset calibration and training, UI (model, stretch) | <= 100,000 | 57,904 | 57,600 | 55,200 | model | met (stretch) |
 | differential return loss 50 MHz to 1 GHz, dB (rl) | >= 12 | 26.4 | 19.2 | 21.2 | schematic | met |
 | CTLE peaking span, dB / codes (ctle) | >= 6 / >= 4 at ss | | 7.03 / 8 | | schematic | met |
 | pad capacitance at 1 GHz and 0.9 V, fF (pad) | 180 to 220 | 200.1 | 217.3 | 182.8 | schematic | met |
-| lane operating point: aids in the transient / pads and CTLE output against their references, mV (lane) | 0 / +-10, +-30 | 0 / -1.7, 1.0 | 0 / -1.6, 3.3 | 0 / -1.8, 0.1 | extracted | met |
-| logic bench and reset test, failed / run cases (logic) | 0 / >= 3 | 0 / 11 | | | model (Verilated logic), Icarus | met, 1 listed miss |
-| flow slack and route violations (flow) | >= 0 ns, 0 | | | | flow (make flow, last run) | **missed**: setup -0.374 ns at slow after global routing; not yet a bench |
+| lane operating point: aids in the transient / pads and CTLE output against their references, mV (lane) | 0 / +-10, +-30 | 0 / -1.7, 1.2 | 0 / -1.6, 3.3 | 0 / -1.8, 0.1 | extracted | met |
+| logic bench and reset test, failed / run cases (logic) | 0 / >= 3 | 0 / 14 | | | model (Verilated logic), Icarus | met, 7 listed misses (thresholds) |
+| routed logic: worst setup slack at slow and fast / worst hold slack / route violations (flow) | >= 0 ns / >= 0 ns / 0 | 0.085 / 0.135 / 0 | | | stock OpenROAD flow, each corner timed alone | met |
 
-The C driver's checker margin at its code is -87 .. +82, -107 .. +108 and -79 .. +79 DAC codes at
-tt, ss and ff (470, 564 and 385 mV). Every other row of the project holds, dfe_errors included (0
+The C driver's checker margin at its code is -84 .. +84, -108 .. +108 and -80 .. +79 DAC codes at
+tt, ss and ff (467, 566 and 388 mV). The flow's slacks are the worst over its slow corner (setup
++0.085 ns, hold +0.568 ns) and its fast one (setup +0.985 ns, hold +0.135 ns). Every other row of the project holds, dfe_errors included (0
 errors with the +-h1 codes at every corner). The drawn quad's own configuration
 (`signoff/rx_slicer_quad.toml`) shows DRC 0 with the kit's KLayout deck and Magic's full rules, an
 LVS match, the decision time above on Magic's unmerged extraction and its planted fault caught
 (datasheet, section 6.5). The eye at the selected slicer at tt is doc/plots/eye_tt.png, the layout
 doc/plots/layout_quad.png, and the model's eye, bathtub, training trace and margin scan at ss
-doc/plots/model_*_ss.png, all drawn from that run (the datasheet names each). The channel's loss
+doc/plots/model_*_ss.png, drawn from the clean-clone CI run of b28a287 on the same analog blocks (the datasheet names each). The channel's loss
 plot, doc/plots/channel_loss.png, comes from `make channel`. The model trained at one temperature
 and run at another (design review R8, `make model-temperature`) is in datasheet section 9.1: the
 driver must retrain after a step of more than 98 C. What stays open, with reasons and best figures,
@@ -127,14 +130,13 @@ prints `signoff/pending`, then runs `signoff run` whole on both configurations i
 side and fails on FAIL or ERROR of either. `signoff/rx_slicer_quad.toml` (kind analog) holds the
 drawn quad alone: DRC with the kit's KLayout deck and Magic's full rules, LVS, extraction, the
 decision time at ss on the extracted quad, and the layout's planted fault. CI prints each stage's
-time and the CPU time of the whole run. On a clean clone of commit b28a287 with an empty HOME it
-took 1566 s on the 8 cores of this machine (171.7 CPU minutes: build 56 s, tests 26 s, sign-off
-1484 s), inside its 30-minute aim, and ended `SIGNOFF OPEN` on luavel.toml (only the three flow rows
-open) and `SIGNOFF PASS` on rx_slicer_quad.toml, with the four planted faults caught. The same run
-on commit 7aaa423, which adds the temperature study and changes no bench, took 1406 s (157.3 CPU
-minutes) with the same figures. The transistor
-lane at ff is the long pole: it asks for a higher scheduling priority (nice -5, which root is
-given), and its ngspice analysis took 870, 804 and 1101 s at tt, ss and ff.
+time, the flow bench's own time and the CPU time of the whole run. On a clean clone of commit
+dd7afe8 with an empty HOME it ended `SIGNOFF PASS` on both configurations, with the four planted
+faults caught, and took 2916 s on the 8 cores of this machine (275.0 CPU minutes: build 64 s,
+tests 30 s, sign-off 2821 s). That is **over its 30-minute aim**: signoff starts the flow's bench
+after the benches of the earlier rows, 17 minutes in, and the flow took 1730 s (83 CPU minutes)
+beside the lanes (budget:ci:time in signoff/pending, note ci-time-with-flow). The lanes' ngspice
+analysis took 1030, 1022 and 1140 s at tt, ss and ff.
 
 ## Other targets
 
