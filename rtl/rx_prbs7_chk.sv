@@ -121,15 +121,15 @@ module rx_prbs7_chk (
             inverted         <= 1'b0;
             transitions_seen <= 1'b0;
         end else begin
-            history      <= w[15:9];
-            matched      <= clean;
-            flipped      <= all_missed;
-            last_toggles <= toggle_count;
+            history       <= w[15:9];
+            matched       <= clean;
+            flipped       <= all_missed;
+            last_toggles  <= toggle_count;
             older_toggles <= last_toggles;
-            watched      <= watching;
-            warmup       <= !acquire ? 2'd0 : (warmup == 2'd3) ? warmup : warmup + 2'd1;
-            bad_words    <= bad_word ? bad_words + 2'd1 : 2'd0;
-            lfsr         <= lock_now ? w[15:9] : expected[22:16];
+            watched       <= watching;
+            warmup        <= !acquire ? 2'd0 : (warmup == 2'd3) ? warmup : warmup + 2'd1;
+            bad_words     <= bad_word ? bad_words + 2'd1 : 2'd0;
+            lfsr          <= lock_now ? w[15:9] : expected[22:16];
 
             if (clear) begin
                 locked           <= 1'b0;
