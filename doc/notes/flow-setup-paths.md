@@ -27,7 +27,9 @@ check`, `make logic-reset` and the logic bench gave the same results):
   during training.
 - rx_prbs7_chk counts the transitions over the two words before the current one, from a register;
   transitions_seen takes the same window a word later. The lock still comes 7 cycles after the
-  lock state begins.
+  lock state begins. The first cut took transitions_seen from the older window without delaying
+  it, which let the words of calibration count: the driver's test of cause 3 (rxd stuck at 0 after
+  calibration) read lock time-out instead of no transitions, and the flop `watched` fixed it.
 - The gate's enable comes from a flop of its own.
 
 The cost is 37 flip-flops (947 to 984) and about 60 cells. The result of the final run is in the

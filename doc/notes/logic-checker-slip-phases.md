@@ -14,3 +14,8 @@ Fix: the bench now steps its own copy of the transmitter's PRBS7 ahead and place
 state not yet used for that direction, and it fails unless all 127 states are used. The worst is
 then 10 words for both a dropped and a repeated bit, which is the bound that the bench holds. The
 mean slip adds 37.5 errors to ERRORS and the worst 65.
+
+Seen later: the planted fault checker_lock_without_transitions (tests/faults/) was written against
+the old checker and no longer applied, which a clean-clone CI run found before signoff reached it.
+It was written again on the new lock rule (two clean words, no seed or transition test) and the
+logic bench's case stuck0 catches it.
