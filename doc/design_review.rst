@@ -77,7 +77,7 @@ tree and runs in CI.
        training never moves and times out with the wrong cause.
      - Lock needs a seed that is not all zeros and at least 8 transitions in the window; an idle or
        stuck input times out with the cause 'no transitions'.
-     - Built: logic-bench cases idle_quiet and stuck0 (rxd stuck at 0 after calibration) end with
+     - Built: logic-bench cases idle_quiet and stuck0 (rxd forced to 0 as the cal pin falls) end with
        'no transitions'; idle (with noise, so the decisions toggle) ends in a lock time-out without
        locking; stuck0_from_reset fails calibration first. Planted fault
        checker_lock_without_transitions fails row logic_failures.
@@ -417,6 +417,28 @@ The review found the rest of that run held, as listed below.
 
 Noted, not a fault: the best sampling instant lies about 20 ps before the model's at every corner
 (477 against 454 mV at tt), and h2 (-6.5 % of the cursor at tt) is the largest term left.
+
+Review of the release
+---------------------
+
+The release was read again from its logic and documents and from a transistor bench of the quad
+at ss. Each finding has the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - L21
+     - minor
+     - A far end that stops toggling after calibration reports cause 4, not 3: the first
+       transition window still holds a calibration word.
+     - Documents corrected; logic unchanged.
+     - None (documents only).
 
 Crossed corners
 ---------------

@@ -76,8 +76,8 @@ module rx_prbs7_chk (
         end
     end
 
-    // The first three words of an acquisition were decided before it began (the demux and
-    // gearbox pipeline, then the previous word of the window), so they are not looked at.
+    // The lock rule waits three words after entry, but the first window that counts
+    // transitions for cause 3 still holds a word decided in calibration.
     // Outside acquisition the reference re-seeds only while counting in data mode, after a
     // loss of lock, because training forces slicers and its received bits are not data.
     // The transitions are counted over the two words before the current one, from registered

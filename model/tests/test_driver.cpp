@@ -572,7 +572,7 @@ TEST_CASE("driver on the model: cause 2, calibration that can't succeed, is trim
     }
 }
 
-TEST_CASE("driver on the model: cause 3, rxd stuck at 0 after calibration, is no transitions") {
+TEST_CASE("driver on the model: cause 3, rxd forced to 0 as the cal pin falls, is no transitions") {
     Link link(typical_pulses(), typical_blocks().figures, noisy());
     LogicLink ll(link, [&link](std::uint8_t byte) { return link.pins().cal ? byte : std::uint8_t{0}; });
     DriverHook hook(ll);

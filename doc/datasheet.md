@@ -671,8 +671,9 @@ The checker predicts every bit from the received bits 7 and 6 places before it. 
 words running are predicted without a miss, the last 7 bits are not all zero and the 32-bit window
 holds at least 8 transitions. Inverted PRBS7 (a pair swapped on the board) misses every prediction,
 so the checker also locks when two words running miss at every bit and the last 7 bits are not all
-one, and it then sets STATUS[14]. The first three words of the lock state are not looked at,
-because they were decided before it (note logic-transitions-before-lock). At lock the reference
+one, and it then sets STATUS[14]. The lock rule waits three words after entry, but the first
+window that counts transitions for cause 3 still holds a word decided in calibration (note
+logic-transitions-before-lock). At lock the reference
 takes the last 7 received bits and runs free in the polarity of the lock, so clean inverted data
 counts no error. A single wrong bit in data mode counts as one error.
 
@@ -719,7 +720,7 @@ clip. The failure causes are given in the next table.
 |---|---|
 | 1 | offset calibration time-out |
 | 2 | a trim ended at -64 or 63 (slicers in STATUS[19:16]) |
-| 3 | lock time-out, no window with 8 transitions seen |
+| 3 | lock time-out, no window with 8 transitions seen. A far end that stops toggling when calibration ends can report cause 4, because the first window still holds decisions taken in calibration. |
 | 4 | lock time-out with transitions |
 | 5 | training time-out |
 | 6 | a level step would take its code out of range |
@@ -1195,8 +1196,8 @@ the eye.
 
 The driver's tests (model/tests/test_driver.cpp, in `make check`) bring up the Verilated logic
 through its register port (1 us is 250 ck250 periods) and reach each of the logic's six causes on a
-real path: a calibration limit shorter than calibration, a slicer beyond the trim range, rxd stuck
-at 0 after calibration, an idle far end whose noise toggles the decisions, a training limit shorter
+real path: a calibration limit shorter than calibration, a slicer beyond the trim range, rxd forced
+to 0 as the cal pin falls, an idle far end whose noise toggles the decisions, a training limit shorter
 than training and levels beyond the DAC's full scale. Each test checks the result's value, its name
 and the cause in STATUS. A register fake reports the causes that the logic does not define, checks
 every result's value and name, and checks the ranking and the tie-break on lopsided margin scans in
