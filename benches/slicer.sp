@@ -10,6 +10,7 @@ Luavel slicer bench: decision time, contamination delay, kickback and threshold 
 .param thp = 0.1
 .param thm = -0.1
 .param rs = 350
+.param tck = 0.73n
 
 * --- device under test
 * The bank's own DACs drive the thresholds (12.7 kohm and about 330 fF a side), and the
@@ -31,13 +32,16 @@ Vddd vddd 0 {vdd}
 Vcm cm 0 {vcm}
 
 * input pattern
-* Until 22.5 ns the loop is closed and the input steps 250 ps before each sampling edge. Eight
-* cases each set the phase's previous decision opposite to the expected one, select a slicer
-* with the other phase's bit and put the input 20 mV past its threshold. Two more (15.5 to 19 ns)
-* leave A+ and A- disagreeing and flip the select, for the contamination delay, and 19.5 to
-* 22.5 ns hold 0 mVd for the kickback. From 22.5 ns both phases are forced, first to their "+"
-* slicer while the input ramps 30 mV either side of thp, then to their "-" slicer around thm,
-* 2 mV a decision.
+* Until 33.7 ns the loop is closed and the input steps 250 ps before each sampling edge. Until
+* 15 ns eight cases each set the phase's previous decision opposite to the expected one, select a
+* slicer with a 150 mVd bit of the other phase and put the input 20 mV past its threshold. Two
+* more (15.5 to 19 ns) leave A+ and A- disagreeing and flip the select, for the contamination
+* delay, and 19.5 to 22.5 ns hold 0 mVd for the kickback. From 23.3 to 32.2 ns every bit is
+* 20 mV past the threshold that the bit before it selects, with the decisions 101101001101101001.
+* Four of them, one of each sign on each phase, follow a late decision of the other phase that
+* moves their select, and lie between the two thresholds, so the slicer that was selected before
+* decides the other way. From 33.7 ns both phases are forced, first to their "+" slicer while
+* the input ramps 30 mV either side of thp, then to their "-" slicer around thm, 2 mV a decision.
 Vinp srcp cm PWL(
 + 0n -150m 1.22n -150m 1.28n -150m 1.72n -150m 1.78n -150m 2.22n -150m 2.28n -150m 2.72n -150m
 + 2.78n -150m 3.22n -150m 3.28n 150m 3.72n 150m 3.78n {(thp+0.02)/2} 4.22n {(thp+0.02)/2} 4.28n -150m 4.72n -150m
@@ -50,7 +54,20 @@ Vinp srcp cm PWL(
 + 15.78n -150m 16.22n -150m 16.28n 150m 16.72n 150m 16.78n 150m 17.22n 150m 17.28n 150m
 + 17.72n 150m 17.78n 0m 18.22n 0m 18.28n -150m 18.72n -150m 18.78n 150m 19.22n 150m 19.28n 0m
 + 19.72n 0m 19.78n 0m 20.22n 0m 20.28n 0m 20.72n 0m 20.78n 0m 21.22n 0m 21.28n 0m 21.72n 0m
-+ 21.78n 0m 22.22n 0m 22.28n {(thp-0.03)/2} 52.28n {(thp+0.03)/2} 53.25n {(thp+0.03)/2} 53.31n {(thm-0.03)/2} 83.31n {(thm+0.03)/2})
++ 21.78n 0m 22.22n 0m
++ 22.28n {0.15/2} 22.72n {0.15/2} 22.78n {0.14/2} 23.22n {0.14/2} 23.28n {(thp+0.02)/2}
++ 23.72n {(thp+0.02)/2} 23.78n {(thp-0.02)/2} 24.22n {(thp-0.02)/2} 24.28n {(thm+0.02)/2}
++ 24.72n {(thm+0.02)/2} 24.78n {(thp+0.02)/2} 25.22n {(thp+0.02)/2} 25.28n {(thp-0.02)/2}
++ 25.72n {(thp-0.02)/2} 25.78n {(thm+0.02)/2} 26.22n {(thm+0.02)/2} 26.28n {(thp-0.02)/2}
++ 26.72n {(thp-0.02)/2} 26.78n {(thm-0.02)/2} 27.22n {(thm-0.02)/2} 27.28n {(thm+0.02)/2}
++ 27.72n {(thm+0.02)/2} 27.78n {(thp+0.02)/2} 28.22n {(thp+0.02)/2} 28.28n {(thp-0.02)/2}
++ 28.72n {(thp-0.02)/2} 28.78n {(thm+0.02)/2} 29.22n {(thm+0.02)/2} 29.28n {(thp+0.02)/2}
++ 29.72n {(thp+0.02)/2} 29.78n {(thp-0.02)/2} 30.22n {(thp-0.02)/2} 30.28n {(thm+0.02)/2}
++ 30.72n {(thm+0.02)/2} 30.78n {(thp-0.02)/2} 31.22n {(thp-0.02)/2} 31.28n {(thm-0.02)/2}
++ 31.72n {(thm-0.02)/2} 31.78n {(thm+0.02)/2} 32.22n {(thm+0.02)/2} 32.28n {0.15/2} 32.72n {0.15/2}
++ 32.78n {-0.15/2} 33.22n {-0.15/2}
++ 33.28n 0m 33.72n 0m 33.78n {(thp-0.03)/2} 63.78n {(thp+0.03)/2} 64.75n {(thp+0.03)/2} 64.81n {(thm-0.03)/2}
++ 94.81n {(thm+0.03)/2})
 Vinn srcn cm PWL(
 + 0n 150m 1.22n 150m 1.28n 150m 1.72n 150m 1.78n 150m 2.22n 150m 2.28n 150m 2.72n 150m
 + 2.78n 150m 3.22n 150m 3.28n -150m 3.72n -150m 3.78n {-(thp+0.02)/2} 4.22n {-(thp+0.02)/2} 4.28n 150m 4.72n 150m
@@ -63,8 +80,20 @@ Vinn srcn cm PWL(
 + 15.78n 150m 16.22n 150m 16.28n -150m 16.72n -150m 16.78n -150m 17.22n -150m 17.28n -150m
 + 17.72n -150m 17.78n -0m 18.22n -0m 18.28n 150m 18.72n 150m 18.78n -150m 19.22n -150m
 + 19.28n -0m 19.72n -0m 19.78n -0m 20.22n -0m 20.28n -0m 20.72n -0m 20.78n -0m 21.22n -0m
-+ 21.28n -0m 21.72n -0m 21.78n -0m 22.22n -0m 22.28n {-(thp-0.03)/2} 52.28n {-(thp+0.03)/2} 53.25n {-(thp+0.03)/2} 53.31n {-(thm-0.03)/2}
-+ 83.31n {-(thm+0.03)/2})
++ 21.28n -0m 21.72n -0m 21.78n -0m 22.22n -0m
++ 22.28n {-0.15/2} 22.72n {-0.15/2} 22.78n {-0.14/2} 23.22n {-0.14/2} 23.28n {-(thp+0.02)/2}
++ 23.72n {-(thp+0.02)/2} 23.78n {-(thp-0.02)/2} 24.22n {-(thp-0.02)/2} 24.28n {-(thm+0.02)/2}
++ 24.72n {-(thm+0.02)/2} 24.78n {-(thp+0.02)/2} 25.22n {-(thp+0.02)/2} 25.28n {-(thp-0.02)/2}
++ 25.72n {-(thp-0.02)/2} 25.78n {-(thm+0.02)/2} 26.22n {-(thm+0.02)/2} 26.28n {-(thp-0.02)/2}
++ 26.72n {-(thp-0.02)/2} 26.78n {-(thm-0.02)/2} 27.22n {-(thm-0.02)/2} 27.28n {-(thm+0.02)/2}
++ 27.72n {-(thm+0.02)/2} 27.78n {-(thp+0.02)/2} 28.22n {-(thp+0.02)/2} 28.28n {-(thp-0.02)/2}
++ 28.72n {-(thp-0.02)/2} 28.78n {-(thm+0.02)/2} 29.22n {-(thm+0.02)/2} 29.28n {-(thp+0.02)/2}
++ 29.72n {-(thp+0.02)/2} 29.78n {-(thp-0.02)/2} 30.22n {-(thp-0.02)/2} 30.28n {-(thm+0.02)/2}
++ 30.72n {-(thm+0.02)/2} 30.78n {-(thp-0.02)/2} 31.22n {-(thp-0.02)/2} 31.28n {-(thm-0.02)/2}
++ 31.72n {-(thm-0.02)/2} 31.78n {-(thm+0.02)/2} 32.22n {-(thm+0.02)/2} 32.28n {-0.15/2}
++ 32.72n {-0.15/2} 32.78n {--0.15/2} 33.22n {--0.15/2}
++ 33.28n -0m 33.72n -0m 33.78n {-(thp-0.03)/2} 63.78n {-(thp+0.03)/2} 64.75n {-(thp+0.03)/2} 64.81n {-(thm-0.03)/2}
++ 94.81n {-(thm+0.03)/2})
 Rinp srcp inp {rs}
 Rinn srcn inn {rs}
 Cinp inp 0 80f   $ CTLE drain and output wire at the pin
@@ -120,36 +149,43 @@ R0 s0 b0 1k
 .ends code9
 
 * --- force pins behind 1 kohm
-* forced from 22.2 ns, to the "-" slicers from 53.25 ns
-Vf0en sf0en 0 PWL(0 0 22.17n 0 22.23n {vdd})
-Vf1en sf1en 0 PWL(0 0 22.17n 0 22.23n {vdd})
-Vfval sfval 0 PWL(0 {vdd} 53.22n {vdd} 53.28n 0)
+* forced from 33.7 ns, to the "-" slicers from 64.75 ns
+Vf0en sf0en 0 PWL(0 0 33.67n 0 33.73n {vdd})
+Vf1en sf1en 0 PWL(0 0 33.67n 0 33.73n {vdd})
+Vfval sfval 0 PWL(0 {vdd} 64.72n {vdd} 64.78n 0)
 Rf0en sf0en f0en 1k
 Rf1en sf1en f1en 1k
 Rf0v  sfval f0val 1k
 Rf1v  sfval f1val 1k
 
-* --- clocks through rx_clkbuf's last two stages
-Vc0  c0  0 PULSE(0 {vdd} 0.94n 50p 50p 450p 1n)
-Vc0b c0b 0 PULSE({vdd} 0 0.94n 50p 50p 450p 1n)
-Vc1  c1  0 PULSE(0 {vdd} 1.44n 50p 50p 450p 1n)
-Vc1b c1b 0 PULSE({vdd} 0 1.44n 50p 50p 450p 1n)
-Xb0  c0  ck0    vdd 0 clkdrv
-Xb0b c0b ck0b   vdd 0 clkdrv
-Xb1  c1  ck180  vdd 0 clkdrv
-Xb1b c1b ck180b vdd 0 clkdrv
-
-.subckt clkdrv a y vdd vss
-Rs  a  a1 50
-XP1 y1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ first stage, a quarter of the second
-XN1 y1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XP2 y  y1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ 54 ps 20-80% into the quad's 110 fF at ss
-XN2 y  y1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-.ends clkdrv
-
-* --- decision loads
-Cd0   d0   0 9f   $ rx_demux4's input latch and 20 um of wire
-Cd180 d180 0 9f
+* --- clocks, dividers and demux, as in rx_lane
+* rx_clkbuf from two complementary 1 GHz phases through 50 ohm with 50 ps edges. Its outputs and
+* d0, d180 carry the lane's dividers, load generator, retiming latch, demuxes and wires.
+Vc0   c0s 0 PULSE(0 {vdd} {tck} 50p 50p 450p 1n)
+Vc180 c1s 0 PULSE(0 {vdd} {tck + 0.5n} 50p 50p 450p 1n)
+Rc0   c0s ck0_in 50
+Rc180 c1s ck180_in 50
+Xclk  ck0_in ck180_in ck0 ck0b ck180 ck180b vdd 0 rx_clkbuf
+Vrst  rsts 0 PWL(0 0 0.5n 0 0.6n {vdd})
+Rrst  rsts rstb 200
+Xdiv1 ck0 ck0b ck500 ck500b rstb vdd 0 rx_div2
+Xdiv2 ck500 ck500b ck250 ck250b rstb vdd 0 rx_div2
+Xldg  ck0 ck0b ck500 ck250 ld rstb vdd 0 rx_ldgen
+Cw250 ck250 0 20f     $ 100 um to the logic's clock pin
+Cwd0   d0 0 6f        $ 30 um from the quad to the phase-0 demux
+Cwd180 d180 0 6f      $ 30 um from the quad to the retiming latch
+Xrt   d180 ck0 ck0b d180r vdd 0 rx_retime
+Xdm0  d0 ck0 ck0b ld q7 q5 q3 q1 rstb vdd 0 rx_demux4
+Xdm1  d180r ck0 ck0b ld q6 q4 q2 q0 rstb vdd 0 rx_demux4
+Cw180r d180r 0 4f     $ 20 um from the retiming latch to its demux
+Cq0 q0 0 20f          $ 100 um to the logic, each bit
+Cq1 q1 0 20f
+Cq2 q2 0 20f
+Cq3 q3 0 20f
+Cq4 q4 0 20f
+Cq5 q5 0 20f
+Cq6 q6 0 20f
+Cq7 q7 0 20f
 
 .control
 set num_threads=1
@@ -180,7 +216,7 @@ alterparam thp = $&tp
 alterparam thm = $&tm
 reset
 save ck0 ck180 d0 d180 srcp srcn inp inn f0en f0val f1en f1val xbank.th0p xbank.th0n xbank.th1p xbank.th1n xbank.th2p xbank.th2n xbank.th3p xbank.th3n
-tran 2p 83.4n 0 5p
+tran 2p 94.9n 0 5p
 let ck0 = v(ck0)
 let ck180 = v(ck180)
 let d0 = v(d0)

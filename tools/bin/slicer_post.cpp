@@ -5,14 +5,17 @@
 //
 // Each rising edge of a phase's clock is judged up to that phase's next edge, unless the force
 // pins move in between. The selected threshold is the "+" slicer's when the other phase's
-// output was 1 at the edge, else the "-" one's (or the forced one's), read just before the
-// edge; the overdrive is the source input less that threshold. With the loop closed the output
-// must take the overdrive's sign once it is 10 mV or more, else the run fails. Cases of 10 to
-// 25 mV whose output must change give the decision time (edge to the output's last 50%
-// crossing). The first crossing after any edge but the first gives the contamination delay. Forced edges make
-// one trip sweep for each forced slicer; the trips' distance over the thresholds' is the
-// threshold gain. The kickback is the largest |(inp - inn) at the pins less the source's| once
-// the source has held still for 600 ps, from the second ck180 edge on.
+// previous decision was 1, else the "-" one's (or the forced one's); that decision is the other
+// phase's output at its next edge, and the threshold is read just before the edge. The overdrive
+// is the source input less that threshold. With the loop closed the output must take the
+// overdrive's sign once it is 10 mV or more, else the run fails. Cases of 10 to 25 mV whose
+// output crosses 50% after the edge are timed to its last crossing, a glitch away and back
+// included. A timed case whose other phase's previous decision was itself such a case follows a
+// late decision (tdec_chain_*); the others give tdec_*. The first crossing after any edge but the
+// first gives the contamination delay. Forced edges make one trip sweep for each forced slicer;
+// the trips' distance over the thresholds' is the threshold gain. The kickback is the largest
+// |(inp - inn) at the pins less the source's| once the source has held still for 600 ps, from the
+// second ck180 edge on.
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -36,6 +39,9 @@ struct Phase {
 // The threshold comes from a DAC whose output the slicer kicks once the clock rises, so it is
 // read this long before the clock's 50% point, at the start of the edge.
 constexpr double kThresholdLead = 40e-12;
+
+// the other phase's previous decision lies half a period (500 ps) before an edge
+constexpr double kLateWindow = 600e-12;
 
 double env_double(const char* name) {
     const char* s = std::getenv(name);
@@ -68,14 +74,26 @@ int main(int argc, char** argv) {
 
         const Phase phases[2] = {{"0", "ck0", "d0", "d180", "th0", "th1", "f0en", "f0val"},
                                  {"180", "ck180", "d180", "d0", "th2", "th3", "f1en", "f1val"}};
-        std::vector<double> pos, neg;
+        std::vector<double> edges[2];
+        for (int p = 0; p < 2; ++p) {
+            edges[p] = crossings(t, tab.col(phases[p].ck), half, Edge::Rise);
+            if (edges[p].size() < 3)
+                throw MeasureError("phase " + phases[p].name + ": fewer than 3 clock edges");
+        }
+
+        struct Timed {
+            double edge, settle, overdrive;
+        };
+        std::vector<Decided> decided[2];
+        std::vector<Timed> timed[2];
         double tcd = -1;
         std::vector<double> gains;
-        for (const auto& ph : phases) {
+        for (int p = 0; p < 2; ++p) {
+            const auto& ph = phases[p];
             const auto& d = tab.col(ph.d);
-            const auto e = crossings(t, tab.col(ph.ck), half, Edge::Rise);
-            if (e.size() < 3) throw MeasureError("phase " + ph.name + ": fewer than 3 clock edges");
-            int n_pos = 0, n_neg = 0;
+            const auto& other = tab.col(ph.other);
+            const auto& e = edges[p];
+            const auto& e_other = edges[1 - p];
             std::map<bool, TripSweep> sweeps;  // forced points, keyed by the slicer forced ("+" or "-")
             for (std::size_t i = 0; i + 1 < e.size(); ++i) {
                 const double te = e[i], tn = e[i + 1];
@@ -86,15 +104,22 @@ int main(int argc, char** argv) {
                 if (forced != (value_at(t, tab.col(ph.fen), tn) > half)) continue;
                 if (forced && fval != (value_at(t, tab.col(ph.fval), tn) > half)) continue;
                 bool sel_plus;
-                if (forced)
+                if (forced) {
                     sel_plus = fval;
-                else
-                    sel_plus = value_at(t, tab.col(ph.other), te) > half;
+                } else {
+                    // the other phase's previous decision, as it stands at that phase's next edge
+                    double t_prev = te;
+                    for (double x : e_other)
+                        if (x > te) {
+                            t_prev = x;
+                            break;
+                        }
+                    sel_plus = value_at(t, other, t_prev) > half;
+                }
                 const double th =
                     value_at(t, tab.col(sel_plus ? ph.thp : ph.thm), te - kThresholdLead);
                 const double x = value_at(t, vin, te);
                 const double od = x - th;
-                const bool before = value_at(t, d, te) > half;
                 const bool after = value_at(t, d, tn) > half;
                 if (!forced && std::fabs(od) >= 10e-3 && after != (od > 0)) {
                     char buf[200];
@@ -115,33 +140,40 @@ int main(int argc, char** argv) {
                     s.threshold.push_back(th);
                     continue;
                 }
-                if (std::fabs(od) < 10e-3 || std::fabs(od) > 25e-3) continue;
-                if (before == (od > 0)) continue;  // output need not change: nothing to time
-                const double ts = settle_time(t, d, te, tn, half, od > 0);
-                std::printf("# phase %s edge %.3f ns overdrive %+.1f mV: %.1f ps\n",
-                            ph.name.c_str(), te * 1e9, od * 1e3, ts * 1e12);
-                if (od > 0) {
-                    pos.push_back(ts);
-                    ++n_pos;
-                } else {
-                    neg.push_back(ts);
-                    ++n_neg;
-                }
+                const bool small = std::fabs(od) >= 10e-3 && std::fabs(od) <= 25e-3;
+                const double ts = small ? last_settle(t, d, te, tn, half, od > 0) : -1;
+                decided[p].push_back({te, ts >= 0});
+                if (ts >= 0) timed[p].push_back({te, ts, od});
             }
-            if (n_pos == 0 || n_neg == 0)
-                throw MeasureError("phase " + ph.name + ": no decision-time case of each sign");
             if (sweeps.size() != 2)
                 throw MeasureError("phase " + ph.name + ": forced sweeps on " +
                                    std::to_string(sweeps.size()) + " slicers, expected 2");
             const GainFit f = threshold_gain(sweeps.at(false), sweeps.at(true));
-            const double g = f.gain;
-            const double offset = f.offset;
             std::printf("# phase %s: trips %+.2f mV at %+.2f mV, %+.2f mV at %+.2f mV\n",
                         ph.name.c_str(), f.trip_minus * 1e3, f.th_minus * 1e3, f.trip_plus * 1e3,
                         f.th_plus * 1e3);
-            std::cout << figure_line("threshold_gain_" + ph.name, g) << "\n";
-            std::cout << figure_line("trip_offset_mv_" + ph.name, offset * 1e3) << "\n";
-            gains.push_back(g);
+            std::cout << figure_line("threshold_gain_" + ph.name, f.gain) << "\n";
+            std::cout << figure_line("trip_offset_mv_" + ph.name, f.offset * 1e3) << "\n";
+            gains.push_back(f.gain);
+        }
+
+        // lone decisions and those that follow a late decision of the other phase, each sign
+        double worst[2][2] = {{-1, -1}, {-1, -1}};  // [chained][positive]
+        for (int p = 0; p < 2; ++p) {
+            int seen[2][2] = {{0, 0}, {0, 0}};
+            for (const auto& c : timed[p]) {
+                const bool chained = follows_late(decided[1 - p], c.edge, kLateWindow);
+                const bool positive = c.overdrive > 0;
+                std::printf("# phase %s edge %.3f ns overdrive %+.1f mV%s: %.1f ps\n",
+                            phases[p].name.c_str(), c.edge * 1e9, c.overdrive * 1e3,
+                            chained ? ", after a late decision" : "", c.settle * 1e12);
+                ++seen[chained][positive];
+                worst[chained][positive] = std::max(worst[chained][positive], c.settle);
+            }
+            for (int k = 0; k < 2; ++k)
+                if (seen[k][0] == 0 || seen[k][1] == 0)
+                    throw MeasureError("phase " + phases[p].name + ": no decision-time case of each sign" +
+                                       (k ? " after a late decision" : ""));
         }
         if (tcd < 0) throw MeasureError("the outputs never changed: no contamination delay");
 
@@ -159,12 +191,12 @@ int main(int argc, char** argv) {
         }
         if (kick < 0) throw MeasureError("the input never held still for 600 ps: no kickback");
 
-        double pmax = 0, nmax = 0;
-        for (double x : pos) pmax = std::max(pmax, x);
-        for (double x : neg) nmax = std::max(nmax, x);
-        std::cout << figure_line("tdec_pos_ps", pmax * 1e12) << "\n";
-        std::cout << figure_line("tdec_neg_ps", nmax * 1e12) << "\n";
-        std::cout << figure_line("tdec_ps", worst_delay(pmax, nmax) * 1e12) << "\n";
+        std::cout << figure_line("tdec_pos_ps", worst[0][1] * 1e12) << "\n";
+        std::cout << figure_line("tdec_neg_ps", worst[0][0] * 1e12) << "\n";
+        std::cout << figure_line("tdec_ps", worst_delay(worst[0][1], worst[0][0]) * 1e12) << "\n";
+        std::cout << figure_line("tdec_chain_pos_ps", worst[1][1] * 1e12) << "\n";
+        std::cout << figure_line("tdec_chain_neg_ps", worst[1][0] * 1e12) << "\n";
+        std::cout << figure_line("tdec_chain_ps", worst_delay(worst[1][1], worst[1][0]) * 1e12) << "\n";
         std::cout << figure_line("tcd_ps", tcd * 1e12) << "\n";
         std::cout << figure_line("kickback_mvd", kick * 1e3) << "\n";
         std::cout << figure_line("threshold_gain", 0.5 * (gains[0] + gains[1])) << "\n";

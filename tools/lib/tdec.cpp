@@ -23,6 +23,30 @@ double settle_time(const std::vector<double>& t, const std::vector<double>& v, d
     return last - t_edge;
 }
 
+double last_settle(const std::vector<double>& t, const std::vector<double>& v, double t_edge,
+                   double t_end, double level, bool expect_high) {
+    if (!(t_end > t_edge)) throw MeasureError("settling window is empty");
+    const bool end_high = value_at(t, v, t_end) > level;
+    if (end_high != expect_high)
+        throw MeasureError(std::string("output ends the window ") + (end_high ? "high" : "low") +
+                           ", expected " + (expect_high ? "high" : "low"));
+    double last = -1;
+    for (const auto& c : crossings(t, v, level))
+        if (c.t >= t_edge && c.t <= t_end) last = c.t - t_edge;
+    return last;
+}
+
+bool follows_late(const std::vector<Decided>& other, double t_edge, double window) {
+    if (!(window > 0)) throw MeasureError("window must be positive");
+    const Decided* latest = nullptr;
+    for (std::size_t i = 0; i < other.size(); ++i) {
+        if (i > 0 && !(other[i].edge > other[i - 1].edge))
+            throw MeasureError("decisions are not in time order");
+        if (other[i].edge < t_edge && other[i].edge >= t_edge - window) latest = &other[i];
+    }
+    return latest && latest->small_and_moved;
+}
+
 double first_change(const std::vector<double>& t, const std::vector<double>& v, double t_edge,
                     double t_end, double level) {
     if (!(t_end > t_edge)) throw MeasureError("window is empty");

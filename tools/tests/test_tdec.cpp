@@ -77,6 +77,43 @@ TEST_CASE("tdec: an output already on the expected side has nothing to time") {
     CHECK_THROWS_AS(settle_time(t, d, 0.2e-9, 0.9e-9, 0.9, true), MeasureError);
 }
 
+TEST_CASE("tdec: a late glitch away and back is timed to its return") {
+    auto t = grid(2e-9);
+    // high, pulled low at 1.10 ns by the slicer that was selected before, back high at 1.55 ns
+    std::vector<double> d(t.size());
+    for (std::size_t i = 0; i < t.size(); ++i) {
+        const double x = t[i];
+        d[i] = (x > 1.10e-9 && x < 1.55e-9) ? 0.0 : 1.8;
+    }
+    CHECK(last_settle(t, d, 1.0e-9, 1.9e-9, 0.9, true) == doctest::Approx(550e-12).epsilon(5e-3));
+    // an output that changes once gives the same figure as settle_time
+    auto r = ramp_at(t, 1.300e-9, 30e-12, 0, 1.8);
+    CHECK(last_settle(t, r, 1.0e-9, 1.9e-9, 0.9, true) ==
+          doctest::Approx(settle_time(t, r, 1.0e-9, 1.9e-9, 0.9, true)));
+    // held high throughout: nothing to time
+    std::vector<double> h(t.size(), 1.8);
+    CHECK(last_settle(t, h, 1.0e-9, 1.9e-9, 0.9, true) < 0);
+    // ending low when 1 is expected fails
+    CHECK_THROWS_AS(last_settle(t, r, 1.0e-9, 1.9e-9, 0.9, false), MeasureError);
+    CHECK_THROWS_AS(last_settle(t, r, 1.9e-9, 1.0e-9, 0.9, true), MeasureError);
+}
+
+TEST_CASE("tdec: a decision follows a late one only when the latest of the other phase was late") {
+    const std::vector<Decided> other = {{0.5e-9, true}, {1.5e-9, false}, {2.5e-9, true}};
+    CHECK(follows_late(other, 1.0e-9, 0.6e-9));   // 0.5 ns was late
+    CHECK(!follows_late(other, 2.0e-9, 0.6e-9));  // 1.5 ns was not, though 0.5 ns was
+    CHECK(follows_late(other, 3.0e-9, 0.6e-9));
+    CHECK(!follows_late(other, 0.4e-9, 0.6e-9));  // nothing before it
+    CHECK(!follows_late(other, 4.0e-9, 0.6e-9));  // 2.5 ns is older than the window
+    // the same decisions with the lateness swapped give the opposite answers
+    const std::vector<Decided> swapped = {{0.5e-9, false}, {1.5e-9, true}, {2.5e-9, false}};
+    CHECK(!follows_late(swapped, 1.0e-9, 0.6e-9));
+    CHECK(follows_late(swapped, 2.0e-9, 0.6e-9));
+    // out of order or no window fails
+    CHECK_THROWS_AS(follows_late({{1.5e-9, true}, {0.5e-9, true}}, 2.0e-9, 0.6e-9), MeasureError);
+    CHECK_THROWS_AS(follows_late(other, 1.0e-9, 0), MeasureError);
+}
+
 TEST_CASE("tdec: worst of two signs, in both orders") {
     CHECK(worst_delay(310e-12, 290e-12) == doctest::Approx(310e-12));
     CHECK(worst_delay(290e-12, 310e-12) == doctest::Approx(310e-12));

@@ -22,6 +22,25 @@ using MeasureError = InputError;
 double settle_time(const std::vector<double>& t, const std::vector<double>& v, double t_edge,
                    double t_end, double level, bool expect_high);
 
+// The settling of a decision that may start on the expected side: the time from t_edge to the
+// output's last crossing of `level` in [t_edge, t_end], or a negative value when it does not cross
+// there (it held the expected value throughout). A glitch away and back counts until its return.
+// An output that ends the window on the other side throws.
+double last_settle(const std::vector<double>& t, const std::vector<double>& v, double t_edge,
+                   double t_end, double level, bool expect_high);
+
+// One decision of a phase, for the unrolled loop: its clock edge and whether its input was small
+// (10 to 25 mV past its threshold) with an output that moved after the edge (a late decision).
+struct Decided {
+    double edge;
+    bool small_and_moved;
+};
+
+// Whether a decision at t_edge follows a late one: the other phase's latest decision before
+// t_edge, no older than `window`, was small and moved. The other phase's decisions must be in
+// time order; none in the window is false.
+bool follows_late(const std::vector<Decided>& other, double t_edge, double window);
+
 // The contamination delay after one edge: time from t_edge to the first crossing of `level` in
 // [t_edge, t_end], or a negative value when the output does not cross in the window.
 double first_change(const std::vector<double>& t, const std::vector<double>& v, double t_edge,
