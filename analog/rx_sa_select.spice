@@ -4,23 +4,22 @@
 .subckt rx_sa_select apb amb dprev fen fval ck ckb d vdd vss
 
 * --- force mux
-* dprev can settle 70 ps before this phase's edge when the other phase decides late. With 1 um
-* stacks sel then followed 330 ps later and the enables 170 ps after that, which cost the dfe
-* bench 2 errors at ss on the drawn quad (note slicer-select-speed).
+* dprev can settle 60 ps before this phase's edge when the other phase decides late, and then
+* stands 0.2 to 0.5 V short of its rail. The AOI22's devices on dprev are sized to switch sel
+* from that level before a 20 mV decision of this phase arrives, and no wider, because they
+* load the other phase's d (notes slicer-select-speed, slicer-select-late-dprev).
 XPi1 fenb fen  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fenb inverter pull-up, 2x the NMOS: force mux, off the critical path
 XNi1 fenb fen  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fenb inverter pull-down, minimum: off the critical path
 * AOI22
-* The devices on dprev keep their size because 1 um more of NMOS and of PMOS on it slowed d by
-* 5 ps at ss. The ones in series with them carry the speed-up.
 XNf1 selb fval nf1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ AOI22 fen & fval stack, 1 um NMOS: off the critical path
 XNf2 nf1  fen  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ AOI22 fen & fval stack, 1 um NMOS, as Nf1
-XNf3 selb dprev nf2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ AOI22 fenb & dprev stack, 1 um NMOS: dprev (later input) next to selb, kept small on the other phase's d
+XNf3 selb dprev nf2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ AOI22 fenb & dprev stack, 1.5 um NMOS: dprev (later input) next to selb, pulls selb down from a dprev 0.3 V short of vdd
 XNf4 nf2  fenb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AOI22 fenb & dprev stack, 2 um NMOS: the stack's resistance, without loading dprev
 * AOI22 pull-up
 XPf1 selb fval pf1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ AOI22 pull-up (fval | fen), 3 um PMOS stack: the on device in series with dprev's
 XPf2 selb fen  pf1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ AOI22 pull-up (fval | fen), 3 um, as Pf1
-XPf3 pf1  dprev vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AOI22 pull-up (dprev | fenb), 2 um PMOS stack, kept small on the other phase's d
-XPf4 pf1  fenb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AOI22 pull-up (dprev | fenb), 2 um, as Pf3
+XPf3 pf1  dprev vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ AOI22 pull-up (dprev | fenb), 2.5 um PMOS stack, in series with the 3 um Pf2
+XPf4 pf1  fenb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ AOI22 pull-up (dprev | fenb), 2 um: fenb is static in operation
 * sel = not selb
 XPi2 sel  selb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sel = not selb pull-up, 2 um: 2x the NMOS
 XNi2 sel  selb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sel = not selb pull-down, 1 um: half the PMOS

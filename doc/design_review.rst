@@ -421,8 +421,7 @@ Noted, not a fault: the best sampling instant lies about 20 ps before the model'
 Review of the release
 ---------------------
 
-The release was read again from its logic and documents and from a transistor bench of the quad
-at ss. Each finding has the run that shows it.
+Findings on the release, each with the run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -433,6 +432,12 @@ at ss. Each finding has the run that shows it.
      - failing case
      - fix
      - test or run that covers it
+   * - L20
+     - serious
+     - At ss a 20 mV bit after a late 20 mV bit settled at 516 ps: dprev, short of its rail,
+       barely moved the 1 um AOI22.
+     - dprev devices 1.5 / 2.5 um.
+     - Row decision_time_chained.
    * - L21
      - minor
      - A far end that stops toggling after calibration reports cause 4, not 3: the first

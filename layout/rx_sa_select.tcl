@@ -98,7 +98,7 @@ proc rx_sa_select {} {
         pf2 8  3
         pf1 9  3
         pf4 10 2
-        pf3 11 2
+        pf3 11 2.5
     } {
         draw::fet $name p $w 0.15 [mux::x $col] [expr {$tp2 - $w / 2.0}]
     }
@@ -116,7 +116,7 @@ proc rx_sa_select {} {
         nf2 8  1
         nf1 9  1
         nf4 10 2
-        nf3 11 1
+        nf3 11 1.5
     } {
         draw::fet $name n $w 0.15 [mux::x $col] [expr {$bn2 + $w / 2.0}] 1
     }

@@ -51,7 +51,8 @@ Forcing: fNen = 1 makes phase N's select latch pass slicer (fNval ? "+" : "-") o
 ## Timing (ck0 rises at 0, ck180 at 500 ps, period 1 ns)
 - Slicers evaluate while their clock is high; the SR latch holds the decision until the next one.
 - The select latch of a phase is transparent while that phase's clock is high and holds while it
-  is low, so d0 is valid from D (<= 440 ps) to 1000 ps plus the latch's contamination delay.
+  is low, so d0 is valid from D (at most 440 ps at ss, after a late decision of the other phase
+  too) to 1000 ps plus the latch's contamination delay.
 - rx_demux4 captures on rising ck. The d180 path is retimed into the ck0 domain by a latch that is
   open while ck0 is HIGH (review case 1 of the second review): it passes d180 (valid from
   500 + D) between 1000 and 1500 ps and holds it for the ck0 edge at 2000 ps. So in one ck0 cycle
