@@ -421,7 +421,7 @@ Noted, not a fault: the best sampling instant lies about 20 ps before the model'
 Review of the release
 ---------------------
 
-Findings on the release, each with the run that shows it.
+Findings on the release.
 
 .. list-table::
    :header-rows: 1
@@ -440,7 +440,7 @@ Findings on the release, each with the run that shows it.
      - Row decision_time_chained.
    * - L21
      - minor
-     - A far end that stops toggling after calibration reports cause 4, not 3: the first
+     - A far end that stops toggling after calibration can report cause 4, not 3: the first
        transition window still holds a calibration word.
      - Documents corrected; logic unchanged.
      - None (documents only).

@@ -9,8 +9,10 @@ kit's devices. The logic is SystemVerilog, and the link model, the measurements 
 drivers are C++. The channel is the project's own model of a board trace and connector, and no
 compliance with a standard is claimed.
 
-This tree is release 4, **the release** of the whole specification (commit 9d44c37, with documents
-after it). It holds the receiver at transistor level, the logic (rtl/) and the bit-by-bit link model
+This tree is release 4, **the release** of the whole specification (commit 9d44c37), with one
+change to a circuit after it: the select latch's AOI22 was resized so that a decision that follows
+a late decision of the other phase also settles within 440 ps at ss (commit f8f8371, design review
+L20). It holds the receiver at transistor level, the logic (rtl/) and the bit-by-bit link model
 built around the Verilated logic (model/), with every bench at the three locked corners, and the
 slicer quad drawn in Magic Tcl (layout/) and extracted. Every bench that uses the quad (the lane,
 the slicer, offset and dfe benches and the block benches that feed the model) simulates its
@@ -52,14 +54,13 @@ not met or not built yet is listed in `signoff/pending`, which CI prints. The da
 
 ## Results
 
-Every figure here comes from the release run of 9d44c37: `.ci/run` on a clean clone of commit
-9d44c37 with an empty HOME, then `signoff run ... --release` on both configurations in the same
-clone, whose figures are those of the sign-off run. The corners are the locked tt (1.8 V, 27 C), ss
+Every figure here comes from the clean-clone CI run of f8f8371: `.ci/run` on a clean clone of
+commit f8f8371 with an empty HOME, which ended `SIGNOFF PASS` on both configurations. The corners are the locked tt (1.8 V, 27 C), ss
 (1.71 V, 125 C) and ff (1.89 V, -40 C). The source column says where each figure comes from:
 **extracted** (the drawn quad's extracted netlist with the other blocks as schematics),
 **schematic** (transistor schematics with estimated wire loads) or **model** (the link model on
 block data made at the same corner from the extracted quad). The lane runs on the codes that the C
-driver left in the logic on the model at the same corner (CTLE code 6 at tt, 7 at ss and ff) and
+driver left in the logic on the model at the same corner (CTLE code 7 at every corner) and
 compares 261 bits a corner. A short transistor run proves no low error rate, and ngspice's devices
 are silent in transient. The margin at 1e-12 is an estimate for the Rj, DCD and noise that the
 model assumes.
@@ -67,24 +68,25 @@ model assumes.
 | row (bench) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors / bits, channel and pads, codes from the C driver on the model (lane) | 0 / >= 254 | 0 / 261 | 0 / 261 | 0 / 261 | extracted | met |
-| vertical opening at the selected slicer, mVppd (lane) | >= 80 at ss | 463.6 | 540.9 | 383.4 | extracted | met |
-| model against lane, eye height / width, % (lane) | <= 20 | 2.3 / 1.7 | 6.2 / 0.1 | 1.5 / 2.0 | model, extracted | met |
-| decision time, 20 mV past threshold, ps (slicer) | <= 440 at ss | | 435.6 | | extracted | met |
-| residual offset after trim, worst of 10 mismatch samples, mV (offset) | <= 15 | 7.44 | 7.30 | 5.55 | extracted | met |
-| energy per bit, block by block, pJ/bit (lane, stretch) | <= 8 | 7.22 | 6.50 | 7.89 | extracted | met (stretch) |
-| horizontal margin at an estimated 1e-12, UI (model) | >= 0.3 | 0.730 | 0.734 | 0.754 | model | met (estimate) |
-| offset calibration and training, UI (model, stretch) | <= 100,000 | 58,208 | 55,808 | 56,112 | model | met (stretch) |
+| vertical opening at the selected slicer, mVppd (lane) | >= 80 at ss | 473.7 | 540.9 | 377.6 | extracted | met |
+| model against lane, eye height / width, % (lane) | <= 20 | 1.7 / 1.4 | 6.2 / 0.1 | 2.5 / 2.0 | model, extracted | met |
+| decision time, 20 mV past threshold, ps (slicer) | <= 440 at ss | | 424.2 | | extracted | met |
+| the same after a late decision of the other phase, ps (slicer, decision_time_chained) | <= 440 at ss | | 400.7 | | extracted | met |
+| residual offset after trim, worst of 10 mismatch samples, mV (offset) | <= 15 | 7.48 | 6.73 | 6.23 | extracted | met |
+| energy per bit, block by block, pJ/bit (lane, stretch) | <= 8 | 7.23 | 6.49 | 7.89 | extracted | met (stretch) |
+| horizontal margin at an estimated 1e-12, UI (model) | >= 0.3 | 0.706 | 0.734 | 0.752 | model | met (estimate) |
+| offset calibration and training, UI (model, stretch) | <= 100,000 | 58,736 | 55,808 | 56,640 | model | met (stretch) |
 | differential return loss 50 MHz to 1 GHz, dB (rl) | >= 12 | 26.4 | 19.2 | 21.2 | schematic | met |
 | CTLE peaking span, dB / codes (ctle) | >= 6 / >= 4 at ss | | 7.03 / 8 | | schematic | met |
 | pad capacitance at 1 GHz and 0.9 V, fF (pad) | 180 to 220 | 200.1 | 217.3 | 182.8 | schematic | met |
 | lane operating point: aids with no completed aid after them (lane_op_aids) | 0 | 0 | 0 | 0 | extracted | met |
-| lane operating point less the block benches: pads / vcm / CTLE outputs / DAC outputs, mV (lane_op_pads, _vcm, _ctle, _dac) | +-2 | -0.0042721 / -0.0042722 / 0.0013443 / -0.0688674 | 0.0046561 / 0.0046368 / -0.0014149 / -0.0503502 | 1.23e-05 / 1.22e-05 / 0.0012191 / -0.0684761 | extracted | met |
+| lane operating point less the block benches: pads / vcm / CTLE outputs / DAC outputs, mV (lane_op_pads, _vcm, _ctle, _dac) | +-2 | -0.0042721 / -0.0042722 / 0.0030177 / -0.0635863 | 0.0046561 / 0.0046368 / -0.0014149 / -0.0503502 | 1.23e-05 / 1.22e-05 / 0.0013181 / -0.0629653 | extracted | met |
 | logic bench and reset test, failed / run cases (logic) | 0 / >= 3 | 0 / 15 | | | model (Verilated logic), Icarus | met, 6 listed misses (thresholds) |
 | routed logic: worst setup slack at slow and fast / worst hold slack / route violations (flow) | >= 0 ns / >= 0 ns / 0 | 0.414 / 0.146 / 0 | | | stock OpenROAD flow, each corner timed alone | met |
 | routed logic ports, worst of slow and fast, setup / hold slack, ns: rxd / word / APB (flow) | >= 0 | 1.584 / 0.723, 2.250 / 2.262, 0.540 / 0.288 | | | stock OpenROAD flow, each corner timed alone | met |
 
-The C driver's checker margin at its code is -84 .. +83, -109 .. +107 and -78 .. +78 DAC codes at
-tt, ss and ff (464, 566 and 380 mV). The flow's slacks are the worst over its slow corner (setup
+The C driver's checker margin at its code is -86 .. +84, -109 .. +107 and -79 .. +78 DAC codes at
+tt, ss and ff (473, 566 and 383 mV). The flow's slacks are the worst over its slow corner (setup
 +0.414 ns, hold +0.594 ns) and its fast one (setup +1.584 ns, hold +0.146 ns). The six listed
 misses of the logic bench are thresholds trained just outside their windows (train_ok,
 cal_far_end_sending, ctle_offset, bit_slip, short_burst and inverted). Every other row of the
@@ -95,7 +97,7 @@ planted fault caught (datasheet, section 6.5).
 
 The eye at the selected slicer at tt is doc/plots/eye_tt.png, the layout doc/plots/layout_quad.png,
 and the model's eye, bathtub, training trace and margin scan at ss doc/plots/model_*_ss.png. These
-eye and model plots are drawn from the lane at tt and the model bench at ss of the release run
+eye and model plots are drawn from the lane at tt and the model bench at ss of that CI run
 (`build/bin/lane --plot` and `--plot-model` on its folders), and the layout plot by `make
 layout-png`. The channel's loss plot, doc/plots/channel_loss.png, comes from `make channel`. The
 model trained at one temperature and run at another (design review R8, `make model-temperature`) is
@@ -138,10 +140,12 @@ CI (`.ci/run`) installs what it uses, builds everything (the drawn quad too), ru
 prints `signoff/pending`, then runs `signoff run` whole on both configurations in signoff/ side by
 side and fails on FAIL or ERROR of either. `signoff/rx_slicer_quad.toml` (kind analog) holds the
 drawn quad alone: DRC with the kit's KLayout deck and Magic's full rules, LVS, extraction, the
-decision time at ss on the extracted quad, and the layout's planted fault. CI prints each stage's
-time, the flow bench's own time and the CPU time of the whole run. In the release run of 9d44c37
-(named under Results) both configurations ended `SIGNOFF PASS` with the four planted faults caught.
-CI took 1738 s on the 8 cores of this machine (198.6 CPU minutes: build 57 s, tests 28 s, sign-off
+decision times at ss on the extracted quad (rows decision_time and decision_time_chained), and the
+layout's planted fault. CI prints each stage's time, the flow bench's own time and the CPU time of
+the whole run. In the release run of 9d44c37 (`.ci/run` on a clean clone of 9d44c37, then `signoff
+run ... --release` on both configurations in the same clone) both configurations ended `SIGNOFF
+PASS` with the four planted faults caught.
+CI took 1738 s on the 8 cores of that machine (198.6 CPU minutes: build 57 s, tests 28 s, sign-off
 1653 s), inside its 30-minute aim. The flow started 2 s into the sign-off run and ended 1068 s in,
 the lanes ended by 1536 s, and the faults ran from 1538 to 1652 s. A second clean-clone run, of
 7a48815 (the same code with the documents of this release), ended `SIGNOFF PASS` on both
@@ -153,6 +157,11 @@ with these last lines (every one of the 61 figures of luavel.toml equal to the C
 
     SIGNOFF PASS luavel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS rx_slicer_quad: 6 passed; not applicable: lef, rebuilt, goals
+
+The clean-clone CI run of f8f8371 (the resized AOI22, named under Results) ended with the same two
+lines in 679 s (68.1 CPU minutes: build 24 s, tests 12 s, sign-off 643 s), on a machine about four
+times faster than the release run's: the flow took 408 s and the lanes ended 337 s into the
+sign-off run. No `--release` run was made of it.
 
 ## Other targets
 

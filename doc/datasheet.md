@@ -26,6 +26,14 @@ corner). A short transistor run proves no low error rate. The lane compares 261 
 ngspice's devices are silent in transient (no noise, no jitter), and an error rate from the model
 is an estimate for the noise and jitter that it assumes.
 
+The select latch's AOI22 was resized after the release (section 6.4, design review L20). Sections
+3, 6.4 and 6.5 give the figures of the clean-clone CI run of f8f8371, which has that change: `.ci/run`
+on a clean clone of commit f8f8371 with an empty HOME, SIGNOFF PASS on both configurations. The
+other sections keep the release run's figures. On the specification's rows the two runs differ by
+up to 10.1 mV of eye height (at tt, where the C driver now chooses CTLE code 7 in place of 6),
+0.024 UI of margin and 0.7 mV of residual offset. The offsets before trim in section 3 are the
+greatest of each corner's 10 samples.
+
 ## 1 The design
 
 The receiver is built from ten leaf cells in analog/ (one block a file), two levels above them
@@ -106,24 +114,25 @@ holds the design to that wait).
 ## 3 Results against the specification
 
 The next table holds each row of the specification with its limit and its figure at each corner,
-from the release run. A blank cell is a corner at which the row is not
+from the clean-clone CI run of f8f8371. A blank cell is a corner at which the row is not
 judged and no bench of the run makes the figure. The source is extracted (the drawn quad's
 extracted netlist, the other blocks as schematics), schematic or model.
 
 | row (bench) | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors / bits compared through channel and pads (lane) | 0 / >= 254 | 0 / 261 | 0 / 261 | 0 / 261 | extracted, codes from the C driver on the model | met |
-| vertical opening at the selected slicer (lane) | >= 80 mVppd at ss | 463.6 | 540.9 | 383.4 | extracted | met |
-| eye height, model against lane (lane) | <= 20 % | 2.3 | 6.2 | 1.5 | model and extracted | met |
-| eye width, model against lane (lane) | <= 20 % | 1.7 | 0.1 | 2.0 | model and extracted | met |
-| energy per bit, block by block with clock buffers (lane, stretch) | <= 8 pJ/bit | 7.22 | 6.50 | 7.89 | extracted | met (stretch) |
+| vertical opening at the selected slicer (lane) | >= 80 mVppd at ss | 473.7 | 540.9 | 377.6 | extracted | met |
+| eye height, model against lane (lane) | <= 20 % | 1.7 | 6.2 | 2.5 | model and extracted | met |
+| eye width, model against lane (lane) | <= 20 % | 1.4 | 0.1 | 2.0 | model and extracted | met |
+| energy per bit, block by block with clock buffers (lane, stretch) | <= 8 pJ/bit | 7.23 | 6.49 | 7.89 | extracted | met (stretch) |
 | differential return loss, 50 MHz to 1 GHz (rl) | >= 12 dB | 26.4 | 19.2 | 21.2 | schematic | met |
-| residual offset after trim, worst of 4 slicers, 10 mismatch samples (offset) | <= 15 mV | 7.44 | 7.30 | 5.55 | extracted | met |
-| offset before trim, worst of 4, 10 samples (offset) | reported | 18.0 | 17.3 | 25.0 | extracted | reported |
-| decision time, 20 mV past threshold, worst sign (slicer) | <= 440 ps at ss | | 435.6 | | extracted | met |
+| residual offset after trim, worst of 4 slicers, 10 mismatch samples (offset) | <= 15 mV | 7.48 | 6.73 | 6.23 | extracted | met |
+| offset before trim, worst of 4 slicers, greatest of 10 samples (offset) | reported | 27.2 | 23.4 | 31.6 | extracted | reported |
+| decision time, 20 mV past threshold, worst sign (slicer) | <= 440 ps at ss | | 424.2 | | extracted | met |
+| the same after a late decision of the other phase, both phases (slicer, project row decision_time_chained) | <= 440 ps at ss | | 400.7 | | extracted | met |
 | CTLE peaking span at 1 GHz / codes in it (ctle) | >= 6 dB / >= 4 at ss | | 7.03 / 8 | | schematic | met |
-| horizontal margin at an estimated 1e-12, Rj 0.01 UI rms, DCD 0.02 UI (model) | >= 0.3 UI | 0.730 | 0.734 | 0.754 | model | met (estimate) |
-| offset calibration and tap training from reset to done (model, stretch) | <= 100,000 UI | 58,208 | 55,808 | 56,112 | model | met (stretch) |
+| horizontal margin at an estimated 1e-12, Rj 0.01 UI rms, DCD 0.02 UI (model) | >= 0.3 UI | 0.706 | 0.734 | 0.752 | model | met (estimate) |
+| offset calibration and tap training from reset to done (model, stretch) | <= 100,000 UI | 58,736 | 55,808 | 56,640 | model | met (stretch) |
 | failed / run cases of the logic bench and its reset test (logic) | 0 / >= 3 | 0 / 15 | | | model (Verilated logic), Icarus | met, 6 listed misses (section 7.6) |
 | setup slack, hold slack, route violations of the logic, worst of the slow and fast corners (flow) | >= 0 ns, >= 0 ns, 0 | +0.414, +0.146, 0 | | | stock OpenROAD flow, each corner timed alone | met (section 7.5) |
 | setup / hold slack of rxd, worst of the slow and fast corners (flow) | >= 0 ns | +1.584 / +0.723 | | | stock OpenROAD flow, each corner timed alone | met (section 7.5) |
@@ -134,9 +143,11 @@ The design review's cases up to L13 are held by the project's own rows, which ar
 blocks in sections 4, 6 and 9, and every one of them is met. Cases L14 to L19 are held by the
 flow's port rows (section 7.5), the logic bench and its reset test (section 7.6), the lane's
 operating-point rows (section 4), a model test in `make check` and CI's time, and each of them held
-in the release run. The release run ended `SIGNOFF PASS` on
-luavel.toml and on the quad's configuration, with the four planted faults caught, and CI took
-1738 s, inside its 30-minute aim (section 11).
+in the release run. Case L20 is held by row decision_time_chained. The release run ended `SIGNOFF
+PASS` on luavel.toml and on the quad's configuration, with the four planted faults caught, and CI
+took 1738 s, inside its 30-minute aim (section 11). The CI run of f8f8371 ended the same way and
+took 679 s (68.1 CPU minutes) on a machine about four times faster (the lane's ngspice analysis
+took 260 / 223 / 288 s at tt / ss / ff, against 1061 / 927 / 1388 s in the release run).
 
 ## 4 The lane (bench lane)
 
@@ -251,7 +262,7 @@ The lane is costly to simulate: ngspice spent 1061, 927 and 1388 s of analysis a
 operating-point pass 29 to 35 CPU s more.
 
 Figure 4.1 (doc/plots/eye_tt.png) is the eye at the selected slicer at tt, drawn by
-`make eye-plot` from the lane at tt of the release run.
+`make eye-plot` from the lane at tt of the clean-clone CI run of f8f8371, on CTLE code 7.
 
 ![eye at the selected slicer, tt](plots/eye_tt.png)
 
@@ -361,17 +372,28 @@ latches, two select latches transparent while their own clock is high, and the f
 StrongARM's tail is 32 um wide and it has no kickback dummies, both for the decision time on the
 drawn quad (note layout-quad-decision-time). The SR latch's pull-ups on the comparator outputs are
 high-Vt, so that the latch's stored state does not load the comparator while it regenerates (note
-slicer-srlatch-memory). Every figure of this section comes from the extracted quad (section 6.5).
-The slicer bench drives the quad from a source at the CTLE's
-output common mode and takes its thresholds from the bank's four rx_thdac. Its figures are given in
-the next table.
+slicer-srlatch-memory). Every figure of this section comes from the extracted quad (section 6.5)
+in the clean-clone CI run of f8f8371.
+
+The slicer bench drives the quad from a source at the CTLE's output common mode through 350 ohm
+and takes its thresholds (+-100 mV) from the bank's four rx_thdac. Its clocks come from rx_clkbuf,
+and the lane's dividers, load generator, retiming latch, demuxes and wires load the clocks and d.
+The input steps 250 ps before each clock edge. Lone decisions follow a 150 mVd bit of the other
+phase. In a run of bits each 20 mV past the threshold that the bit before selects, a decision after
+a late decision of the other phase must also settle within 440 ps (row decision_time_chained). The
+bench's figures are given in the next table.
 
 | figure | ss |
 |---|---|
-| decision time, positive / negative case (ps) | 435.6 / 422.0 |
-| select latch contamination delay (ps) | 280.8 |
-| kickback at the input (mVd) | 17.6 |
-| threshold gain, phase 0 / phase 180 | 0.966 / 0.956 |
+| decision time, lone, positive / negative case (ps) | 424.2 / 404.7 |
+| decision time after a late decision of the other phase, positive / negative case (ps) | 382.3 / 400.7 |
+| select latch contamination delay (ps) | 104.2 |
+| kickback at the input (mVd) | 17.0 |
+| threshold gain, phase 0 / phase 180 | 0.958 / 0.958 |
+
+The contamination delay comes from a select that moves after the clock edge, which first passes the
+held decision of the slicer selected before. At ss it stays above the 50 ps that the demux's hold
+needs, and it is not measured at tt or ff (pending find:slicer:late_select_tcd).
 
 The row decision_time is judged at ss only, so the run makes no slicer figure at tt or ff. The
 kickback misses the plan's 10 mVd (budget:slicer:kickback). Kickback dummies hold it near 12 mVd
@@ -381,7 +403,7 @@ The offset bench drives the quad from rx_ctle in cal and rx_term, takes its thre
 rx_thdac, and searches each trim as rx_offset_cal does, over 10 mismatch samples a corner. The
 residual is mostly the CTLE's own offset in cal, which the trim takes for zero (note
 offset-ctle-cal-offset). The worst CTLE output in cal over the samples is 4.5 / 3.8 / 4.8 mV at tt
-/ ss / ff, and the worst residual 7.44 / 7.30 / 5.55 mV. Training absorbs that offset, because each
+/ ss / ff, and the worst residual 7.48 / 6.73 / 6.23 mV. Training absorbs that offset, because each
 threshold is set from its own slicer's decisions.
 
 The dfe bench drives the slicer bank at 2 Gb/s with a PRBS7 pattern of 60 mV cursor and 100 mV h1,
@@ -396,9 +418,10 @@ the next table.
 | tap code (DAC step in mV) | 41 (2.462) | 34 (2.933) | 48 (2.064) |
 
 The unrolled loop is tightest when one phase decides late, because the other phase's select latch
-must turn its d into an enable before the selected slicer's decision arrives. The select latch's
-enable gates are sized for that case at ss (note slicer-select-speed, where smaller gates took
-500 ps and the bench counted 2 errors).
+must turn its d into an enable before the selected slicer's decision arrives, and a late d stands
+0.2 to 0.5 V short of its rail when its clock falls. The enable gates and the AOI22's devices on
+dprev (1.5 um NMOS, 2.5 um PMOS) are sized for that case at ss (notes slicer-select-speed,
+slicer-select-late-dprev).
 
 The block benches that feed the model (section 8.6) find each slicer's trips by slow staircases up
 and down at code 0 (over +-24 mV in 2 mV steps) and at code +16. A slicer still holds its last
@@ -413,7 +436,7 @@ offsets and the forced decision time are given in the next table (the model benc
 |---|---|---|---|
 | threshold step at the slicer input, lsb_mv (mV) | 2.781 | 2.622 | 2.438 |
 | slicer offset at code 0, outer / inner slicers (mV, midpoint of the two trips) | -0.81 / -2.88 | 0.11 / -1.95 | 0.30 / -4.83 .. -3.82 |
-| decision time, forced slicers, 20 mV past 0 (ps) | 305 | 412 | 253 |
+| decision time, forced slicers, 20 mV past 0 (ps) | 307 | 415 | 254 |
 
 The slicer's input-referred noise is not simulated, because ngspice has no transient noise and the
 clocked comparator has no .noise set-up yet. The model takes 0.55 mV rms, a gm estimate (pending
@@ -437,9 +460,8 @@ that holds the two clock lines and the two loop lines in metal3. The right half 
 The quad's own wiring is metal4 over the cells, and every metal4 line along the row of StrongARMs
 crosses each of them whole, so that it loads p and q alike.
 
-The next table gives the checks and the quad's size. The checks and the decision time come from
-`signoff run signoff/rx_slicer_quad.toml` in the release run, and the size, device count and wiring
-capacitance from the clean-clone CI run of commit f5fea3c, whose quad is the same.
+The next table gives the checks and the quad's size, from `signoff run signoff/rx_slicer_quad.toml`
+in the clean-clone CI run of f8f8371.
 
 | check or figure | result |
 |---|---|
@@ -447,8 +469,8 @@ capacitance from the clean-clone CI run of commit f5fea3c, whose quad is the sam
 | LVS against analog/rx_slicer_quad.spice (netgen) | match |
 | frame / bounding box with the supply straps | 44.4 x 53.6 um / 2587.1 um2 |
 | devices in Magic's extracted netlist | 348 (fingers and generator dummies separate) |
-| extracted wiring capacitance, whole quad | 503.5 fF |
-| decision time at ss on Magic's netlist (row decision_time, at most 440 ps) | 435.6 ps |
+| extracted wiring capacitance, whole quad | 504.1 fF |
+| decision time at ss on Magic's netlist, lone / after a late decision (rows decision_time, decision_time_chained, at most 440 ps) | 424.2 / 400.7 ps |
 | planted layout fault quad_inner_clock_via_missing | caught by LVS |
 
 The benches of luavel.toml simulate the same extraction with each transistor's fingers merged into
@@ -459,7 +481,7 @@ equations against 8,496 with every finger an instance (note lane-merged-fingers)
 
 The next table gives the extracted wiring capacitance on the quad's pins and on the nets that set
 the decision time, summed over every capacitor of the net with coupling counted on both nets
-(`signoff extract signoff/rx_slicer_quad.toml rx_slicer_quad` on f5fea3c).
+(`signoff extract signoff/rx_slicer_quad.toml rx_slicer_quad` on f8f8371).
 
 | net | wiring (fF) |
 |---|---|
@@ -467,12 +489,12 @@ the decision time, summed over every capacitor of the net with coupling counted 
 | th0p / th0n (each threshold pair alike) | 1.75 / 1.90 |
 | ck0 / ck180 | 44.06 / 44.03 |
 | ck0b / ck180b | 0.55 / 0.55 |
-| d0 / d180 | 10.99 / 10.87 |
+| d0 / d180 | 11.02 / 10.90 |
 | ab0 .. ab3 (SR latch to select latch) | 8.10 .. 8.39 |
 | xn0 / xp0 (StrongARM outputs) | 9.87 / 9.91 |
 | p / q of a StrongARM | 7.31 / 7.30 |
 | tail of a StrongARM | 15.27 |
-| sel / selb / gp / gpb of a select latch | 3.99 / 7.02 / 4.97 / 6.20 |
+| sel / selb / gp / gpb of a select latch | 3.99 / 7.17 / 4.97 / 6.20 |
 
 The schematic without wire loads and with a 24 um tail gave 325.4 ps for the decision time at ss
 (`signoff sim signoff/luavel.toml slicer --corner ss --schematic`), so the drawn wiring costs over
@@ -1289,7 +1311,7 @@ block benches see no mismatch (section 8.6). The thresholds follow h1 of the dri
 where h1 is 31.6 mV at code 7, and small at tt and ff, where h1 is a few mV and negative.
 
 The four figures below were drawn by `build/bin/lane --plot-model` (the plot step of
-`make plots-ss`) from the model bench at ss of the release run. Their titles carry the command
+`make plots-ss`) from the model bench at ss of the clean-clone CI run of f8f8371. Their titles carry the command
 that `make plots-ss` runs. Figure 9.1 (doc/plots/model_training_ss.png) traces the four
 slicer codes through the bring-up at the chosen code. Figure 9.2
 (doc/plots/model_margin_scan_ss.png) is the margin scan. Figure 9.3 (doc/plots/model_eye_ss.png) is
