@@ -10,7 +10,7 @@ Luavel slicer bench: decision time, contamination delay, kickback and threshold 
 .param thp = 0.1
 .param thm = -0.1
 .param rs = 350
-.param tck = 0.73n
+.param tck = 0.73n   $ puts ck0 at the quad on whole nanoseconds at ss (rx_clkbuf delay)
 
 * --- device under test
 * The bank's own DACs drive the thresholds (12.7 kohm and about 330 fF a side), and the
