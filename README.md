@@ -161,7 +161,10 @@ with these last lines (every one of the 61 figures of luavel.toml equal to the C
 The clean-clone CI run of f8f8371 (the resized AOI22, named under Results) ended with the same two
 lines in 679 s (68.1 CPU minutes: build 24 s, tests 12 s, sign-off 643 s), on a machine about four
 times faster than the release run's: the flow took 408 s and the lanes ended 337 s into the
-sign-off run. No `--release` run was made of it.
+sign-off run. No `--release` run was made of it. A second clean-clone run, of 97833c3 (a deck
+comment and documents after f8f8371), gave the same 206 row values of luavel.toml in 819 s (80.8 CPU
+minutes). There the slicer bench started 312 s into the sign-off run, once the lanes, the flow and
+the offset samples held the cores, and ended last, at 717 s, against 461 s for the lanes.
 
 ## Other targets
 
