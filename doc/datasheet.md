@@ -1410,7 +1410,7 @@ Every row and part that is not met or not built stands in signoff/pending with i
 figure and the run that made it, and CI prints that list. The groups are summarised below.
 
 - Rows of the specification. Every row is met, the stretch rows included, and CI took 1738 s in the
-  release run, inside its 30-minute aim.
+  release run, inside its 30-minute aim (679 s on the faster machine of the CI run of f8f8371).
 - The drawn quad. The StrongARM's pairs are side by side, not common-centroid
   (layout:strongarm_matching). With the clock drivers sized to the lane's loads (section 6.6) the
   stretch row on energy is met, 7.89 pJ/bit at ff (section 3).
@@ -1421,7 +1421,8 @@ figure and the run that made it, and CI prints that list. The groups are summari
   common mode at ss, the residual offset against the designed 5 mV, the logic's calibration time and
   cell count, and the lane's CPU time a bit.
 - Findings in benches and the model. The CTLE's load in its benches against the final quad's input,
-  the slicer bench's stop at ff, the quad's hysteresis, its threshold gain on the DAC's output
+  the slicer bench's stop at tt and ff, its source against the CTLE's output impedance, the select
+  latch's contamination delay at tt and ff, d's level after a late decision, the quad's hysteresis, its threshold gain on the DAC's output
   network and over temperature (section 9.1), the lane's time step at the clock crossing, the
   standalone block benches' ngspice settings, the slicer decks' clock edges, the decks that still
   load the clocks with the quad's estimated load, the lane's operating point at ff, which needs the
