@@ -8,19 +8,11 @@ namespace luavel {
 
 double settle_time(const std::vector<double>& t, const std::vector<double>& v, double t_edge,
                    double t_end, double level, bool expect_high) {
-    if (!(t_end > t_edge)) throw MeasureError("settling window is empty");
-    const bool start_high = value_at(t, v, t_edge) > level;
-    const bool end_high = value_at(t, v, t_end) > level;
-    if (end_high != expect_high)
-        throw MeasureError(std::string("output ends the window ") + (end_high ? "high" : "low") +
-                           ", expected " + (expect_high ? "high" : "low"));
-    if (start_high == expect_high)
+    const double last = last_settle(t, v, t_edge, t_end, level, expect_high);
+    if ((value_at(t, v, t_edge) > level) == expect_high)
         throw MeasureError("output already on the expected side at the edge: nothing to time");
-    double last = -1;
-    for (const auto& c : crossings(t, v, level))
-        if (c.t >= t_edge && c.t <= t_end) last = c.t;
     if (last < 0) throw MeasureError("no crossing inside the window");
-    return last - t_edge;
+    return last;
 }
 
 double last_settle(const std::vector<double>& t, const std::vector<double>& v, double t_edge,
