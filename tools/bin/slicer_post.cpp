@@ -16,6 +16,7 @@
 // the trips' distance over the thresholds' is the threshold gain. The kickback is the largest
 // |(inp - inn) at the pins less the source's| once the source has held still for 600 ps, from the
 // second ck180 edge on.
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -108,13 +109,8 @@ int main(int argc, char** argv) {
                     sel_plus = fval;
                 } else {
                     // the other phase's previous decision, as it stands at that phase's next edge
-                    double t_prev = te;
-                    for (double x : e_other)
-                        if (x > te) {
-                            t_prev = x;
-                            break;
-                        }
-                    sel_plus = value_at(t, other, t_prev) > half;
+                    const auto next = std::upper_bound(e_other.begin(), e_other.end(), te);
+                    sel_plus = value_at(t, other, next != e_other.end() ? *next : te) > half;
                 }
                 const double th =
                     value_at(t, tab.col(sel_plus ? ph.thp : ph.thm), te - kThresholdLead);
